@@ -1,0 +1,76 @@
+# ============================================================================
+# Makefile  builds netlists, logic image and sign-off runs
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD      := build
+CONFIGS    := $(wildcard signoff/*.toml)
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlist logic check signoff test conversion transfer clean
+
+all: netlist logic
+
+# ----------------------------------------------------------------------------
+# Leaf schematics
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# Each netlist is written in its own folder, because xschem runs started
+# together can truncate one another's output.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem/$*.d $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/$(BUILD)/xschem/$*.d -N $*.spice $*.sch > /dev/null
+	@grep -q '^\.subckt $* ' $(BUILD)/xschem/$*.d/$*.spice || \
+	  { echo "netlist of $* has no .subckt line"; exit 1; }
+	mv $(BUILD)/xschem/$*.d/$*.spice $@
+	@rmdir $(BUILD)/xschem/$*.d
+
+# ----------------------------------------------------------------------------
+# Logic image for d_cosim
+# ----------------------------------------------------------------------------
+
+logic: $(BUILD)/scitherm_logic.vvp
+
+$(BUILD)/scitherm_logic.vvp: rtl/scitherm_logic.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+check: all
+	tclsh tests/run.tcl
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: check signoff
+
+# One conversion of the whole sensor at the typical corner
+conversion: all
+	signoff sim signoff/scitherm.toml conversion --corner tt
+
+# Datasheet constants A and B from the typical sweep
+transfer: all
+	signoff sim signoff/scitherm.toml sweep --corner tt
+	tclsh scripts/fit_transfer.tcl build/signoff/scitherm.sim.sweep/spec/sweep/tt/command.log \
+	  > scripts/transfer.tcl
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,105 @@
+// ============================================================================
+// scitherm_logic.sv  conversion control and CoI decimation filter
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module scitherm_logic #(
+    parameter int CYCLES = 160
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        test,
+    input  logic        bs,
+    output logic        chop,
+    output logic        rst_int,
+    output logic        test_q,
+    output logic        bitstream,
+    output logic        done,
+    output logic [13:0] code
+);
+
+    localparam int COUNT_BITS = $clog2(CYCLES + 2);
+
+    // Sequencer states
+    typedef enum logic [1:0] {
+        IDLE  = 2'd0,
+        RESET = 2'd1,
+        RUN   = 2'd2
+    } state_t;
+
+    state_t                state;
+    logic [COUNT_BITS-1:0] count;
+    logic [7:0]            acc1;
+    logic [13:0]           acc2;
+    logic [1:0]            chop_phase;
+
+    // Chop pattern + - - + over each group of four cycles. The output leads
+    // by one cycle because the clock generator re-times it at the next
+    // rising edge.
+    function automatic logic chop_sign(input logic [1:0] phase);
+        return (phase == 2'd1) || (phase == 2'd2);
+    endfunction
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state      <= IDLE;
+            count      <= '0;
+            acc1       <= '0;
+            acc2       <= '0;
+            chop_phase <= 2'd0;
+            chop       <= 1'b0;
+            rst_int    <= 1'b0;
+            test_q     <= 1'b0;
+            bitstream  <= 1'b0;
+            done       <= 1'b0;
+            code       <= '0;
+        end else begin
+            bitstream <= bs;
+
+            case (state)
+                IDLE: begin
+                    if (start) begin
+                        state      <= RESET;
+                        test_q     <= test;
+                        rst_int    <= 1'b1;
+                        done       <= 1'b0;
+                        acc1       <= '0;
+                        acc2       <= '0;
+                        count      <= '0;
+                        chop_phase <= 2'd0;
+                        chop       <= chop_sign(2'd0);
+                    end
+                end
+
+                // Edge 1 ends the reset cycle. Its strobe saw a cleared sum,
+                // so the bit registered here is dropped.
+                RESET: begin
+                    state      <= RUN;
+                    rst_int    <= 1'b0;
+                    chop_phase <= 2'd1;
+                    chop       <= chop_sign(2'd1);
+                end
+
+                // Edges 2 to CYCLES + 1 accumulate
+                RUN: begin
+                    acc1       <= acc1 + 8'(bs);
+                    acc2       <= acc2 + 14'(acc1) + 14'(bs);
+                    count      <= count + 1'b1;
+                    chop_phase <= chop_phase + 2'd1;
+                    chop       <= chop_sign(chop_phase + 2'd1);
+                    if (count == COUNT_BITS'(CYCLES - 1)) begin
+                        state <= IDLE;
+                        done  <= 1'b1;
+                        code  <= acc2 + 14'(acc1) + 14'(bs);
+                        chop  <= 1'b0;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

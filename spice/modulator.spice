@@ -1,0 +1,27 @@
+* ============================================================================
+* modulator.spice  analog loop of scitherm at 3.3 V
+* ============================================================================
+
+.subckt modulator vdda vssa vtp vtn clk chop_in rst rst_b test_q test_b bs bs_b
+
+* Bias and references
+Xref   vdda vssa vbp vbpc vbn vbnc vcm vocm ptat_ref
+
+* Phases
+Xclock vdda vssa vbn clk chop_in
++      phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b
++      phis phis_b phic phic_b phiq phiq_b chop chop_b clockgen
+
+* Bipolar front end and test multiplexer
+Xfront vdda vssa vbp vbpc phi1 phi2 bs bs_b vbe_p vbe_n frontend
+Xmux   vdda vssa vbe_p vbe_n vtp vtn test_q test_b phi2 bs bs_b s_p s_n testmux
+
+* Shared-OTA integrators
+Xcore  vdda vssa vbn vbnc vbp vbpc vcm vocm s_p s_n sum_p sum_n
++      phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b
++      phis phis_b phiq phiq_b bs bs_b rst rst_b chop chop_b core
+
+* Quantizer
+Xcomp  vdda vssa sum_p sum_n phic phic_b bs bs_b comparator
+
+.ends modulator
