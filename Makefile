@@ -68,9 +68,9 @@ conversion: all
 
 # Datasheet constants A and B from the typical sweep
 transfer: all
-	signoff sim signoff/scitherm.toml sweep --corner tt
-	tclsh scripts/fit_transfer.tcl build/signoff/scitherm.sim.sweep/spec/sweep/tt/command.log \
-	  > scripts/transfer.tcl
+	signoff sim signoff/scitherm.toml transfer --corner tt
+	tclsh scripts/fit_transfer.tcl build/signoff/scitherm.sim.transfer/spec/transfer/tt/command.log \
+	  > $(BUILD)/transfer.tcl && mv $(BUILD)/transfer.tcl scripts/transfer.tcl
 
 clean:
 	rm -rf $(BUILD)

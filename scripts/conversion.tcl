@@ -2,7 +2,7 @@
 # ============================================================================
 # conversion.tcl  whole-sensor conversions for the sign-off benches
 # ============================================================================
-# Usage: tclsh scripts/conversion.tcl sweep|conversion|test_mode
+# Usage: tclsh scripts/conversion.tcl sweep|codes|conversion|test_mode
 # Runs from the project root inside a signoff command bench, which sets
 # SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP.
 
@@ -12,8 +12,9 @@ source [file join $root scripts measure.tcl]
 # Datasheet transfer constants, fitted by make transfer
 set transfer_file [file join $root scripts transfer.tcl]
 
-# Converter reference of the test inputs, VBE + a dVBE at 27 C
-set test_reference 1.09
+# Converter reference of the test inputs, VBE + a dVBE at 27 C of four
+# parallel bipolars at 0.25 uA
+set test_reference 1.06
 set bank_ratio     11
 set trim_temp      27
 set sweep_temps    {-20 27 85}
@@ -84,8 +85,7 @@ proc convert {name temp {test 0} {vtp 0} {vtn 0}} {
 # Benches
 # ----------------------------------------------------------------------------
 
-proc bench_sweep {} {
-    lassign [load_transfer] slope offset
+proc sweep_codes {} {
     set codes {}
     foreach temp $::sweep_temps {
         set result [convert sweep_$temp $temp]
@@ -93,6 +93,12 @@ proc bench_sweep {} {
         puts "temp_c = [dict get $result temp_c]"
         puts "code = [dict get $result code]"
     }
+    return $codes
+}
+
+proc bench_sweep {} {
+    lassign [load_transfer] slope offset
+    set codes [sweep_codes]
     puts "monotonic = [measure::monotonic $::sweep_temps $codes]"
     foreach temp $::sweep_temps error [measure::trimmed_errors $::sweep_temps $codes $slope $offset $::trim_temp] {
         if {$temp != $::trim_temp} {
@@ -125,8 +131,9 @@ proc bench_test_mode {} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     switch -- [lindex $argv 0] {
         sweep      { bench_sweep }
+        codes      { sweep_codes }
         conversion { bench_conversion }
         test_mode  { bench_test_mode }
-        default    { puts stderr "usage: conversion.tcl sweep|conversion|test_mode"; exit 2 }
+        default    { puts stderr "usage: conversion.tcl sweep|codes|conversion|test_mode"; exit 2 }
     }
 }

@@ -1,0 +1,211 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ptat_ref.sch  PTAT beta-multiplier bias and common-mode levels} -400 -800 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=vssa}
+C {opin.sym} -400 -360 0 0 {name=p3 lab=vbp}
+C {opin.sym} -400 -340 0 0 {name=p4 lab=vbpc}
+C {opin.sym} -400 -320 0 0 {name=p5 lab=vbn}
+C {opin.sym} -400 -300 0 0 {name=p6 lab=vbnc}
+C {opin.sym} -400 -280 0 0 {name=p7 lab=vcm}
+C {opin.sym} -400 -260 0 0 {name=p8 lab=vocm}
+T {Core} 0 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -370 0 0 {name=l1 lab=gate_n}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=vbp}
+C {lab_pin.sym} 20 -430 0 0 {name=l3 lab=vdda}
+C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vdda}
+T {unit, mirrors Iu into M3} 40 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=M2 w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -370 0 0 {name=l5 lab=vbp}
+C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=vbp}
+C {lab_pin.sym} 320 -430 0 0 {name=l7 lab=vdda}
+C {lab_pin.sym} 320 -400 0 0 {name=l8 lab=vdda}
+T {unit diode, sets vbp} 340 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M3 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 0 {name=l9 lab=gate_n}
+C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=gate_n}
+C {lab_pin.sym} 20 -70 0 0 {name=l11 lab=vssa}
+C {lab_pin.sym} 20 -100 0 0 {name=l12 lab=vssa}
+T {40 um2 for matching, weak inversion at Iu} 40 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=M4 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -130 0 0 {name=l13 lab=vbp}
+C {lab_pin.sym} 280 -100 0 0 {name=l14 lab=gate_n}
+C {lab_pin.sym} 320 -70 0 0 {name=l15 lab=degen}
+C {lab_pin.sym} 320 -100 0 0 {name=l16 lab=vssa}
+T {K = 8 separate units, 40 um2 each} 340 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 550 -100 0 0 {name=M5 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 -130 0 0 {name=l17 lab=vbp}
+C {lab_pin.sym} 530 -100 0 0 {name=l18 lab=gate_n}
+C {lab_pin.sym} 570 -70 0 0 {name=l19 lab=degen}
+C {lab_pin.sym} 570 -100 0 0 {name=l20 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=M6 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 0 {name=l21 lab=vbp}
+C {lab_pin.sym} 780 -100 0 0 {name=l22 lab=gate_n}
+C {lab_pin.sym} 820 -70 0 0 {name=l23 lab=degen}
+C {lab_pin.sym} 820 -100 0 0 {name=l24 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1050 -100 0 0 {name=M7 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1070 -130 0 0 {name=l25 lab=vbp}
+C {lab_pin.sym} 1030 -100 0 0 {name=l26 lab=gate_n}
+C {lab_pin.sym} 1070 -70 0 0 {name=l27 lab=degen}
+C {lab_pin.sym} 1070 -100 0 0 {name=l28 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -100 0 0 {name=M8 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -130 0 0 {name=l29 lab=vbp}
+C {lab_pin.sym} 1280 -100 0 0 {name=l30 lab=gate_n}
+C {lab_pin.sym} 1320 -70 0 0 {name=l31 lab=degen}
+C {lab_pin.sym} 1320 -100 0 0 {name=l32 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1550 -100 0 0 {name=M9 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1570 -130 0 0 {name=l33 lab=vbp}
+C {lab_pin.sym} 1530 -100 0 0 {name=l34 lab=gate_n}
+C {lab_pin.sym} 1570 -70 0 0 {name=l35 lab=degen}
+C {lab_pin.sym} 1570 -100 0 0 {name=l36 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -100 0 0 {name=M10 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -130 0 0 {name=l37 lab=vbp}
+C {lab_pin.sym} 1780 -100 0 0 {name=l38 lab=gate_n}
+C {lab_pin.sym} 1820 -70 0 0 {name=l39 lab=degen}
+C {lab_pin.sym} 1820 -100 0 0 {name=l40 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2050 -100 0 0 {name=M11 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2070 -130 0 0 {name=l41 lab=vbp}
+C {lab_pin.sym} 2030 -100 0 0 {name=l42 lab=gate_n}
+C {lab_pin.sym} 2070 -70 0 0 {name=l43 lab=degen}
+C {lab_pin.sym} 2070 -100 0 0 {name=l44 lab=vssa}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 170 0 0 {name=l45 lab=degen}
+C {lab_pin.sym} 300 230 0 0 {name=l46 lab=rs1}
+T {8 x 57 um segments, 233 k for Iu at tt} 340 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 550 200 0 0 {name=R2 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 550 170 0 0 {name=l47 lab=rs1}
+C {lab_pin.sym} 550 230 0 0 {name=l48 lab=rs2}
+C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=R3 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 170 0 0 {name=l49 lab=rs2}
+C {lab_pin.sym} 800 230 0 0 {name=l50 lab=rs3}
+C {sg13g2_pr/rppd.sym} 1050 200 0 0 {name=R4 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1050 170 0 0 {name=l51 lab=rs3}
+C {lab_pin.sym} 1050 230 0 0 {name=l52 lab=rs4}
+C {sg13g2_pr/rppd.sym} 1300 200 0 0 {name=R5 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 170 0 0 {name=l53 lab=rs4}
+C {lab_pin.sym} 1300 230 0 0 {name=l54 lab=rs5}
+C {sg13g2_pr/rppd.sym} 1550 200 0 0 {name=R6 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1550 170 0 0 {name=l55 lab=rs5}
+C {lab_pin.sym} 1550 230 0 0 {name=l56 lab=rs6}
+C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=R7 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 170 0 0 {name=l57 lab=rs6}
+C {lab_pin.sym} 1800 230 0 0 {name=l58 lab=rs7}
+C {sg13g2_pr/rppd.sym} 2050 200 0 0 {name=R8 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2050 170 0 0 {name=l59 lab=rs7}
+C {lab_pin.sym} 2050 230 0 0 {name=l60 lab=vssa}
+T {Bias outputs} 0 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M12 w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l61 lab=vbn}
+C {lab_pin.sym} -20 600 0 0 {name=l62 lab=vbp}
+C {lab_pin.sym} 20 570 0 0 {name=l63 lab=vdda}
+C {lab_pin.sym} 20 600 0 0 {name=l64 lab=vdda}
+T {unit} 40 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=M13 w=1u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l65 lab=vbn}
+C {lab_pin.sym} -20 900 0 0 {name=l66 lab=vbn}
+C {lab_pin.sym} 20 930 0 0 {name=l67 lab=vssa}
+C {lab_pin.sym} 20 900 0 0 {name=l68 lab=vssa}
+T {unit diode, sets vbn} 40 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=M14 w=2u l=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 630 0 0 {name=l69 lab=vbnc}
+C {lab_pin.sym} 280 600 0 0 {name=l70 lab=vbp}
+C {lab_pin.sym} 320 570 0 0 {name=l71 lab=vdda}
+C {lab_pin.sym} 320 600 0 0 {name=l72 lab=vdda}
+T {quarter unit current} 340 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 900 0 0 {name=M15 w=1u l=100u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 870 0 0 {name=l73 lab=vbnc}
+C {lab_pin.sym} 280 900 0 0 {name=l74 lab=vbnc}
+C {lab_pin.sym} 320 930 0 0 {name=l75 lab=vssa}
+C {lab_pin.sym} 320 900 0 0 {name=l76 lab=vssa}
+T {holds a unit drain near 0.3 V} 340 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=M16 w=1u l=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 630 0 0 {name=l77 lab=vbpc}
+C {lab_pin.sym} 580 600 0 0 {name=l78 lab=vbpc}
+C {lab_pin.sym} 620 570 0 0 {name=l79 lab=vdda}
+C {lab_pin.sym} 620 600 0 0 {name=l80 lab=vdda}
+T {holds a unit drain 0.4 V below vdda} 640 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=M17 w=1u l=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 870 0 0 {name=l81 lab=vbpc}
+C {lab_pin.sym} 580 900 0 0 {name=l82 lab=vbn}
+C {lab_pin.sym} 620 930 0 0 {name=l83 lab=vssa}
+C {lab_pin.sym} 620 900 0 0 {name=l84 lab=vssa}
+T {quarter unit current} 640 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=M18 w=2u l=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 630 0 0 {name=l85 lab=vocm}
+C {lab_pin.sym} 880 600 0 0 {name=l86 lab=vbp}
+C {lab_pin.sym} 920 570 0 0 {name=l87 lab=vdda}
+C {lab_pin.sym} 920 600 0 0 {name=l88 lab=vdda}
+T {quarter unit current} 940 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 900 0 0 {name=M19 w=8u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 870 0 0 {name=l89 lab=vocm}
+C {lab_pin.sym} 880 900 0 0 {name=l90 lab=vocm}
+C {lab_pin.sym} 920 930 0 0 {name=l91 lab=vcm}
+C {lab_pin.sym} 920 900 0 0 {name=l92 lab=vssa}
+T {wide, sets vocm 0.8 V above vcm} 940 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1200 0 0 {name=M20 w=0.5u l=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1170 0 0 {name=l93 lab=vcm}
+C {lab_pin.sym} 880 1200 0 0 {name=l94 lab=vcm}
+C {lab_pin.sym} 920 1230 0 0 {name=l95 lab=vssa}
+C {lab_pin.sym} 920 1200 0 0 {name=l96 lab=vssa}
+T {long, near zero TC at 1.1 V} 940 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=C1 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 870 0 0 {name=l97 lab=vocm}
+C {lab_pin.sym} 1200 930 0 0 {name=l98 lab=vssa}
+T {3.7 pF bypass} 1240 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=C2 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l99 lab=vcm}
+C {lab_pin.sym} 1200 1230 0 0 {name=l100 lab=vssa}
+T {3.7 pF bypass} 1240 1130 0 0 0.2 0.2 {}
+T {Start-up} 1500 420 0 0 0.3 0.3 {}
+T {M21 turns off once vocm is up, so the branch draws only leakage in operation.} 1500 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 600 0 0 {name=M21 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 630 0 0 {name=l101 lab=start}
+C {lab_pin.sym} 1480 600 0 0 {name=l102 lab=vocm}
+C {lab_pin.sym} 1520 570 0 0 {name=l103 lab=vbpc}
+C {lab_pin.sym} 1520 600 0 0 {name=l104 lab=vdda}
+T {weak pull-up while vocm is low} 1540 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 900 0 0 {name=M22 w=1u l=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 870 0 0 {name=l105 lab=start}
+C {lab_pin.sym} 1480 900 0 0 {name=l106 lab=vbn}
+C {lab_pin.sym} 1520 930 0 0 {name=l107 lab=vssa}
+C {lab_pin.sym} 1520 900 0 0 {name=l108 lab=vssa}
+T {unit, holds start low once running} 1540 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 900 0 0 {name=M23 w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 870 0 0 {name=l109 lab=vbp}
+C {lab_pin.sym} 1780 900 0 0 {name=l110 lab=start}
+C {lab_pin.sym} 1820 930 0 0 {name=l111 lab=vssa}
+C {lab_pin.sym} 1820 900 0 0 {name=l112 lab=vssa}
+T {pulls vbp low at power-up} 1840 830 0 0 0.2 0.2 {}
+T {Wire loads} 2400 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 600 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2400 570 0 0 {name=l113 lab=gate_n}
+C {lab_pin.sym} 2400 630 0 0 {name=l114 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 2550 600 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2550 570 0 0 {name=l115 lab=degen}
+C {lab_pin.sym} 2550 630 0 0 {name=l116 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 2700 600 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2700 570 0 0 {name=l117 lab=start}
+C {lab_pin.sym} 2700 630 0 0 {name=l118 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 2850 600 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2850 570 0 0 {name=l119 lab=vbp}
+C {lab_pin.sym} 2850 630 0 0 {name=l120 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 3000 600 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 3000 570 0 0 {name=l121 lab=vbn}
+C {lab_pin.sym} 3000 630 0 0 {name=l122 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 3150 600 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 3150 570 0 0 {name=l123 lab=vbpc}
+C {lab_pin.sym} 3150 630 0 0 {name=l124 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 3300 600 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 3300 570 0 0 {name=l125 lab=vbnc}
+C {lab_pin.sym} 3300 630 0 0 {name=l126 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 3450 600 0 0 {name=C10 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 3450 570 0 0 {name=l127 lab=vcm}
+C {lab_pin.sym} 3450 630 0 0 {name=l128 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 3600 600 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 3600 570 0 0 {name=l129 lab=vocm}
+C {lab_pin.sym} 3600 630 0 0 {name=l130 lab=vssa}
