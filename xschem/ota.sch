@@ -1,0 +1,437 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ota.sch  telescopic OTA with switched-capacitor CMFB} -400 -700 0 0 0.4 0.4 {}
+T {tail: six vbn units, 1.5 uA} -300 20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MT1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 0 {name=l1 lab=tail}
+C {lab_pin.sym} -20 100 0 0 {name=l2 lab=vbn}
+C {lab_pin.sym} 20 130 0 0 {name=l3 lab=vssa}
+C {lab_pin.sym} 20 100 0 0 {name=l4 lab=vssa}
+T {bias unit} 40 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 100 0 0 {name=MT2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 70 0 0 {name=l5 lab=tail}
+C {lab_pin.sym} 240 100 0 0 {name=l6 lab=vbn}
+C {lab_pin.sym} 280 130 0 0 {name=l7 lab=vssa}
+C {lab_pin.sym} 280 100 0 0 {name=l8 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 100 0 0 {name=MT3 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 70 0 0 {name=l9 lab=tail}
+C {lab_pin.sym} 500 100 0 0 {name=l10 lab=vbn}
+C {lab_pin.sym} 540 130 0 0 {name=l11 lab=vssa}
+C {lab_pin.sym} 540 100 0 0 {name=l12 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 100 0 0 {name=MT4 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 70 0 0 {name=l13 lab=tail}
+C {lab_pin.sym} 760 100 0 0 {name=l14 lab=vbn}
+C {lab_pin.sym} 800 130 0 0 {name=l15 lab=vssa}
+C {lab_pin.sym} 800 100 0 0 {name=l16 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 100 0 0 {name=MT5 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 70 0 0 {name=l17 lab=tail}
+C {lab_pin.sym} 1020 100 0 0 {name=l18 lab=vbn}
+C {lab_pin.sym} 1060 130 0 0 {name=l19 lab=vssa}
+C {lab_pin.sym} 1060 100 0 0 {name=l20 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 100 0 0 {name=MT6 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 70 0 0 {name=l21 lab=tail}
+C {lab_pin.sym} 1280 100 0 0 {name=l22 lab=vbn}
+C {lab_pin.sym} 1320 130 0 0 {name=l23 lab=vssa}
+C {lab_pin.sym} 1320 100 0 0 {name=l24 lab=vssa}
+T {input pair and NMOS cascodes} -300 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 420 0 0 {name=MI1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 390 0 0 {name=l25 lab=dn1}
+C {lab_pin.sym} -20 420 0 0 {name=l26 lab=inp}
+C {lab_pin.sym} 20 450 0 0 {name=l27 lab=tail}
+C {lab_pin.sym} 20 420 0 0 {name=l28 lab=vssa}
+T {10u/1u: weak inversion for gm, 10 um2 for offset} 40 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 420 0 0 {name=MI2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 390 0 0 {name=l29 lab=dn2}
+C {lab_pin.sym} 240 420 0 0 {name=l30 lab=inn}
+C {lab_pin.sym} 280 450 0 0 {name=l31 lab=tail}
+C {lab_pin.sym} 280 420 0 0 {name=l32 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 420 0 0 {name=MC1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 390 0 0 {name=l33 lab=outn}
+C {lab_pin.sym} 500 420 0 0 {name=l34 lab=vnc}
+C {lab_pin.sym} 540 450 0 0 {name=l35 lab=dn1}
+C {lab_pin.sym} 540 420 0 0 {name=l36 lab=vssa}
+T {2u/2u: L for gain, Vgs sets input Vds with MF} 560 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 420 0 0 {name=MC2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 390 0 0 {name=l37 lab=outp}
+C {lab_pin.sym} 760 420 0 0 {name=l38 lab=vnc}
+C {lab_pin.sym} 800 450 0 0 {name=l39 lab=dn2}
+C {lab_pin.sym} 800 420 0 0 {name=l40 lab=vssa}
+T {PMOS cascodes and loads, three vbp units a side} -300 660 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 740 0 0 {name=MPC1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l41 lab=outn}
+C {lab_pin.sym} -20 740 0 0 {name=l42 lab=vpc}
+C {lab_pin.sym} 20 710 0 0 {name=l43 lab=dp1}
+C {lab_pin.sym} 20 740 0 0 {name=l44 lab=vdda}
+T {4u/1u cascode} 40 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 740 0 0 {name=MPC2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 770 0 0 {name=l45 lab=outp}
+C {lab_pin.sym} 240 740 0 0 {name=l46 lab=vpc}
+C {lab_pin.sym} 280 710 0 0 {name=l47 lab=dp2}
+C {lab_pin.sym} 280 740 0 0 {name=l48 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 740 0 0 {name=ML1 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 770 0 0 {name=l49 lab=dp1}
+C {lab_pin.sym} 500 740 0 0 {name=l50 lab=cmg}
+C {lab_pin.sym} 540 710 0 0 {name=l51 lab=vdda}
+C {lab_pin.sym} 540 740 0 0 {name=l52 lab=vdda}
+T {vbp units, so vbp is the nominal CMFB control level} 560 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 740 0 0 {name=ML2 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 770 0 0 {name=l53 lab=dp1}
+C {lab_pin.sym} 760 740 0 0 {name=l54 lab=cmg}
+C {lab_pin.sym} 800 710 0 0 {name=l55 lab=vdda}
+C {lab_pin.sym} 800 740 0 0 {name=l56 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 740 0 0 {name=ML3 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 770 0 0 {name=l57 lab=dp1}
+C {lab_pin.sym} 1020 740 0 0 {name=l58 lab=cmg}
+C {lab_pin.sym} 1060 710 0 0 {name=l59 lab=vdda}
+C {lab_pin.sym} 1060 740 0 0 {name=l60 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 740 0 0 {name=ML4 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 770 0 0 {name=l61 lab=dp2}
+C {lab_pin.sym} 1280 740 0 0 {name=l62 lab=cmg}
+C {lab_pin.sym} 1320 710 0 0 {name=l63 lab=vdda}
+C {lab_pin.sym} 1320 740 0 0 {name=l64 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=ML5 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 990 0 0 {name=l65 lab=dp2}
+C {lab_pin.sym} -20 960 0 0 {name=l66 lab=cmg}
+C {lab_pin.sym} 20 930 0 0 {name=l67 lab=vdda}
+C {lab_pin.sym} 20 960 0 0 {name=l68 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 960 0 0 {name=ML6 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 990 0 0 {name=l69 lab=dp2}
+C {lab_pin.sym} 240 960 0 0 {name=l70 lab=cmg}
+C {lab_pin.sym} 280 930 0 0 {name=l71 lab=vdda}
+C {lab_pin.sym} 280 960 0 0 {name=l72 lab=vdda}
+C {sg13g2_pr/rppd.sym} 520 960 0 0 {name=RG w=0.5e-6 l=2e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 930 0 0 {name=l73 lab=cmc}
+C {lab_pin.sym} 520 990 0 0 {name=l74 lab=cmg}
+T {gate line of the loads, about 1k, where the stability bench breaks the CMFB loop} 540 1000 0 0 0.2 0.2 {}
+T {cascode bias branches, 0.25 uA each} -300 1200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1280 0 0 {name=MB1 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1310 0 0 {name=l75 lab=nbp}
+C {lab_pin.sym} -20 1280 0 0 {name=l76 lab=vbp}
+C {lab_pin.sym} 20 1250 0 0 {name=l77 lab=vdda}
+C {lab_pin.sym} 20 1280 0 0 {name=l78 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1280 0 0 {name=MB2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1310 0 0 {name=l79 lab=vnc}
+C {lab_pin.sym} 240 1280 0 0 {name=l80 lab=vbpc}
+C {lab_pin.sym} 280 1250 0 0 {name=l81 lab=nbp}
+C {lab_pin.sym} 280 1280 0 0 {name=l82 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1280 0 0 {name=MF l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1310 0 0 {name=l83 lab=vssa}
+C {lab_pin.sym} 500 1280 0 0 {name=l84 lab=tail}
+C {lab_pin.sym} 540 1250 0 0 {name=l85 lab=vnc}
+C {lab_pin.sym} 540 1280 0 0 {name=l86 lab=vnc}
+T {follower from the tail keeps the input pair Vds near 0.5 V at every corner} 560 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1280 0 0 {name=MB3 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1250 0 0 {name=l87 lab=nbn}
+C {lab_pin.sym} 760 1280 0 0 {name=l88 lab=vbn}
+C {lab_pin.sym} 800 1310 0 0 {name=l89 lab=vssa}
+C {lab_pin.sym} 800 1280 0 0 {name=l90 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1280 0 0 {name=MB4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1250 0 0 {name=l91 lab=vpc}
+C {lab_pin.sym} 1020 1280 0 0 {name=l92 lab=vbnc}
+C {lab_pin.sym} 1060 1310 0 0 {name=l93 lab=nbn}
+C {lab_pin.sym} 1060 1280 0 0 {name=l94 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1280 0 0 {name=MD l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1310 0 0 {name=l95 lab=vpc}
+C {lab_pin.sym} 1280 1280 0 0 {name=l96 lab=vpc}
+C {lab_pin.sym} 1320 1250 0 0 {name=l97 lab=vdda}
+C {lab_pin.sym} 1320 1280 0 0 {name=l98 lab=vdda}
+T {1u/20u: leaves about 0.35 V across the loads} 1340 1320 0 0 0.2 0.2 {}
+T {CMFB fixed capacitors} -300 1520 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CC1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1570 0 0 {name=l99 lab=cmc}
+C {lab_pin.sym} 0 1630 0 0 {name=l100 lab=outp}
+T {Cc 150 fF, Cs = Cc/4} 20 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1600 0 0 {name=CC2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1570 0 0 {name=l101 lab=cmc}
+C {lab_pin.sym} 260 1630 0 0 {name=l102 lab=outn}
+T {CMFB sampling capacitors} -300 1840 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1920 0 0 {name=CS1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1890 0 0 {name=l103 lab=sa_p2}
+C {lab_pin.sym} 0 1950 0 0 {name=l104 lab=sa_p1}
+T {Cs 37.5 fF, one pair samples in each phase} 20 1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1920 0 0 {name=CS2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1890 0 0 {name=l105 lab=sa_n2}
+C {lab_pin.sym} 260 1950 0 0 {name=l106 lab=sa_n1}
+C {sg13g2_pr/cap_cmim.sym} 520 1920 0 0 {name=CS3 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1890 0 0 {name=l107 lab=sb_p2}
+C {lab_pin.sym} 520 1950 0 0 {name=l108 lab=sb_p1}
+C {sg13g2_pr/cap_cmim.sym} 780 1920 0 0 {name=CS4 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 780 1890 0 0 {name=l109 lab=sb_n2}
+C {lab_pin.sym} 780 1950 0 0 {name=l110 lab=sb_n1}
+T {CMFB switches} -300 2160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2240 0 0 {name=MNS1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2210 0 0 {name=l111 lab=sa_p1}
+C {lab_pin.sym} -20 2240 0 0 {name=l112 lab=phi1}
+C {lab_pin.sym} 20 2270 0 0 {name=l113 lab=vocm}
+C {lab_pin.sym} 20 2240 0 0 {name=l114 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 2240 0 0 {name=MPS1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2270 0 0 {name=l115 lab=sa_p1}
+C {lab_pin.sym} 240 2240 0 0 {name=l116 lab=phi1_b}
+C {lab_pin.sym} 280 2210 0 0 {name=l117 lab=vocm}
+C {lab_pin.sym} 280 2240 0 0 {name=l118 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2240 0 0 {name=MNS2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2210 0 0 {name=l119 lab=sa_p2}
+C {lab_pin.sym} 500 2240 0 0 {name=l120 lab=phi1}
+C {lab_pin.sym} 540 2270 0 0 {name=l121 lab=vbp}
+C {lab_pin.sym} 540 2240 0 0 {name=l122 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 2240 0 0 {name=MPS2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 2270 0 0 {name=l123 lab=sa_p2}
+C {lab_pin.sym} 760 2240 0 0 {name=l124 lab=phi1_b}
+C {lab_pin.sym} 800 2210 0 0 {name=l125 lab=vbp}
+C {lab_pin.sym} 800 2240 0 0 {name=l126 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2240 0 0 {name=MNS3 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2210 0 0 {name=l127 lab=sa_p1}
+C {lab_pin.sym} 1020 2240 0 0 {name=l128 lab=phi2}
+C {lab_pin.sym} 1060 2270 0 0 {name=l129 lab=outp}
+C {lab_pin.sym} 1060 2240 0 0 {name=l130 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 2240 0 0 {name=MPS3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 2270 0 0 {name=l131 lab=sa_p1}
+C {lab_pin.sym} 1280 2240 0 0 {name=l132 lab=phi2_b}
+C {lab_pin.sym} 1320 2210 0 0 {name=l133 lab=outp}
+C {lab_pin.sym} 1320 2240 0 0 {name=l134 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2460 0 0 {name=MNS4 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 0 {name=l135 lab=sa_p2}
+C {lab_pin.sym} -20 2460 0 0 {name=l136 lab=phi2}
+C {lab_pin.sym} 20 2490 0 0 {name=l137 lab=cmc}
+C {lab_pin.sym} 20 2460 0 0 {name=l138 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 2460 0 0 {name=MPS4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2490 0 0 {name=l139 lab=sa_p2}
+C {lab_pin.sym} 240 2460 0 0 {name=l140 lab=phi2_b}
+C {lab_pin.sym} 280 2430 0 0 {name=l141 lab=cmc}
+C {lab_pin.sym} 280 2460 0 0 {name=l142 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2460 0 0 {name=MNS5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2430 0 0 {name=l143 lab=sa_n1}
+C {lab_pin.sym} 500 2460 0 0 {name=l144 lab=phi1}
+C {lab_pin.sym} 540 2490 0 0 {name=l145 lab=vocm}
+C {lab_pin.sym} 540 2460 0 0 {name=l146 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 2460 0 0 {name=MPS5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 2490 0 0 {name=l147 lab=sa_n1}
+C {lab_pin.sym} 760 2460 0 0 {name=l148 lab=phi1_b}
+C {lab_pin.sym} 800 2430 0 0 {name=l149 lab=vocm}
+C {lab_pin.sym} 800 2460 0 0 {name=l150 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2460 0 0 {name=MNS6 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2430 0 0 {name=l151 lab=sa_n2}
+C {lab_pin.sym} 1020 2460 0 0 {name=l152 lab=phi1}
+C {lab_pin.sym} 1060 2490 0 0 {name=l153 lab=vbp}
+C {lab_pin.sym} 1060 2460 0 0 {name=l154 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 2460 0 0 {name=MPS6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 2490 0 0 {name=l155 lab=sa_n2}
+C {lab_pin.sym} 1280 2460 0 0 {name=l156 lab=phi1_b}
+C {lab_pin.sym} 1320 2430 0 0 {name=l157 lab=vbp}
+C {lab_pin.sym} 1320 2460 0 0 {name=l158 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2680 0 0 {name=MNS7 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2650 0 0 {name=l159 lab=sa_n1}
+C {lab_pin.sym} -20 2680 0 0 {name=l160 lab=phi2}
+C {lab_pin.sym} 20 2710 0 0 {name=l161 lab=outn}
+C {lab_pin.sym} 20 2680 0 0 {name=l162 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 2680 0 0 {name=MPS7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2710 0 0 {name=l163 lab=sa_n1}
+C {lab_pin.sym} 240 2680 0 0 {name=l164 lab=phi2_b}
+C {lab_pin.sym} 280 2650 0 0 {name=l165 lab=outn}
+C {lab_pin.sym} 280 2680 0 0 {name=l166 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2680 0 0 {name=MNS8 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2650 0 0 {name=l167 lab=sa_n2}
+C {lab_pin.sym} 500 2680 0 0 {name=l168 lab=phi2}
+C {lab_pin.sym} 540 2710 0 0 {name=l169 lab=cmc}
+C {lab_pin.sym} 540 2680 0 0 {name=l170 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 2680 0 0 {name=MPS8 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 2710 0 0 {name=l171 lab=sa_n2}
+C {lab_pin.sym} 760 2680 0 0 {name=l172 lab=phi2_b}
+C {lab_pin.sym} 800 2650 0 0 {name=l173 lab=cmc}
+C {lab_pin.sym} 800 2680 0 0 {name=l174 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2680 0 0 {name=MNS9 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2650 0 0 {name=l175 lab=sb_p1}
+C {lab_pin.sym} 1020 2680 0 0 {name=l176 lab=phi2}
+C {lab_pin.sym} 1060 2710 0 0 {name=l177 lab=vocm}
+C {lab_pin.sym} 1060 2680 0 0 {name=l178 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 2680 0 0 {name=MPS9 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 2710 0 0 {name=l179 lab=sb_p1}
+C {lab_pin.sym} 1280 2680 0 0 {name=l180 lab=phi2_b}
+C {lab_pin.sym} 1320 2650 0 0 {name=l181 lab=vocm}
+C {lab_pin.sym} 1320 2680 0 0 {name=l182 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2900 0 0 {name=MNS10 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2870 0 0 {name=l183 lab=sb_p2}
+C {lab_pin.sym} -20 2900 0 0 {name=l184 lab=phi2}
+C {lab_pin.sym} 20 2930 0 0 {name=l185 lab=vbp}
+C {lab_pin.sym} 20 2900 0 0 {name=l186 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 2900 0 0 {name=MPS10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2930 0 0 {name=l187 lab=sb_p2}
+C {lab_pin.sym} 240 2900 0 0 {name=l188 lab=phi2_b}
+C {lab_pin.sym} 280 2870 0 0 {name=l189 lab=vbp}
+C {lab_pin.sym} 280 2900 0 0 {name=l190 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2900 0 0 {name=MNS11 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2870 0 0 {name=l191 lab=sb_p1}
+C {lab_pin.sym} 500 2900 0 0 {name=l192 lab=phi1}
+C {lab_pin.sym} 540 2930 0 0 {name=l193 lab=outp}
+C {lab_pin.sym} 540 2900 0 0 {name=l194 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 2900 0 0 {name=MPS11 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 2930 0 0 {name=l195 lab=sb_p1}
+C {lab_pin.sym} 760 2900 0 0 {name=l196 lab=phi1_b}
+C {lab_pin.sym} 800 2870 0 0 {name=l197 lab=outp}
+C {lab_pin.sym} 800 2900 0 0 {name=l198 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2900 0 0 {name=MNS12 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2870 0 0 {name=l199 lab=sb_p2}
+C {lab_pin.sym} 1020 2900 0 0 {name=l200 lab=phi1}
+C {lab_pin.sym} 1060 2930 0 0 {name=l201 lab=cmc}
+C {lab_pin.sym} 1060 2900 0 0 {name=l202 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 2900 0 0 {name=MPS12 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 2930 0 0 {name=l203 lab=sb_p2}
+C {lab_pin.sym} 1280 2900 0 0 {name=l204 lab=phi1_b}
+C {lab_pin.sym} 1320 2870 0 0 {name=l205 lab=cmc}
+C {lab_pin.sym} 1320 2900 0 0 {name=l206 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3120 0 0 {name=MNS13 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3090 0 0 {name=l207 lab=sb_n1}
+C {lab_pin.sym} -20 3120 0 0 {name=l208 lab=phi2}
+C {lab_pin.sym} 20 3150 0 0 {name=l209 lab=vocm}
+C {lab_pin.sym} 20 3120 0 0 {name=l210 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 3120 0 0 {name=MPS13 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 3150 0 0 {name=l211 lab=sb_n1}
+C {lab_pin.sym} 240 3120 0 0 {name=l212 lab=phi2_b}
+C {lab_pin.sym} 280 3090 0 0 {name=l213 lab=vocm}
+C {lab_pin.sym} 280 3120 0 0 {name=l214 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 3120 0 0 {name=MNS14 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3090 0 0 {name=l215 lab=sb_n2}
+C {lab_pin.sym} 500 3120 0 0 {name=l216 lab=phi2}
+C {lab_pin.sym} 540 3150 0 0 {name=l217 lab=vbp}
+C {lab_pin.sym} 540 3120 0 0 {name=l218 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 3120 0 0 {name=MPS14 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 3150 0 0 {name=l219 lab=sb_n2}
+C {lab_pin.sym} 760 3120 0 0 {name=l220 lab=phi2_b}
+C {lab_pin.sym} 800 3090 0 0 {name=l221 lab=vbp}
+C {lab_pin.sym} 800 3120 0 0 {name=l222 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3120 0 0 {name=MNS15 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3090 0 0 {name=l223 lab=sb_n1}
+C {lab_pin.sym} 1020 3120 0 0 {name=l224 lab=phi1}
+C {lab_pin.sym} 1060 3150 0 0 {name=l225 lab=outn}
+C {lab_pin.sym} 1060 3120 0 0 {name=l226 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 3120 0 0 {name=MPS15 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 3150 0 0 {name=l227 lab=sb_n1}
+C {lab_pin.sym} 1280 3120 0 0 {name=l228 lab=phi1_b}
+C {lab_pin.sym} 1320 3090 0 0 {name=l229 lab=outn}
+C {lab_pin.sym} 1320 3120 0 0 {name=l230 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3340 0 0 {name=MNS16 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3310 0 0 {name=l231 lab=sb_n2}
+C {lab_pin.sym} -20 3340 0 0 {name=l232 lab=phi1}
+C {lab_pin.sym} 20 3370 0 0 {name=l233 lab=cmc}
+C {lab_pin.sym} 20 3340 0 0 {name=l234 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 3340 0 0 {name=MPS16 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 3370 0 0 {name=l235 lab=sb_n2}
+C {lab_pin.sym} 240 3340 0 0 {name=l236 lab=phi1_b}
+C {lab_pin.sym} 280 3310 0 0 {name=l237 lab=cmc}
+C {lab_pin.sym} 280 3340 0 0 {name=l238 lab=vdda}
+T {CMFB reset: Cc to its reference charge} -300 3580 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3660 0 0 {name=MNR1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3630 0 0 {name=l239 lab=outp}
+C {lab_pin.sym} -20 3660 0 0 {name=l240 lab=rst}
+C {lab_pin.sym} 20 3690 0 0 {name=l241 lab=vocm}
+C {lab_pin.sym} 20 3660 0 0 {name=l242 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 3660 0 0 {name=MPR1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 3690 0 0 {name=l243 lab=outp}
+C {lab_pin.sym} 240 3660 0 0 {name=l244 lab=rst_b}
+C {lab_pin.sym} 280 3630 0 0 {name=l245 lab=vocm}
+C {lab_pin.sym} 280 3660 0 0 {name=l246 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 3660 0 0 {name=MNR2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3630 0 0 {name=l247 lab=outn}
+C {lab_pin.sym} 500 3660 0 0 {name=l248 lab=rst}
+C {lab_pin.sym} 540 3690 0 0 {name=l249 lab=vocm}
+C {lab_pin.sym} 540 3660 0 0 {name=l250 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 3660 0 0 {name=MPR2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 3690 0 0 {name=l251 lab=outn}
+C {lab_pin.sym} 760 3660 0 0 {name=l252 lab=rst_b}
+C {lab_pin.sym} 800 3630 0 0 {name=l253 lab=vocm}
+C {lab_pin.sym} 800 3660 0 0 {name=l254 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3660 0 0 {name=MNR3 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3630 0 0 {name=l255 lab=cmc}
+C {lab_pin.sym} 1020 3660 0 0 {name=l256 lab=rst}
+C {lab_pin.sym} 1060 3690 0 0 {name=l257 lab=vbp}
+C {lab_pin.sym} 1060 3660 0 0 {name=l258 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 3660 0 0 {name=MPR3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 3690 0 0 {name=l259 lab=cmc}
+C {lab_pin.sym} 1280 3660 0 0 {name=l260 lab=rst_b}
+C {lab_pin.sym} 1320 3630 0 0 {name=l261 lab=vbp}
+C {lab_pin.sym} 1320 3660 0 0 {name=l262 lab=vdda}
+T {wire loads} -300 3900 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3980 0 0 {name=CP1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 3950 0 0 {name=l263 lab=tail}
+C {lab_pin.sym} 0 4010 0 0 {name=l264 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 260 3980 0 0 {name=CP2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 260 3950 0 0 {name=l265 lab=dn1}
+C {lab_pin.sym} 260 4010 0 0 {name=l266 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 520 3980 0 0 {name=CP3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 520 3950 0 0 {name=l267 lab=dn2}
+C {lab_pin.sym} 520 4010 0 0 {name=l268 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 780 3980 0 0 {name=CP4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 780 3950 0 0 {name=l269 lab=dp1}
+C {lab_pin.sym} 780 4010 0 0 {name=l270 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1040 3980 0 0 {name=CP5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1040 3950 0 0 {name=l271 lab=dp2}
+C {lab_pin.sym} 1040 4010 0 0 {name=l272 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1300 3980 0 0 {name=CP6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1300 3950 0 0 {name=l273 lab=outp}
+C {lab_pin.sym} 1300 4010 0 0 {name=l274 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 0 4200 0 0 {name=CP7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 4170 0 0 {name=l275 lab=outn}
+C {lab_pin.sym} 0 4230 0 0 {name=l276 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 260 4200 0 0 {name=CP8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 260 4170 0 0 {name=l277 lab=cmc}
+C {lab_pin.sym} 260 4230 0 0 {name=l278 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 520 4200 0 0 {name=CP9 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 520 4170 0 0 {name=l279 lab=cmg}
+C {lab_pin.sym} 520 4230 0 0 {name=l280 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 780 4200 0 0 {name=CP10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 780 4170 0 0 {name=l281 lab=vnc}
+C {lab_pin.sym} 780 4230 0 0 {name=l282 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1040 4200 0 0 {name=CP11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1040 4170 0 0 {name=l283 lab=vpc}
+C {lab_pin.sym} 1040 4230 0 0 {name=l284 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1300 4200 0 0 {name=CP12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1300 4170 0 0 {name=l285 lab=nbp}
+C {lab_pin.sym} 1300 4230 0 0 {name=l286 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 0 4420 0 0 {name=CP13 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 4390 0 0 {name=l287 lab=nbn}
+C {lab_pin.sym} 0 4450 0 0 {name=l288 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 260 4420 0 0 {name=CP14 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 260 4390 0 0 {name=l289 lab=sa_p1}
+C {lab_pin.sym} 260 4450 0 0 {name=l290 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 520 4420 0 0 {name=CP15 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 520 4390 0 0 {name=l291 lab=sa_p2}
+C {lab_pin.sym} 520 4450 0 0 {name=l292 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 780 4420 0 0 {name=CP16 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 780 4390 0 0 {name=l293 lab=sa_n1}
+C {lab_pin.sym} 780 4450 0 0 {name=l294 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1040 4420 0 0 {name=CP17 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1040 4390 0 0 {name=l295 lab=sa_n2}
+C {lab_pin.sym} 1040 4450 0 0 {name=l296 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1300 4420 0 0 {name=CP18 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1300 4390 0 0 {name=l297 lab=sb_p1}
+C {lab_pin.sym} 1300 4450 0 0 {name=l298 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 0 4640 0 0 {name=CP19 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 4610 0 0 {name=l299 lab=sb_p2}
+C {lab_pin.sym} 0 4670 0 0 {name=l300 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 260 4640 0 0 {name=CP20 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 260 4610 0 0 {name=l301 lab=sb_n1}
+C {lab_pin.sym} 260 4670 0 0 {name=l302 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 520 4640 0 0 {name=CP21 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 520 4610 0 0 {name=l303 lab=sb_n2}
+C {lab_pin.sym} 520 4670 0 0 {name=l304 lab=vssa}
+C {iopin.sym} -700 -600 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -700 -580 0 0 {name=p2 lab=vssa}
+C {ipin.sym} -700 -560 0 0 {name=p3 lab=inp}
+C {ipin.sym} -700 -540 0 0 {name=p4 lab=inn}
+C {opin.sym} -700 -520 0 0 {name=p5 lab=outp}
+C {opin.sym} -700 -500 0 0 {name=p6 lab=outn}
+C {ipin.sym} -700 -480 0 0 {name=p7 lab=vbn}
+C {ipin.sym} -700 -460 0 0 {name=p8 lab=vbnc}
+C {ipin.sym} -700 -440 0 0 {name=p9 lab=vbp}
+C {ipin.sym} -700 -420 0 0 {name=p10 lab=vbpc}
+C {ipin.sym} -700 -400 0 0 {name=p11 lab=vocm}
+C {ipin.sym} -700 -380 0 0 {name=p12 lab=phi1}
+C {ipin.sym} -700 -360 0 0 {name=p13 lab=phi1_b}
+C {ipin.sym} -700 -340 0 0 {name=p14 lab=phi2}
+C {ipin.sym} -700 -320 0 0 {name=p15 lab=phi2_b}
+C {ipin.sym} -700 -300 0 0 {name=p16 lab=rst}
+C {ipin.sym} -700 -280 0 0 {name=p17 lab=rst_b}
