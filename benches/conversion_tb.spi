@@ -2,15 +2,16 @@
 * conversion_tb.spi  one conversion of the whole sensor
 * ============================================================================
 * Included by scripts/conversion.tcl after the corner header, the cell
-* netlists and the parameters tb_test, tb_vtp, tb_vtn and tb_vvp.
+* netlists, the parameters tb_test, tb_vtp and tb_vtn, and the d_cosim
+* model of the logic image.
 
-* Supplies ramp up from zero
-Vdd       vdd_src   0 PWL(0 0 10u {vdd})
+* Supplies
+Vdd       vdd_src   0 {vdd}
 Rdd       vdd_src   vdda 2
-Vlogic    vlog_src  0 PWL(0 0 10u {vdd_logic})
+Vlogic    vlog_src  0 {vdd_logic}
 Rlogic    vlog_src  vdd_logic 2
 
-* Clock pin, 100 kHz, rising edges at 5 us + k 10 us
+* Clock pin, 100 kHz, first rising edge at 5 us
 Vclk      clk_src   0 PULSE(0 {vdd_logic} 5u 2n 2n 4.998u 10u)
 Rclk      clk_src   clk 200
 Cclk      clk       0 50f
@@ -23,12 +24,17 @@ Vtn       vtn_src   0 {tb_vtn}
 Rtn       vtn_src   vtn 1k
 Ctn       vtn       0 2p
 
-* Logic inputs: reset released at 40 us, start seen at the edge of 105 us
-Vrst_n    rst_n     0 PWL(0 0 40u 0 40.01u {vdd_logic})
-Vstart    start     0 PWL(0 0 98u 0 98.01u {vdd_logic} 108u {vdd_logic} 108.01u 0)
+* Logic inputs: reset released at 12 us, start seen at the edge of 25 us
+Vrst_n    rst_n     0 PWL(0 0 12u 0 12.01u {vdd_logic})
+Vstart    start     0 PWL(0 0 18u 0 18.01u {vdd_logic} 28u {vdd_logic} 28.01u 0)
 Vtest     test      0 {tb_test*vdd_logic}
 
-Xdut vdda 0 vdd_logic clk rst_int chop test_q bs_logic vtp vtn scitherm
+* The operating point is taken with the integrators in reset and clk low.
+* The comparator's output latch and the chop latch are bistable, so each is
+* started in one state.
+.ic v(xdut.xloop.xcomp.q)={vdd} v(xdut.xloop.xclock.chop_q)=0
+
+Xdut vdda 0 vdd_logic clk rst_int_n chop test_q bs_logic vtp vtn scitherm
 
 * ----------------------------------------------------------------------------
 * Logic in Icarus through d_cosim
@@ -39,12 +45,11 @@ Ain  [clk rst_n start test bs_logic] [d_clk d_rst_n d_start d_test d_bs] to_digi
 
 * d_cosim maps a vector MSB first
 Alogic [d_clk d_rst_n d_start d_test d_bs]
-+      [d_chop d_rst_int d_test_q d_bit d_done
++      [d_chop d_rst_int_n d_test_q d_bit d_done
 +       d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 +      logic
-.model logic d_cosim simulation="ivlng" sim_args=[{tb_vvp}]
 
-Aout [d_chop d_rst_int d_test_q] [chop rst_int test_q] to_analog
+Aout [d_chop d_rst_int_n d_test_q] [chop rst_int_n test_q] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd_logic} t_rise=100p t_fall=100p
 
 * Readout for the measurement only
@@ -54,8 +59,9 @@ Aread [d_bit d_done d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d
 
 .control
 set num_threads=1
+set xtrtol=7
 save vdd#branch done bitstream c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13
-tran 10n 1720u 0 100n uic
+tran 10n 1640u 0 100n
 
 * Code after done
 meas tran tdone when v(done)=0.5 rise=1
@@ -66,7 +72,7 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
 end
 
 * Analog supply over the conversion, edge 0 to edge 161
-meas tran iavg avg vdd#branch from=105u to=1715u
+meas tran iavg avg vdd#branch from=25u to=1635u
 let iavg_ua = -iavg * 1e6
 let tdone_us = tdone * 1e6
 

@@ -13,7 +13,7 @@ module scitherm_logic #(
     input  logic        test,
     input  logic        bs,
     output logic        chop,
-    output logic        rst_int,
+    output logic        rst_int_n,
     output logic        test_q,
     output logic        bitstream,
     output logic        done,
@@ -30,17 +30,24 @@ module scitherm_logic #(
     } state_t;
 
     state_t                state;
+    logic                  reset_hold;
     logic [COUNT_BITS-1:0] count;
     logic [7:0]            acc1;
     logic [13:0]           acc2;
     logic [1:0]            chop_phase;
 
-    // Chop pattern + - - + over each group of four cycles. The output leads
-    // by one cycle because the clock generator re-times it at the next
-    // rising edge.
+    // Chop pattern + - - + over each group of four cycles. Each rising edge
+    // sets the sign of the cycle that it starts, and the clock generator
+    // re-times it into the gap before phi1.
     function automatic logic chop_sign(input logic [1:0] phase);
         return (phase == 2'd1) || (phase == 2'd2);
     endfunction
+
+    // The integrators stay in reset while idle, so the CMFB capacitors keep
+    // their reference charge however long the clock stops. The reset is
+    // active low, so a logic output still at zero (before the first
+    // evaluation, or unpowered) holds the analog loop in reset.
+    assign rst_int_n = ~reset_hold & rst_n;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -50,7 +57,7 @@ module scitherm_logic #(
             acc2       <= '0;
             chop_phase <= 2'd0;
             chop       <= 1'b0;
-            rst_int    <= 1'b0;
+            reset_hold <= 1'b1;
             test_q     <= 1'b0;
             bitstream  <= 1'b0;
             done       <= 1'b0;
@@ -63,7 +70,6 @@ module scitherm_logic #(
                     if (start) begin
                         state      <= RESET;
                         test_q     <= test;
-                        rst_int    <= 1'b1;
                         done       <= 1'b0;
                         acc1       <= '0;
                         acc2       <= '0;
@@ -77,9 +83,9 @@ module scitherm_logic #(
                 // so the bit registered here is dropped.
                 RESET: begin
                     state      <= RUN;
-                    rst_int    <= 1'b0;
-                    chop_phase <= 2'd1;
-                    chop       <= chop_sign(2'd1);
+                    reset_hold <= 1'b0;
+                    chop_phase <= 2'd0;
+                    chop       <= chop_sign(2'd0);
                 end
 
                 // Edges 2 to CYCLES + 1 accumulate
@@ -90,10 +96,11 @@ module scitherm_logic #(
                     chop_phase <= chop_phase + 2'd1;
                     chop       <= chop_sign(chop_phase + 2'd1);
                     if (count == COUNT_BITS'(CYCLES - 1)) begin
-                        state <= IDLE;
-                        done  <= 1'b1;
-                        code  <= acc2 + 14'(acc1) + 14'(bs);
-                        chop  <= 1'b0;
+                        state      <= IDLE;
+                        reset_hold <= 1'b1;
+                        done       <= 1'b1;
+                        code       <= acc2 + 14'(acc1) + 14'(bs);
+                        chop       <= 1'b0;
                     end
                 end
 

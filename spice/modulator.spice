@@ -8,7 +8,7 @@
 Xref   vdda vssa vbp vbpc vbn vbnc vcm vocm ptat_ref
 
 * Phases
-Xclock vdda vssa vbn clk chop_in
+Xclock vdda vssa clk chop_in
 +      phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b
 +      phis phis_b phic phic_b phiq phiq_b chop chop_b clockgen
 

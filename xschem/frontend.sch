@@ -161,44 +161,53 @@ C {lab_pin.sym} 2380 450 0 0 {name=l102 lab=swap_b}
 C {lab_pin.sym} 2420 480 0 0 {name=l103 lab=vssa}
 C {lab_pin.sym} 2420 450 0 0 {name=l104 lab=vssa}
 T {Transistors (four separate instances per half)} 0 800 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 1000 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+T {Self-heating is off (selft=0). At 60 nA it is a few mK, and the thermal node of the kit model goes to NaN at zero current during power-up.} 0 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 1000 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 20 970 0 0 {name=l105 lab=vbe_p}
 C {lab_pin.sym} -20 1000 0 0 {name=l106 lab=vbe_p}
 C {lab_pin.sym} 20 1030 0 0 {name=l107 lab=vssa}
 C {lab_pin.sym} 20 1000 0 0 {name=l108 lab=vssa}
 T {VBE averages four IS draws} 40 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 1000 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 300 1000 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 320 970 0 0 {name=l109 lab=vbe_p}
 C {lab_pin.sym} 280 1000 0 0 {name=l110 lab=vbe_p}
 C {lab_pin.sym} 320 1030 0 0 {name=l111 lab=vssa}
 C {lab_pin.sym} 320 1000 0 0 {name=l112 lab=vssa}
-C {sg13g2_pr/npn13G2.sym} 600 1000 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 600 1000 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 620 970 0 0 {name=l113 lab=vbe_p}
 C {lab_pin.sym} 580 1000 0 0 {name=l114 lab=vbe_p}
 C {lab_pin.sym} 620 1030 0 0 {name=l115 lab=vssa}
 C {lab_pin.sym} 620 1000 0 0 {name=l116 lab=vssa}
-C {sg13g2_pr/npn13G2.sym} 900 1000 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 900 1000 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 920 970 0 0 {name=l117 lab=vbe_p}
 C {lab_pin.sym} 880 1000 0 0 {name=l118 lab=vbe_p}
 C {lab_pin.sym} 920 1030 0 0 {name=l119 lab=vssa}
 C {lab_pin.sym} 920 1000 0 0 {name=l120 lab=vssa}
-C {sg13g2_pr/npn13G2.sym} 1200 1000 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1200 1000 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1220 970 0 0 {name=l121 lab=vbe_n}
 C {lab_pin.sym} 1180 1000 0 0 {name=l122 lab=vbe_n}
 C {lab_pin.sym} 1220 1030 0 0 {name=l123 lab=vssa}
 C {lab_pin.sym} 1220 1000 0 0 {name=l124 lab=vssa}
 T {VBE averages four IS draws} 1240 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 1000 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1500 1000 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1520 970 0 0 {name=l125 lab=vbe_n}
 C {lab_pin.sym} 1480 1000 0 0 {name=l126 lab=vbe_n}
 C {lab_pin.sym} 1520 1030 0 0 {name=l127 lab=vssa}
 C {lab_pin.sym} 1520 1000 0 0 {name=l128 lab=vssa}
-C {sg13g2_pr/npn13G2.sym} 1800 1000 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1800 1000 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 1820 970 0 0 {name=l129 lab=vbe_n}
 C {lab_pin.sym} 1780 1000 0 0 {name=l130 lab=vbe_n}
 C {lab_pin.sym} 1820 1030 0 0 {name=l131 lab=vssa}
 C {lab_pin.sym} 1820 1000 0 0 {name=l132 lab=vssa}
-C {sg13g2_pr/npn13G2.sym} 2100 1000 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2100 1000 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 2120 970 0 0 {name=l133 lab=vbe_n}
 C {lab_pin.sym} 2080 1000 0 0 {name=l134 lab=vbe_n}
 C {lab_pin.sym} 2120 1030 0 0 {name=l135 lab=vssa}

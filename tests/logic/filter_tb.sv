@@ -11,7 +11,7 @@ module filter_tb;
     logic        start = 1'b0;
     logic        test = 1'b0;
     logic        bs = 1'b0;
-    logic        chop, rst_int, test_q, bitstream, done;
+    logic        chop, rst_int_n, test_q, bitstream, done;
     logic [13:0] code;
 
     int passed = 0;
@@ -34,7 +34,7 @@ module filter_tb;
     logic reset_bit = 1'b0;
     always @(negedge clk) begin
         edge_count++;
-        bs <= rst_int ? reset_bit : (edge_count % 3 == 0);
+        bs <= !rst_int_n ? reset_bit : (edge_count % 3 == 0);
     end
 
     // Expected code of the same bits, accumulated in the testbench
@@ -73,18 +73,18 @@ module filter_tb;
     initial begin
         rst_n = 1'b0;
         #1;
-        check("outputs known in reset", !$isunknown({chop, rst_int, test_q, bitstream, done, code}));
+        check("outputs known in reset", !$isunknown({chop, rst_int_n, test_q, bitstream, done, code}));
+        check("integrators reset", rst_int_n == 1'b0);
         #20000 rst_n = 1'b1;
 
         convert(1'b0, 1'b0);
         check("done after edge 161", done_edges == 161);
         check("code of density one third", code == 14'(expected_code(start_edge + 1)));
         check("test not selected", test_q == 1'b0);
-        // chop leads the cycle it serves by one edge, so edges 3 to 10
-        // show cycles 4 to 11 of the pattern + - - +
+        // Edges 3 to 10 start cycles 3 to 10 of the pattern + - - +
         check("chop pattern", {chop_seen[0], chop_seen[1], chop_seen[2], chop_seen[3],
                                 chop_seen[4], chop_seen[5], chop_seen[6], chop_seen[7]}
-                               == 8'b0011_0011);
+                               == 8'b1001_1001);
 
         // The bit registered at the end of the reset cycle is dropped
         begin
@@ -96,6 +96,7 @@ module filter_tb;
         // Code is held until the next start
         repeat (20) @(posedge clk);
         check("code held", done == 1'b1);
+        check("integrators reset while idle", rst_int_n == 1'b0);
 
         $display("logic: %0d passed, %0d failed", passed, failed);
         $finish;
