@@ -51,7 +51,7 @@ Cchop_b  chop_b  0  100f
 
 .control
 set num_threads=1
-tran 1n 60u uic
+tran 1n 60u 0 100n uic
 rusage all
 let last = length(v(vdda)) - 1
 let vh = 0.5*v(vdda)[last]
