@@ -59,7 +59,14 @@ Aread [d_bit d_done d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d
 
 .control
 set num_threads=1
+
+* XSPICE lowers trtol to 1 whenever an A device is present, which makes the
+* analog part about seven times slower. Restore the default of 7.
 set xtrtol=7
+
+* A relative tolerance of 1e-3 halves the run time. Its effect on the code
+* has not been compared with 1e-4 yet, because no conversion completes.
+option reltol=1e-3
 save vdd#branch done bitstream c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13
 tran 10n 1640u 0 100n
 

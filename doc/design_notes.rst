@@ -81,11 +81,10 @@ are recorded in section 3.
 - A supply ramp from zero failed in the npn13G2 (thermal node at NaN, then
   'timestep too small' at 2 to 6 us). Conversions therefore start from an
   operating point. A power-up conversion remains pending.
-- 'Timestep too small' at an npn13G2 of the front end stopped every
-  conversion between 10 us and 1.1 ms, with either integration method. The
-  VBIC devices at 60 nA each failed to converge on the first current swap.
-  A gmin of 1e-11 S kept them converging (see section 3 for its effect on
-  accuracy).
+- 'Timestep too small' at an npn13G2 of the front end stops every
+  whole-circuit transient at a phase edge, between 5 us and 1.1 ms. This is
+  not solved, and no conversion has completed. The attempts are listed in
+  section 3.
 - XSPICE lowers trtol to 1 whenever an A device is present, which made the
   conversion about seven times slower than the analog parts alone. The
   conversion deck sets xtrtol to the default of 7.
@@ -95,4 +94,45 @@ are recorded in section 3.
 3 Limits not yet met
 ====================
 
-None recorded yet.
+3.1 Whole-circuit conversion
+----------------------------
+
+Every conversion row (conversion_monotonic_tt, conversion_monotonic,
+trimmed_error, untrimmed_error_3sigma, test_mode_ratio_error,
+quantization_step, analog_power) is unmet because the whole-circuit
+transient stops before the first code. The runs below were made on one
+conversion deck at tt and 27 C (the deck that scripts/conversion.tcl
+writes) and on reduced decks of the same netlists. Each line gives the
+change and where the run stopped.
+
+- Supplies ramped from zero with uic, trtol 1: NaN in the npn13G2 thermal
+  node, stopped at 5.7 us. Self-heating off (selft=0): passed the ramp, then
+  stopped at 40 us in a clock-generator cmim node.
+- Supplies ramped from zero, trtol 7 (set xtrtol): stopped at 2.3 to 4.4 us
+  in the npn13G2, with self-heating on or off.
+- Operating point at full supply: failed until the core was held in reset
+  and the latches were given initial states (section 2). It then converged.
+- From the operating point, with ideal bench phases in place of the clock
+  generator (diagnostic only): reltol 1e-4 stopped at 260 us, reltol 1e-3 at
+  120 to 160 us, trapezoidal integration at 1.1 ms.
+- From the operating point with the transistor clock generator: reltol 1e-3
+  stopped at 10.3 us, 3e-4 at 15 us, 1e-4 at 45 to 75 us. Trapezoidal
+  integration, maxord 2, itl4 100, bypass off, abstol 1e-9 and 1e-10,
+  rshunt 1e12 and 1e9, a maximum step of 100, 30 or 20 ns, KLU: each stopped
+  between 5 and 40 us. gmin 1e-10 delayed the stop to 30 us.
+- Front-end variants: self-heating on, the five-terminal npn13G2 with its
+  thermal node on vssa, npn13G2l, one Nx = 4 device per half, slower
+  steering-gate edges and a 0.5 pF hold capacitor on each VBE node. Each
+  stopped between 5 and 30 us.
+- Reduced decks: the front end with the test multiplexer, the transistor
+  clock generator and a switching bench decision runs clean to 100 us, also
+  with XSPICE bridges. Adding the switched-capacitor core makes it stop at
+  20.0 us, the clk edge at which the integrator top plates open.
+- With the npn13G2 replaced by a diode-connected MOS (diagnostic only), the
+  whole circuit ran past 80 us with a stiff supply and stopped at the supply
+  node at 5 us with the 2 Ohm supply resistor.
+
+The interaction of the front end with the switched core is therefore the
+cause, and ngspice names the bipolar because it is the only built-in device
+that flags non-convergence. The root cause is still being searched, so each
+conversion row stays in signoff/pending.

@@ -31,7 +31,7 @@ proc load_transfer {} {
     if {![file exists $::transfer_file]} {
         error "no transfer constants: run make transfer"
     }
-    source $::transfer_file
+    uplevel #0 [list source $::transfer_file]
     return [list $::transfer_slope $::transfer_offset]
 }
 
@@ -59,26 +59,50 @@ proc write_deck {path temp test vtp vtn} {
     close $deck
 }
 
-proc convert {name temp {test 0} {vtp 0} {vtn 0}} {
-    set folder [file join [env_value SIGNOFF_DIR] $name]
-    file mkdir $folder
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    write_deck [file join $folder deck.sp] $temp $test $vtp $vtn
+# Each job is a list: name temp test vtp vtn. The jobs run in parallel, one
+# ngspice process and one folder each, and a dict of results by name comes
+# back once every job has ended.
+proc convert_all {jobs} {
     set ::env(PDK) ihp-sg13g2
-    set log [file join $folder deck.log]
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b deck.sp > deck.log 2>&1"} message]
-    set channel [open $log]
+    set script ""
+    foreach job $jobs {
+        lassign $job name temp test vtp vtn
+        set folder [file join [env_value SIGNOFF_DIR] $name]
+        file mkdir $folder
+        file delete -force [file join $folder deck.log] [file join $folder status]
+        file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+        write_deck [file join $folder deck.sp] $temp $test $vtp $vtn
+        append script "(cd '$folder' && ngspice -b deck.sp > deck.log 2>&1; echo \$? > status) &\n"
+    }
+    append script "wait\n"
+    exec sh -c $script
+
+    set results [dict create]
+    foreach job $jobs {
+        lassign $job name temp
+        set folder [file join [env_value SIGNOFF_DIR] $name]
+        set status [read_file [file join $folder status]]
+        if {[string trim $status] ne "0"} {
+            error "ngspice exited with [string trim $status] in $folder"
+        }
+        set result [measure::parse_log [read_file [file join $folder deck.log]]]
+        if {abs([dict get $result temp_c] - $temp) > 1e-6} {
+            error "simulator ran at [dict get $result temp_c] C, not $temp C"
+        }
+        puts "# $name: code [dict get $result code] at [dict get $result temp_c] C"
+        dict set results $name $result
+    }
+    return $results
+}
+
+proc read_file {path} {
+    if {![file exists $path]} {
+        error "missing $path"
+    }
+    set channel [open $path]
     set text [read $channel]
     close $channel
-    if {$status} {
-        error "ngspice failed in $folder: $message"
-    }
-    set result [measure::parse_log $text]
-    if {abs([dict get $result temp_c] - $temp) > 1e-6} {
-        error "simulator ran at [dict get $result temp_c] C, not $temp C"
-    }
-    puts "# $name: code [dict get $result code] at [dict get $result temp_c] C"
-    return $result
+    return $text
 }
 
 # ----------------------------------------------------------------------------
@@ -86,9 +110,11 @@ proc convert {name temp {test 0} {vtp 0} {vtn 0}} {
 # ----------------------------------------------------------------------------
 
 proc sweep_codes {} {
+    set jobs [lmap temp $::sweep_temps {list sweep_$temp $temp 0 0 0}]
+    set results [convert_all $jobs]
     set codes {}
     foreach temp $::sweep_temps {
-        set result [convert sweep_$temp $temp]
+        set result [dict get $results sweep_$temp]
         lappend codes [dict get $result code]
         puts "temp_c = [dict get $result temp_c]"
         puts "code = [dict get $result code]"
@@ -97,8 +123,8 @@ proc sweep_codes {} {
 }
 
 proc bench_sweep {} {
-    lassign [load_transfer] slope offset
     set codes [sweep_codes]
+    lassign [load_transfer] slope offset
     puts "monotonic = [measure::monotonic $::sweep_temps $codes]"
     foreach temp $::sweep_temps error [measure::trimmed_errors $::sweep_temps $codes $slope $offset $::trim_temp] {
         if {$temp != $::trim_temp} {
@@ -109,22 +135,27 @@ proc bench_sweep {} {
 }
 
 proc bench_conversion {} {
-    lassign [load_transfer] slope offset
-    set result [convert conversion $::trim_temp]
+    set result [dict get [convert_all [list [list conversion $::trim_temp 0 0 0]]] conversion]
     set code [dict get $result code]
     puts "code = $code"
+    lassign [load_transfer] slope offset
     puts "error_c = [format %.4f [expr {[measure::reading $code $slope $offset] - $::trim_temp}]]"
     puts "power_uw = [format %.3f [measure::power_uw [dict get $result iavg_ua] [env_value SIGNOFF_VDD]]]"
 }
 
 proc bench_test_mode {} {
     set temp [env_value SIGNOFF_TEMP]
+    set jobs {}
     foreach ratio $::test_ratios {
         set vtn [expr {(1.0 - $ratio) * $::test_reference}]
         set vtp [expr {$vtn + $ratio * $::test_reference / $::bank_ratio}]
-        set result [convert test_$ratio $temp 1 $vtp $vtn]
-        puts "code = [dict get $result code]"
-        puts "ratio_error_pct_fs = [format %.4f [measure::ratio_error_pct [dict get $result code] $ratio]]"
+        lappend jobs [list test_$ratio $temp 1 $vtp $vtn]
+    }
+    set results [convert_all $jobs]
+    foreach ratio $::test_ratios {
+        set code [dict get $results test_$ratio code]
+        puts "code = $code"
+        puts "ratio_error_pct_fs = [format %.4f [measure::ratio_error_pct $code $ratio]]"
     }
 }
 

@@ -1,0 +1,92 @@
+# scitherm
+
+scitherm is an on-die temperature sensor IP for a column-parallel CMOS image
+sensor in IHP SG13G2. Four diode-connected npn13G2 per half of a fully
+differential front end are biased alternately at 5I and I by a PTAT current,
+and a second-order feed-forward incremental sigma-delta loop balances 11 dVBE
+against VBE + 11 dVBE. One telescopic OTA with switched-capacitor
+common-mode feedback serves both integrators on half-delay clocks. After 160
+cycles of the 100 kHz clock, two accumulators give the 14-bit code
+(full scale 12880), read as T = A mu + B with mu = code / 12880.
+
+## 1 Block diagram
+
+The signal flows from the bias and the bipolar front end through the
+integrator core to the comparator and the 1.2 V logic.
+
+    vdda 3.3 V                                                vdd_logic 1.2 V
+      |                                                              |
+    ptat_ref --vbp,vbpc--> frontend --vbe_p,vbe_n--> testmux <-- vtp, vtn
+      |                                                 | s_p, s_n
+      +--vbn,vbnc,vcm,vocm--> core: banks A (11) and B (1), Cint1, Cs2,
+                              Cint2, Cff1, Cff2, chopper, shared OTA
+                                                 | sum_p, sum_n
+    clk --> sg13g2_buf_1 --> upshift --> clockgen --> phases
+                              comparator --> bs --> downshift --> logic
+                                              (front end, banks)      | code, done,
+                                                                      | bitstream
+    logic (SystemVerilog, d_cosim) --> chop, rst_int_n, test_q --> upshift
+
+## 2 Results
+
+Every figure below names the run that made it. The sign-off runs are
+`signoff sim signoff/scitherm.toml BENCH --corner CORNER` on the schematics
+(no block is drawn yet). Rows that are not met stand in `signoff/pending`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| ota_phase_margin (both integrators) | >= 55 deg | 88.2 | 88.0 | 88.2 | bench stability |
+| cmfb_phase_margin (both integrators) | >= 45 deg | 89.4 | 90.2 | 88.9 | bench stability |
+| OTA DC gain | >= 80 dB (budget) | 88.0 | 87.9 | 87.7 | bench stability |
+| reference_startup | <= 100 us | 0 | 0 | 0 | bench startup |
+| conversion_monotonic_tt and every conversion row | see limits | not obtained | not obtained | not obtained | benches sweep, conversion, test_mode |
+
+The whole-circuit transient does not complete yet: it stops with
+'timestep too small' at an npn13G2 of the front end within the first
+microseconds to milliseconds of a conversion, so no code has been obtained.
+The cause and every attempt are recorded in `doc/design_notes.rst`, and each
+conversion row stands in `signoff/pending` with that reason.
+
+The front-end bench gives dVBE = 42.6 mV and VBE = 592 mV at tt and 27 C
+(bench frontend), dVBE rising 0.149 mV/K and VBE + 11 dVBE between 1.058 V
+and 1.063 V from -20 C to 85 C.
+
+## 3 Repository
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf cells (xschem schematics), netlisted by `make netlist` |
+| spice/ | core, modulator and top level in hand-written SPICE |
+| rtl/ | conversion control and CoI filter (SystemVerilog) |
+| benches/ | ngspice testbenches |
+| scripts/ | conversion runner and measurements (Tcl) |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | unit tests of the measurements and the logic |
+| doc/ | design review and design notes |
+
+## 4 Tools
+
+The project needs `signoff`, the project's sign-off command, which is
+installed on the machine and judges every row. Only its last line
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
+pending list. It also needs ngspice 45 with the d_cosim and Icarus
+(ivlng) support, Icarus Verilog, xschem and the IHP SG13G2 PDK under
+`$PDK_ROOT`, all of which come with the chip machine image, and Tcl 8.6
+with tcllib from Debian.
+
+## 5 Use
+
+Two commands do all the set-up on a fresh machine:
+
+    bash .ci/run              # installs, builds, runs the tests and signoff run
+    bash .ci/run conversion   # installs, builds and runs one conversion at tt
+
+`make test` is the test command: it builds every netlist and the logic
+image, runs the unit tests (`tclsh tests/run.tcl`) and `signoff run` on each
+configuration in `signoff/`, then prints `signoff/pending`.
+`make transfer` fits A and B from the typical sweep into
+`scripts/transfer.tcl`; it has not been run, because no conversion completes.
+
+One conversion is 1640 us of transient. Its CPU time is not known yet,
+because no conversion completes; the runs that stopped took about 5 s of CPU
+for each 10 us clock cycle.
