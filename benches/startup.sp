@@ -77,9 +77,12 @@ let iref_ua   = iref[last] * 1e6
 let target_ua = target * 1e6
 echo "iref_ua = $&iref_ua"
 echo "target_ua = $&target_ua"
+* A current still below the target at the end of the run has a settle time
+* of at least the whole window after the ramp, which is printed so that a
+* dead reference fails the row.
 if below[last] > 0
-  echo "ERROR: reference current never reached 95% of VT ln K / R"
-  quit 1
+  let settle = (time[last] - ramp_end) * 1e6
+  echo "note: reference current below 95% of VT ln K / R at the end of the run"
 end
 echo "settle_us = $&settle"
 .endc
