@@ -132,7 +132,34 @@ change and where the run stopped.
   whole circuit ran past 80 us with a stiff supply and stopped at the supply
   node at 5 us with the 2 Ohm supply resistor.
 
-The interaction of the front end with the switched core is therefore the
-cause, and ngspice names the bipolar because it is the only built-in device
-that flags non-convergence. The root cause is still being searched, so each
-conversion row stays in signoff/pending.
+- Further runs on the reduced deck with the core: ideal capacitors in place
+  of every cap_cmim (diagnostic only) stopped at 15.0 us, so the 55 mOhm
+  series resistor of the kit's capacitor is not the cause. 2 pF on each VBE
+  node stopped at 15.0 us. A Gummel-Poon bipolar with matched IS and NF in
+  place of the npn13G2 (diagnostic only) stopped at 10.3 us with the same
+  message, so the VBIC model is not the cause either. 1 GOhm from 24 floating
+  core nodes, or from s_p and s_n, to vcm stopped at 20.2 and 15.0 us, so
+  floating capacitor islands are not the cause. abstol from 3e-8 to 1e-6
+  moved the stop between 15 and 35 us. cshunt 1e-15 and 1e-16 changed
+  nothing.
+- In every aborted step the largest change is a delay stage of the clock
+  generator crossing its threshold, and the first delay node undershoots to
+  -0.21 V before it. The front end, the transistor clock generator and the
+  core each run clean without one of the others.
+
+The failing check is a junction check of the diode-connected bipolar, whose
+node is fed by 0.25 uA units and is therefore of high impedance, while a
+delay stage of the clock generator switches. Neither the bipolar model nor a
+simulator setting tried so far removes it. Each conversion row stays in
+signoff/pending until a conversion completes. The next runs are to drive the
+reduced deck from ideal phases and to give the delay stages faster
+threshold crossings (a Schmitt trigger), then to repeat the full conversion.
+
+4 Planted faults
+================
+
+One planted fault is in place. startup_gate_grounded ties the gate of the
+start-up device M23 of ptat_ref to vssa. At tt and slow_cold the reference
+then stays dead, the startup bench reads 120 us (the whole window after the
+ramp), and row reference_startup fails. At fast_hot the reference starts from
+leakage alone. The other three faults are pending with their parts.

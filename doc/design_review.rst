@@ -56,8 +56,9 @@ covers it. A run named as pending has not been made yet, for the reason given.
      - serious
      - The target is VT ln K / R of the same run, and the bench prints no
        figure when the current never reaches it.
-     - Row reference_startup (bench startup). The planted fault without the
-       start-up branch is pending.
+     - Row reference_startup (bench startup), met at tt, slow_cold and
+       fast_hot on the schematic. Planted fault startup_gate_grounded makes
+       it fail at tt and slow_cold.
    * - R5
      - The reset cycle decides on a cleared sum, and its bit with weight 160
        moves the code by up to 80 LSB.
@@ -120,9 +121,12 @@ covers it. A run named as pending has not been made yet, for the reason given.
      - serious
      - rst also ties the CMFB's fixed capacitors to their reference charge,
        so one reset cycle restores the common mode.
-     - Every conversion bench starts from a zero state after a supply ramp
-       (benches sweep, conversion and test_mode). The stopped-clock bench is
-       pending.
+     - The logic holds the integrators in reset whenever it is idle, with an
+       active-low rst_int_n, so the CMFB capacitors stay tied to their
+       reference however long the clock stops (logic test
+       tests/logic/filter_tb.sv). The power-up and stopped-clock conversion
+       benches are pending, because no whole-circuit conversion completes
+       yet.
 
 2 Cases that held
 =================

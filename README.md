@@ -47,9 +47,25 @@ microseconds to milliseconds of a conversion, so no code has been obtained.
 The cause and every attempt are recorded in `doc/design_notes.rst`, and each
 conversion row stands in `signoff/pending` with that reason.
 
-The front-end bench gives dVBE = 42.6 mV and VBE = 592 mV at tt and 27 C
-(bench frontend), dVBE rising 0.149 mV/K and VBE + 11 dVBE between 1.058 V
-and 1.063 V from -20 C to 85 C.
+The block benches below are plain decks that no row uses yet. They were run
+by hand at each corner with the corner's model lines added, and are quoted
+from those runs.
+
+| Block figure | tt | slow_cold | fast_hot | Deck |
+|---|---|---|---|---|
+| dVBE, one group from 5I to I (mV) | 42.6 | 35.7 at -20 C | 51.3 at 85 C | benches/frontend.sp |
+| VBE at I, four parallel npn13G2 (mV) | 592 | 670 | 495 | benches/frontend.sp |
+| ptat_ref plus front end supply (uA) | 2.53 | 1.93 | 3.34 | benches/frontend.sp |
+| comparator resolve, 1 mV (ns) | 3.1 | 3.2 | 3.1 | benches/comparator.sp |
+| comparator average current (nA) | 76 | 65 | 89 | benches/comparator.sp |
+| clock generator gap after phi1 (ns) | 242 | 273 | 227 | benches/clockgen.sp |
+| clock generator average current (uA) | 2.26 | 2.39 | 3.77 | benches/clockgen.sp |
+
+The clock generator's tt current is from the run after its square-up
+inverters were narrowed; its slow_cold and fast_hot currents are from the run
+before, so they read high. The stretch rows frontend_dvbe_spread and
+frontend_vbe_spread give 42.84 mV and 587.7 mV as mean plus or minus three
+sigma over the 20-sample mismatch run at tt (signoff run).
 
 ## 3 Repository
 
@@ -88,5 +104,7 @@ configuration in `signoff/`, then prints `signoff/pending`.
 `scripts/transfer.tcl`; it has not been run, because no conversion completes.
 
 One conversion is 1640 us of transient. Its CPU time is not known yet,
-because no conversion completes; the runs that stopped took about 5 s of CPU
-for each 10 us clock cycle.
+because no conversion completes. The runs that stopped took 8 to 19 s of CPU
+for each 10 us clock cycle on one thread at tt, so a conversion would take
+20 to 50 CPU minutes, against the plan's budget of 3. A whole `signoff run`
+takes about 6 minutes on 8 cores, because every conversion stops early.
