@@ -151,9 +151,15 @@ The failing check is a junction check of the diode-connected bipolar, whose
 node is fed by 0.25 uA units and is therefore of high impedance, while a
 delay stage of the clock generator switches. Neither the bipolar model nor a
 simulator setting tried so far removes it. Each conversion row stays in
-signoff/pending until a conversion completes. The next runs are to drive the
-reduced deck from ideal phases and to give the delay stages faster
-threshold crossings (a Schmitt trigger), then to repeat the full conversion.
+signoff/pending until a conversion completes. The same reduced deck driven
+from ideal bench phases with 2 ns edges, and with the clock generator's
+timing, runs clean to 200 us (diagnostic only), so the clock generator's
+delay stages are the trigger. The next runs are to give the delay stages
+faster threshold crossings (a Schmitt trigger) and to repeat the full
+conversion. A conversion that completes must also become much cheaper: the
+stopped runs took 8 to 19 s of CPU for each 10 us cycle, which makes one
+conversion 20 to 50 CPU minutes and a whole signoff run longer than CI
+allows.
 
 4 Planted faults
 ================
