@@ -64,7 +64,7 @@ test: check signoff
 
 # One conversion of the whole sensor at the typical corner
 conversion: all
-	signoff sim signoff/scitherm.toml conversion --corner tt
+	signoff sim signoff/scitherm.toml conversion --corner tt --samples 0
 
 # Datasheet constants A and B from the typical sweep
 transfer: all
