@@ -41,8 +41,7 @@ proc load_transfer {} {
 
 proc write_deck {path temp test vtp vtn} {
     set root $::root
-    set body [read [set channel [open [file join $root benches conversion_tb.spi]]]]
-    close $channel
+    set body [read_file [file join $root benches conversion_tb.spi]]
     set deck [open $path w]
     puts $deck "scitherm conversion at $temp C"
     puts $deck ".include [env_value SIGNOFF_HEADER]"

@@ -60,8 +60,13 @@ from those runs.
 | comparator average current (nA) | 76 | 65 | 89 | benches/comparator.sp |
 | clock generator gap after phi1 (ns) | 242 | 273 | 227 | benches/clockgen.sp |
 | clock generator average current (uA) | 2.26 | 2.39 | 3.77 | benches/clockgen.sp |
+| integrator core alone, CoI bit density against mu = 0.4250 over 40 cycles | 0.4244 | 0.4244 | 0.4244 | benches/core_tran.sp |
 
-The clock generator's tt current is from the run after its square-up
+The core_tran bench drives the transistor core from bench phases, with a
+behavioural decision and ideal front-end levels that stand in for the other
+blocks in that bench only; its tt figure is from
+`signoff sim signoff/scitherm.toml core_tran --corner tt`. The clock
+generator's tt current is from the run after its square-up
 inverters were narrowed; its slow_cold and fast_hot currents are from the run
 before, so they read high. The stretch rows frontend_dvbe_spread and
 frontend_vbe_spread give 42.84 mV and 587.7 mV as mean plus or minus three
