@@ -37,8 +37,9 @@ module scitherm_logic #(
     logic [1:0]            chop_phase;
 
     // Chop pattern + - - + over each group of four cycles. Each rising edge
-    // sets the sign of the cycle that it starts, and the clock generator
-    // re-times it into the gap before phi1.
+    // sends the sign of the cycle after the one that it starts: the clock
+    // generator samples it in phi1 and applies it after the next rising
+    // edge, once phi2 is low, so the sign never moves near a clock edge.
     function automatic logic chop_sign(input logic [1:0] phase);
         return (phase == 2'd1) || (phase == 2'd2);
     endfunction
@@ -74,7 +75,7 @@ module scitherm_logic #(
                         acc1       <= '0;
                         acc2       <= '0;
                         count      <= '0;
-                        chop_phase <= 2'd0;
+                        chop_phase <= 2'd1;
                         chop       <= chop_sign(2'd0);
                     end
                 end
@@ -84,8 +85,8 @@ module scitherm_logic #(
                 RESET: begin
                     state      <= RUN;
                     reset_hold <= 1'b0;
-                    chop_phase <= 2'd0;
-                    chop       <= chop_sign(2'd0);
+                    chop_phase <= chop_phase + 2'd1;
+                    chop       <= chop_sign(chop_phase);
                 end
 
                 // Edges 2 to CYCLES + 1 accumulate
@@ -94,7 +95,7 @@ module scitherm_logic #(
                     acc2       <= acc2 + 14'(acc1) + 14'(bs);
                     count      <= count + 1'b1;
                     chop_phase <= chop_phase + 2'd1;
-                    chop       <= chop_sign(chop_phase + 2'd1);
+                    chop       <= chop_sign(chop_phase);
                     if (count == COUNT_BITS'(CYCLES - 1)) begin
                         state      <= IDLE;
                         reset_hold <= 1'b1;

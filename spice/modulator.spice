@@ -2,15 +2,15 @@
 * modulator.spice  analog loop of scitherm at 3.3 V
 * ============================================================================
 
-.subckt modulator vdda vssa vtp vtn clk chop_in rst rst_b test_q test_b bs bs_b
+.subckt modulator vdda vssa vtp vtn clk chop_in rst_in test_q test_b bs bs_b
 
 * Bias and references
 Xref   vdda vssa vbp vbpc vbn vbnc vcm vocm ptat_ref
 
-* Phases
-Xclock vdda vssa clk chop_in
+* Phases, chop and the re-timed integrator reset
+Xclock vdda vssa clk chop_in rst_in
 +      phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b
-+      phis phis_b phic phic_b phiq phiq_b chop chop_b clockgen
++      phis phis_b phic phiq phiq_b chop chop_b rst rst_b clockgen
 
 * Bipolar front end and test multiplexer
 Xfront vdda vssa vbp vbpc phi1 phi2 bs bs_b vbe_p vbe_n frontend
@@ -22,6 +22,6 @@ Xcore  vdda vssa vbn vbnc vbp vbpc vcm vocm s_p s_n sum_p sum_n
 +      phis phis_b phiq phiq_b bs bs_b rst rst_b chop chop_b core
 
 * Quantizer
-Xcomp  vdda vssa sum_p sum_n phic phic_b bs bs_b comparator
+Xcomp  vdda vssa sum_p sum_n phic rst bs bs_b comparator
 
 .ends modulator

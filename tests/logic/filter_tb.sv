@@ -81,10 +81,11 @@ module filter_tb;
         check("done after edge 161", done_edges == 161);
         check("code of density one third", code == 14'(expected_code(start_edge + 1)));
         check("test not selected", test_q == 1'b0);
-        // Edges 3 to 10 start cycles 3 to 10 of the pattern + - - +
+        // Edges 3 to 10 send the signs of cycles 4 to 11 of the pattern
+        // + - - +, one cycle ahead of their use
         check("chop pattern", {chop_seen[0], chop_seen[1], chop_seen[2], chop_seen[3],
                                 chop_seen[4], chop_seen[5], chop_seen[6], chop_seen[7]}
-                               == 8'b1001_1001);
+                               == 8'b0011_0011);
 
         // The bit registered at the end of the reset cycle is dropped
         begin
