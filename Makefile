@@ -12,7 +12,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic check signoff test conversion transfer clean
+.PHONY: all netlist logic check signoff test conversion settings transfer clean
 
 all: netlist logic
 
@@ -62,15 +62,33 @@ signoff: all
 
 test: check signoff
 
-# One conversion of the whole sensor at the typical corner
+# Runner options for the conversion targets (empty: the runner's defaults),
+# for example make conversion TSTOP_US=30 JOBS=2
+TSTOP_US   ?=
+JOBS       ?=
+GRID       ?=
+RUNNER_ENV := SCITHERM_TSTOP_US=$(TSTOP_US) SCITHERM_JOBS=$(JOBS) SCITHERM_GRID=$(GRID)
+SIM_RUNS   := $(BUILD)/signoff/scitherm.sim
+
+# signoff sim prints figures only, so the run lines (cost, retries, settings)
+# are taken from the command log afterwards.
+# One conversion of the whole sensor at the typical corner, with its cost
 conversion: all
-	signoff sim signoff/scitherm.toml conversion --corner tt --samples 0
+	@$(RUNNER_ENV) signoff sim signoff/scitherm.toml conversion --corner tt --samples 0; \
+	  status=$$?; grep -h '^#' $(SIM_RUNS).conversion/spec/conversion/tt/command.log; exit $$status
+
+# Spread of the typical conversion over maximum step, reltol and method
+settings: all
+	@$(RUNNER_ENV) signoff sim signoff/scitherm.toml settings --corner tt; \
+	  status=$$?; grep -h '^#' $(SIM_RUNS).settings/spec/settings/tt/command.log; exit $$status
 
 # Datasheet constants A and B from the typical sweep
 transfer: all
-	signoff sim signoff/scitherm.toml transfer --corner tt
-	tclsh scripts/fit_transfer.tcl build/signoff/scitherm.sim.transfer/spec/transfer/tt/command.log \
-	  > $(BUILD)/transfer.tcl && mv $(BUILD)/transfer.tcl scripts/transfer.tcl
+	@$(RUNNER_ENV) signoff sim signoff/scitherm.toml transfer --corner tt; \
+	  status=$$?; grep -h '^#' $(SIM_RUNS).transfer/spec/transfer/tt/command.log; exit $$status
+	tclsh scripts/fit_transfer.tcl $(SIM_RUNS).transfer/spec/transfer/tt/command.log \
+	  > $(BUILD)/transfer.tcl
+	mv $(BUILD)/transfer.tcl scripts/transfer.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -56,34 +56,3 @@ Aout [d_chop d_rst_int_n d_test_q] [chop rst_int_n test_q] to_analog
 Aread [d_bit d_done d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 +     [bitstream done c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] readout
 .model readout dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
-
-.control
-set num_threads=1
-
-* XSPICE lowers trtol to 1 whenever an A device is present, which makes the
-* analog part about seven times slower. Restore the default of 7.
-set xtrtol=7
-
-* A relative tolerance of 1e-3 halves the run time. Its effect on the code
-* has not been compared with 1e-4 yet, because no conversion completes.
-option reltol=1e-3
-save vdd#branch done bitstream c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13
-tran 10n 1640u 0 100n
-
-* Code after done
-meas tran tdone when v(done)=0.5 rise=1
-let last = length(time) - 1
-let code = 0
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
-  let code = code + (v(c$bit)[last] gt 0.5) * 2^$bit
-end
-
-* Analog supply over the conversion, edge 0 to edge 161
-meas tran iavg avg vdd#branch from=25u to=1635u
-let iavg_ua = -iavg * 1e6
-let tdone_us = tdone * 1e6
-
-echo "tb code $&code"
-echo "tb done_us $&tdone_us"
-echo "tb iavg_ua $&iavg_ua"
-.endc

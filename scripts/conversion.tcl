@@ -2,9 +2,12 @@
 # ============================================================================
 # conversion.tcl  whole-sensor conversions for the sign-off benches
 # ============================================================================
-# Usage: tclsh scripts/conversion.tcl sweep|codes|conversion|test_mode
+# Usage: tclsh scripts/conversion.tcl sweep|codes|conversion|test_mode|settings
+#            [-tstop_us N] [-grid NAME] [-retry_grid NAME] [-jobs N]
 # Runs from the project root inside a signoff command bench, which sets
 # SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP.
+# make passes the options through signoff as SCITHERM_TSTOP_US, SCITHERM_GRID,
+# SCITHERM_RETRY_GRID and SCITHERM_JOBS.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure.tcl]
@@ -20,78 +23,111 @@ set trim_temp      27
 set sweep_temps    {-20 27 85}
 set test_ratios    {0.25 0.75}
 
+set conversion_us  1640
+set clock_source   Vclk
+
+# Weight of one LSB where no transfer constants exist yet
+set default_lsb_c  0.055
+
+# ----------------------------------------------------------------------------
+# Time grids
+# ----------------------------------------------------------------------------
+
+proc ramp_ns {step last} {
+    set values {}
+    for {set index 1} {$index * $step <= $last + 1e-9} {incr index} {
+        lappend values [format %g [expr {$index * $step}]]
+    }
+    return $values
+}
+
+# Each grid places breakpoints at offsets_ns after the start of every clk
+# edge and sets the maximum step, the method, reltol and the print step.
+# The coarse ladder completed whole ideal-phase conversions under trap.
+# The fine one keeps 50 ps steps over the first 5 ns of every edge, which
+# also completed, at two to three times the cost.
+set grids [dict create \
+    coarse [dict create \
+        offsets_ns {0.1 0.2 0.4 0.7 1 1.5 2 3 4 6 8 11 15 20 30 45} \
+        tmax_ns    1000 \
+        method     trap \
+        reltol     1e-3 \
+        tstep_ns   10] \
+    fine [dict create \
+        offsets_ns [concat [ramp_ns 0.05 5] {6 8 11 15 20 30 45}] \
+        tmax_ns    100 \
+        method     trap \
+        reltol     1e-3 \
+        tstep_ns   10]]
+
+# Settings spread: the first grid with one setting changed in each run
+set spread_settings {
+    {tmax_ns 100}
+    {tmax_ns 200}
+    {tmax_ns 500}
+    {tmax_ns 1000}
+    {tmax_ns 1500}
+    {reltol 1e-4}
+    {method gear}
+}
+
+# ----------------------------------------------------------------------------
+# Options
+# ----------------------------------------------------------------------------
+
+set default_options [dict create tstop_us $conversion_us grid coarse retry_grid fine jobs 0]
+set options $default_options
+
+proc read_options {arguments} {
+    set ::options $::default_options
+    foreach name [dict keys $::options] {
+        set variable SCITHERM_[string toupper $name]
+        if {[info exists ::env($variable)] && $::env($variable) ne ""} {
+            dict set ::options $name $::env($variable)
+        }
+    }
+    if {[llength $arguments] % 2} {
+        error "options come in pairs: $arguments"
+    }
+    foreach {flag value} $arguments {
+        set name [string range $flag 1 end]
+        if {[string index $flag 0] ne "-" || ![dict exists $::options $name]} {
+            error "unknown option $flag"
+        }
+        dict set ::options $name $value
+    }
+
+    set stop [dict get $::options tstop_us]
+    if {![string is double -strict $stop] || $stop <= 0 || $stop > $::conversion_us} {
+        error "tstop_us must lie in (0, $::conversion_us]: $stop"
+    }
+    if {![string is entier -strict [dict get $::options jobs]] || [dict get $::options jobs] < 0} {
+        error "jobs must be a count: [dict get $::options jobs]"
+    }
+    foreach name {grid retry_grid} {
+        if {![dict exists $::grids [dict get $::options $name]]} {
+            error "no grid named [dict get $::options $name]: [dict keys $::grids]"
+        }
+    }
+}
+
+proc option {name} {
+    return [dict get $::options $name]
+}
+
+proc whole_run {} {
+    return [expr {[option tstop_us] >= $::conversion_us}]
+}
+
+# ----------------------------------------------------------------------------
+# Files and environment
+# ----------------------------------------------------------------------------
+
 proc env_value {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set: run inside a signoff command bench"
     }
     return $::env($name)
-}
-
-proc load_transfer {} {
-    if {![file exists $::transfer_file]} {
-        error "no transfer constants: run make transfer"
-    }
-    uplevel #0 [list source $::transfer_file]
-    return [list $::transfer_slope $::transfer_offset]
-}
-
-# ----------------------------------------------------------------------------
-# One conversion
-# ----------------------------------------------------------------------------
-
-proc write_deck {path temp test vtp vtn} {
-    set root $::root
-    set body [read_file [file join $root benches conversion_tb.spi]]
-    set deck [open $path w]
-    puts $deck "scitherm conversion at $temp C"
-    puts $deck ".include [env_value SIGNOFF_HEADER]"
-    puts $deck ".temp $temp"
-    puts $deck ".include [env_value SIGNOFF_NETLIST]"
-    foreach level {core modulator scitherm} {
-        puts $deck ".include [file join $root spice $level.spice]"
-    }
-    puts $deck ".param tb_test=$test tb_vtp=$vtp tb_vtn=$vtn"
-    puts $deck ".model logic d_cosim simulation=\"ivlng\"\
-        sim_args=\[\"[file join $root build scitherm_logic.vvp]\"\]"
-    puts $deck $body
-    puts $deck ".end"
-    close $deck
-}
-
-# Each job is a list: name temp test vtp vtn. The jobs run in parallel, one
-# ngspice process and one folder each, and a dict of results by name comes
-# back once every job has ended.
-proc convert_all {jobs} {
-    set ::env(PDK) ihp-sg13g2
-    set script ""
-    foreach job $jobs {
-        lassign $job name temp test vtp vtn
-        set folder [file join [env_value SIGNOFF_DIR] $name]
-        file mkdir $folder
-        file delete -force [file join $folder deck.log] [file join $folder status]
-        file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-        write_deck [file join $folder deck.sp] $temp $test $vtp $vtn
-        append script "(cd '$folder' && ngspice -b deck.sp > deck.log 2>&1; echo \$? > status) &\n"
-    }
-    append script "wait\n"
-    exec sh -c $script
-
-    set results [dict create]
-    foreach job $jobs {
-        lassign $job name temp
-        set folder [file join [env_value SIGNOFF_DIR] $name]
-        set status [read_file [file join $folder status]]
-        if {[string trim $status] ne "0"} {
-            error "ngspice exited with [string trim $status] in $folder"
-        }
-        set result [measure::parse_log [read_file [file join $folder deck.log]]]
-        if {abs([dict get $result temp_c] - $temp) > 1e-6} {
-            error "simulator ran at [dict get $result temp_c] C, not $temp C"
-        }
-        puts "# $name: code [dict get $result code] at [dict get $result temp_c] C"
-        dict set results $name $result
-    }
-    return $results
 }
 
 proc read_file {path} {
@@ -104,13 +140,277 @@ proc read_file {path} {
     return $text
 }
 
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc load_transfer {} {
+    if {![file exists $::transfer_file]} {
+        error "no transfer constants: run make transfer"
+    }
+    uplevel #0 [list source $::transfer_file]
+    return [list $::transfer_slope $::transfer_offset]
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+# ngspice merges breakpoints that lie within tmax * 5e-5 of each other, so a
+# ladder finer than that would silently lose its first rungs.
+proc check_grid {grid} {
+    set offsets [dict get $grid offsets_ns]
+    set previous 0.0
+    foreach offset $offsets {
+        if {![string is double -strict $offset] || $offset <= $previous} {
+            error "ladder offsets must rise from zero: $offsets"
+        }
+        set spacing [expr {$offset - $previous}]
+        if {$spacing <= [dict get $grid tmax_ns] * 5e-5} {
+            error "ladder spacing $spacing ns is merged by ngspice at tmax [dict get $grid tmax_ns] ns"
+        }
+        set previous $offset
+    }
+    if {[dict get $grid method] ni {trap gear}} {
+        error "method must be trap or gear: [dict get $grid method]"
+    }
+    foreach name {tmax_ns reltol tstep_ns} {
+        set value [dict get $grid $name]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$name must be positive: $value"
+        }
+    }
+}
+
+proc ladder_source {body grid} {
+    set edges [measure::clock_edges $body $::clock_source]
+    set times [measure::ladder $edges [dict get $grid offsets_ns] [expr {[option tstop_us] * 1e3}]]
+    set text "* Breakpoint ladder after every clk edge, bench only. The source drives\n"
+    append text "* nothing but its own resistor.\n"
+    append text "Vladder ladder 0 PWL(0 0"
+    set count 0
+    foreach time $times {
+        if {$count % 8 == 0} {
+            append text "\n+"
+        }
+        append text " [format %.4f $time]n 0"
+        incr count
+    }
+    append text ")\nRladder ladder 0 1k\n"
+    return $text
+}
+
+proc control_section {grid} {
+    set lines {}
+    lappend lines ".control" "set num_threads=1" ""
+    lappend lines "* XSPICE lowers trtol to 1 whenever an A device is present, which makes the"
+    lappend lines "* analog part about seven times slower. Restore the default of 7."
+    lappend lines "set xtrtol=7" ""
+    lappend lines "option method=[dict get $grid method] reltol=[dict get $grid reltol]"
+    lappend lines "save vdd#branch done bitstream c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13"
+    lappend lines "tran [dict get $grid tstep_ns]n [option tstop_us]u 0 [dict get $grid tmax_ns]n"
+    lappend lines "rusage all" ""
+    lappend lines "* Time reached"
+    lappend lines "let last = length(time) - 1"
+    lappend lines "let end_us = time\[last\] * 1e6"
+    lappend lines "echo \"tb end_us \$&end_us\""
+    if {[whole_run]} {
+        lappend lines "" "* Code after done"
+        lappend lines "meas tran tdone when v(done)=0.5 rise=1"
+        lappend lines "let code = 0"
+        lappend lines "foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13"
+        lappend lines "  let code = code + (v(c\$bit)\[last\] gt 0.5) * 2^\$bit"
+        lappend lines "end" ""
+        lappend lines "* Analog supply over the conversion, edge 0 to edge 161"
+        lappend lines "meas tran iavg avg vdd#branch from=25u to=1635u"
+        lappend lines "let iavg_ua = -iavg * 1e6"
+        lappend lines "let tdone_us = tdone * 1e6" ""
+        lappend lines "echo \"tb code \$&code\""
+        lappend lines "echo \"tb done_us \$&tdone_us\""
+        lappend lines "echo \"tb iavg_ua \$&iavg_ua\""
+    }
+    lappend lines ".endc"
+    return [join $lines \n]
+}
+
+proc write_deck {path job} {
+    set root $::root
+    set body [read_file [file join $root benches conversion_tb.spi]]
+    if {[regexp -nocase -line {^\s*\.control} $body]} {
+        error "the testbench holds its own .control section: the runner writes it"
+    }
+    set grid [dict get $job grid]
+    check_grid $grid
+
+    set deck [open $path w]
+    puts $deck "scitherm conversion at [dict get $job temp] C"
+    puts $deck ".include [env_value SIGNOFF_HEADER]"
+    puts $deck ".temp [dict get $job temp]"
+    puts $deck ".include [env_value SIGNOFF_NETLIST]"
+    foreach level {core modulator scitherm} {
+        puts $deck ".include [file join $root spice $level.spice]"
+    }
+    puts $deck ".param tb_test=[dict get $job test] tb_vtp=[dict get $job vtp] tb_vtn=[dict get $job vtn]"
+    puts $deck ".model logic d_cosim simulation=\"ivlng\"\
+        sim_args=\[\"[file join $root build scitherm_logic.vvp]\"\]"
+    puts $deck $body
+    puts $deck [ladder_source $body $grid]
+    puts $deck [control_section $grid]
+    puts $deck ".end"
+    close $deck
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# A job is a dict of name, folder, temp, test, vtp, vtn, grid_name and grid.
+# Every job gets its own folder and ngspice process, at most jobs of them at
+# once (0: all), and the shell's times builtin records their CPU time.
+proc run_batch {jobs} {
+    set ::env(PDK) ihp-sg13g2
+    set scripts {}
+    foreach job $jobs {
+        set folder [file join [env_value SIGNOFF_DIR] [dict get $job folder]]
+        file mkdir $folder
+        foreach name {deck.log status cpu} {
+            file delete -force [file join $folder $name]
+        }
+        file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+        write_deck [file join $folder deck.sp] $job
+        write_file [file join $folder run.sh] \
+            "cd '$folder' || exit 1\nngspice -b deck.sp > deck.log 2>&1\necho \$? > status\ntimes > cpu\n"
+        lappend scripts [file join $folder run.sh]
+    }
+    set parallel [option jobs]
+    if {$parallel == 0} {
+        set parallel [llength $scripts]
+    }
+    exec xargs -d "\n" -P $parallel -n 1 sh << [join $scripts \n] 2>@1
+
+    set results [dict create]
+    foreach job $jobs {
+        dict set results [dict get $job name] [read_run $job]
+    }
+    return $results
+}
+
+proc read_run {job} {
+    set folder [file join [env_value SIGNOFF_DIR] [dict get $job folder]]
+    set result [dict create grid [dict get $job grid_name] folder $folder]
+    if {[catch {read_file [file join $folder deck.log]} log]} {
+        dict set result reason "no simulator log"
+        return $result
+    }
+    set status [string trim [read_file [file join $folder status]]]
+    if {[regexp {Doing analysis at TEMP = (\S+)} $log -> temp]
+            && abs($temp - [dict get $job temp]) > 1e-6} {
+        error "simulator ran at $temp C, not [dict get $job temp] C, in $folder"
+    }
+
+    set reason [measure::stop_reason $log $status [option tstop_us] [whole_run]]
+    if {![catch {measure::parse_cost $log} cost]} {
+        set result [dict merge $result $cost]
+    }
+    if {[catch {measure::parse_cpu [read_file [file join $folder cpu]]} cpu]} {
+        if {$reason eq ""} {
+            set reason "unparsed: $cpu"
+        }
+    } else {
+        dict set result cpu_s $cpu
+    }
+    if {$reason eq "" && [whole_run]} {
+        set result [dict merge $result [measure::parse_log $log]]
+    }
+    dict set result reason $reason
+    return $result
+}
+
+# One comment line a run, which signoff does not read as a figure
+proc run_line {label result} {
+    if {[dict get $result reason] ne ""} {
+        set outcome "stopped, [dict get $result reason]"
+    } elseif {[dict exists $result code]} {
+        set outcome "code [dict get $result code]"
+    } else {
+        set outcome "reached [option tstop_us] us"
+    }
+    if {[dict exists $result cpu_s]} {
+        append outcome ", cpu [format %.1f [dict get $result cpu_s]] s"
+    }
+    if {[dict exists $result accepted]} {
+        append outcome ", [dict get $result accepted] accepted,\
+            [dict get $result rejected] rejected, [dict get $result iterations] iterations"
+    } else {
+        append outcome ", counts unparsed"
+    }
+    return "# $label: $outcome"
+}
+
+proc grid_job {job grid_name} {
+    return [dict merge $job [dict create grid_name $grid_name grid [dict get $::grids $grid_name]]]
+}
+
+# Each job is a list: name temp test vtp vtn. A run that stops is run once
+# more on the retry grid, and the bench fails if that run stops too.
+proc convert_all {jobs} {
+    set first [option grid]
+    set second [option retry_grid]
+    set batch [lmap job $jobs {
+        lassign $job name temp test vtp vtn
+        grid_job [dict create name $name folder $name temp $temp test $test vtp $vtp vtn $vtn] $first
+    }]
+    set results [run_batch $batch]
+
+    set retries {}
+    foreach job $batch {
+        set name [dict get $job name]
+        set result [dict get $results $name]
+        puts [run_line "$name at [dict get $job temp] C, grid $first" $result]
+        if {[measure::next_step 1 [dict get $result reason]] eq "retry"} {
+            puts "# retry $name: [dict get $result reason], run again on grid $second"
+            lappend retries [grid_job [dict replace $job folder ${name}_retry] $second]
+        }
+    }
+    if {[llength $retries] == 0} {
+        return $results
+    }
+
+    set failures {}
+    set second_results [run_batch $retries]
+    foreach job $retries {
+        set name [dict get $job name]
+        set result [dict get $second_results $name]
+        puts [run_line "$name at [dict get $job temp] C, grid $second" $result]
+        if {[measure::next_step 2 [dict get $result reason]] eq "fail"} {
+            lappend failures "$name ([dict get $result reason])"
+        }
+        dict set results $name $result
+    }
+    if {[llength $failures] > 0} {
+        error "stopped on both grids: [join $failures {, }]"
+    }
+    return $results
+}
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
+# A short run gives no code, so its bench stops after the run lines.
+proc whole_or_exit {} {
+    if {![whole_run]} {
+        puts "# short run to [option tstop_us] us: no code, no figures"
+        exit 0
+    }
+}
+
 proc sweep_codes {} {
     set jobs [lmap temp $::sweep_temps {list sweep_$temp $temp 0 0 0}]
     set results [convert_all $jobs]
+    whole_or_exit
     set codes {}
     foreach temp $::sweep_temps {
         set result [dict get $results sweep_$temp]
@@ -135,6 +435,7 @@ proc bench_sweep {} {
 
 proc bench_conversion {} {
     set result [dict get [convert_all [list [list conversion $::trim_temp 0 0 0]]] conversion]
+    whole_or_exit
     set code [dict get $result code]
     puts "code = $code"
     lassign [load_transfer] slope offset
@@ -151,6 +452,7 @@ proc bench_test_mode {} {
         lappend jobs [list test_$ratio $temp 1 $vtp $vtn]
     }
     set results [convert_all $jobs]
+    whole_or_exit
     foreach ratio $::test_ratios {
         set code [dict get $results test_$ratio code]
         puts "code = $code"
@@ -158,12 +460,63 @@ proc bench_test_mode {} {
     }
 }
 
+proc lsb_weight {} {
+    if {[file exists $::transfer_file]} {
+        lassign [load_transfer] slope
+        return [expr {$slope / $measure::full_scale}]
+    }
+    puts "# no transfer constants: one LSB taken as $::default_lsb_c C"
+    return $::default_lsb_c
+}
+
+# The 27 C conversion once for each entry of the spread settings, with no
+# retry, since a stop is itself a result of those settings
+proc bench_settings {} {
+    set base [option grid]
+    set jobs {}
+    foreach change $::spread_settings {
+        set grid [dict merge [dict get $::grids $base] $change]
+        set name settings_[join $change _]
+        lappend jobs [dict create name $name folder $name temp $::trim_temp test 0 vtp 0 vtn 0 \
+            grid_name $base grid $grid]
+    }
+    set results [run_batch $jobs]
+
+    set codes {}
+    set stopped {}
+    foreach job $jobs {
+        set grid [dict get $job grid]
+        set label "settings tmax [dict get $grid tmax_ns] ns, reltol [dict get $grid reltol],\
+            [dict get $grid method], ladder $base"
+        set result [dict get $results [dict get $job name]]
+        puts [run_line $label $result]
+        if {[dict get $result reason] ne ""} {
+            lappend stopped [dict get $job name]
+        } elseif {[dict exists $result code]} {
+            lappend codes [dict get $result code]
+        }
+    }
+    if {[llength $stopped] > 0} {
+        error "no spread: [join $stopped {, }] stopped"
+    }
+    whole_or_exit
+
+    lassign [measure::spread $codes [lsb_weight]] lsb celsius
+    puts "spread_lsb = $lsb"
+    puts "spread_c = [format %.3f $celsius]"
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    read_options [lrange $argv 1 end]
     switch -- [lindex $argv 0] {
         sweep      { bench_sweep }
         codes      { sweep_codes }
         conversion { bench_conversion }
         test_mode  { bench_test_mode }
-        default    { puts stderr "usage: conversion.tcl sweep|codes|conversion|test_mode"; exit 2 }
+        settings   { bench_settings }
+        default {
+            puts stderr "usage: conversion.tcl sweep|codes|conversion|test_mode|settings \[-OPTION VALUE\]..."
+            exit 2
+        }
     }
 }

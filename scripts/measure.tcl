@@ -130,3 +130,180 @@ proc measure::fit_transfer {temps codes} {
     set offset [expr {($sum_y - $slope * $sum_x) / $count}]
     return [list $slope $offset]
 }
+
+# ----------------------------------------------------------------------------
+# Simulator values and the clock pin
+# ----------------------------------------------------------------------------
+
+# A SPICE number with an optional scale suffix (2n, 4.998u, 1meg)
+proc measure::spice_value {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$} $text -> number suffix]} {
+        error "not a SPICE number: $text"
+    }
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {$number * $scale}]
+}
+
+# Rising edge, falling edge and period of the clock pin in ns, from its PULSE
+# source in the testbench
+proc measure::clock_edges {text source} {
+    if {![regexp -nocase -line "^$source\\s+\\S+\\s+\\S+\\s+PULSE\\s*\\((\[^)\]*)\\)" $text -> fields]} {
+        error "no PULSE source $source in the testbench"
+    }
+    if {[llength $fields] != 7} {
+        error "PULSE of $source needs seven fields: $fields"
+    }
+    lassign [lmap field [lrange $fields 2 end] {expr {[measure::spice_value $field] * 1e9}}] \
+        delay rise fall width period
+    if {$period <= 0 || $rise + $width + $fall > $period} {
+        error "PULSE of $source has no valid period: $fields"
+    }
+    return [list $delay [expr {$delay + $rise + $width}] $period]
+}
+
+# Breakpoint times in ns: every offset after every clock edge before the stop
+proc measure::ladder {edges offsets stop} {
+    lassign $edges rising falling period
+    set times {}
+    for {set cycle 0} {$rising + $cycle * $period < $stop} {incr cycle} {
+        foreach edge [list $rising $falling] {
+            set start [expr {$edge + $cycle * $period}]
+            foreach offset $offsets {
+                set time [expr {$start + $offset}]
+                if {$time < $stop} {
+                    lappend times $time
+                }
+            }
+        }
+    }
+    return [lsort -real -unique $times]
+}
+
+# ----------------------------------------------------------------------------
+# Run cost and stops
+# ----------------------------------------------------------------------------
+
+# Counts printed by rusage all after the transient
+proc measure::parse_cost {text} {
+    set labels {
+        accepted   {Accepted timepoints}
+        rejected   {Rejected timepoints}
+        iterations {Transient iterations}
+    }
+    set cost [dict create]
+    foreach {name label} $labels {
+        set values [regexp -all -inline -line "^$label = (.*)\$" $text]
+        if {[llength $values] == 0} {
+            error "missing '$label' in simulator log"
+        }
+        if {[llength $values] > 2} {
+            error "'$label' printed more than once"
+        }
+        set value [string trim [lindex $values 1]]
+        if {![string is entier -strict $value] || $value < 0} {
+            error "garbled '$label': $value"
+        }
+        dict set cost $name $value
+    }
+    return $cost
+}
+
+# CPU seconds of the children of a shell, from its times builtin: the second
+# line holds their user and system time.
+proc measure::parse_cpu {text} {
+    set lines [split [string trim $text] \n]
+    set pattern {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$}
+    if {[llength $lines] != 2 || ![regexp $pattern [string trim [lindex $lines 1]] -> \
+            user_minutes user_seconds system_minutes system_seconds]} {
+        error "garbled CPU times: [string trim $text]"
+    }
+    return [expr {60 * ($user_minutes + $system_minutes) + $user_seconds + $system_seconds}]
+}
+
+# Why a run gave no result, or "" when it reached its stop time (and, for a
+# whole conversion, a code). status is the exit status of ngspice.
+proc measure::stop_reason {text status stop_us whole} {
+    if {[regexp -nocase {timestep too small; time = ([^,;\s]+)} $text -> time]
+            && [string is double -strict $time]} {
+        return "timestep too small at [format %.3f [expr {$time * 1e6}]] us"
+    }
+    if {[regexp -nocase {timestep too small} $text]} {
+        return "timestep too small"
+    }
+    if {![regexp -line {^tb end_us (\S+)$} $text -> end] || ![string is double -strict $end]} {
+        return "no end time"
+    }
+    if {$end < $stop_us * (1 - 1e-6)} {
+        return "ended at [format %.3f $end] us"
+    }
+    if {$whole && ![regexp -line {^tb done_us \S+$} $text]} {
+        return "no done"
+    }
+    if {$whole && [catch {measure::parse_log $text} message]} {
+        return "unparsed: $message"
+    }
+    if {[catch {measure::parse_cost $text} message]} {
+        return "unparsed: $message"
+    }
+    if {$status ne "0"} {
+        return "ngspice exited with $status"
+    }
+    return ""
+}
+
+# What follows a run: accept it, run it once more on the second grid, or
+# fail the bench
+proc measure::next_step {attempt reason} {
+    if {$reason eq ""} {
+        return accept
+    }
+    if {$attempt == 1} {
+        return retry
+    }
+    return fail
+}
+
+# Largest minus smallest code, in LSB and in C
+proc measure::spread {codes lsb_c} {
+    if {[llength $codes] < 2} {
+        error "a spread needs two or more codes"
+    }
+    foreach code $codes {
+        if {![string is entier -strict $code]} {
+            error "garbled code: $code"
+        }
+    }
+    set sorted [lsort -integer $codes]
+    set lsb [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+    return [list $lsb [expr {$lsb * $lsb_c}]]
+}
+
+# Temperatures and codes of a sweep log, in the order printed
+proc measure::parse_sweep {text} {
+    set temps {}
+    set codes {}
+    foreach line [split $text \n] {
+        if {[regexp {^temp_c = (.*)$} $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "garbled temperature: $value"
+            }
+            lappend temps $value
+        } elseif {[regexp {^code = (.*)$} $line -> value]} {
+            if {![string is entier -strict $value]} {
+                error "garbled code: $value"
+            }
+            lappend codes $value
+        }
+    }
+    if {[llength $temps] != [llength $codes] || [llength $temps] < 2} {
+        error "expected matching temperatures and codes, got [llength $temps] and [llength $codes]"
+    }
+    if {[llength [lsort -real -unique $temps]] != [llength $temps]} {
+        error "a temperature is repeated: $temps"
+    }
+    return [list $temps $codes]
+}

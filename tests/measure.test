@@ -162,4 +162,227 @@ test fit-short {one point is no fit} -body {
     measure::fit_transfer {27} {5000}
 } -returnCodes error -match glob -result {a fit needs*}
 
+# ----------------------------------------------------------------------------
+# Clock pin and breakpoint ladder
+# ----------------------------------------------------------------------------
+
+test spice-value-suffix {scale suffixes are read} -body {
+    list [measure::spice_value 4.998u] [measure::spice_value 2n] [measure::spice_value 1MEG]
+} -result {4.998e-6 2e-9 1000000.0}
+
+test spice-value-garbled {a garbled number is an error} -body {
+    measure::spice_value 4.9.98u
+} -returnCodes error -match glob -result {not a SPICE number*}
+
+test clock-edges-known {the deck's clock pin gives rising and falling edge starts} -body {
+    lmap value [measure::clock_edges \
+        "Vclk      clk_src   0 PULSE(0 {vdd_logic} 5u 2n 2n 4.998u 10u)" Vclk] {format %.3f $value}
+} -result {5000.000 10000.000 10000.000}
+
+test clock-edges-missing {a deck without the clock source is an error} -body {
+    measure::clock_edges "Vclk clk_src 0 DC 0" Vclk
+} -returnCodes error -match glob -result {no PULSE source*}
+
+test clock-edges-short {a PULSE with a missing field is an error} -body {
+    measure::clock_edges "Vclk clk_src 0 PULSE(0 1.2 5u 2n 2n 4.998u)" Vclk
+} -returnCodes error -match glob -result {PULSE of Vclk needs seven fields*}
+
+test ladder-known {offsets follow both edges of every cycle up to the stop} -body {
+    lmap time [measure::ladder {5000 10000 10000} {0.1 45} 16000] {format %.1f $time}
+} -result {5000.1 5045.0 10000.1 10045.0 15000.1 15045.0}
+
+test ladder-stop {no breakpoint lies at or after the stop} -body {
+    lmap time [measure::ladder {5000 10000 10000} {0.1 45} 10000.1] {format %.1f $time}
+} -result {5000.1 5045.0}
+
+# ----------------------------------------------------------------------------
+# Run cost, stops and retry
+# ----------------------------------------------------------------------------
+
+test cost-known {rusage counts are read} -body {
+    measure::parse_cost [read_case short_run_ok.log]
+} -result {accepted 980 rejected 187 iterations 5340}
+
+test cost-missing {a missing count is an error} -body {
+    measure::parse_cost [read_case rusage_missing.log]
+} -returnCodes error -result {missing 'Rejected timepoints' in simulator log}
+
+test cost-garbled {a garbled count is an error} -body {
+    measure::parse_cost [read_case rusage_garbled.log]
+} -returnCodes error -match glob -result {garbled 'Accepted timepoints'*}
+
+test cost-empty {an empty log has no cost} -body {
+    measure::parse_cost ""
+} -returnCodes error -match glob -result {missing*}
+
+test cpu-known {the children's user and system time add up} -body {
+    measure::parse_cpu [read_case cpu_ok.txt]
+} -result 63.75
+
+test cpu-one-line {times without the children's line is an error} -body {
+    measure::parse_cpu [read_case cpu_one_line.txt]
+} -returnCodes error -match glob -result {garbled CPU times*}
+
+test cpu-garbled {a garbled time is an error} -body {
+    measure::parse_cpu [read_case cpu_garbled.txt]
+} -returnCodes error -match glob -result {garbled CPU times*}
+
+test stop-none-short {a short run that reaches its stop time has no stop} -body {
+    measure::stop_reason [read_case short_run_ok.log] 0 30 0
+} -result {}
+
+test stop-none-whole {a whole conversion with a code has no stop} -body {
+    measure::stop_reason [read_case conversion_whole.log] 0 1640 1
+} -result {}
+
+test stop-timestep {timestep too small is a stop at its time} -body {
+    measure::stop_reason [read_case run_timestep.log] 1 30 0
+} -result {timestep too small at 5.040 us}
+
+test stop-ended-early {a run that ends before its stop time is a stop} -body {
+    measure::stop_reason [read_case run_ended_early.log] 0 30 0
+} -result {ended at 12.500 us}
+
+test stop-no-done {a whole conversion without done is a stop} -body {
+    measure::stop_reason [read_case conversion_no_done.log] 1 1640 1
+} -result {no done}
+
+test stop-garbled-code {an unparsed code is a stop} -body {
+    measure::stop_reason [read_case conversion_whole_garbled.log] 0 1640 1
+} -result {unparsed: garbled value for code: 61x9}
+
+test stop-short-log-whole {a short run's log is no whole conversion} -body {
+    measure::stop_reason [read_case short_run_ok.log] 0 1640 1
+} -result {ended at 30.000 us}
+
+test stop-no-cost {a log without rusage counts is a stop} -body {
+    measure::stop_reason "tb end_us 30" 0 30 0
+} -returnCodes ok -match glob -result {unparsed: missing 'Accepted timepoints'*}
+
+test stop-exit-status {a failed exit with a clean log is a stop} -body {
+    measure::stop_reason [read_case short_run_ok.log] 1 30 0
+} -result {ngspice exited with 1}
+
+test stop-empty {an empty log is a stop} -body {
+    measure::stop_reason "" 0 30 0
+} -result {no end time}
+
+test retry-accept {a clean run is accepted at either attempt} -body {
+    list [measure::next_step 1 ""] [measure::next_step 2 ""]
+} -result {accept accept}
+
+test retry-once {a first stop is retried, a second one fails} -body {
+    list [measure::next_step 1 "no done"] [measure::next_step 2 "no done"] [measure::next_step 3 "no done"]
+} -result {retry fail fail}
+
+# ----------------------------------------------------------------------------
+# Settings spread
+# ----------------------------------------------------------------------------
+
+test spread-known {17 LSB at 0.055 C} -body {
+    lassign [measure::spread {6119 6108 6102} 0.055] lsb celsius
+    list $lsb [format %.3f $celsius]
+} -result {17 0.935}
+
+test spread-order-high-first {the spread does not depend on order, largest first} -body {
+    lindex [measure::spread {6119 6102 6110} 0.055] 0
+} -result 17
+
+test spread-order-low-first {the spread does not depend on order, smallest first} -body {
+    lindex [measure::spread {6102 6119 6110} 0.055] 0
+} -result 17
+
+test spread-one {one code is no spread} -body {
+    measure::spread {6119} 0.055
+} -returnCodes error -match glob -result {a spread needs*}
+
+test spread-garbled {a garbled code is an error} -body {
+    measure::spread {6119 61x0} 0.055
+} -returnCodes error -match glob -result {garbled code*}
+
+# ----------------------------------------------------------------------------
+# Sweep log and transfer fit
+# ----------------------------------------------------------------------------
+
+test sweep-known {temperatures and codes come in printed order, comments aside} -body {
+    measure::parse_sweep [read_case sweep_ok.log]
+} -result {{-20.000000 27.000000 85.000000} {4590 5520 6951}}
+
+test sweep-missing {a missing code is an error} -body {
+    measure::parse_sweep [read_case sweep_no_code.log]
+} -returnCodes error -match glob -result {expected matching*}
+
+test sweep-garbled {a garbled code is an error} -body {
+    measure::parse_sweep [read_case sweep_garbled.log]
+} -returnCodes error -result {garbled code: 69.51}
+
+set fit_script [file join $here .. scripts fit_transfer.tcl]
+
+test fit-script-known {the fit writes A and B under a generated first line} -body {
+    set lines [split [exec tclsh $fit_script [file join $here cases sweep_ok.log]] \n]
+    list [string match "# Generated by make transfer*" [lindex $lines 0]] \
+        [lsearch -inline $lines {set transfer_slope*}] [lsearch -inline $lines {set transfer_offset*}]
+} -result {1 {set transfer_slope  568.5196} {set transfer_offset -220.3559}}
+
+test fit-script-falling {codes that fall with temperature are not fitted} -body {
+    exec tclsh $fit_script [file join $here cases sweep_falling.log]
+} -returnCodes error -match glob -result {*do not rise*}
+
+test fit-script-missing {a sweep without a code is not fitted} -body {
+    exec tclsh $fit_script [file join $here cases sweep_no_code.log]
+} -returnCodes error -match glob -result {*expected matching*}
+
+test fit-script-no-file {a missing log is not fitted} -body {
+    exec tclsh $fit_script [file join $here cases no_such.log]
+} -returnCodes error -match glob -result {*no_such.log*}
+
+# ----------------------------------------------------------------------------
+# Runner grids and control section
+# ----------------------------------------------------------------------------
+
+source [file join $here .. scripts conversion.tcl]
+foreach variable [array names env SCITHERM_*] {
+    unset env($variable)
+}
+
+test grids-valid {every named grid passes its own check} -body {
+    foreach name [dict keys $grids] {
+        check_grid [dict get $grids $name]
+    }
+    dict keys $grids
+} -result {coarse fine}
+
+test grid-merged-rungs {a ladder finer than ngspice keeps at that tmax is an error} -body {
+    check_grid [dict replace [dict get $grids coarse] tmax_ns 2000]
+} -returnCodes error -match glob -result {ladder spacing 0.1 ns is merged*}
+
+test grid-method {an unknown method is an error} -body {
+    check_grid [dict replace [dict get $grids coarse] method euler]
+} -returnCodes error -match glob -result {method must be trap or gear*}
+
+test grid-falling-offsets {offsets out of order are an error} -body {
+    check_grid [dict replace [dict get $grids coarse] offsets_ns {0.1 0.4 0.2}]
+} -returnCodes error -match glob -result {ladder offsets must rise*}
+
+test control-short {a short run sets the grid and measures no code} -body {
+    read_options {-tstop_us 30}
+    set text [control_section [dict get $grids coarse]]
+    list [regexp -line {^tran 10n 30u 0 1000n$} $text] [regexp -line {^option method=trap reltol=1e-3$} $text] \
+        [regexp {tb code} $text]
+} -result {1 1 0}
+
+test control-whole {a whole conversion measures code, done and current} -body {
+    read_options {}
+    set text [control_section [dict get $grids fine]]
+    list [regexp -line {^tran 10n 1640u 0 100n$} $text] [regexp -all {echo "tb } $text]
+} -result {1 4}
+
+test options-unknown {an unknown runner option is an error} -body {
+    read_options {-tmax 1u}
+} -returnCodes error -result {unknown option -tmax}
+
+test options-long-stop {a stop time past one conversion is an error} -body {
+    read_options {-tstop_us 2000}
+} -returnCodes error -match glob -result {tstop_us must lie*}
+
 cleanupTests
