@@ -62,16 +62,15 @@ signoff: all
 
 test: check signoff
 
-# Runner options for the conversion targets (empty: the runner's defaults),
-# for example make conversion TSTOP_US=30 JOBS=2
+# Runner options of the conversion targets, empty for the runner's defaults
+# (make conversion TSTOP_US=30 JOBS=2). signoff sim prints figures only, so
+# the run lines with cost, retries and settings are shown from its command log.
 TSTOP_US   ?=
 JOBS       ?=
 GRID       ?=
 RUNNER_ENV := SCITHERM_TSTOP_US=$(TSTOP_US) SCITHERM_JOBS=$(JOBS) SCITHERM_GRID=$(GRID)
 SIM_RUNS   := $(BUILD)/signoff/scitherm.sim
 
-# signoff sim prints figures only, so the run lines (cost, retries, settings)
-# are taken from the command log afterwards.
 # One conversion of the whole sensor at the typical corner, with its cost
 conversion: all
 	@$(RUNNER_ENV) signoff sim signoff/scitherm.toml conversion --corner tt --samples 0; \

@@ -506,17 +506,27 @@ proc bench_settings {} {
     puts "spread_c = [format %.3f $celsius]"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    read_options [lrange $argv 1 end]
-    switch -- [lindex $argv 0] {
+proc main {arguments} {
+    set benches {sweep codes conversion test_mode settings}
+    set bench [lindex $arguments 0]
+    if {$bench ni $benches} {
+        puts stderr "usage: conversion.tcl [join $benches |] \[-OPTION VALUE\]..."
+        exit 2
+    }
+    read_options [lrange $arguments 1 end]
+    switch -- $bench {
         sweep      { bench_sweep }
         codes      { sweep_codes }
         conversion { bench_conversion }
         test_mode  { bench_test_mode }
         settings   { bench_settings }
-        default {
-            puts stderr "usage: conversion.tcl sweep|codes|conversion|test_mode|settings \[-OPTION VALUE\]..."
-            exit 2
-        }
+    }
+}
+
+# Errors end the bench with their message alone, so that signoff quotes it.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "conversion.tcl: $message"
+        exit 1
     }
 }
