@@ -75,6 +75,7 @@ set spread_settings {
 # Options
 # ----------------------------------------------------------------------------
 
+# jobs 0 runs every conversion of a bench at once
 set default_options [dict create tstop_us $conversion_us grid coarse retry_grid fine jobs 0]
 set options $default_options
 
