@@ -12,7 +12,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic check signoff test conversion settings transfer clean
+.PHONY: all netlist logic check signoff test conversion settings transfer grid clean
 
 all: netlist logic
 
@@ -88,6 +88,11 @@ transfer: all
 	tclsh scripts/fit_transfer.tcl $(SIM_RUNS).transfer/spec/transfer/tt/command.log \
 	  > $(BUILD)/transfer.tcl
 	mv $(BUILD)/transfer.tcl scripts/transfer.tcl
+
+# Breakpoint ladder of the first grid for the plain decks of the clocked loop
+grid:
+	tclsh scripts/conversion.tcl grid > $(BUILD)/edge_grid.inc
+	mv $(BUILD)/edge_grid.inc benches/edge_grid.inc
 
 clean:
 	rm -rf $(BUILD)

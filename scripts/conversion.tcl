@@ -41,23 +41,29 @@ proc ramp_ns {step last} {
     return $values
 }
 
-# Each grid places breakpoints at offsets_ns after the start of every clk
-# edge and sets the maximum step, the method, reltol and the print step.
-# The coarse ladder completed whole ideal-phase conversions under trap.
-# The fine one keeps 50 ps steps over the first 5 ns of every edge, which
-# also completed, at two to three times the cost.
+# Each grid places breakpoints at rise_ns after the start of every rising
+# clk edge and at fall_ns after every falling one, and sets the maximum
+# step, the method, reltol, chgtol and the print step. Every fast edge of
+# the circuit lies inside these windows: the rising one ends with phi1 at
+# about 10 ns, the falling one with phi2 at about 18 ns. The step after a
+# breakpoint starts at a tenth of the spacing and may double twice before
+# the next, so the spacing sets the longest step over the window.
 set grids [dict create \
-    coarse [dict create \
-        offsets_ns {0.1 0.2 0.4 0.7 1 1.5 2 3 4 6 8 11 15 20 30 45} \
+    standard [dict create \
+        rise_ns    [concat [ramp_ns 0.7 11.2] {12.5 15 19 25}] \
+        fall_ns    [concat [ramp_ns 0.7 19.6] {21 23 26 32}] \
         tmax_ns    1000 \
         method     trap \
         reltol     1e-3 \
+        chgtol     1e-13 \
         tstep_ns   10] \
     fine [dict create \
-        offsets_ns [concat [ramp_ns 0.05 5] {6 8 11 15 20 30 45}] \
-        tmax_ns    100 \
+        rise_ns    [concat [ramp_ns 0.4 12.8] {14 16 20 26}] \
+        fall_ns    [concat [ramp_ns 0.4 20.8] {22 24 27 32}] \
+        tmax_ns    500 \
         method     trap \
         reltol     1e-3 \
+        chgtol     1e-13 \
         tstep_ns   10]]
 
 # Settings spread: the first grid with one setting changed in each run
@@ -76,7 +82,7 @@ set spread_settings {
 # ----------------------------------------------------------------------------
 
 # jobs 0 runs every conversion of a bench at once
-set default_options [dict create tstop_us $conversion_us grid coarse retry_grid fine jobs 0]
+set default_options [dict create tstop_us $conversion_us grid standard retry_grid fine jobs 0]
 set options $default_options
 
 proc read_options {arguments} {
@@ -162,22 +168,25 @@ proc load_transfer {} {
 # ngspice merges breakpoints that lie within tmax * 5e-5 of each other, so a
 # ladder finer than that would silently lose its first rungs.
 proc check_grid {grid} {
-    set offsets [dict get $grid offsets_ns]
-    set previous 0.0
-    foreach offset $offsets {
-        if {![string is double -strict $offset] || $offset <= $previous} {
-            error "ladder offsets must rise from zero: $offsets"
+    foreach side {rise_ns fall_ns} {
+        set offsets [dict get $grid $side]
+        set previous 0.0
+        foreach offset $offsets {
+            if {![string is double -strict $offset] || $offset <= $previous} {
+                error "ladder offsets must rise from zero: $offsets"
+            }
+            set spacing [expr {$offset - $previous}]
+            if {$spacing <= [dict get $grid tmax_ns] * 5e-5} {
+                error "ladder spacing $spacing ns is merged by ngspice at tmax [dict get $grid tmax_ns] ns"
+            }
+            set previous $offset
         }
-        set spacing [expr {$offset - $previous}]
-        if {$spacing <= [dict get $grid tmax_ns] * 5e-5} {
-            error "ladder spacing $spacing ns is merged by ngspice at tmax [dict get $grid tmax_ns] ns"
-        }
-        set previous $offset
     }
+    measure::ladder_pulses {5000 10000 10000} [dict get $grid rise_ns] [dict get $grid fall_ns]
     if {[dict get $grid method] ni {trap gear}} {
         error "method must be trap or gear: [dict get $grid method]"
     }
-    foreach name {tmax_ns reltol tstep_ns} {
+    foreach name {tmax_ns reltol chgtol tstep_ns} {
         set value [dict get $grid $name]
         if {![string is double -strict $value] || $value <= 0} {
             error "$name must be positive: $value"
@@ -187,19 +196,18 @@ proc check_grid {grid} {
 
 proc ladder_source {body grid} {
     set edges [measure::clock_edges $body $::clock_source]
-    set times [measure::ladder $edges [dict get $grid offsets_ns] [expr {[option tstop_us] * 1e3}]]
-    set text "* Breakpoint ladder after every clk edge, bench only. The source drives\n"
-    append text "* nothing but its own resistor.\n"
-    append text "Vladder ladder 0 PWL(0 0"
-    set count 0
-    foreach time $times {
-        if {$count % 8 == 0} {
-            append text "\n+"
-        }
-        append text " [format %.4f $time]n 0"
-        incr count
+    set pulses [measure::ladder_pulses $edges [dict get $grid rise_ns] [dict get $grid fall_ns]]
+    set text "* Breakpoint ladder after every clk edge, bench only. The sources drive\n"
+    append text "* nothing but their own resistor.\n"
+    set node 0
+    foreach pulse $pulses {
+        lassign $pulse delay rise width fall period
+        set next [expr {$node + 1}]
+        append text [format "Vgrid%-3d grid%d %s PULSE(0 1 %.4fn %.4fn %.4fn %.4fn %.4fn)\n" \
+            $next $next [expr {$node ? "grid$node" : "0"}] $delay $rise $width $fall $period]
+        set node $next
     }
-    append text ")\nRladder ladder 0 1k\n"
+    append text "Rgrid    grid$node 0 1k\n"
     return $text
 }
 
@@ -209,7 +217,7 @@ proc control_section {grid} {
     lappend lines "* XSPICE lowers trtol to 1 whenever an A device is present, which makes the"
     lappend lines "* analog part about seven times slower. Restore the default of 7."
     lappend lines "set xtrtol=7" ""
-    lappend lines "option method=[dict get $grid method] reltol=[dict get $grid reltol]"
+    lappend lines "option method=[dict get $grid method] reltol=[dict get $grid reltol] chgtol=[dict get $grid chgtol]"
     lappend lines "save vdd#branch done bitstream c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13"
     lappend lines "tran [dict get $grid tstep_ns]n [option tstop_us]u 0 [dict get $grid tmax_ns]n"
     lappend lines "rusage all" ""
@@ -507,8 +515,20 @@ proc bench_settings {} {
     puts "spread_c = [format %.3f $celsius]"
 }
 
+# The first grid's ladder for the plain decks that run the clocked loop
+proc grid_include {} {
+    set grid [dict get $::grids [option grid]]
+    check_grid $grid
+    set body [read_file [file join $::root benches conversion_tb.spi]]
+    set text "* Generated by make grid from the [option grid] grid of scripts/conversion.tcl.\n"
+    append text "* Use it at tmax [dict get $grid tmax_ns]n, [dict get $grid method],\
+        reltol [dict get $grid reltol] and chgtol [dict get $grid chgtol].\n"
+    append text [ladder_source $body $grid]
+    return $text
+}
+
 proc main {arguments} {
-    set benches {sweep codes conversion test_mode settings}
+    set benches {sweep codes conversion test_mode settings grid}
     set bench [lindex $arguments 0]
     if {$bench ni $benches} {
         puts stderr "usage: conversion.tcl [join $benches |] \[-OPTION VALUE\]..."
@@ -521,6 +541,7 @@ proc main {arguments} {
         conversion { bench_conversion }
         test_mode  { bench_test_mode }
         settings   { bench_settings }
+        grid       { puts -nonewline [grid_include] }
     }
 }
 

@@ -165,22 +165,28 @@ proc measure::clock_edges {text source} {
     return [list $delay [expr {$delay + $rise + $width}] $period]
 }
 
-# Breakpoint times in ns: every offset after every clock edge before the stop
-proc measure::ladder {edges offsets stop} {
+# Breakpoint ladder as periodic PULSE sources: each takes four offsets after
+# one kind of clk edge and puts a breakpoint on every corner, once a period.
+# Returns one list a source of delay, rise, width, fall and period in ns.
+proc measure::ladder_pulses {edges rise_offsets fall_offsets} {
     lassign $edges rising falling period
-    set times {}
-    for {set cycle 0} {$rising + $cycle * $period < $stop} {incr cycle} {
-        foreach edge [list $rising $falling] {
-            set start [expr {$edge + $cycle * $period}]
-            foreach offset $offsets {
-                set time [expr {$start + $offset}]
-                if {$time < $stop} {
-                    lappend times $time
-                }
+    set pulses {}
+    foreach edge [list $rising $falling] offsets [list $rise_offsets $fall_offsets] {
+        if {[llength $offsets] % 4} {
+            error "a ladder side needs a multiple of four offsets: $offsets"
+        }
+        foreach {first second third fourth} $offsets {
+            if {!($first > 0 && $second > $first && $third > $second && $fourth > $third)} {
+                error "ladder offsets must rise from zero: $offsets"
             }
+            if {$fourth >= $period / 2} {
+                error "ladder offset $fourth ns reaches the next clk edge"
+            }
+            lappend pulses [list [expr {$edge + $first}] [expr {$second - $first}] \
+                [expr {$third - $second}] [expr {$fourth - $third}] $period]
         }
     }
-    return [lsort -real -unique $times]
+    return $pulses
 }
 
 # ----------------------------------------------------------------------------

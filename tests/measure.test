@@ -187,13 +187,29 @@ test clock-edges-short {a PULSE with a missing field is an error} -body {
     measure::clock_edges "Vclk clk_src 0 PULSE(0 1.2 5u 2n 2n 4.998u)" Vclk
 } -returnCodes error -match glob -result {PULSE of Vclk needs seven fields*}
 
-test ladder-known {offsets follow both edges of every cycle up to the stop} -body {
-    lmap time [measure::ladder {5000 10000 10000} {0.1 45} 16000] {format %.1f $time}
-} -result {5000.1 5045.0 10000.1 10045.0 15000.1 15045.0}
+test ladder-known {four offsets after each kind of edge make one periodic source} -body {
+    lmap pulse [measure::ladder_pulses {5000 10000 10000} {0.1 0.3 0.6 1} {0.2 0.5 0.9 2}] {
+        lmap value $pulse {format %.1f $value}
+    }
+} -result {{5000.1 0.2 0.3 0.4 10000.0} {10000.2 0.3 0.4 1.1 10000.0}}
 
-test ladder-stop {no breakpoint lies at or after the stop} -body {
-    lmap time [measure::ladder {5000 10000 10000} {0.1 45} 10000.1] {format %.1f $time}
-} -result {5000.1 5045.0}
+test ladder-swapped-edges {rising offsets never follow a falling edge} -body {
+    lmap pulse [measure::ladder_pulses {5000 10000 10000} {0.2 0.5 0.9 2} {0.1 0.3 0.6 1}] {
+        format %.1f [lindex $pulse 0]
+    }
+} -result {5000.2 10000.1}
+
+test ladder-count {a side whose offsets do not fill whole sources is an error} -body {
+    measure::ladder_pulses {5000 10000 10000} {0.1 0.3 0.6} {0.1 0.3 0.6 1}
+} -returnCodes error -match glob -result {a ladder side needs a multiple of four*}
+
+test ladder-order {offsets out of order within a source are an error} -body {
+    measure::ladder_pulses {5000 10000 10000} {0.1 0.3 0.6 1} {0.1 0.6 0.3 1}
+} -returnCodes error -match glob -result {ladder offsets must rise*}
+
+test ladder-reach {an offset that reaches the next edge is an error} -body {
+    measure::ladder_pulses {5000 10000 10000} {0.1 0.3 0.6 5000} {0.1 0.3 0.6 1}
+} -returnCodes error -match glob -result {ladder offset 5000 ns reaches*}
 
 # ----------------------------------------------------------------------------
 # Run cost, stops and retry
@@ -350,32 +366,41 @@ test grids-valid {every named grid passes its own check} -body {
         check_grid [dict get $grids $name]
     }
     dict keys $grids
-} -result {coarse fine}
+} -result {standard fine}
 
 test grid-merged-rungs {a ladder finer than ngspice keeps at that tmax is an error} -body {
-    check_grid [dict replace [dict get $grids coarse] tmax_ns 2000]
-} -returnCodes error -match glob -result {ladder spacing 0.1 ns is merged*}
+    check_grid [dict replace [dict get $grids standard] tmax_ns 2000 fall_ns {0.05 1}]
+} -returnCodes error -match glob -result {ladder spacing 0.05 ns is merged*}
 
 test grid-method {an unknown method is an error} -body {
-    check_grid [dict replace [dict get $grids coarse] method euler]
+    check_grid [dict replace [dict get $grids standard] method euler]
 } -returnCodes error -match glob -result {method must be trap or gear*}
 
 test grid-falling-offsets {offsets out of order are an error} -body {
-    check_grid [dict replace [dict get $grids coarse] offsets_ns {0.1 0.4 0.2}]
+    check_grid [dict replace [dict get $grids standard] fall_ns {0.1 0.4 0.2}]
+} -returnCodes error -match glob -result {ladder offsets must rise*}
+
+test grid-rising-offsets {rising offsets are checked too} -body {
+    check_grid [dict replace [dict get $grids standard] rise_ns {0.1 0.4 0.2}]
 } -returnCodes error -match glob -result {ladder offsets must rise*}
 
 test control-short {a short run sets the grid and measures no code} -body {
     read_options {-tstop_us 30}
-    set text [control_section [dict get $grids coarse]]
-    list [regexp -line {^tran 10n 30u 0 1000n$} $text] [regexp -line {^option method=trap reltol=1e-3$} $text] \
+    set text [control_section [dict get $grids standard]]
+    list [regexp -line {^tran 10n 30u 0 1000n$} $text] [regexp -line {^option method=trap reltol=1e-3 chgtol=1e-13$} $text] \
         [regexp {tb code} $text]
 } -result {1 1 0}
 
 test control-whole {a whole conversion measures code, done and current} -body {
     read_options {}
     set text [control_section [dict get $grids fine]]
-    list [regexp -line {^tran 10n 1640u 0 100n$} $text] [regexp -all {echo "tb } $text]
+    list [regexp -line {^tran 10n 1640u 0 500n$} $text] [regexp -all {echo "tb } $text]
 } -result {1 4}
+
+test grid-include-current {the committed ladder of the plain decks is the generator's output} -body {
+    read_options {}
+    string equal [grid_include] [read_file [file join $here .. benches edge_grid.inc]]
+} -result 1
 
 test options-unknown {an unknown runner option is an error} -body {
     read_options {-tmax 1u}
