@@ -125,7 +125,6 @@ end
 * Small inputs, each strobed from bs = 0 and from bs = 1
 * ----------------------------------------------------------------------------
 * The strobe from the state opposite to the decision times it.
-let input_mv = vector(3)
 let decision = vector(3)
 let decide_ns = vector(3)
 let index = 0
