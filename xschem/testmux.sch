@@ -17,7 +17,7 @@ C {ipin.sym} -400 -240 0 0 {name=p9 lab=swap_b}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=s_p}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=s_n}
 T {Switches} 0 -560 0 0 0.3 0.3 {}
-T {Every signal here stays below 1.2 V, where an NMOS alone has more than 1 V of overdrive at 3.0 V, so no PMOS half is needed.} 0 -520 0 0 0.2 0.2 {}
+T {Every signal here stays below 1.2 V, which an NMOS alone passes at 3.0 V and -20 C, so no PMOS half is needed.} 0 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=M1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vbe_p}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=test_b}
