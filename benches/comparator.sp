@@ -14,11 +14,11 @@ Vlogic   vdd_logic  0  {vdd_logic}
 * ----------------------------------------------------------------------------
 * Strobe, 8 ns wide with 1 ns edges through 2 k
 * ----------------------------------------------------------------------------
-* Twelve single strobes 1 us apart, eighty 200 ns apart on the offset ramp,
+* Twelve single strobes 1 us apart, 160 at 100 ns on the offset ramp,
 * then four at the 100 kHz clock rate for the supply current. The three
 * trains add in series.
 Vstrobe_single  strobe_1    0         PULSE(0 {vdd} 1u    1n 1n 8n 1u   12)
-Vstrobe_ramp    strobe_2    strobe_1  PULSE(0 {vdd} 13.1u 1n 1n 8n 200n 80)
+Vstrobe_ramp    strobe_2    strobe_1  PULSE(0 {vdd} 13.1u 1n 1n 8n 100n 160)
 Vstrobe_clock   strobe_src  strobe_2  PULSE(0 {vdd} 30u   1n 1n 8n 10u  4)
 Rphic           strobe_src  phic      2k
 
@@ -39,14 +39,14 @@ Rrst  rst_src  rst  2k
 * ----------------------------------------------------------------------------
 * Levels change halfway between strobes. Each small input is strobed once
 * from bs = 0 and once from bs = 1, so one of the two moves bs whatever the
-* decision. Then a ramp from -10 to 10 mV finds the offset, and the last
+* decision. Then a ramp from -25 to 25 mV finds the offset, and the last
 * four strobes alternate.
 Vdiff  diff  0  PWL(0 20m 1.5u 20m 1.501u -20m 2.5u -20m 2.501u 20m
 +                   3.5u 20m 3.501u 1m 4.5u 1m 4.501u 20m 5.5u 20m 5.501u 1m
 +                   6.5u 1m 6.501u 0 7.5u 0 7.501u 20m 8.5u 20m 8.501u 0
 +                   9.5u 0 9.501u -1m 10.5u -1m 10.501u 20m 11.5u 20m 11.501u -1m
-+                   12.5u -1m 12.501u -10m 13.0u -10m 29.0u 10m
-+                   29.5u 10m 29.501u 20m 35u 20m 35.001u -20m 45u -20m 45.001u 20m
++                   12.5u -1m 12.501u -25m 13.0u -25m 29.0u 25m
++                   29.5u 25m 29.501u 20m 35u 20m 35.001u -20m 45u -20m 45.001u 20m
 +                   55u 20m 55.001u -20m)
 Vcm    cm  0  1.1
 Esrc_p  src_p  cm  diff  0  0.5
