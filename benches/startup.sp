@@ -19,7 +19,7 @@ Rbs_b    bs_b  vdda  10k
 * Reference and its loads
 * ----------------------------------------------------------------------------
 xref  vdda 0 vbp vbpc vbn vbnc vcm vocm  ptat_ref
-xfe   vdda 0 vbp vbpc phi1 phi2 bs bs_b vbe_p vbe_n  frontend
+xfe   vdda 0 vbp vbpc phi1 phi2 bs_b vbe_p vbe_n swap swap_b frontend
 
 * OTA and comparator bias, five NMOS and five PMOS cascoded units
 xn1  nc1 vbn  0    0    sg13_hv_nmos w=1u l=10u

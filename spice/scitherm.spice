@@ -17,7 +17,7 @@ Xup_rst  vdd_logic vdda vssa rst_l  rst_hb rst_h   upshift
 Xup_chop vdd_logic vdda vssa chop_l chop_h chop_hb upshift
 Xup_test vdd_logic vdda vssa test_l test_h test_hb upshift
 
-Xloop vdda vssa vtp vtn clk_h chop_h rst_h test_h test_hb bs bs_b modulator
+Xloop vdda vssa vtp vtn clk_h chop_h rst_h test_hb bs bs_b modulator
 
 * Decision back to the logic rail
 Xdown vdd_logic vssa bs bs_logic downshift
