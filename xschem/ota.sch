@@ -5,38 +5,13 @@ V {}
 S {}
 E {}
 T {ota.sch  telescopic OTA with switched-capacitor CMFB} -400 -700 0 0 0.4 0.4 {}
-T {tail: six vbn units, 1.5 uA} -300 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MT1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail, 1.5 uA} -300 20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MT1 l=10u w=6u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} -20 100 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 130 0 0 {name=l3 lab=vssa}
 C {lab_pin.sym} 20 100 0 0 {name=l4 lab=vssa}
-T {bias unit} 40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 100 0 0 {name=MT2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 70 0 0 {name=l5 lab=tail}
-C {lab_pin.sym} 240 100 0 0 {name=l6 lab=vbn}
-C {lab_pin.sym} 280 130 0 0 {name=l7 lab=vssa}
-C {lab_pin.sym} 280 100 0 0 {name=l8 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 100 0 0 {name=MT3 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 70 0 0 {name=l9 lab=tail}
-C {lab_pin.sym} 500 100 0 0 {name=l10 lab=vbn}
-C {lab_pin.sym} 540 130 0 0 {name=l11 lab=vssa}
-C {lab_pin.sym} 540 100 0 0 {name=l12 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 100 0 0 {name=MT4 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 70 0 0 {name=l13 lab=tail}
-C {lab_pin.sym} 760 100 0 0 {name=l14 lab=vbn}
-C {lab_pin.sym} 800 130 0 0 {name=l15 lab=vssa}
-C {lab_pin.sym} 800 100 0 0 {name=l16 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 100 0 0 {name=MT5 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 70 0 0 {name=l17 lab=tail}
-C {lab_pin.sym} 1020 100 0 0 {name=l18 lab=vbn}
-C {lab_pin.sym} 1060 130 0 0 {name=l19 lab=vssa}
-C {lab_pin.sym} 1060 100 0 0 {name=l20 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 100 0 0 {name=MT6 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 70 0 0 {name=l21 lab=tail}
-C {lab_pin.sym} 1280 100 0 0 {name=l22 lab=vbn}
-C {lab_pin.sym} 1320 130 0 0 {name=l23 lab=vssa}
-C {lab_pin.sym} 1320 100 0 0 {name=l24 lab=vssa}
+T {6u/10u in six 1u fingers: six vbn units in one device, each finger as wide as the unit} 40 140 0 0 0.2 0.2 {}
 T {input pair and NMOS cascodes} -300 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 420 0 0 {name=MI1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 0 {name=l25 lab=dn1}
@@ -60,7 +35,7 @@ C {lab_pin.sym} 800 390 0 0 {name=l37 lab=outp}
 C {lab_pin.sym} 760 420 0 0 {name=l38 lab=vnc}
 C {lab_pin.sym} 800 450 0 0 {name=l39 lab=dn2}
 C {lab_pin.sym} 800 420 0 0 {name=l40 lab=vssa}
-T {PMOS cascodes and loads, three vbp units a side} -300 660 0 0 0.3 0.3 {}
+T {PMOS cascodes and loads} -300 660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 740 0 0 {name=MPC1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l41 lab=outn}
 C {lab_pin.sym} -20 740 0 0 {name=l42 lab=vpc}
@@ -72,37 +47,17 @@ C {lab_pin.sym} 280 770 0 0 {name=l45 lab=outp}
 C {lab_pin.sym} 240 740 0 0 {name=l46 lab=vpc}
 C {lab_pin.sym} 280 710 0 0 {name=l47 lab=dp2}
 C {lab_pin.sym} 280 740 0 0 {name=l48 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 740 0 0 {name=ML1 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 740 0 0 {name=ML1 l=20u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 770 0 0 {name=l49 lab=dp1}
 C {lab_pin.sym} 500 740 0 0 {name=l50 lab=cmg}
 C {lab_pin.sym} 540 710 0 0 {name=l51 lab=vdda}
 C {lab_pin.sym} 540 740 0 0 {name=l52 lab=vdda}
-T {vbp units, so vbp is the nominal CMFB control level} 560 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 740 0 0 {name=ML2 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 770 0 0 {name=l53 lab=dp1}
-C {lab_pin.sym} 760 740 0 0 {name=l54 lab=cmg}
-C {lab_pin.sym} 800 710 0 0 {name=l55 lab=vdda}
-C {lab_pin.sym} 800 740 0 0 {name=l56 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 740 0 0 {name=ML3 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 770 0 0 {name=l57 lab=dp1}
-C {lab_pin.sym} 1020 740 0 0 {name=l58 lab=cmg}
-C {lab_pin.sym} 1060 710 0 0 {name=l59 lab=vdda}
-C {lab_pin.sym} 1060 740 0 0 {name=l60 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 740 0 0 {name=ML4 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6u/20u in three 2u fingers: three vbp units in one device, so vbp stays the nominal CMFB control level} 560 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 740 0 0 {name=ML2 l=20u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 770 0 0 {name=l61 lab=dp2}
 C {lab_pin.sym} 1280 740 0 0 {name=l62 lab=cmg}
 C {lab_pin.sym} 1320 710 0 0 {name=l63 lab=vdda}
 C {lab_pin.sym} 1320 740 0 0 {name=l64 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=ML5 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 990 0 0 {name=l65 lab=dp2}
-C {lab_pin.sym} -20 960 0 0 {name=l66 lab=cmg}
-C {lab_pin.sym} 20 930 0 0 {name=l67 lab=vdda}
-C {lab_pin.sym} 20 960 0 0 {name=l68 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 960 0 0 {name=ML6 l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 990 0 0 {name=l69 lab=dp2}
-C {lab_pin.sym} 240 960 0 0 {name=l70 lab=cmg}
-C {lab_pin.sym} 280 930 0 0 {name=l71 lab=vdda}
-C {lab_pin.sym} 280 960 0 0 {name=l72 lab=vdda}
 C {sg13g2_pr/rppd.sym} 520 960 0 0 {name=RG w=0.5e-6 l=2e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 930 0 0 {name=l73 lab=cmc}
 C {lab_pin.sym} 520 990 0 0 {name=l74 lab=cmg}
@@ -113,33 +68,35 @@ C {lab_pin.sym} 20 1310 0 0 {name=l75 lab=nbp}
 C {lab_pin.sym} -20 1280 0 0 {name=l76 lab=vbp}
 C {lab_pin.sym} 20 1250 0 0 {name=l77 lab=vdda}
 C {lab_pin.sym} 20 1280 0 0 {name=l78 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 1280 0 0 {name=MB2 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 1280 0 0 {name=MB2 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1310 0 0 {name=l79 lab=vnc}
 C {lab_pin.sym} 240 1280 0 0 {name=l80 lab=vbpc}
 C {lab_pin.sym} 280 1250 0 0 {name=l81 lab=nbp}
 C {lab_pin.sym} 280 1280 0 0 {name=l82 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 1280 0 0 {name=MF l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {8u/1u: low VSG, so MB1 keeps 0.1 V of saturation margin at slow_cold} 300 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1280 0 0 {name=MF l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1310 0 0 {name=l83 lab=vssa}
 C {lab_pin.sym} 500 1280 0 0 {name=l84 lab=tail}
 C {lab_pin.sym} 540 1250 0 0 {name=l85 lab=vnc}
 C {lab_pin.sym} 540 1280 0 0 {name=l86 lab=vnc}
-T {follower from the tail keeps the input pair Vds near 0.5 V at every corner} 560 1320 0 0 0.2 0.2 {}
+T {1u/20u follower from the tail: input pair Vds 0.35 to 0.45 V, so the NMOS cascodes keep 0.3 V below the output swing} 560 1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1280 0 0 {name=MB3 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1250 0 0 {name=l87 lab=nbn}
 C {lab_pin.sym} 760 1280 0 0 {name=l88 lab=vbn}
 C {lab_pin.sym} 800 1310 0 0 {name=l89 lab=vssa}
 C {lab_pin.sym} 800 1280 0 0 {name=l90 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1280 0 0 {name=MB4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1280 0 0 {name=MB4 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1250 0 0 {name=l91 lab=vpc}
 C {lab_pin.sym} 1020 1280 0 0 {name=l92 lab=vbnc}
 C {lab_pin.sym} 1060 1310 0 0 {name=l93 lab=nbn}
 C {lab_pin.sym} 1060 1280 0 0 {name=l94 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1280 0 0 {name=MD l=20u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {20u/1u: low VGS lifts nbn, so MB3 keeps 0.1 V of saturation margin at slow_cold} 1060 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1280 0 0 {name=MD l=30u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1310 0 0 {name=l95 lab=vpc}
 C {lab_pin.sym} 1280 1280 0 0 {name=l96 lab=vpc}
 C {lab_pin.sym} 1320 1250 0 0 {name=l97 lab=vdda}
 C {lab_pin.sym} 1320 1280 0 0 {name=l98 lab=vdda}
-T {1u/20u: leaves about 0.35 V across the loads} 1340 1320 0 0 0.2 0.2 {}
+T {1u/30u: leaves 0.37 to 0.44 V across the loads, at least 135 mV above their VDSAT} 1340 1320 0 0 0.2 0.2 {}
 T {CMFB fixed capacitors} -300 1520 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CC1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 {name=l99 lab=cmc}
@@ -163,21 +120,12 @@ C {sg13g2_pr/cap_cmim.sym} 780 1920 0 0 {name=CS4 model=cap_cmim w=5e-6 l=5e-6 m
 C {lab_pin.sym} 780 1890 0 0 {name=l109 lab=sb_n2}
 C {lab_pin.sym} 780 1950 0 0 {name=l110 lab=sb_n1}
 T {CMFB switches} -300 2160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2240 0 0 {name=MNS1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2210 0 0 {name=l111 lab=sa_p1}
-C {lab_pin.sym} -20 2240 0 0 {name=l112 lab=phi1}
-C {lab_pin.sym} 20 2270 0 0 {name=l113 lab=vocm}
-C {lab_pin.sym} 20 2240 0 0 {name=l114 lab=vssa}
+T {PMOS alone where the node sits at vocm, vbp or cmc (1.8 V and up at every corner), transmission gates on the outputs} -300 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 2240 0 0 {name=MPS1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 2270 0 0 {name=l115 lab=sa_p1}
 C {lab_pin.sym} 240 2240 0 0 {name=l116 lab=phi1_b}
 C {lab_pin.sym} 280 2210 0 0 {name=l117 lab=vocm}
 C {lab_pin.sym} 280 2240 0 0 {name=l118 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 2240 0 0 {name=MNS2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2210 0 0 {name=l119 lab=sa_p2}
-C {lab_pin.sym} 500 2240 0 0 {name=l120 lab=phi1}
-C {lab_pin.sym} 540 2270 0 0 {name=l121 lab=vbp}
-C {lab_pin.sym} 540 2240 0 0 {name=l122 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 2240 0 0 {name=MPS2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 2270 0 0 {name=l123 lab=sa_p2}
 C {lab_pin.sym} 760 2240 0 0 {name=l124 lab=phi1_b}
@@ -193,31 +141,16 @@ C {lab_pin.sym} 1320 2270 0 0 {name=l131 lab=sa_p1}
 C {lab_pin.sym} 1280 2240 0 0 {name=l132 lab=phi2_b}
 C {lab_pin.sym} 1320 2210 0 0 {name=l133 lab=outp}
 C {lab_pin.sym} 1320 2240 0 0 {name=l134 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2460 0 0 {name=MNS4 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2430 0 0 {name=l135 lab=sa_p2}
-C {lab_pin.sym} -20 2460 0 0 {name=l136 lab=phi2}
-C {lab_pin.sym} 20 2490 0 0 {name=l137 lab=cmc}
-C {lab_pin.sym} 20 2460 0 0 {name=l138 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 2460 0 0 {name=MPS4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 2490 0 0 {name=l139 lab=sa_p2}
 C {lab_pin.sym} 240 2460 0 0 {name=l140 lab=phi2_b}
 C {lab_pin.sym} 280 2430 0 0 {name=l141 lab=cmc}
 C {lab_pin.sym} 280 2460 0 0 {name=l142 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 2460 0 0 {name=MNS5 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2430 0 0 {name=l143 lab=sa_n1}
-C {lab_pin.sym} 500 2460 0 0 {name=l144 lab=phi1}
-C {lab_pin.sym} 540 2490 0 0 {name=l145 lab=vocm}
-C {lab_pin.sym} 540 2460 0 0 {name=l146 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 2460 0 0 {name=MPS5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 2490 0 0 {name=l147 lab=sa_n1}
 C {lab_pin.sym} 760 2460 0 0 {name=l148 lab=phi1_b}
 C {lab_pin.sym} 800 2430 0 0 {name=l149 lab=vocm}
 C {lab_pin.sym} 800 2460 0 0 {name=l150 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2460 0 0 {name=MNS6 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2430 0 0 {name=l151 lab=sa_n2}
-C {lab_pin.sym} 1020 2460 0 0 {name=l152 lab=phi1}
-C {lab_pin.sym} 1060 2490 0 0 {name=l153 lab=vbp}
-C {lab_pin.sym} 1060 2460 0 0 {name=l154 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 2460 0 0 {name=MPS6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 2490 0 0 {name=l155 lab=sa_n2}
 C {lab_pin.sym} 1280 2460 0 0 {name=l156 lab=phi1_b}
@@ -233,31 +166,16 @@ C {lab_pin.sym} 280 2710 0 0 {name=l163 lab=sa_n1}
 C {lab_pin.sym} 240 2680 0 0 {name=l164 lab=phi2_b}
 C {lab_pin.sym} 280 2650 0 0 {name=l165 lab=outn}
 C {lab_pin.sym} 280 2680 0 0 {name=l166 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 2680 0 0 {name=MNS8 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2650 0 0 {name=l167 lab=sa_n2}
-C {lab_pin.sym} 500 2680 0 0 {name=l168 lab=phi2}
-C {lab_pin.sym} 540 2710 0 0 {name=l169 lab=cmc}
-C {lab_pin.sym} 540 2680 0 0 {name=l170 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 2680 0 0 {name=MPS8 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 2710 0 0 {name=l171 lab=sa_n2}
 C {lab_pin.sym} 760 2680 0 0 {name=l172 lab=phi2_b}
 C {lab_pin.sym} 800 2650 0 0 {name=l173 lab=cmc}
 C {lab_pin.sym} 800 2680 0 0 {name=l174 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2680 0 0 {name=MNS9 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2650 0 0 {name=l175 lab=sb_p1}
-C {lab_pin.sym} 1020 2680 0 0 {name=l176 lab=phi2}
-C {lab_pin.sym} 1060 2710 0 0 {name=l177 lab=vocm}
-C {lab_pin.sym} 1060 2680 0 0 {name=l178 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 2680 0 0 {name=MPS9 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 2710 0 0 {name=l179 lab=sb_p1}
 C {lab_pin.sym} 1280 2680 0 0 {name=l180 lab=phi2_b}
 C {lab_pin.sym} 1320 2650 0 0 {name=l181 lab=vocm}
 C {lab_pin.sym} 1320 2680 0 0 {name=l182 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2900 0 0 {name=MNS10 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2870 0 0 {name=l183 lab=sb_p2}
-C {lab_pin.sym} -20 2900 0 0 {name=l184 lab=phi2}
-C {lab_pin.sym} 20 2930 0 0 {name=l185 lab=vbp}
-C {lab_pin.sym} 20 2900 0 0 {name=l186 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 2900 0 0 {name=MPS10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 2930 0 0 {name=l187 lab=sb_p2}
 C {lab_pin.sym} 240 2900 0 0 {name=l188 lab=phi2_b}
@@ -273,31 +191,16 @@ C {lab_pin.sym} 800 2930 0 0 {name=l195 lab=sb_p1}
 C {lab_pin.sym} 760 2900 0 0 {name=l196 lab=phi1_b}
 C {lab_pin.sym} 800 2870 0 0 {name=l197 lab=outp}
 C {lab_pin.sym} 800 2900 0 0 {name=l198 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2900 0 0 {name=MNS12 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2870 0 0 {name=l199 lab=sb_p2}
-C {lab_pin.sym} 1020 2900 0 0 {name=l200 lab=phi1}
-C {lab_pin.sym} 1060 2930 0 0 {name=l201 lab=cmc}
-C {lab_pin.sym} 1060 2900 0 0 {name=l202 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 2900 0 0 {name=MPS12 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 2930 0 0 {name=l203 lab=sb_p2}
 C {lab_pin.sym} 1280 2900 0 0 {name=l204 lab=phi1_b}
 C {lab_pin.sym} 1320 2870 0 0 {name=l205 lab=cmc}
 C {lab_pin.sym} 1320 2900 0 0 {name=l206 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3120 0 0 {name=MNS13 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3090 0 0 {name=l207 lab=sb_n1}
-C {lab_pin.sym} -20 3120 0 0 {name=l208 lab=phi2}
-C {lab_pin.sym} 20 3150 0 0 {name=l209 lab=vocm}
-C {lab_pin.sym} 20 3120 0 0 {name=l210 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 3120 0 0 {name=MPS13 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 3150 0 0 {name=l211 lab=sb_n1}
 C {lab_pin.sym} 240 3120 0 0 {name=l212 lab=phi2_b}
 C {lab_pin.sym} 280 3090 0 0 {name=l213 lab=vocm}
 C {lab_pin.sym} 280 3120 0 0 {name=l214 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 3120 0 0 {name=MNS14 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 3090 0 0 {name=l215 lab=sb_n2}
-C {lab_pin.sym} 500 3120 0 0 {name=l216 lab=phi2}
-C {lab_pin.sym} 540 3150 0 0 {name=l217 lab=vbp}
-C {lab_pin.sym} 540 3120 0 0 {name=l218 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 3120 0 0 {name=MPS14 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 3150 0 0 {name=l219 lab=sb_n2}
 C {lab_pin.sym} 760 3120 0 0 {name=l220 lab=phi2_b}
@@ -313,47 +216,24 @@ C {lab_pin.sym} 1320 3150 0 0 {name=l227 lab=sb_n1}
 C {lab_pin.sym} 1280 3120 0 0 {name=l228 lab=phi1_b}
 C {lab_pin.sym} 1320 3090 0 0 {name=l229 lab=outn}
 C {lab_pin.sym} 1320 3120 0 0 {name=l230 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3340 0 0 {name=MNS16 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3310 0 0 {name=l231 lab=sb_n2}
-C {lab_pin.sym} -20 3340 0 0 {name=l232 lab=phi1}
-C {lab_pin.sym} 20 3370 0 0 {name=l233 lab=cmc}
-C {lab_pin.sym} 20 3340 0 0 {name=l234 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 3340 0 0 {name=MPS16 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 3370 0 0 {name=l235 lab=sb_n2}
 C {lab_pin.sym} 240 3340 0 0 {name=l236 lab=phi1_b}
 C {lab_pin.sym} 280 3310 0 0 {name=l237 lab=cmc}
 C {lab_pin.sym} 280 3340 0 0 {name=l238 lab=vdda}
-T {CMFB reset: Cc to its reference charge} -300 3580 0 0 0.3 0.3 {}
+T {reset: outputs shorted, CMFB loop left running} -300 3580 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3660 0 0 {name=MNR1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3630 0 0 {name=l239 lab=outp}
 C {lab_pin.sym} -20 3660 0 0 {name=l240 lab=rst}
-C {lab_pin.sym} 20 3690 0 0 {name=l241 lab=vocm}
+C {lab_pin.sym} 20 3690 0 0 {name=l241 lab=outn}
 C {lab_pin.sym} 20 3660 0 0 {name=l242 lab=vssa}
+T {The short carries only the differential imbalance, so no tail-to-load mismatch current reaches vocm.} 40 3700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 3660 0 0 {name=MPR1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 3690 0 0 {name=l243 lab=outp}
 C {lab_pin.sym} 240 3660 0 0 {name=l244 lab=rst_b}
-C {lab_pin.sym} 280 3630 0 0 {name=l245 lab=vocm}
+C {lab_pin.sym} 280 3630 0 0 {name=l245 lab=outn}
 C {lab_pin.sym} 280 3660 0 0 {name=l246 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 3660 0 0 {name=MNR2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 3630 0 0 {name=l247 lab=outn}
-C {lab_pin.sym} 500 3660 0 0 {name=l248 lab=rst}
-C {lab_pin.sym} 540 3690 0 0 {name=l249 lab=vocm}
-C {lab_pin.sym} 540 3660 0 0 {name=l250 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 3660 0 0 {name=MPR2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 3690 0 0 {name=l251 lab=outn}
-C {lab_pin.sym} 760 3660 0 0 {name=l252 lab=rst_b}
-C {lab_pin.sym} 800 3630 0 0 {name=l253 lab=vocm}
-C {lab_pin.sym} 800 3660 0 0 {name=l254 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3660 0 0 {name=MNR3 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 3630 0 0 {name=l255 lab=cmc}
-C {lab_pin.sym} 1020 3660 0 0 {name=l256 lab=rst}
-C {lab_pin.sym} 1060 3690 0 0 {name=l257 lab=vbp}
-C {lab_pin.sym} 1060 3660 0 0 {name=l258 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 3660 0 0 {name=MPR3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 3690 0 0 {name=l259 lab=cmc}
-C {lab_pin.sym} 1280 3660 0 0 {name=l260 lab=rst_b}
-C {lab_pin.sym} 1320 3630 0 0 {name=l261 lab=vbp}
-C {lab_pin.sym} 1320 3660 0 0 {name=l262 lab=vdda}
+T {transmission gate sized as sw_tg, outputs near vocm} 300 3700 0 0 0.2 0.2 {}
 T {wire loads} -300 3900 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3980 0 0 {name=CP1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 0 3950 0 0 {name=l263 lab=tail}
