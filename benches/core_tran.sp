@@ -35,12 +35,13 @@ xcocm vocm 0 cap_cmim w=50e-6 l=50e-6 m=1
 * Clock phases
 * ----------------------------------------------------------------------------
 * One cycle starts at clk rising. phi1 0.13 to 5.04 us, strobe gap to 5.7 us,
-* phi2 5.7 to 10.04 us, chop moves at 10.08 us.
+* phi2 5.7 to 10.04 us, chop moves at 10.08 us. The first phi1 is already
+* high at 0, so the operating point sees the CMFB sampling pair connected.
 .param vh={vdd}
-Vp1   p1s   0 pulse(0 {vh} 0.13u {tedge} {tedge} 4.9u  {tclk})
-Vp1b  p1bs  0 pulse({vh} 0 0.13u {tedge} {tedge} 4.9u  {tclk})
-Vp1e  p1es  0 pulse(0 {vh} 0.13u {tedge} {tedge} 4.86u {tclk})
-Vp1eb p1ebs 0 pulse({vh} 0 0.13u {tedge} {tedge} 4.86u {tclk})
+Vp1   p1s   0 pulse({vh} 0 5.04u {tedge} {tedge} 5.08u {tclk})
+Vp1b  p1bs  0 pulse(0 {vh} 5.04u {tedge} {tedge} 5.08u {tclk})
+Vp1e  p1es  0 pulse({vh} 0 5u {tedge} {tedge} 5.12u {tclk})
+Vp1eb p1ebs 0 pulse(0 {vh} 5u {tedge} {tedge} 5.12u {tclk})
 Vp2   p2s   0 pulse(0 {vh} 5.7u  {tedge} {tedge} 4.33u {tclk})
 Vp2b  p2bs  0 pulse({vh} 0 5.7u  {tedge} {tedge} 4.33u {tclk})
 Vp2e  p2es  0 pulse(0 {vh} 5.7u  {tedge} {tedge} 4.29u {tclk})
@@ -113,12 +114,26 @@ xcore vdda 0 vbn vbnc vbp vbpc vcm vocm s_p s_n sum_p sum_n
 +     phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b phis phis_b phiq phiq_b
 +     bs bs_b rst rst_b chop chop_b core
 
+* ----------------------------------------------------------------------------
+* Operating-point anchor
+* ----------------------------------------------------------------------------
+* The switched-capacitor CMFB has no DC path, so the operating point fails
+* and ngspice's transient fallback leaves the OTA outputs and the CMFB node
+* far from their reset state. Bench-only conductances hold the outputs at a
+* copy of vocm and the CMFB node at a copy of vbp (the reference charge of
+* Cc), and fade out over the first 10 ns.
+Eocm  ocm_copy 0 vocm 0 1
+Ebp   bp_copy  0 vbp  0 1
+Bap   xcore.ota_outp ocm_copy i = '1u * max(0, 1 - time / 10n) * (v(xcore.ota_outp) - v(ocm_copy))'
+Ban   xcore.ota_outn ocm_copy i = '1u * max(0, 1 - time / 10n) * (v(xcore.ota_outn) - v(ocm_copy))'
+Bac   xcore.xota.cmc bp_copy  i = '1u * max(0, 1 - time / 10n) * (v(xcore.xota.cmc) - v(bp_copy))'
+
 .control
 set num_threads=1
 save v(bs) v(vocm) v(vcm) v(sum_p) v(sum_n) v(s_p) v(s_n)
-+ v(xcore.y1_p) v(xcore.y1_n) v(xcore.y2_p) v(xcore.y2_n)
++ v(xcore.xsc.y1_p) v(xcore.xsc.y1_n) v(xcore.xsc.y2_p) v(xcore.xsc.y2_n)
 + v(xcore.ota_outp) v(xcore.ota_outn) v(xcore.ota_inp) v(xcore.ota_inn)
-+ v(xcore.vg_p) v(xcore.vg_n) v(xcore.xota.cmc) v(vbp)
++ v(xcore.xsc.vg_p) v(xcore.xsc.vg_n) v(xcore.xota.cmc) v(vbp)
 tran 50n 400u
 
 * Bit density over cycles 1 to 39 (the reset-cycle decision is dropped),
@@ -148,10 +163,10 @@ let k = 1
 while k < 40
   let t1 = k * 10e-6 + 4.95e-6
   let t2 = k * 10e-6 + 9.95e-6
-  meas tran a1 find v(xcore.y2_p) at=$&t1
-  meas tran a2 find v(xcore.y2_n) at=$&t1
-  meas tran a3 find v(xcore.y1_p) at=$&t2
-  meas tran a4 find v(xcore.y1_n) at=$&t2
+  meas tran a1 find v(xcore.xsc.y2_p) at=$&t1
+  meas tran a2 find v(xcore.xsc.y2_n) at=$&t1
+  meas tran a3 find v(xcore.xsc.y1_p) at=$&t2
+  meas tran a4 find v(xcore.xsc.y1_n) at=$&t2
   meas tran r1 find v(vocm) at=$&t1
   meas tran r2 find v(vocm) at=$&t2
   let e1 = abs(a1 - r1)
@@ -175,8 +190,8 @@ end
 echo "swing_v = $&peak"
 
 * Peak differential integrator outputs
-let x1 = v(xcore.y1_p) - v(xcore.y1_n)
-let x2 = v(xcore.y2_p) - v(xcore.y2_n)
+let x1 = v(xcore.xsc.y1_p) - v(xcore.xsc.y1_n)
+let x2 = v(xcore.xsc.y2_p) - v(xcore.xsc.y2_n)
 meas tran x1_max max x1 from=10u to=400u
 meas tran x1_min min x1 from=10u to=400u
 meas tran x2_max max x2 from=10u to=400u
