@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ota.sch  telescopic OTA with switched-capacitor CMFB} -400 -700 0 0 0.4 0.4 {}
-T {tail, 1.5 uA} -300 20 0 0 0.3 0.3 {}
+T {tail} -300 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MT1 l=10u w=6u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} -20 100 0 0 {name=l2 lab=vbn}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 540 1310 0 0 {name=l83 lab=vssa}
 C {lab_pin.sym} 500 1280 0 0 {name=l84 lab=tail}
 C {lab_pin.sym} 540 1250 0 0 {name=l85 lab=vnc}
 C {lab_pin.sym} 540 1280 0 0 {name=l86 lab=vnc}
-T {1u/20u follower from the tail: input pair Vds 0.35 to 0.45 V, so the NMOS cascodes keep 0.3 V below the output swing} 560 1320 0 0 0.2 0.2 {}
+T {1u/20u follower from the tail: input pair Vds 0.31 to 0.43 V, so the NMOS cascodes keep 0.3 V of margin at the lowest output} 560 1320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1280 0 0 {name=MB3 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1250 0 0 {name=l87 lab=nbn}
 C {lab_pin.sym} 760 1280 0 0 {name=l88 lab=vbn}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1320 1310 0 0 {name=l95 lab=vpc}
 C {lab_pin.sym} 1280 1280 0 0 {name=l96 lab=vpc}
 C {lab_pin.sym} 1320 1250 0 0 {name=l97 lab=vdda}
 C {lab_pin.sym} 1320 1280 0 0 {name=l98 lab=vdda}
-T {1u/30u: leaves 0.37 to 0.44 V across the loads, at least 135 mV above their VDSAT} 1340 1320 0 0 0.2 0.2 {}
+T {1u/30u: leaves 0.38 to 0.59 V across the loads, at least 135 mV above their VDSAT} 1340 1320 0 0 0.2 0.2 {}
 T {CMFB fixed capacitors} -300 1520 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CC1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 {name=l99 lab=cmc}
