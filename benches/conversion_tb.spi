@@ -29,11 +29,9 @@ Vrst_n    rst_n     0 PWL(0 0 12u 0 12.01u {vdd_logic})
 Vstart    start     0 PWL(0 0 18u 0 18.01u {vdd_logic} 28u {vdd_logic} 28.01u 0)
 Vtest     test      0 {tb_test*vdd_logic}
 
-* The operating point is taken with clk low and the integrators in reset,
-* which also presets the comparator's output latch. The chop latches settle
-* in the idle cycles before start.
-
 Xdut vdda 0 vdd_logic clk rst_int_n chop test_q bs_logic vtp vtn scitherm
+
+.include $ROOT/benches/op_anchor.inc
 
 * ----------------------------------------------------------------------------
 * Logic in Icarus through d_cosim

@@ -240,18 +240,18 @@ C {lab_pin.sym} 20 1570 0 1 {name=l169 lab=vdda}
 C {lab_pin.sym} -20 1600 0 0 {name=l170 lab=ga}
 C {lab_pin.sym} 20 1630 0 1 {name=l171 lab=gb_n}
 C {lab_pin.sym} 20 1600 0 1 {name=l172 lab=vdda}
-T {strobe width about 4 ns} -80 1645 0 0 0.2 0.2 {}
+T {strobe width about 5.5 ns, 2 ns over the slowest decision} -80 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1600 0 0 {name=Mgb1n l=3u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1570 0 1 {name=l173 lab=gb_n}
 C {lab_pin.sym} 280 1600 0 0 {name=l174 lab=ga}
 C {lab_pin.sym} 320 1630 0 1 {name=l175 lab=vssa}
 C {lab_pin.sym} 320 1600 0 1 {name=l176 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1600 0 0 {name=Mgb2p l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1600 0 0 {name=Mgb2p l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1570 0 1 {name=l177 lab=vdda}
 C {lab_pin.sym} 580 1600 0 0 {name=l178 lab=gb_n}
 C {lab_pin.sym} 620 1630 0 1 {name=l179 lab=gb}
 C {lab_pin.sym} 620 1600 0 1 {name=l180 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1600 0 0 {name=Mgb2n l=3u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1600 0 0 {name=Mgb2n l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 1 {name=l181 lab=gb}
 C {lab_pin.sym} 880 1600 0 0 {name=l182 lab=gb_n}
 C {lab_pin.sym} 920 1630 0 1 {name=l183 lab=vssa}
