@@ -12,7 +12,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic check signoff test conversion settings transfer grid clean
+.PHONY: all netlist logic check signoff test conversion settings transfer soak grid clean
 
 all: netlist logic
 
@@ -88,6 +88,11 @@ transfer: all
 	tclsh scripts/fit_transfer.tcl $(SIM_RUNS).transfer/spec/transfer/tt/command.log \
 	  > $(BUILD)/transfer.tcl
 	mv $(BUILD)/transfer.tcl scripts/transfer.tcl
+
+# 2000 cycles of the clock generator, comparator and latches at tt and
+# slow_cold, with the conversion grid
+soak: all
+	signoff sim signoff/scitherm.toml soak --corner tt,slow_cold
 
 # Breakpoint ladder of the first grid for the plain decks of the clocked loop
 grid:

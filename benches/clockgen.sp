@@ -36,7 +36,7 @@ Cbs  bs_logic 0 5f
 
 .control
 set num_threads=1
-option method=trap reltol=1e-3 chgtol=1e-13 pivtol=1e-20
+option method=trap reltol=1e-3 chgtol=1e-13 pivtol=1e-16
 save v(clk) v(vdda) v(bs_logic)
 + v(xdut.xloop.phi1) v(xdut.xloop.phi1e) v(xdut.xloop.phi2) v(xdut.xloop.phi2e)
 + v(xdut.xloop.phis) v(xdut.xloop.phic) v(xdut.xloop.phiq) v(xdut.xloop.chop)

@@ -83,7 +83,7 @@ Czero     phi2_zero 0  30f
 .control
 set num_threads=1
 set xtrtol=7
-option method=trap reltol=1e-3 chgtol=1e-13 pivtol=1e-20
+option method=trap reltol=1e-3 chgtol=1e-13 pivtol=1e-16
 save v(bs) v(phic) v(sum_p,sum_n)
 tran 10n 20.025m 0 1u
 rusage all

@@ -33,10 +33,14 @@ set default_lsb_c  0.055
 # Time grids
 # ----------------------------------------------------------------------------
 
-proc ramp_ns {step last} {
+# Offsets in ns from first to last in equal steps; first defaults to step
+proc ramp_ns {step last {first ""}} {
+    if {$first eq ""} {
+        set first $step
+    }
     set values {}
-    for {set index 1} {$index * $step <= $last + 1e-9} {incr index} {
-        lappend values [format %g [expr {$index * $step}]]
+    for {set index 0} {$first + $index * $step <= $last + 1e-9} {incr index} {
+        lappend values [format %g [expr {$first + $index * $step}]]
     }
     return $values
 }
@@ -45,30 +49,32 @@ proc ramp_ns {step last} {
 # clk edge and at fall_ns after every falling one, and sets the maximum
 # step, the method, reltol, chgtol, pivtol and the print step. Every fast
 # edge of the circuit lies inside these windows: the rising one ends with
-# phi1 at about 8 ns, the falling one with phi2 at about 17 ns. The step
+# phi1 at about 8 ns, the falling one with phi2 at 16 to 19 ns. The step
 # after a breakpoint starts at a tenth of the spacing and may double twice
 # before the next, so the spacing sets the longest step over the window.
-# pivtol is lowered because the conductances of off devices at -20 C fall
-# below the default, which makes Sparse pivot again on every step and
-# multiplies the factor time by 20.
+# Conversions with 1 ns rungs stopped at the strobe, at phi2 and after
+# phi2 falls, at -20 and 85 C. pivtol is lowered because the conductances
+# of off devices at -20 C fall below the default, which makes Sparse pivot
+# again and multiplies the factor time by 20. The second grid uses gear,
+# so that a retry does not meet the same trajectory.
 set grids [dict create \
     standard [dict create \
-        rise_ns    [concat [ramp_ns 1 8] {9.5 12 16 22}] \
-        fall_ns    [concat [ramp_ns 1 17] {19 22 28}] \
+        rise_ns    [concat [ramp_ns 0.5 10] {11 13 16 22}] \
+        fall_ns    [concat [ramp_ns 0.5 21] {22 24 27 31 37 45}] \
         tmax_ns    1000 \
         method     trap \
         reltol     1e-3 \
         chgtol     1e-13 \
-        pivtol     1e-20 \
+        pivtol     1e-16 \
         tstep_ns   10] \
     fine [dict create \
         rise_ns    [concat [ramp_ns 0.5 10] {11 13 16 22}] \
-        fall_ns    [concat [ramp_ns 0.5 18] {19 21 25 31}] \
+        fall_ns    [concat [ramp_ns 0.5 7] [ramp_ns 0.25 14 7.25] [ramp_ns 0.5 21 14.5] {22 24 27 32}] \
         tmax_ns    500 \
-        method     trap \
+        method     gear \
         reltol     1e-3 \
         chgtol     1e-13 \
-        pivtol     1e-20 \
+        pivtol     1e-16 \
         tstep_ns   10]]
 
 # Settings spread: the first grid with one setting changed in each run
