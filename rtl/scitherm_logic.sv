@@ -44,10 +44,11 @@ module scitherm_logic #(
         return (phase == 2'd1) || (phase == 2'd2);
     endfunction
 
-    // The integrators stay in reset while idle, so the CMFB capacitors keep
-    // their reference charge however long the clock stops. The reset is
-    // active low, so a logic output still at zero (before the first
-    // evaluation, or unpowered) holds the analog loop in reset.
+    // The integrators stay in reset while idle, with the OTA outputs shorted
+    // and its switched-capacitor CMFB clocked, so the common mode is held as
+    // long as the clock runs. The reset is active low, so a logic output
+    // still at zero (before the first evaluation, or unpowered) holds the
+    // analog loop in reset.
     assign rst_int_n = ~reset_hold & rst_n;
 
     always_ff @(posedge clk or negedge rst_n) begin
