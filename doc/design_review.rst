@@ -119,14 +119,129 @@ covers it. A run named as pending has not been made yet, for the reason given.
        capacitors lose their charge and one reset cycle leaves 64% of the
        error, so the heaviest first cycles integrate wrongly.
      - serious
-     - rst also ties the CMFB's fixed capacitors to their reference charge,
-       so one reset cycle restores the common mode.
-     - The logic holds the integrators in reset whenever it is idle, with an
-       active-low rst_int_n, so the CMFB capacitors stay tied to their
-       reference however long the clock stops (logic test
-       tests/logic/filter_tb.sv). The power-up and stopped-clock conversion
-       benches are pending, because no whole-circuit conversion completes
-       yet.
+     - The logic holds the integrators in reset whenever it is idle, and
+       since R13 the CMFB keeps running in reset, so the common mode holds
+       while the clock runs. From a charge 0.3 V off, 15 clocked reset
+       cycles leave 14 mV, so a conversion after a stopped clock needs more
+       reset cycles than the one it has.
+     - Open. The power-up and stopped-clock conversion benches are not built
+       (signoff/pending, powerup_conversion and stopped_clock).
+
+1b Review of the first circuit
+==============================
+
+The first landed circuit was read as a designer would, with short
+single-block runs, and the stop of its whole-circuit transient was traced.
+The timing rule of the architecture's section 3 was then reviewed by
+reading. Each finding below has its fix in the circuit and a run that covers
+it. The runs are `signoff sim signoff/scitherm.toml BENCH --corner CORNER`
+unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - In reset the OTA outputs were tied to vocm and the CMFB node to vbp,
+       so the tail-to-load mismatch current flowed into the 62.5 nA vocm
+       stack. Over 20 seeds vcm spread from 0.949 to 1.245 V and vocm from
+       1.684 to 2.087 V.
+     - serious
+     - In reset one transmission gate shorts outp to outn and the
+       switched-capacitor CMFB keeps running. Cff1 and Cff2 sample y1 and y2,
+       so no switch ties an OTA output to vocm.
+     - Rows reset_vcm and reset_vocm (bench reset_bias, 20 samples at tt):
+       vcm 1.094 to 1.117 V and vocm 1.887 to 1.914 V over the seeds.
+   * - R14
+     - The stability bench biased the core from ideal sources and kept its
+       own copy of the core netlist, so its rows could not see R13 or a
+       corner shift of the references.
+     - bench fault
+     - The bench includes spice/core.spice (the core is split into core_sc
+       and ota for the probes) and is biased from ptat_ref.
+     - Rows ota_phase_margin and cmfb_phase_margin (bench stability): 88.3
+       to 102.4 deg and 86.7 to 89.8 deg over both integrators and the three
+       corners, DC gain 86.7 to 88.6 dB.
+   * - R15
+     - The OTA loads had 72 mV, MB3 54 mV and the front-end unit sources
+       96 mV of saturation margin at tt.
+     - risk
+     - MB4, MD, MF and MB2 resized, loads merged into one 6u/20u device, and
+       each front-end cascode in its own n-well tied to its source.
+     - Bench stability prints 14 OTA margins at every corner, the smallest
+       110 mV (MB3, slow_cold). Row frontend_source_margin (bench frontend):
+       220 mV at slow_cold.
+   * - R16
+     - ngspice 45 restarts every retry of a failed step from the diverged
+       Newton iterate when OSDI devices are present, and the RC delay
+       stages of the clock generator fired gates 40 to 300 ns after a clk
+       edge.
+     - tool
+     - The clock generator is rebuilt from gate chains started by the clk
+       edges, every phase edge within about 20 ns. Conversions run on a
+       grid of breakpoints every 0.5 ns after each clk edge, and a stopped
+       conversion is run once more on a second grid (gear).
+     - Every conversion bench. Row clockgen_window (bench clockgen) at every
+       corner. Design notes, section 3.
+   * - R17
+     - A strobe on the clk edge sees no passive sum, and eight gates plus
+       the decision leave little time for the sum to settle at slow_cold.
+     - serious
+     - phis rises once phi1 is low, the strobe follows 3.6 ns later and
+       lasts about 5.5 ns, phis falls 1.9 ns after it, and phi2e waits for
+       phis to fall.
+     - Rows clockgen_phase_order and clockgen_window (bench clockgen), which
+       also prints the sum at the strobe against its settled value.
+   * - R18
+     - y1 leaves vo two gates after phi2, and chop_in arrives about 1 ns
+       after clk, so a chop window near the clk edge could move Cint1 or
+       keep the old sign.
+     - serious
+     - The logic sends each chop sign one cycle early. The clock generator
+       samples it in phi1 and moves chop in a window that opens once phi2
+       has fallen and closes before phi1e. The integrator reset is
+       released in the same window.
+     - Row clockgen_chop_margin (bench clockgen). Logic test (chop pattern
+       sent one cycle ahead).
+   * - R19
+     - The step doubles at each accepted point, so a quiet wait inside the
+       window grows it until a late edge starts inside a long step.
+     - risk
+     - The conversion grid places a breakpoint every 0.5 ns over both
+       windows. A stand-alone bench of the clock generator, comparator and
+       latches runs 2000 cycles on the same grid.
+     - Every conversion bench. `make soak` (bench soak at tt and slow_cold),
+       recorded in the design notes, section 3.
+   * - R20
+     - A cleared sum gives the comparator 0 V twice a conversion, and its
+       decision time has no bound in the simulator.
+     - serious
+     - rst presets the SR latch to bs = 0, the clock generator does not
+       strobe in reset, and the comparator's inn device is 2.5% wider for a
+       designed offset of about 3 mV.
+     - Row comparator_decision_0v (bench comparator) at every corner.
+   * - R21
+     - An ideal-phase conversion cost 16.6 to 18 CPU minutes, so 37
+       conversions would not fit CI on two cores.
+     - serious
+     - Gate-chain clock generator, fewer transistors (NMOS or PMOS switches
+       where the level allows, merged unit devices), a long maximum step
+       between the windows, and chgtol and pivtol set by measurement.
+     - `make conversion` prints the CPU time and counts. Figures in the
+       README and the design notes, section 3.
+   * - R22
+     - The same conversion read 6102 to 6119 over integration methods and
+       edge resolutions.
+     - serious
+     - Breakpoints every 0.5 ns after every clk edge and one grid for every
+       conversion bench.
+     - `make settings` (bench settings): seven runs over maximum step,
+       reltol and method read 5689 to 5691, 2 LSB or 0.10 C.
 
 2 Cases that held
 =================
