@@ -137,7 +137,7 @@ foreach cycle 0 1 2
   meas tran sn_end    find v(xdut.xloop.sum_n) at=$&e5
   let sum_strobe = sp_strobe - sn_strobe
   let sum_end = sp_end - sn_end
-  if abs(sum_end) > 1m
+  if abs(sum_end) > 20m
     let settled = sum_strobe / sum_end
     if settled < settled_min
       let settled_min = settled

@@ -49,7 +49,8 @@ proc ramp_ns {step last {first ""}} {
 # clk edge and at fall_ns after every falling one, and sets the maximum
 # step, the method, reltol, chgtol, pivtol and the print step. Every fast
 # edge of the circuit lies inside these windows: the rising one ends with
-# phi1 at 7 to 9 ns, the falling one with phi2 at 16 to 19 ns. The step
+# the chop master latch taking a new sign after phi1 rises, 9 to 13 ns
+# after the edge, the falling one with phi2 at 16 to 19 ns. The step
 # after a breakpoint starts at a tenth of the spacing and may double twice
 # before the next, so the spacing sets the longest step over the window.
 # Conversions with 1 ns rungs stopped at the strobe, at phi2 and after
@@ -59,7 +60,7 @@ proc ramp_ns {step last {first ""}} {
 # so that a retry does not meet the same trajectory.
 set grids [dict create \
     standard [dict create \
-        rise_ns    [ramp_ns 0.5 10] \
+        rise_ns    [ramp_ns 0.5 14] \
         fall_ns    [ramp_ns 0.5 22] \
         tmax_ns    1000 \
         method     trap \
@@ -68,7 +69,7 @@ set grids [dict create \
         pivtol     1e-16 \
         tstep_ns   10] \
     fine [dict create \
-        rise_ns    [concat [ramp_ns 0.5 10] {11 13 16 22}] \
+        rise_ns    [concat [ramp_ns 0.5 14] {15 17 20 25}] \
         fall_ns    [concat [ramp_ns 0.5 7] [ramp_ns 0.25 14 7.25] [ramp_ns 0.5 21 14.5] {22 24 27 32}] \
         tmax_ns    500 \
         method     gear \
