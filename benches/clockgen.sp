@@ -143,6 +143,10 @@ foreach cycle 0 1 2
       let settled_min = settled
     end
   end
+  let sum_strobe_mv = 1e3*sum_strobe
+  let sum_end_mv = 1e3*sum_end
+  echo "sum_strobe_mv = $&sum_strobe_mv"
+  echo "sum_settled_mv = $&sum_end_mv"
 end
 
 if chop_margin_min ge 1
@@ -153,6 +157,34 @@ if failed > 0
   echo "ERROR: clockgen bench failed"
   quit 1
 end
+
+* Edges of the last cycle against their clk edges, in ns
+let phi1e_off_ns   = 1e9*(e0 - tf)
+let phi1_off_ns    = 1e9*(e1 - tf)
+let phis_on_ns     = 1e9*(e2 - tf)
+let phic_on_ns     = 1e9*(e3 - tf)
+let phic_off_ns    = 1e9*(e4 - tf)
+let phis_off_ns    = 1e9*(e5 - tf)
+let phi2e_on_ns    = 1e9*(e6 - tf)
+let phi2_on_ns     = 1e9*(e7 - tf)
+let phi2e_off_ns   = 1e9*(e8 - tr)
+let phi2_off_ns    = 1e9*(e9 - tr)
+let phi2_run_off_ns = 1e9*(e10 - tr)
+let phi1e_on_ns    = 1e9*(e11 - tr)
+let phi1_on_ns     = 1e9*(e12 - tr)
+echo "phi1e_off_ns = $&phi1e_off_ns"
+echo "phi1_off_ns = $&phi1_off_ns"
+echo "phis_on_ns = $&phis_on_ns"
+echo "phic_on_ns = $&phic_on_ns"
+echo "phic_off_ns = $&phic_off_ns"
+echo "phis_off_ns = $&phis_off_ns"
+echo "phi2e_on_ns = $&phi2e_on_ns"
+echo "phi2_on_ns = $&phi2_on_ns"
+echo "phi2e_off_ns = $&phi2e_off_ns"
+echo "phi2_off_ns = $&phi2_off_ns"
+echo "phi2_run_off_ns = $&phi2_run_off_ns"
+echo "phi1e_on_ns = $&phi1e_on_ns"
+echo "phi1_on_ns = $&phi1_on_ns"
 
 let window_ns = 1e9*window_max
 let chop_margin_ns = 1e9*chop_margin_min
