@@ -397,6 +397,14 @@ test control-whole {a whole conversion measures code, done and current} -body {
     list [regexp -line {^tran 10n 1640u 0 500n$} $text] [regexp -all {echo "tb } $text]
 } -result {1 4}
 
+test ramp-default-start {a ramp starts one step above zero} -body {
+    ramp_ns 0.5 2
+} -result {0.5 1 1.5 2}
+
+test ramp-given-start {a ramp from a given start ends at its last value} -body {
+    ramp_ns 0.25 8 7.25
+} -result {7.25 7.5 7.75 8}
+
 test grid-include-current {the committed ladder of the plain decks is the generator's output} -body {
     read_options {}
     string equal [grid_include] [read_file [file join $here .. benches edge_grid.inc]]
