@@ -187,6 +187,7 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l129 lab=vdda}
 C {lab_pin.sym} 1180 1200 0 0 {name=l130 lab=phiq}
 C {lab_pin.sym} 1220 1230 0 1 {name=l131 lab=phiq_b}
 C {lab_pin.sym} 1220 1200 0 1 {name=l132 lab=vdda}
+T {minimum, no switch load} 1120 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1200 0 0 {name=Mpqbn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1170 0 1 {name=l133 lab=phiq_b}
 C {lab_pin.sym} 1480 1200 0 0 {name=l134 lab=phiq}
@@ -230,6 +231,7 @@ C {lab_pin.sym} 1820 1370 0 1 {name=l161 lab=vdda}
 C {lab_pin.sym} 1780 1400 0 0 {name=l162 lab=ga_n}
 C {lab_pin.sym} 1820 1430 0 1 {name=l163 lab=ga}
 C {lab_pin.sym} 1820 1400 0 1 {name=l164 lab=vdda}
+T {L = 3u, second settling stage} 1720 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1400 0 0 {name=Mga2n l=3u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1370 0 1 {name=l165 lab=ga}
 C {lab_pin.sym} 2080 1400 0 0 {name=l166 lab=ga_n}
@@ -251,6 +253,7 @@ C {lab_pin.sym} 620 1570 0 1 {name=l177 lab=vdda}
 C {lab_pin.sym} 580 1600 0 0 {name=l178 lab=gb_n}
 C {lab_pin.sym} 620 1630 0 1 {name=l179 lab=gb}
 C {lab_pin.sym} 620 1600 0 1 {name=l180 lab=vdda}
+T {L = 4u, 2.9 ns of strobe width} 520 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1600 0 0 {name=Mgb2n l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 1 {name=l181 lab=gb}
 C {lab_pin.sym} 880 1600 0 0 {name=l182 lab=gb_n}
@@ -272,6 +275,7 @@ C {lab_pin.sym} 1820 1570 0 1 {name=l193 lab=vdda}
 C {lab_pin.sym} 1780 1600 0 0 {name=l194 lab=gc_n}
 C {lab_pin.sym} 1820 1630 0 1 {name=l195 lab=gc}
 C {lab_pin.sym} 1820 1600 0 1 {name=l196 lab=vdda}
+T {L = 2u, 0.9 ns before phis ends} 1720 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1600 0 0 {name=Mgc2n l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1570 0 1 {name=l197 lab=gc}
 C {lab_pin.sym} 2080 1600 0 0 {name=l198 lab=gc_n}
@@ -400,6 +404,7 @@ C {lab_pin.sym} 1820 2170 0 1 {name=l289 lab=vdda}
 C {lab_pin.sym} 1780 2200 0 0 {name=l290 lab=ha_n}
 C {lab_pin.sym} 1820 2230 0 1 {name=l291 lab=ha}
 C {lab_pin.sym} 1820 2200 0 1 {name=l292 lab=vdda}
+T {L = 2u, second stage of the margin} 1720 2245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 2200 0 0 {name=Mha2n l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 2170 0 1 {name=l293 lab=ha}
 C {lab_pin.sym} 2080 2200 0 0 {name=l294 lab=ha_n}
@@ -432,6 +437,7 @@ C {lab_pin.sym} 1220 2370 0 1 {name=l313 lab=vdda}
 C {lab_pin.sym} 1180 2400 0 0 {name=l314 lab=ha}
 C {lab_pin.sym} 1220 2430 0 1 {name=l315 lab=win_b}
 C {lab_pin.sym} 1220 2400 0 1 {name=l316 lab=vdda}
+T {minimum, drives two latch gates} 1120 2445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 2400 0 0 {name=Mwpb l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 2370 0 1 {name=l317 lab=vdda}
 C {lab_pin.sym} 1480 2400 0 0 {name=l318 lab=hb_n}
@@ -452,6 +458,7 @@ C {lab_pin.sym} 20 2570 0 1 {name=l329 lab=vdda}
 C {lab_pin.sym} -20 2600 0 0 {name=l330 lab=win_b}
 C {lab_pin.sym} 20 2630 0 1 {name=l331 lab=win}
 C {lab_pin.sym} 20 2600 0 1 {name=l332 lab=vdda}
+T {minimum, drives two latch gates} -80 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2600 0 0 {name=Mwin l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2570 0 1 {name=l333 lab=win}
 C {lab_pin.sym} 280 2600 0 0 {name=l334 lab=win_b}
@@ -475,6 +482,7 @@ C {lab_pin.sym} 620 2770 0 1 {name=l345 lab=vdda}
 C {lab_pin.sym} 580 2800 0 0 {name=l346 lab=chop_m}
 C {lab_pin.sym} 620 2830 0 1 {name=l347 lab=chop_mb}
 C {lab_pin.sym} 620 2800 0 1 {name=l348 lab=vdda}
+T {minimum, feeds the slave and keeper} 520 2845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 2800 0 0 {name=Mcmfn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 2770 0 1 {name=l349 lab=chop_mb}
 C {lab_pin.sym} 880 2800 0 0 {name=l350 lab=chop_m}
@@ -507,6 +515,7 @@ C {lab_pin.sym} 20 2970 0 1 {name=l369 lab=vdda}
 C {lab_pin.sym} -20 3000 0 0 {name=l370 lab=chop_s}
 C {lab_pin.sym} 20 3030 0 1 {name=l371 lab=chop_sb}
 C {lab_pin.sym} 20 3000 0 1 {name=l372 lab=vdda}
+T {minimum, feeds a driver and keeper} -80 3045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 3000 0 0 {name=Mcsfn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2970 0 1 {name=l373 lab=chop_sb}
 C {lab_pin.sym} 280 3000 0 0 {name=l374 lab=chop_s}
@@ -539,6 +548,7 @@ C {lab_pin.sym} 1820 2970 0 1 {name=l393 lab=vdda}
 C {lab_pin.sym} 1780 3000 0 0 {name=l394 lab=chop_sb}
 C {lab_pin.sym} 1820 3030 0 1 {name=l395 lab=chop_b}
 C {lab_pin.sym} 1820 3000 0 1 {name=l396 lab=vdda}
+T {eight chopper gates of load} 1720 3045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3000 0 0 {name=Mchbdn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 2970 0 1 {name=l397 lab=chop_b}
 C {lab_pin.sym} 2080 3000 0 0 {name=l398 lab=chop_sb}
@@ -561,6 +571,7 @@ C {lab_pin.sym} 620 3170 0 1 {name=l409 lab=vdda}
 C {lab_pin.sym} 580 3200 0 0 {name=l410 lab=rst_l}
 C {lab_pin.sym} 620 3230 0 1 {name=l411 lab=rst_lb}
 C {lab_pin.sym} 620 3200 0 1 {name=l412 lab=vdda}
+T {minimum, feeds the keeper only} 520 3245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 3200 0 0 {name=Mrlfn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3170 0 1 {name=l413 lab=rst_lb}
 C {lab_pin.sym} 880 3200 0 0 {name=l414 lab=rst_l}
