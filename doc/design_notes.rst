@@ -7,8 +7,9 @@ scitherm design notes
 =====================
 
 Each failure met while the blocks and the whole sensor were brought up is
-listed with its cause and its fix. Attempts at a limit that is still missed
-are recorded in section 3.
+listed with its cause and its fix. Section 3 records the whole-circuit
+transient, every attempt at it and the cost of a conversion. Limits that
+are still missed are listed in section 4.
 
 1 Blocks
 ========
@@ -28,144 +29,325 @@ are recorded in section 3.
 - A vcm diode of 1u/60u gave 0.89 V. 0.5u/80u gives 1.105 V.
 - Body effect raised vocm to 2.18 V with a narrow top diode. A 8u/2u device
   gives 1.90 V.
-- vcm and vocm charge their bypasses at about 62 nA and take more than
-  100 us to settle after power-up. Conversions start from an operating point,
-  so they are not affected. A power-up conversion is still pending.
+- The body effect of the front-end cascodes took about 140 mV of the unit
+  sources' saturation margin (96 mV left at tt, 74 mV at slow_cold). Each
+  cascode now sits in its own n-well tied to its source, which leaves 273,
+  220 and 348 mV at tt, slow_cold and fast_hot (bench frontend).
+- The current steering changed as phi2 fell and shorted vbe_p to vbe_n for
+  about 1 ns, which left 0.74 mV of charge error referred to bank A at tt
+  with 2 ns edges and 1.46 mV at fast_hot (bench swap_charge, a stand-in
+  for that timing). The swap is now a latch set in phi2 when bs is 0 and
+  cleared one gate after phi1 rises, while the bank A top plates sit on vcm.
+  The error is below 0.001 mV at every corner. The test multiplexer takes
+  the same swap instead of building its own.
 
 1.2 Integrator core and OTA
 ---------------------------
 
-- The stability operating point failed at slow_cold and fast_hot, then fell
-  back to a transient one that could not settle through 10 GOhm paths. The
-  bench-only DC paths were lowered to 100 MOhm (poles below 3 kHz) and the
-  OTA nodes got nodesets.
 - The CMFB loop lies inside the OTA, so a probe at the OTA pins cannot break
   it. A 1 kOhm rppd between the CMFB node and the load gates gives the probe a
   place to break the loop.
 - The first cascode-gate bias referenced vcm, which is no OTA port. A source
   follower from the tail node now sets it and tracks the input common mode.
-- The OTA inputs dip to about 0.85 V for about 300 ns at each phi2 start from
-  the bank's charge kick. They recover well inside the phase. Noted, not
-  fixed.
+- The reset clamp tied the OTA outputs to vocm and the CMFB node to vbp, so
+  the tail-to-load mismatch current flowed into vocm and moved vcm and vocm
+  over 0.949 to 1.245 V and 1.684 to 2.087 V across 20 mismatch seeds. In
+  reset the outputs are now shorted together and the switched-capacitor
+  CMFB keeps running, and Cff1 and Cff2 sample y1 and y2. Over the same
+  seeds vcm stays between 1.094 and 1.117 V and vocm between 1.887 and
+  1.914 V (bench reset_bias).
+- With the clamp gone the CMFB node has no DC path, so an operating point
+  fails and ngspice's transient fallback leaves vocm near 0.5 V. Benches
+  that start from an operating point hold the OTA outputs at a copy of
+  vocm and the CMFB node at a copy of vbp through bench-only conductances
+  that fade out over the first 10 ns (benches/op_anchor.inc). The chip
+  itself settles its common mode only while clocked (15 reset cycles leave
+  14 mV of a 0.3 V error), which is open for the stopped-clock case
+  (section 4.3).
+- The stability bench used ideal bias sources and a copy of the core. The
+  core is now split into core_sc and ota, so the bench includes the core
+  unchanged and is biased from ptat_ref.
+- The OTA inputs dip to about 0.85 V for about 300 ns at each phi2 start
+  from the bank's charge kick. They recover well inside the phase.
 
 1.3 Comparator, shifters and clock generator
 --------------------------------------------
 
 - A NAND SR latch directly on the StrongARM outputs made the load depend on
-  the stored state, and bs stuck until about +7.7 mV. An inverter on each
-  output followed by a NOR latch fixed it.
+  the stored state, and bs stuck until about +7.7 mV. Equal inverters on
+  both outputs followed by a NOR latch fixed it.
+- Without its own precharge, the comparator's tail crept up to 0.84 V over
+  microseconds after each strobe. It is now precharged with x1 and x2.
+- With no imbalance a 0 V input has no bounded decision time in the
+  simulator. The inn device is 2.5% wider, for 3.1 mV of designed offset at
+  tt, and a 0 V input decides in 3.0 to 3.4 ns at every corner (bench
+  comparator). The loop shapes this offset.
 - The first clock generator built its delays from 0.25 uA current-starved
-  cells on vbn. Its ramps forced ngspice into sub-nanosecond steps after
-  every clock edge, its cmim on vbn became a 'timestep too small' node, and
-  its switching disturbed vbn, which also biases the OTA tail. It was
-  replaced by a tapped delay line of seven long-channel inverter stages,
-  about 40 ns each, and static gates of the taps.
-- A cmim whose PLUS pin sits on a slow high-impedance node made a stiff node
-  with the kit's 55 mOhm series resistor. Every delay cmim has PLUS on vssa.
-- The chop latch window first opened on the same tap edge that ends phi2. It
-  now opens one stage later, which gives about 40 ns of margin on each side.
-- The square-up inverters after the slow delay nodes drew crowbar current
-  for about a third of the clock generator's 3 uA. Narrow 1 um long devices
-  cut it.
+  cells on vbn. Its ramps forced sub-nanosecond steps after every clock
+  edge, and its switching disturbed vbn. The second built them from
+  long-channel inverters loaded by cmim, about 40 ns a stage. Its slow ramps
+  let ngspice grow the step to 7 to 12 ns, and the square-up gates then
+  fired 40 to 300 ns after the clk edge inside such a step, which stopped
+  every whole-circuit transient (section 3).
+- The present clock generator makes every edge from short gate chains
+  started by a clk edge, with no capacitor in the clock path. In the
+  running loop at tt the last phase edge comes 16.1 ns after the falling
+  clk edge (phi2) and 7.4 ns after the rising one (phi1) (bench clockgen).
+- chop was re-timed in a window that opened on the same tap edge that ended
+  phi2, so the output chopper could move vo while y1 was still connected.
+  The logic now sends each chop sign one cycle early, a master latch takes
+  it in phi1, and a slave latch passes it in a window that opens once
+  phi2 has fallen and closes before phi1e. The integrator reset is released
+  in the same window, so phi2_run and phi1_run never see a partial phase.
 
 2 Whole sensor
 ==============
 
-- The operating point of the whole circuit failed. The switched-capacitor
-  CMFB node and the integrator plates have no DC path unless the core is in
-  reset, and an XSPICE output is still at zero at the operating point. The
-  logic now holds the integrators in reset while idle, with an active-low
-  reset (rst_int_n), so the loop is in reset at the operating point, and clk
-  low puts the phases in phi2. The comparator's output latch and the chop
-  latch are started in one state with .ic.
+- The operating point is taken with clk low and the integrators in reset,
+  which presets the comparator's output latch, and with the OTA anchor of
+  section 1.2. The chop latches settle in the idle cycles before start.
 - A supply ramp from zero failed in the npn13G2 (thermal node at NaN, then
   'timestep too small' at 2 to 6 us). Conversions therefore start from an
-  operating point. A power-up conversion remains pending.
-- 'Timestep too small' at an npn13G2 of the front end stops every
-  whole-circuit transient at a phase edge, between 5 us and 1.1 ms. This is
-  not solved, and no conversion has completed. The attempts are listed in
-  section 3.
+  operating point. A power-up conversion is open (section 4).
 - XSPICE lowers trtol to 1 whenever an A device is present, which made the
   conversion about seven times slower than the analog parts alone. The
   conversion deck sets xtrtol to the default of 7.
 - d_cosim maps an output vector MSB first, so the code bits are listed from
   bit 13 down.
 
-3 Limits not yet met
+3 Whole-circuit transient
+=========================
+
+3.1 The stop and its cause
+--------------------------
+
+Every whole-circuit transient of the first circuit stopped with 'timestep
+too small' at a phase edge, naming an npn13G2 of the front end. The
+bipolar is a bystander. A fast edge that starts inside a long time step
+makes Newton diverge to NaN, because the PSP103 MOS compiled through OSDI
+has no voltage limiting, and ngspice 45 restarts every shorter retry from
+that NaN, so one divergence ends the run. The trigger was the clock
+generator of section 1.3, whose gates fired deep inside long steps.
+
+The fix has three parts: a clock generator whose every edge starts a few
+gate delays after a clk edge, a grid of bench-only breakpoints every
+0.5 ns over the first 10 ns after each rising clk edge and the first 21 ns
+after each falling one, so that every fast edge starts inside a short step,
+and one retry of a stopped conversion on a second grid (gear, 0.25 ns over
+the strobe). The breakpoints come from periodic PULSE sources that drive
+nothing but their own resistor.
+
+3.2 Attempts
+------------
+
+The first circuit's attempts (more than 40 runs over tolerances, methods,
+solvers, step limits, shunts, bipolar models, ideal capacitors and
+floating-node paths) only moved the stop between 5 us and 1.1 ms. With the
+gate-chain clock generator the runs below were made at tt, 27 C unless a
+temperature is given. Runs 1 to 10 used earlier netlists of the clock
+generator, front end, core and comparator. Runs 1 to 16 placed the
+breakpoints with a PWL source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 30
+
+   * - Run
+     - Grid and options
+     - Result
+   * - 1
+     - no breakpoints, trap, tmax 1 us
+     - stopped at 50.011 us, 11 ns after a falling edge (strobe)
+   * - 2
+     - no breakpoints, gear
+     - stopped at 135.000 us, at a rising edge
+   * - 3
+     - 16 breakpoints from 0.1 to 45 ns after each edge, trap
+     - stopped at 150.017 us (falling edge, strobe)
+   * - 4
+     - 0.5 ns from 0 to 24 ns after each edge, trap
+     - completed, code 5687
+   * - 5, 6
+     - 0.5 or 0.25 ns over the strobe only, none after the rising edge,
+       chgtol 1e-13
+     - both stopped at 135.000 us (rising edge)
+   * - 7
+     - coarse on the rising edge, 0.5 ns over the strobe
+     - stopped at 60.021 us (falling edge, phi2)
+   * - 8
+     - 0.5 ns over 12 to 22 ns, coarse elsewhere, chgtol 1e-13
+     - completed, code 5686
+   * - 9, 10
+     - 0.5 ns and 0.7 ns over both windows, chgtol 1e-13
+     - both completed, codes 5685 and 5687
+   * - 11 to 13
+     - 1 ns over both windows, with and without 0.5 ns over the strobe, and
+       breakpoints in the hazard zones only
+     - all completed, code 5689 each; at 85 C 6839
+   * - 14
+     - 1 ns, -20 C
+     - stopped at 375.004 us (rising edge)
+   * - 15 to 17
+     - 1 ns and 0.7 ns with pivtol 1e-20, -20 and 85 C
+     - stopped at 890.016, 775.004 and 700.007 us
+   * - 18
+     - soak bench, 1 ns with 0.5 ns over the strobe, slow_cold
+     - stopped at 70.011 us (decision, 11.4 ns after the falling edge)
+   * - 19 to 28
+     - present grid (0.5 ns, chgtol 1e-13, pivtol 1e-16): the typical sweep
+       and the seven settings runs
+     - all ten completed on the first grid
+
+Cold runs took four times the CPU of 27 C runs because Sparse pivoted again
+when the conductances of off devices fell below the default pivtol of
+1e-13, and its factor time grew twentyfold. pivtol 1e-16 restores the
+factor time without changing the iteration count.
+
+3.3 Cost of a conversion
+------------------------
+
+One conversion at tt and 27 C, run alone by `make conversion` on a machine
+otherwise running two soak benches, cost 603.0 CPU seconds (10.1 minutes)
+on one thread: 62198 accepted and 722 rejected time points and 237955
+Newton iterations, 3.8 iterations a point and 2.5 ms an iteration. That run
+used the grid before its tail rungs after 22 ns were dropped and its rising
+window was extended to 14 ns, which changes the count by a few percent.
+
+The time points are set by the breakpoints: about 380 a cycle, of which
+about 300 fall in the two windows. Device evaluation is 79% of the time.
+The circuit has 398 MOS (486 in the first circuit), 8 npn13G2 and 10 rppd,
+and an iteration costs about 5 us a device. Three ways to a cheaper
+conversion were measured and rejected:
+
+- Breakpoints every 0.7 or 1 ns over both windows cut the cost by a
+  quarter to a third. Of eleven such conversions seven completed and four
+  stopped (at -20 C, and at 85 C with pivtol 1e-20), and the slow_cold soak
+  on such a grid stopped after seven cycles.
+- A smooth bench-only forcing source that keeps the truncation-error step
+  short over the windows, in place of most breakpoints, stopped within
+  70 us in both runs tried.
+- KLU doubled the Newton iterations at 27 C and stopped at -20 C, and
+  pivrel 1e-2 made the operating point fail.
+
+The limit of 5 CPU minutes is therefore not met (section 4.1). The next
+step is fewer devices in the clock generator and the level shifters, which
+are now a third of the MOS.
+
+In the CI run of commit be91134, 35 of the 36 whole-circuit conversions
+completed on the first grid. The sweep at tt and 85 C stopped at
+525.015 us, 15 ns after a falling clk edge, and completed on the second
+grid at code 6839, the same code as the first grid gave in `make transfer`.
+
+3.4 Time-grid spread
+--------------------
+
+`make settings` ran the 27 C conversion at tt seven times, each with one
+setting of the first grid changed. The codes are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 14 16
+
+   * - Setting
+     - Code
+     - CPU (s)
+     - Iterations
+   * - tmax 100 ns
+     - 5690
+     - 711.2
+     - 264351
+   * - tmax 200 ns
+     - 5690
+     - 681.9
+     - 248254
+   * - tmax 500 ns
+     - 5690
+     - 640.9
+     - 240039
+   * - tmax 1000 ns (first grid)
+     - 5689
+     - 622.5
+     - 237955
+   * - tmax 1500 ns
+     - 5691
+     - 619.9
+     - 236789
+   * - reltol 1e-4
+     - 5690
+     - 876.6
+     - 337013
+   * - gear
+     - 5691
+     - 684.2
+     - 259930
+
+The spread is 2 LSB, 0.10 C at 0.051 C a code, well inside the 0.3 C of the
+model agreement. The CPU times are from ten conversions sharing eight
+cores. The earlier 17 LSB spread came from charge moved during coarse
+steps at the switch edges, which the 0.5 ns breakpoints now resolve.
+
+3.5 First code against a hand calculation
+-----------------------------------------
+
+At tt and 27 C the front end gives dVBE = 42.6 mV and VBE = 592 mV, so
+mu = 11 dVBE / (VBE + 11 dVBE) = 0.4418 and the ideal code is
+mu x 12880 = 5691. The transistor conversion reads 5689, 2 LSB below. The
+difference is within the settings spread and the quantization residue of
+the two accumulators, so no further explanation is needed.
+
+4 Limits not yet met
 ====================
 
-3.1 Whole-circuit conversion
-----------------------------
+4.1 Conversion cost
+-------------------
 
-Every conversion row (conversion_monotonic_tt, conversion_monotonic,
-trimmed_error, untrimmed_error_3sigma, test_mode_ratio_error,
-quantization_step, analog_power) is unmet because the whole-circuit
-transient stops before the first code. The runs below were made on one
-conversion deck at tt and 27 C (the deck that scripts/conversion.tcl
-writes) and on reduced decks of the same netlists. Each line gives the
-change and where the run stopped.
+One conversion at tt and 27 C must cost at most 5 CPU minutes on one
+thread, and 3 is the goal. It costs 10.1 (603.0 s, `make conversion`), and
+594 to 684 s in the CI run, where eight cores carried about fifteen
+simulations at once. Three attempts were recorded in section 3.3:
 
-- Supplies ramped from zero with uic, trtol 1: NaN in the npn13G2 thermal
-  node, stopped at 5.7 us. Self-heating off (selft=0): passed the ramp, then
-  stopped at 40 us in a clock-generator cmim node.
-- Supplies ramped from zero, trtol 7 (set xtrtol): stopped at 2.3 to 4.4 us
-  in the npn13G2, with self-heating on or off.
-- Operating point at full supply: failed until the core was held in reset
-  and the latches were given initial states (section 2). It then converged.
-- From the operating point, with ideal bench phases in place of the clock
-  generator (diagnostic only): reltol 1e-4 stopped at 260 us, reltol 1e-3 at
-  120 to 160 us, trapezoidal integration at 1.1 ms.
-- From the operating point with the transistor clock generator: reltol 1e-3
-  stopped at 10.3 us, 3e-4 at 15 us, 1e-4 at 45 to 75 us. Trapezoidal
-  integration, maxord 2, itl4 100, bypass off, abstol 1e-9 and 1e-10,
-  rshunt 1e12 and 1e9, a maximum step of 100, 30 or 20 ns, KLU: each stopped
-  between 5 and 40 us. gmin 1e-10 delayed the stop to 30 us.
-- Front-end variants: self-heating on, the five-terminal npn13G2 with its
-  thermal node on vssa, npn13G2l, one Nx = 4 device per half, slower
-  steering-gate edges and a 0.5 pF hold capacitor on each VBE node. Each
-  stopped between 5 and 30 us.
-- Reduced decks: the front end with the test multiplexer, the transistor
-  clock generator and a switching bench decision runs clean to 100 us, also
-  with XSPICE bridges. Adding the switched-capacitor core makes it stop at
-  20.0 us, the clk edge at which the integrator top plates open.
-- With the npn13G2 replaced by a diode-connected MOS (diagnostic only), the
-  whole circuit ran past 80 us with a stiff supply and stopped at the supply
-  node at 5 us with the 2 Ohm supply resistor.
+1. Breakpoints every 0.7 or 1 ns in place of 0.5 ns. Cost down by a
+   quarter to a third, but four of eleven conversions and the slow_cold
+   soak stopped.
+2. A smooth forcing source in place of most breakpoints. Both runs stopped
+   within 70 us.
+3. Other solvers and pivoting (KLU, pivrel). KLU doubled the iterations,
+   pivrel 1e-2 failed the operating point.
 
-- Further runs on the reduced deck with the core: ideal capacitors in place
-  of every cap_cmim (diagnostic only) stopped at 15.0 us, so the 55 mOhm
-  series resistor of the kit's capacitor is not the cause. 2 pF on each VBE
-  node stopped at 15.0 us. A Gummel-Poon bipolar with matched IS and NF in
-  place of the npn13G2 (diagnostic only) stopped at 10.3 us with the same
-  message, so the VBIC model is not the cause either. 1 GOhm from 24 floating
-  core nodes, or from s_p and s_n, to vcm stopped at 20.2 and 15.0 us, so
-  floating capacitor islands are not the cause. abstol from 3e-8 to 1e-6
-  moved the stop between 15 and 35 us. cshunt 1e-15 and 1e-16 changed
-  nothing.
-- In every aborted step the largest change is a delay stage of the clock
-  generator crossing its threshold, and the first delay node undershoots to
-  -0.21 V before it. The front end, the transistor clock generator and the
-  core each run clean without one of the others.
+The best figure of a grid on which every conversion completes is 603 s. The
+row stands in signoff/pending. CI needs about 6.5 CPU hours, so it fits its
+120 minutes on eight cores (55 minutes) but not on two.
 
-The failing check is a junction check of the diode-connected bipolar, whose
-node is fed by 0.25 uA units and is therefore of high impedance, while a
-delay stage of the clock generator switches. Neither the bipolar model nor a
-simulator setting tried so far removes it. Each conversion row stays in
-signoff/pending until a conversion completes. The same reduced deck driven
-from ideal bench phases with 2 ns edges, and with the clock generator's
-timing, runs clean to 200 us (diagnostic only), so the clock generator's
-delay stages are the trigger. The next runs are to give the delay stages
-faster threshold crossings (a Schmitt trigger) and to repeat the full
-conversion. A conversion that completes must also become much cheaper: the
-stopped runs took 8 to 19 s of CPU for each 10 us cycle, which makes one
-conversion 20 to 50 CPU minutes and a whole signoff run longer than CI
-allows.
+4.2 Stretch rows and the drawn core
+-----------------------------------
 
-4 Planted faults
+The stretch rows print and gate nothing. trimmed_error_stretch misses its
++-1.0 C by 0.02 C at slow_cold and -20 C, and analog_power_stretch reads
+16.17 uW against 15 uW. trimmed_error and ota_phase_margin are
+specified on the extracted core, which is not drawn yet, so their present
+figures are from the schematic.
+
+4.3 Power-up and stopped clock
+------------------------------
+
+A conversion right after the analog supply ramps from zero, and one after
+a stopped clock, are not simulated yet. The ramp from zero stops in the
+npn13G2. Since the reset no longer clamps the OTA outputs, its
+switched-capacitor CMFB settles only while clocked: from a charge 0.3 V
+off, 15 reset cycles leave 14 mV, and each conversion has one reset cycle.
+
+4.4 Parts not built
+-------------------
+
+The real-number model, the logic's self-checking bench, reset test and
+OpenROAD flow, the drawn core, the datasheet and three of the four planted
+faults are not built yet. Their rows and keys stand in signoff/pending.
+
+5 Planted faults
 ================
 
 One planted fault is in place. startup_gate_grounded ties the gate of the
 start-up device M23 of ptat_ref to vssa. At tt and slow_cold the reference
 then stays dead, the startup bench reads 120 us (the whole window after the
 ramp), and row reference_startup fails. At fast_hot the reference starts from
-leakage alone. The other three faults are pending with their parts.
+leakage alone. The other three faults are open with their parts.

@@ -45,40 +45,60 @@ The constants come from the typical sweep, fitted by `make transfer` into
 
 ## 3 Results
 
-Every figure below is from the schematic (no block is drawn yet) and names
-the run that made it. `signoff sim BENCH --corner C` stands for
-`signoff sim signoff/scitherm.toml BENCH --corner C`. Rows that are not met
-stand in `signoff/pending` with their reason.
+Every figure below is from the schematic (no block is drawn yet) and comes
+from one `bash .ci/run` in a fresh clone with an empty HOME, at commit
+be91134, whose `signoff run` judged every row listed. Rows that are not met,
+and parts that are not built, stand in `signoff/pending` with their reason.
 
-| Row | Limit | tt | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| conversion_monotonic_tt | 1 | 1 (4773, 5689, 6839) | | | make transfer (the sweep's conversions) |
-| analog_power | <= 30 uW | 16.16 | | | make conversion |
-| quantization_step | <= 0.2 C | 0.051 | | | make transfer |
-| ota_phase_margin, worst integrator | >= 55 deg | 89.2 | 88.3 | 89.8 | signoff sim stability |
-| cmfb_phase_margin, worst integrator | >= 45 deg | 87.0 | 87.5 | 86.7 | signoff sim stability |
-| reference_startup | <= 100 us | 0 | 0 | 0 | signoff sim startup |
-| reset_vcm, mean +-3 sigma of 20 seeds | 0.94 to 1.68 V | 1.089 to 1.121 | | | signoff sim reset_bias --samples 20 |
-| reset_vocm, mean +-3 sigma of 20 seeds | 1.32 to 2.29 V | 1.880 to 1.918 | | | same |
-| clockgen_window | <= 30 ns | 16.1 | 16.8 | 16.3 | signoff sim clockgen |
-| clockgen_chop_margin | >= 1 ns | 1.82 | 1.65 | 1.98 | signoff sim clockgen |
-| comparator_decision_0v | <= 4.5 ns | 3.12 | 3.40 | 3.03 | signoff sim comparator |
-| frontend_swap_error | +-0.05 mV | 0.0004 | -0.0005 | 0.00001 | signoff sim swap_charge |
-| frontend_source_margin | >= 100 mV | 273 | 220 | 348 | signoff sim frontend |
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| conversion_monotonic_tt, codes at -20, 27, 85 C | rising | 4773, 5690, 6839 | | |
+| conversion_monotonic, codes at -20, 27, 85 C | rising | same | 4758, 5663, 6799 | 4783, 5705, 6862 |
+| trimmed_error at -20 and 85 C (C) | +-2.0 | 0.41, 0.38 | 1.02, -0.28 | 0.16, 0.78 |
+| untrimmed_error_3sigma, 20 seeds (C) | +-5.0 | -2.86 to 1.70 | | |
+| test_mode_ratio_error at 25% and 75% (% FS) | +-0.1 | 0.0000, -0.0078 | 0.0078, 0.0078 | 0.0078, -0.0078 |
+| quantization_step (C) | <= 0.2 | 0.0508 | | |
+| analog_power (uW) | <= 30 | 16.17 | | |
+| ota_phase_margin, int1 and int2 (deg) | >= 55 | 101.2, 89.2 | 99.9, 88.3 | 102.4, 89.8 |
+| cmfb_phase_margin, int1 and int2 (deg) | >= 45 | 89.3, 87.0 | 89.8, 87.5 | 88.9, 86.7 |
+| reference_startup (us) | <= 100 | 0 | 0 | 0 |
+| reset_vcm, mean +-3 sigma of 20 seeds (V) | 0.94 to 1.68 | 1.089 to 1.121 | | |
+| reset_vocm, mean +-3 sigma of 20 seeds (V) | 1.32 to 2.29 | 1.880 to 1.918 | | |
+| clockgen_window (ns) | <= 30 | 16.11 | 16.78 | 16.30 |
+| clockgen_phase_order | 1 | 1 | 1 | 1 |
+| clockgen_chop_margin (ns) | >= 1 | 1.78 | 1.65 | 1.98 |
+| comparator_decision_0v (ns) | <= 4.5 | 3.12 | 3.40 | 3.03 |
+| frontend_swap_error (mV) | +-0.05 | 0.0004 | -0.0005 | 0.00001 |
+| frontend_source_margin (mV) | >= 100 | 273 | 220 | 348 |
 
-The remaining conversion rows at every corner come from the CI run and are
-listed in section 4.
+The stretch rows print as well: trimmed_error_stretch misses its +-1.0 C at
+slow_cold and -20 C (1.02 C), and analog_power_stretch misses its 15 uW
+(16.17 uW). frontend_dvbe_spread and frontend_vbe_spread are met. The
+trimmed error and the OTA phase margin are specified on the extracted core,
+which is not drawn yet, so their figures are from the schematic.
 
 ## 4 Continuous integration
 
-CIPLACEHOLDER
+That run took 55 minutes on eight cores: 52 minutes of `signoff run`, of
+which 36 whole-circuit conversions are most. 35 completed on the first
+grid, and one (the sweep at tt and 85 C) stopped at 525.015 us, 15 ns after
+a falling clk edge, and completed on the second grid. The test command ran
+88 unit tests with none failing, and the planted fault startup_gate_grounded
+was caught. The verdict was SIGNOFF FAIL only because four rows then on the
+pending list had passed. Those rows are removed, so the same run now ends
+SIGNOFF OPEN, with the real-number model, the logic's bench and its flow
+still open. At about 10 CPU minutes a conversion, CI needs about 6.5 CPU hours
+and would not fit its 120 minutes on a two-core machine.
 
 ## 5 Cost of a conversion
 
-One conversion at tt and 27 C (`make conversion`) cost 603.0 CPU seconds on
-one thread, with 62198 accepted and 722 rejected time points and 237955
-Newton iterations. That is more than the 5 CPU minutes set for it. The
-design notes (section 3) record why, with the runs that were tried.
+One conversion at tt and 27 C (`make conversion`, on a machine running two
+other simulations) cost 603.0 CPU seconds on one thread, with 62198
+accepted and 722 rejected time points and 237955 Newton iterations. In the
+CI run above the conversions cost 594 to 684 CPU seconds each. That is
+about twice the 5 CPU minutes set for a conversion, and the row stands in
+`signoff/pending`. The design notes (section 3) record why, with the runs
+that were tried.
 `make settings` ran the same conversion at five maximum steps, at reltol
 1e-3 and 1e-4, and with trap and gear: all seven completed and read 5689 to
 5691, a spread of 2 LSB or 0.10 C.
