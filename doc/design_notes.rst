@@ -197,6 +197,11 @@ breakpoints with a PWL source.
      - present grid (0.5 ns, chgtol 1e-13, pivtol 1e-16): the typical sweep
        and the seven settings runs
      - all ten completed on the first grid
+   * - 29 to 31
+     - 0.7 ns over 14 and 22.4 ns, chgtol 1e-13, pivtol 1e-16, at -20, 27
+       and 85 C, after the CI run
+     - all three completed, codes 4773, 5690 and 6839, at 441 to 465 CPU
+       seconds each
 
 Cold runs took four times the CPU of 27 C runs because Sparse pivoted again
 when the conductances of off devices fell below the default pivtol of
@@ -314,7 +319,12 @@ simulations at once. Three attempts were recorded in section 3.3:
 3. Other solvers and pivoting (KLU, pivrel). KLU doubled the iterations,
    pivrel 1e-2 failed the operating point.
 
-The best figure of a grid on which every conversion completes is 603 s. The
+The best figure of a grid on which every conversion tried completed is
+603 s. Runs 29 to 31 of section 3.2, made after the CI run with 0.7 ns
+rungs and pivtol 1e-16, completed at 441 to 465 s with the same codes as
+the first grid. Three runs are too few to adopt that grid, because the
+stops of section 3.2 came about once in four conversions; the soak bench
+and a CI run on it are the next test. The
 row stands in signoff/pending. CI needs about 6.5 CPU hours, so it fits its
 120 minutes on eight cores (55 minutes) but not on two.
 
