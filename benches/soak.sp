@@ -45,11 +45,12 @@ Cbs    bs_logic 0 5f
 * ----------------------------------------------------------------------------
 * Slowly moving sum on the sum-node capacitance
 * ----------------------------------------------------------------------------
-* A 6 mV peak-to-peak triangle around zero over 400 cycles puts many strobes
-* within 0.1 mV of a tie. 450 fF is the feed-forward capacitance of one sum
-* node, 20k stands for the phiq switch and the wiring.
+* An 8 mV peak-to-peak triangle over 400 cycles crosses the comparator's
+* designed offset (2.2 to 4.4 mV over the corners) twice a period and puts
+* many strobes within 0.1 mV of a tie. 450 fF is the feed-forward
+* capacitance of one sum node, 20k stands for the phiq switch and wiring.
 Vsum_cm   sum_cm    0  1.1
-Vsum_dm   sum_dm    0  PULSE(-3m 3m 25u 2m 2m 1n 4m)
+Vsum_dm   sum_dm    0  PULSE(-1m 7m 25u 2m 2m 1n 4m)
 Esum_p    sum_p_src sum_cm sum_dm 0 0.5
 Esum_n    sum_n_src sum_cm sum_dm 0 -0.5
 Rsum_p    sum_p_src sum_p 20k
@@ -84,7 +85,7 @@ Czero     phi2_zero 0  30f
 set num_threads=1
 set xtrtol=7
 option method=trap reltol=1e-3 chgtol=1e-13 pivtol=1e-16
-save v(bs) v(phic) v(sum_p,sum_n)
+save v(bs) v(vdda)
 tran 10n 20.025m 0 1u
 rusage all
 

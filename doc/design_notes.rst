@@ -238,6 +238,15 @@ The limit of 5 CPU minutes is therefore not met (section 4.1). The next
 step is fewer devices in the clock generator and the level shifters, which
 are now a third of the MOS.
 
+`make soak` ran the clock generator, comparator, latches and level shifters
+for 2000 cycles at tt and slow_cold on the first grid (with its rising
+window then ending at 10 ns), with a slow triangle of -3 to 3 mV on the
+comparator. Both reached the end, 20025 us, without a stop, at 2660 and
+2674 CPU seconds for 750271 and 754200 time points. That triangle never
+crossed the comparator's designed offset at tt (bs stayed 0) and crossed
+it at slow_cold (bs high 15% of the time), so the stimulus now spans -1 to
+7 mV, which crosses the offset at every corner. SOAK2PLACEHOLDER
+
 In the CI run of commit be91134, 35 of the 36 whole-circuit conversions
 completed on the first grid. The sweep at tt and 85 C stopped at
 525.015 us, 15 ns after a falling clk edge, and completed on the second
