@@ -245,7 +245,9 @@ comparator. Both reached the end, 20025 us, without a stop, at 2660 and
 2674 CPU seconds for 750271 and 754200 time points. That triangle never
 crossed the comparator's designed offset at tt (bs stayed 0) and crossed
 it at slow_cold (bs high 15% of the time), so the stimulus now spans -1 to
-7 mV, which crosses the offset at every corner. SOAK2PLACEHOLDER
+7 mV, which crosses the offset at every corner. The same bench with
+0.7 ns rungs (a copy of the deck, not committed) also ran 2000 cycles at
+both corners without a stop, at 2256 and 2310 CPU seconds. SOAK2PLACEHOLDER
 
 In the CI run of commit be91134, 35 of the 36 whole-circuit conversions
 completed on the first grid. The sweep at tt and 85 C stopped at
