@@ -247,7 +247,9 @@ crossed the comparator's designed offset at tt (bs stayed 0) and crossed
 it at slow_cold (bs high 15% of the time), so the stimulus now spans -1 to
 7 mV, which crosses the offset at every corner. The same bench with
 0.7 ns rungs (a copy of the deck, not committed) also ran 2000 cycles at
-both corners without a stop, at 2256 and 2310 CPU seconds. SOAK2PLACEHOLDER
+both corners without a stop, at 2256 and 2310 CPU seconds. With the new stimulus and the
+present grid, `make soak` again reached 20025 us at tt and slow_cold with
+no stop, bs high 49% and 62% of the time, at 2773 and 2766 CPU seconds.
 
 In the CI run of commit be91134, 35 of the 36 whole-circuit conversions
 completed on the first grid. The sweep at tt and 85 C stopped at

@@ -215,8 +215,9 @@ unless another command is named.
      - The conversion grid places a breakpoint every 0.5 ns over both
        windows. A stand-alone bench of the clock generator, comparator and
        latches runs 2000 cycles on the same grid.
-     - Every conversion bench. `make soak` (bench soak at tt and slow_cold),
-       recorded in the design notes, section 3.
+     - Every conversion bench. `make soak` (bench soak at tt and
+       slow_cold): 2000 cycles with no stop at both corners, recorded in the
+       design notes, section 3.
    * - R20
      - A cleared sum gives the comparator 0 V twice a conversion, and its
        decision time has no bound in the simulator.
