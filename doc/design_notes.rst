@@ -131,7 +131,7 @@ generator of section 1.3, whose gates fired deep inside long steps.
 
 The fix has three parts: a clock generator whose every edge starts a few
 gate delays after a clk edge, a grid of bench-only breakpoints every
-0.5 ns over the first 10 ns after each rising clk edge and the first 21 ns
+0.5 ns over the first 14 ns after each rising clk edge and the first 22 ns
 after each falling one, so that every fast edge starts inside a short step,
 and one retry of a stopped conversion on a second grid (gear, 0.25 ns over
 the strobe). The breakpoints come from periodic PULSE sources that drive
@@ -202,6 +202,12 @@ breakpoints with a PWL source.
        and 85 C, after the CI run
      - all three completed, codes 4773, 5690 and 6839, at 441 to 465 CPU
        seconds each
+
+The rising window first ended at 10 ns. The clock generator bench then
+stopped at fast_hot 12.2 ns after a rising edge, where the chop master
+latch takes a new sign once phi1 has risen and its weak keeper lets the
+flip run to about 12 ns. The rising window now runs to 14 ns, and the
+bench completes at every corner.
 
 Cold runs took four times the CPU of 27 C runs because Sparse pivoted again
 when the conductances of off devices fell below the default pivtol of
