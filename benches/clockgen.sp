@@ -4,6 +4,7 @@ clockgen
 * ============================================================================
 
 .include $ROOT/benches/edge_grid.inc
+.include $ROOT/spice/core_sc.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/modulator.spice
 .include $ROOT/spice/scitherm.spice

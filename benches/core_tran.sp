@@ -3,6 +3,7 @@ core_tran
 * core_tran.sp  clocked core with a front-end and comparator stand-in
 * ============================================================================
 
+.include $ROOT/spice/core_sc.spice
 .include $ROOT/spice/core.spice
 
 .param tclk=10u tedge=10n rdrive=2k

@@ -3,6 +3,7 @@ reset_bias
 * reset_bias.sp  vcm and vocm with the core held in reset
 * ============================================================================
 
+.include $ROOT/spice/core_sc.spice
 .include $ROOT/spice/core.spice
 
 .param tclk=10u tedge=10n rdrive=2k vh={vdd}

@@ -3,6 +3,7 @@ stability
 * stability.sp  shared-OTA loop gain in both integrator phases
 * ============================================================================
 
+.include $ROOT/spice/core_sc.spice
 .include $ROOT/spice/core.spice
 
 .param vac_dm=0 iac_dm=0 vac_cm=0 iac_cm=0
@@ -36,8 +37,11 @@ Rnb   nb_src snb 50k
 * Integrator 1 amplifying (phi2, bs = 0, chop straight)
 * ----------------------------------------------------------------------------
 Vmeasa vdda vdda_a 0
+xca   vdda 0 lo hi lo hi hi runa1 runa1_b runa2 runa2_b onea onea_b zeroa zeroa_b
++     core_ctl
 xsa   vdda 0 vcma vocma spa sna suma_p suma_n
-+     lo hi lo hi hi lo hi lo lo hi hi lo lo hi lo hi hi lo
++     lo hi lo hi lo hi hi hi lo hi hi lo
++     runa1 runa1_b runa2 runa2_b onea zeroa
 +     ina_p ina_n oa_p oa_n core_sc
 xoa   vdda_a 0 ina_p ina_n ooa_p ooa_n vbna vbnca vbpa vbpca vocma
 +     lo hi hi lo lo hi ota
@@ -48,8 +52,11 @@ Csa2  suma_n 0 10f
 * Integrator 2 amplifying (phi1, chop straight)
 * ----------------------------------------------------------------------------
 Vmeasb vdda vdda_b 0
+xcb   vdda 0 hi lo lo hi hi runb1 runb1_b runb2 runb2_b oneb oneb_b zerob zerob_b
++     core_ctl
 xsb   vdda 0 vcmb vocmb spb snb sumb_p sumb_n
-+     hi lo hi lo lo hi lo hi lo hi hi lo lo hi lo hi hi lo
++     hi lo hi lo hi lo hi hi lo hi hi lo
++     runb1 runb1_b runb2 runb2_b oneb zerob
 +     inb_p inb_n ob_p ob_n core_sc
 xob   vdda_b 0 inb_p inb_n oob_p oob_n vbnb vbncb vbpb vbpcb vocmb
 +     hi lo lo hi lo hi ota
