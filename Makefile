@@ -12,9 +12,9 @@ CONFIGS    := $(wildcard signoff/*.toml)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic check signoff test conversion settings transfer soak grid clean
+.PHONY: all netlist logic layout check signoff test conversion settings transfer soak grid clean
 
-all: netlist logic
+all: netlist logic layout
 
 # ----------------------------------------------------------------------------
 # Leaf schematics
@@ -33,6 +33,21 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  { echo "netlist of $* has no .subckt line"; exit 1; }
 	mv $(BUILD)/xschem/$*.d/$*.spice $@
 	@rmdir $(BUILD)/xschem/$*.d
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1 || \
+	  { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout $* wrote no GDS"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Logic image for d_cosim
