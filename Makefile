@@ -12,7 +12,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic layout check signoff test conversion settings transfer soak grid clean
+.PHONY: all netlist logic layout check signoff test conversion settings transfer soak grid crossings clean
 
 all: netlist logic layout
 
@@ -108,6 +108,16 @@ transfer: all
 # slow_cold, with the conversion grid
 soak: all
 	signoff sim signoff/scitherm.toml soak --corner tt,slow_cold
+
+# Shortest bench of each block at the five crossings, outside CI
+CROSSINGS       := ss_cold_bcs,ss_hot_bcs,ff_hot_low,ff_hot_wcs,ff_cold_wcs
+CROSSING_BENCHES := startup frontend comparator stability swap_charge reset_bias core_tran clockgen
+
+crossings: all
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	    --out $(BUILD)/crossings/$$bench || exit 1; \
+	done
 
 # Breakpoint ladder of the first grid for the plain decks of the clocked loop
 grid:

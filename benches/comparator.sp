@@ -82,13 +82,15 @@ let failed = 0
 * ----------------------------------------------------------------------------
 * Known decisions at 20 mV
 * ----------------------------------------------------------------------------
+* A level at ground can read a few nV below zero, so the -1 placeholder of
+* an unmeasured value is tested against -0.5.
 let bs_1 = -1
 let bs_2 = -1
 let bs_3 = -1
 meas tran bs_1 find v(bs) at=1.5u
 meas tran bs_2 find v(bs) at=2.5u
 meas tran bs_3 find v(bs) at=3.25u
-if (bs_1 < vhigh) | (bs_2 > vlow) | (bs_2 < 0) | (bs_3 < vhigh)
+if (bs_1 < vhigh) | (bs_2 > vlow) | (bs_2 < -0.5) | (bs_3 < vhigh)
   echo "ERROR: wrong decision at 20 mV: $&bs_1 $&bs_2 $&bs_3"
   let failed = 1
 end
@@ -110,13 +112,13 @@ let t_preset = -1
 meas tran bs_reset   find v(bs)   at=3.65u
 meas tran bs_b_reset find v(bs_b) at=3.65u
 meas tran t_preset trig v(rst) val=$&vh td=3.2u rise=1 targ v(bs) val=$&vh td=3.2u fall=1
-if (bs_reset > vlow) | (bs_reset < 0) | (bs_b_reset < vhigh) | (t_preset <= 0) | (t_preset > 20n)
+if (bs_reset > vlow) | (bs_reset < -0.5) | (bs_b_reset < vhigh) | (t_preset <= 0) | (t_preset > 20n)
   echo "ERROR: rst did not preset bs to 0: $&bs_reset $&bs_b_reset $&t_preset"
   let failed = 1
 end
 let bs_start = -1
 meas tran bs_start find v(bs) at=0.45u
-if (bs_start > vlow) | (bs_start < 0)
+if (bs_start > vlow) | (bs_start < -0.5)
   echo "ERROR: bs is not 0 in reset after power-up: $&bs_start"
   let failed = 1
 end
@@ -141,7 +143,7 @@ foreach start 4u 7u 10u
   meas tran from_one  find v(bs) at=$&from_one_time
   meas tran t_up   trig v(phic) val=$&vh td=$&from_zero_td rise=1 targ v(bs) val=$&vh td=$&from_zero_td rise=1
   meas tran t_down trig v(phic) val=$&vh td=$&from_one_td  rise=1 targ v(bs) val=$&vh td=$&from_one_td  fall=1
-  if (from_zero < 0) | (from_one < 0)
+  if (from_zero < -0.5) | (from_one < -0.5)
     echo "ERROR: no decision measured for the strobes at $start"
     let failed = 1
   end

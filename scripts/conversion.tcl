@@ -50,7 +50,8 @@ proc ramp_ns {step last {first ""}} {
 # step, the method, reltol, chgtol, pivtol and the print step. Every fast
 # edge of the circuit lies inside these windows: the rising one ends with
 # the chop master latch taking a new sign after phi1 rises, 9 to 13 ns
-# after the edge, the falling one with phi2 at 16 to 19 ns. The step
+# after the edge, the falling one with phi2 at 16 to 19 ns, and at 22.5 ns
+# with slow devices at 85 C and 3.0 V (a crossing of the ranges). The step
 # after a breakpoint starts at a tenth of the spacing and may double twice
 # before the next, so the spacing sets the longest step over the window.
 # Conversions with 1 ns rungs stopped at the strobe, at phi2 and after
@@ -61,7 +62,7 @@ proc ramp_ns {step last {first ""}} {
 set grids [dict create \
     standard [dict create \
         rise_ns    [ramp_ns 0.5 14] \
-        fall_ns    [ramp_ns 0.5 22] \
+        fall_ns    [ramp_ns 0.5 24] \
         tmax_ns    1000 \
         method     trap \
         reltol     1e-3 \
