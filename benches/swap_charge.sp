@@ -75,6 +75,18 @@ xctl   vdda 0 phi1 phi2 bs bs_b vdda phi1_run phi1_run_b phi2_run phi2_run_b
 xcap   t1_p s_p bkb_p y1_p vcm vocm vocm vcm vocm vocm
 +      t1_n s_n bkb_n y1_n vcm vocm vocm vcm vocm vocm 0  cap_array
 
+* Plate and wire loads of the array, as the core had them before layout
+xwt1p  t1_p   0  cparasitic C=10f
+xwbap  s_p    0  cparasitic C=20f
+xwbbp  bkb_p  0  cparasitic C=3f
+xwy1p  y1_p   0  cparasitic C=8f
+xwt1n  t1_n   0  cparasitic C=10f
+xwban  s_n    0  cparasitic C=20f
+xwbbn  bkb_n  0  cparasitic C=3f
+xwy1n  y1_n   0  cparasitic C=8f
+xwvcm  vcm    0  cparasitic C=20f
+xwvocm vocm   0  cparasitic C=42f
+
 xbp1   bkb_p 0    phi1      phi1_b      vdda 0  sw_tg
 xbp2   bkb_p 0    phi2_zero phi2_zero_b vdda 0  sw_tg
 xbp3   bkb_p s_n  phi2_one  phi2_one_b  vdda 0  sw_tg

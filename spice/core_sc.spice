@@ -109,12 +109,4 @@ xf2rn  ff2_n vocm rst_b             vdda sw_p
 xqan   sum_p vcm  phiq              vssa sw_n
 xqrn   sum_p vcm  rst               vssa sw_n
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xwvgp  vg_p     vssa cparasitic C=8f
-xwvgn  vg_n     vssa cparasitic C=8f
-xwvop  vo_p     vssa cparasitic C=10f
-xwvon  vo_n     vssa cparasitic C=10f
-
 .ends core_sc

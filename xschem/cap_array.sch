@@ -187,67 +187,6 @@ C {lab_pin.sym} 1560 4050 0 0 {name=l114 lab=vssa}
 C {sg13g2_pr/cap_cmim.sym} 1820 4020 0 0 {name=C58 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 3990 0 0 {name=l115 lab=vssa}
 C {lab_pin.sym} 1820 4050 0 0 {name=l116 lab=vssa}
-T {bottom-plate and wire loads} -300 4260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4340 0 0 {name=CP1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 4310 0 0 {name=l117 lab=t1_p}
-C {lab_pin.sym} 0 4370 0 0 {name=l118 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 260 4340 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 260 4310 0 0 {name=l119 lab=bka_p}
-C {lab_pin.sym} 260 4370 0 0 {name=l120 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 520 4340 0 0 {name=CP3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 520 4310 0 0 {name=l121 lab=bkb_p}
-C {lab_pin.sym} 520 4370 0 0 {name=l122 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 780 4340 0 0 {name=CP4 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 780 4310 0 0 {name=l123 lab=y1_p}
-C {lab_pin.sym} 780 4370 0 0 {name=l124 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1040 4340 0 0 {name=CP5 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1040 4310 0 0 {name=l125 lab=t2_p}
-C {lab_pin.sym} 1040 4370 0 0 {name=l126 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1300 4340 0 0 {name=CP6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 4310 0 0 {name=l127 lab=cs2_p}
-C {lab_pin.sym} 1300 4370 0 0 {name=l128 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1560 4340 0 0 {name=CP7 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1560 4310 0 0 {name=l129 lab=y2_p}
-C {lab_pin.sym} 1560 4370 0 0 {name=l130 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1820 4340 0 0 {name=CP8 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1820 4310 0 0 {name=l131 lab=q_p}
-C {lab_pin.sym} 1820 4370 0 0 {name=l132 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2080 4340 0 0 {name=CP9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2080 4310 0 0 {name=l133 lab=ff1_p}
-C {lab_pin.sym} 2080 4370 0 0 {name=l134 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2340 4340 0 0 {name=CP10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2340 4310 0 0 {name=l135 lab=ff2_p}
-C {lab_pin.sym} 2340 4370 0 0 {name=l136 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2600 4340 0 0 {name=CP11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2600 4310 0 0 {name=l137 lab=t1_n}
-C {lab_pin.sym} 2600 4370 0 0 {name=l138 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2860 4340 0 0 {name=CP12 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2860 4310 0 0 {name=l139 lab=bka_n}
-C {lab_pin.sym} 2860 4370 0 0 {name=l140 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 0 4560 0 0 {name=CP13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 4530 0 0 {name=l141 lab=bkb_n}
-C {lab_pin.sym} 0 4590 0 0 {name=l142 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 260 4560 0 0 {name=CP14 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 260 4530 0 0 {name=l143 lab=y1_n}
-C {lab_pin.sym} 260 4590 0 0 {name=l144 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 520 4560 0 0 {name=CP15 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 520 4530 0 0 {name=l145 lab=t2_n}
-C {lab_pin.sym} 520 4590 0 0 {name=l146 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 780 4560 0 0 {name=CP16 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 780 4530 0 0 {name=l147 lab=cs2_n}
-C {lab_pin.sym} 780 4590 0 0 {name=l148 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1040 4560 0 0 {name=CP17 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1040 4530 0 0 {name=l149 lab=y2_n}
-C {lab_pin.sym} 1040 4590 0 0 {name=l150 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1300 4560 0 0 {name=CP18 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1300 4530 0 0 {name=l151 lab=q_n}
-C {lab_pin.sym} 1300 4590 0 0 {name=l152 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1560 4560 0 0 {name=CP19 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1560 4530 0 0 {name=l153 lab=ff1_n}
-C {lab_pin.sym} 1560 4590 0 0 {name=l154 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1820 4560 0 0 {name=CP20 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1820 4530 0 0 {name=l155 lab=ff2_n}
-C {lab_pin.sym} 1820 4590 0 0 {name=l156 lab=vssa}
 C {iopin.sym} -700 -600 0 0 {name=p1 lab=t1_p}
 C {iopin.sym} -700 -580 0 0 {name=p2 lab=bka_p}
 C {iopin.sym} -700 -560 0 0 {name=p3 lab=bkb_p}
