@@ -126,11 +126,13 @@ set pmos_switches {
 # ----------------------------------------------------------------------------
 # Track tables
 # ----------------------------------------------------------------------------
-# Every channel keeps this order of nets, top track first.
+# Every channel keeps this order of nets, top track first. vssa runs
+# along the plates above each channel, because a top-plate track there
+# picked up the neighbouring bottom plates and read bank B 2% high.
 
 set array_nets {
-    t1_p t1_n t2_p t2_n sum_n sum_p s_p s_n bkb_p bkb_n y1_p y1_n
-    cs2_p cs2_n y2_p y2_n ff1_p ff1_n ff2_p ff2_n vssa
+    vssa t1_p t1_n t2_p t2_n sum_n sum_p s_p s_n bkb_p bkb_n y1_p y1_n
+    cs2_p cs2_n y2_p y2_n ff1_p ff1_n ff2_p ff2_n
 }
 set signal_nets [concat $array_nets {
     vg_p vg_n vo_p vo_n ota_inp ota_inn ota_outp ota_outn vcm vocm
