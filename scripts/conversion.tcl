@@ -271,7 +271,8 @@ proc write_deck {path job} {
     puts $deck ".include [env_value SIGNOFF_HEADER]"
     puts $deck ".temp [dict get $job temp]"
     puts $deck ".include [env_value SIGNOFF_NETLIST]"
-    foreach level {core_sc core modulator scitherm} {
+    # core_sc is a listed cell and comes extracted in the netlist
+    foreach level {core modulator scitherm} {
         puts $deck ".include [file join $root spice $level.spice]"
     }
     puts $deck ".param tb_test=[dict get $job test] tb_vtp=[dict get $job vtp] tb_vtn=[dict get $job vtn]"
