@@ -5,7 +5,7 @@ bank_ratio
 
 .include $ROOT/spice/core_sc.spice
 
-.param vh={vdd} freq=10k
+.param vh={vdd}
 
 Vdd    vdda  0  {vdd}
 
