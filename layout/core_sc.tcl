@@ -151,7 +151,9 @@ set pmos_gates {
 # From the bottom: NMOS gate channel, NMOS row, signal channel, PMOS row,
 # PMOS gate channel, capacitor array. Collectors run left of everything.
 
-set pitch      0.8
+# Tracks sit 0.9 um apart. At 0.5 um their coupling cost the integrator
+# loops about 15% of their unity-gain frequency.
+set pitch      1.2
 set width      0.3
 set site       4.4
 set x_switch   20.0
@@ -197,6 +199,24 @@ foreach net $pmos_gates {
     set y $pgate_y($net)
     rect m3 $x_switch [expr {$y - $half}] $x_end [expr {$y + $half}]
 }
+# A signal track ends just past its last stub, and a port track at the
+# edge, to keep the wiring load of the integrator nodes down.
+set ports {vssa vcm vocm s_p s_n sum_p sum_n ota_inp ota_inn ota_outp ota_outn}
+foreach switches [list $nmos_switches $pmos_switches] x_first {2.2 4.4} {
+    set index 0
+    foreach {name gate drain source} $switches {
+        set x [expr {$x_switch + $x_first + $index * $site}]
+        foreach net [list $drain $source] dx {-0.44 0.44} {
+            set end [expr {$x + $dx + 0.5}]
+            if {![info exists signal_end($net)] || $end > $signal_end($net)} {
+                set signal_end($net) $end
+            }
+        }
+        incr index
+    }
+}
+foreach net $ports {set signal_end($net) $x_end}
+
 foreach net $signal_nets {
     set y $signal_y($net)
     set x_start $x_switch
@@ -204,7 +224,7 @@ foreach net $signal_nets {
         set x_start [expr {$collector_x($net) - $half}]
         lappend collector_vias $collector_x($net) $y
     }
-    rect m4 $x_start [expr {$y - $half}] $x_end [expr {$y + $half}]
+    rect m4 $x_start [expr {$y - $half}] $signal_end($net) [expr {$y + $half}]
 }
 
 # chop and chop_b drive both rows
@@ -338,7 +358,6 @@ foreach line $floor {
 set unit_x   12.2
 set unit_y   [expr {11.2 + 1.2 + ($most - 1) * $pitch + 1.6}]
 set x_array  [expr {$x_switch + 2.0}]
-set x_right  [expr {$x_array + $columns * $unit_x}]
 
 foreach net $array_nets {set collector_top($net) $signal_y($net)}
 
@@ -346,13 +365,19 @@ for {set row 0} {$row < $rows} {incr row} {
     set y_unit [expr {$y_array + ($rows - $row - 1) * $unit_y + $unit_y - 5.6 - 0.4}]
     set line [lindex $floor $row]
 
-    # Channel tracks
+    # Channel tracks, each ending past the last unit of its net
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [expr {$x_array + ($column + 0.5) * $unit_x}]
+        lassign $plates([string index $line $column]) top bottom
+        set track_end($bottom) [expr {$x - 2.5}]
+        set track_end($top) [expr {$x + 3.0}]
+    }
     set index 0
     foreach net [lindex $channel_nets $row] {
         set y [expr {$y_unit - 6.8 - $index * $pitch}]
         set track_y($net) $y
         set x $collector_x($net)
-        rect m4 [expr {$x - $half}] [expr {$y - $half}] $x_right [expr {$y + $half}]
+        rect m4 [expr {$x - $half}] [expr {$y - $half}] $track_end($net) [expr {$y + $half}]
         lappend collector_vias $x $y
         if {$y > $collector_top($net)} {set collector_top($net) $y}
         incr index
