@@ -42,7 +42,7 @@ save v(clk) v(vdda) v(bs_logic)
 + v(xdut.xloop.phi1) v(xdut.xloop.phi1e) v(xdut.xloop.phi2) v(xdut.xloop.phi2e)
 + v(xdut.xloop.phis) v(xdut.xloop.phic) v(xdut.xloop.phiq) v(xdut.xloop.chop)
 + v(xdut.xloop.bs) v(xdut.xloop.sum_p) v(xdut.xloop.sum_n)
-+ v(xdut.xloop.xcore.xsc.phi2_run)
++ v(xdut.xloop.xcore.phi2_run)
 tran 1n 96u 0 1u
 
 let failed = 0
@@ -71,7 +71,7 @@ foreach cycle 0 1 2
   meas tran e7  when v(xdut.xloop.phi2)=$&vh  rise=1 td=$&tf
   meas tran e8  when v(xdut.xloop.phi2e)=$&vh fall=1 td=$&tr
   meas tran e9  when v(xdut.xloop.phi2)=$&vh  fall=1 td=$&tr
-  meas tran e10 when v(xdut.xloop.xcore.xsc.phi2_run)=$&vh fall=1 td=$&tr
+  meas tran e10 when v(xdut.xloop.xcore.phi2_run)=$&vh fall=1 td=$&tr
   meas tran e11 when v(xdut.xloop.phi1e)=$&vh rise=1 td=$&tr
   meas tran e12 when v(xdut.xloop.phi1)=$&vh  rise=1 td=$&tr
   let e[0] = e0
