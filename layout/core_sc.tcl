@@ -199,6 +199,7 @@ foreach net $pmos_gates {
     set y $pgate_y($net)
     rect m3 $x_switch [expr {$y - $half}] $x_end [expr {$y + $half}]
 }
+
 # A signal track ends just past its last stub, and a port track at the
 # edge, to keep the wiring load of the integrator nodes down.
 set ports {vssa vcm vocm s_p s_n sum_p sum_n ota_inp ota_inn ota_outp ota_outn}
@@ -244,12 +245,16 @@ set index 0
 foreach {name gate drain source} $nmos_switches {
     set x [expr {$x_switch + 2.2 + $index * $site}]
     place $nmos $x $y_nmos
+
+    # The spare gate pad and the source and drain pads are grown to the
+    # Metal2 minimum area (M2.d).
     rect m2 [expr {$x - 0.14}] [expr {$y_nmos + 0.325}] \
         [expr {$x + 0.14}] [expr {$y_nmos + 0.9}]
     foreach net [list $drain $source] dx {-0.44 0.44} {
         set xs [expr {$x + $dx}]
         rect m2 [expr {$xs - 0.1 + 0.2 * ($dx < 0 ? -1 : 0)}] [expr {$y_nmos - 0.22}] \
             [expr {$xs + 0.1 + 0.2 * ($dx > 0 ? 1 : 0)}] [expr {$y_nmos + 0.22}]
+
         set y $signal_y($net)
         rect m3 [expr {$xs - 0.1}] [expr {$y_nmos - 0.15}] \
             [expr {$xs + 0.1}] [expr {$y + 0.15}]
@@ -287,6 +292,8 @@ set index 0
 foreach {name gate drain source} $pmos_switches {
     set x [expr {$x_switch + 4.4 + $index * $site}]
     place $pmos $x $y_pmos
+
+    # Spare gate pad grown to the Metal2 minimum area
     rect m2 [expr {$x - 0.14}] [expr {$y_pmos - 1.15}] \
         [expr {$x + 0.14}] [expr {$y_pmos - 0.575}]
     foreach net [list $drain $source] dx {-0.44 0.44} {
@@ -420,7 +427,7 @@ foreach {x y} $collector_vias {
 # Ports
 # ----------------------------------------------------------------------------
 
-foreach net {vssa vcm vocm s_p s_n sum_p sum_n ota_inp ota_inn ota_outp ota_outn} {
+foreach net $ports {
     pin $net m4 [expr {$x_end - 0.3}] $signal_y($net)
 }
 foreach net $nmos_gates {
