@@ -234,70 +234,6 @@ C {lab_pin.sym} 240 3660 0 0 {name=l244 lab=rst_b}
 C {lab_pin.sym} 280 3630 0 0 {name=l245 lab=outn}
 C {lab_pin.sym} 280 3660 0 0 {name=l246 lab=vdda}
 T {transmission gate sized as sw_tg, outputs near vocm} 300 3700 0 0 0.2 0.2 {}
-T {wire loads} -300 3900 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3980 0 0 {name=CP1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 3950 0 0 {name=l263 lab=tail}
-C {lab_pin.sym} 0 4010 0 0 {name=l264 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 260 3980 0 0 {name=CP2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 260 3950 0 0 {name=l265 lab=dn1}
-C {lab_pin.sym} 260 4010 0 0 {name=l266 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 520 3980 0 0 {name=CP3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 520 3950 0 0 {name=l267 lab=dn2}
-C {lab_pin.sym} 520 4010 0 0 {name=l268 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 780 3980 0 0 {name=CP4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 780 3950 0 0 {name=l269 lab=dp1}
-C {lab_pin.sym} 780 4010 0 0 {name=l270 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1040 3980 0 0 {name=CP5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1040 3950 0 0 {name=l271 lab=dp2}
-C {lab_pin.sym} 1040 4010 0 0 {name=l272 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1300 3980 0 0 {name=CP6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 3950 0 0 {name=l273 lab=outp}
-C {lab_pin.sym} 1300 4010 0 0 {name=l274 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 0 4200 0 0 {name=CP7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 4170 0 0 {name=l275 lab=outn}
-C {lab_pin.sym} 0 4230 0 0 {name=l276 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 260 4200 0 0 {name=CP8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 260 4170 0 0 {name=l277 lab=cmc}
-C {lab_pin.sym} 260 4230 0 0 {name=l278 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 520 4200 0 0 {name=CP9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 520 4170 0 0 {name=l279 lab=cmg}
-C {lab_pin.sym} 520 4230 0 0 {name=l280 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 780 4200 0 0 {name=CP10 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 780 4170 0 0 {name=l281 lab=vnc}
-C {lab_pin.sym} 780 4230 0 0 {name=l282 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1040 4200 0 0 {name=CP11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1040 4170 0 0 {name=l283 lab=vpc}
-C {lab_pin.sym} 1040 4230 0 0 {name=l284 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1300 4200 0 0 {name=CP12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1300 4170 0 0 {name=l285 lab=nbp}
-C {lab_pin.sym} 1300 4230 0 0 {name=l286 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 0 4420 0 0 {name=CP13 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 4390 0 0 {name=l287 lab=nbn}
-C {lab_pin.sym} 0 4450 0 0 {name=l288 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 260 4420 0 0 {name=CP14 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 260 4390 0 0 {name=l289 lab=sa_p1}
-C {lab_pin.sym} 260 4450 0 0 {name=l290 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 520 4420 0 0 {name=CP15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 520 4390 0 0 {name=l291 lab=sa_p2}
-C {lab_pin.sym} 520 4450 0 0 {name=l292 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 780 4420 0 0 {name=CP16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 780 4390 0 0 {name=l293 lab=sa_n1}
-C {lab_pin.sym} 780 4450 0 0 {name=l294 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1040 4420 0 0 {name=CP17 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1040 4390 0 0 {name=l295 lab=sa_n2}
-C {lab_pin.sym} 1040 4450 0 0 {name=l296 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1300 4420 0 0 {name=CP18 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1300 4390 0 0 {name=l297 lab=sb_p1}
-C {lab_pin.sym} 1300 4450 0 0 {name=l298 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 0 4640 0 0 {name=CP19 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 4610 0 0 {name=l299 lab=sb_p2}
-C {lab_pin.sym} 0 4670 0 0 {name=l300 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 260 4640 0 0 {name=CP20 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 260 4610 0 0 {name=l301 lab=sb_n1}
-C {lab_pin.sym} 260 4670 0 0 {name=l302 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 520 4640 0 0 {name=CP21 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 520 4610 0 0 {name=l303 lab=sb_n2}
-C {lab_pin.sym} 520 4670 0 0 {name=l304 lab=vssa}
 C {iopin.sym} -700 -600 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -700 -580 0 0 {name=p2 lab=vssa}
 C {ipin.sym} -700 -560 0 0 {name=p3 lab=inp}
