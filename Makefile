@@ -12,7 +12,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic layout check signoff test conversion settings transfer soak grid clean
+.PHONY: all netlist logic layout pictures check signoff test conversion settings transfer soak grid clean
 
 all: netlist logic layout
 
@@ -48,6 +48,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1 || \
 	  { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout $* wrote no GDS"; exit 1; }
+
+# Picture of the drawn OTA in the documents
+pictures: layout
+	klayout -zz -rd gds=$(BUILD)/layout/ota.gds -rd png=doc/layout_ota.png -r scripts/layout_png.py
 
 # ----------------------------------------------------------------------------
 # Logic image for d_cosim

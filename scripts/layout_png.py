@@ -1,0 +1,21 @@
+# ============================================================================
+# layout_png.py  picture of a drawn cell for the documents
+# ============================================================================
+# Usage: klayout -zz -rd gds=GDS -rd png=PNG -r scripts/layout_png.py
+
+import os
+
+import pya
+
+layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                      "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, 0)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 640)
