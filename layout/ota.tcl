@@ -18,7 +18,6 @@ load ota -silent
 set track_pitch  0.8
 set track_width  0.3
 set stub_width   0.3
-set via_size     0.4
 set device_gap   1.5
 set gate_offset  0.22
 set draw_offset  -0.095
