@@ -140,46 +140,46 @@ proc tap_strip {type x1 x2 y} {
 set top [channel ndrain 0 {vssa tail nbn dn1 dn2 outn outp vpc sa_p1 sa_n1 sb_p1 sb_n1 cmg}]
 set nbottom [expr {$top + 2.6}]
 
-# tail source and its bias mirror
+# sampling and reset switches
 set ngroups {
-    {1 10 {vssa tail vssa tail vssa tail vssa nbn} {vbn vbn vbn vbn vbn vbn vbn}}
+    {0.5 0.5 {sa_p1 outp sb_p1} {phi2 phi1}}
+    {0.5 0.5 {sa_n1 outn sb_n1} {phi2 phi1}}
+    {0.5 0.5 {outp outn} {rst}}
     tap
 }
-# input pair, common centroid
-lappend ngroups \
-    {5 1 {vssa vssa} {vssa}} \
-    {5 1 {dn1 tail dn2 tail dn1} {inp inn inn inp}} \
-    {5 1 {vssa vssa} {vssa}}
+# PMOS cascode bias sink
+lappend ngroups {5 1 {vpc nbn vpc nbn vpc} {vbnc vbnc vbnc vbnc}}
 # NMOS cascodes, common centroid
 lappend ngroups \
+    tap \
     {1 2 {vssa vssa} {vssa}} \
     {1 2 {dn1 outn} {vnc}} \
     {1 2 {outp dn2} {vnc}} \
     {1 2 {dn2 outp} {vnc}} \
     {1 2 {outn dn1} {vnc}} \
-    {1 2 {vssa vssa} {vssa}} \
-    tap
-# PMOS cascode bias sink
-lappend ngroups {5 1 {vpc nbn vpc nbn vpc} {vbnc vbnc vbnc vbnc}}
-# sampling and reset switches
+    {1 2 {vssa vssa} {vssa}}
+# input pair, common centroid
 lappend ngroups \
-    {0.5 0.5 {sa_p1 outp sb_p1} {phi2 phi1}} \
-    {0.5 0.5 {sa_n1 outn sb_n1} {phi2 phi1}} \
-    {0.5 0.5 {outp outn} {rst}} \
+    {5 1 {vssa vssa} {vssa}} \
+    {5 1 {dn1 tail dn2 tail dn1} {inp inn inn inp}} \
+    {5 1 {vssa vssa} {vssa}} \
     tap
+# tail source and its bias mirror
+lappend ngroups {1 10 {nbn vssa tail vssa tail vssa tail vssa} {vbn vbn vbn vbn vbn vbn vbn}}
 
 set nchannel_top [expr {$nbottom + 8.0}]
 channel ngate $nchannel_top {vbn inp inn vnc vbnc vssa phi1 phi2 rst cmc}
-lassign [mos_row $ngroups nmos 2.0 $nbottom ndrain ngate vssa] nend ntop
 
 # CMFB gate resistor, with bar 0 for the contact rule
-set xres [expr {$nend + 1.0}]
+set xres 2.5
 set yres [expr {$nbottom + 1.5}]
 device ota_rppd rppd {w 0.5 l 2 bar 0 guard 0 doports 0} $xres $yres
 connect cmg ndrain $xres [expr {$yres - 1.24}]
 connect cmc ngate $xres [expr {$yres + 1.24}]
-tap_strip p 1.0 [expr {$xres + 1.5}] [expr {$nbottom - 1.5}]
-set width [expr {$xres + 3.0}]
+
+lassign [mos_row $ngroups nmos 4.0 $nbottom ndrain ngate vssa] nend ntop
+tap_strip p 1.0 [expr {$nend - 0.5}] [expr {$nbottom - 1.5}]
+set width [expr {$nend + 0.5}]
 
 # ----------------------------------------------------------------------------
 # PMOS rows
@@ -189,23 +189,23 @@ set y [expr {$nchannel_top + 0.5 + 9 * $track_pitch + 2.0}]
 set top [channel pdrain $y {vdda dp1 dp2 outn outp}]
 set pbottom [expr {$top + 3.0}]
 
-# loads, common centroid with dummies
-set pgroups {
-    {3 20 {vdda vdda} {vdda}}
-    tap
-    {3 20 {dp1 vdda dp2 vdda dp1} {cmg cmg cmg cmg}}
-    tap
-    {3 20 {vdda vdda} {vdda}}
-}
 # PMOS cascodes, common centroid
-lappend pgroups \
-    {2 1 {vdda vdda} {vdda}} \
-    {2 1 {dp1 outn} {vpc}} \
-    {2 1 {outp dp2} {vpc}} \
-    {2 1 {dp2 outp} {vpc}} \
-    {2 1 {outn dp1} {vpc}} \
-    {2 1 {vdda vdda} {vdda}} \
+set pgroups {
+    {2 1 {vdda vdda} {vdda}}
+    {2 1 {dp1 outn} {vpc}}
+    {2 1 {outp dp2} {vpc}}
+    {2 1 {dp2 outp} {vpc}}
+    {2 1 {outn dp1} {vpc}}
+    {2 1 {vdda vdda} {vdda}}
     tap
+}
+# loads, common centroid with dummies
+lappend pgroups \
+    {3 20 {vdda vdda} {vdda}} \
+    tap \
+    {3 20 {dp1 vdda dp2 vdda dp1} {cmg cmg cmg cmg}} \
+    tap \
+    {3 20 {vdda vdda} {vdda}}
 
 set pchannel_top [expr {$pbottom + 3.0 + 0.4 + 1.5}]
 channel pgate $pchannel_top {cmg vpc vdda}
@@ -220,25 +220,25 @@ set top [channel bdrain $y {vdda nbp vnc vpc vssa vocm vbp outp outn cmc
     sa_p1 sa_p2 sa_n1 sa_n2 sb_p1 sb_p2 sb_n1 sb_n2}]
 set bbottom [expr {$top + 3.0}]
 
-# NMOS cascode bias
+# CMFB sampling switches and reset
 set bgroups {
-    {2 20 {nbp vdda} {vbp}}
+    {1 0.5 {vocm sa_p1 outp} {phi1_b phi2_b}}
+    {1 0.5 {vbp sa_p2 cmc} {phi1_b phi2_b}}
+    {1 0.5 {vocm sa_n1 outn} {phi1_b phi2_b}}
+    {1 0.5 {vbp sa_n2 cmc} {phi1_b phi2_b}}
+    {1 0.5 {vocm sb_p1 outp} {phi2_b phi1_b}}
+    {1 0.5 {vbp sb_p2 cmc} {phi2_b phi1_b}}
+    {1 0.5 {vocm sb_n1 outn} {phi2_b phi1_b}}
+    {1 0.5 {vbp sb_n2 cmc} {phi2_b phi1_b}}
+    {1 0.5 {outp outn} {rst_b}}
     tap
-    {4 1 {vnc nbp vnc} {vbpc vbpc}}
 }
 # PMOS cascode bias diode
 lappend bgroups {1 30 {vpc vdda} {vpc}} tap
-# CMFB sampling switches and reset
+# NMOS cascode bias
 lappend bgroups \
-    {1 0.5 {vocm sa_p1 outp} {phi1_b phi2_b}} \
-    {1 0.5 {vbp sa_p2 cmc} {phi1_b phi2_b}} \
-    {1 0.5 {vocm sa_n1 outn} {phi1_b phi2_b}} \
-    {1 0.5 {vbp sa_n2 cmc} {phi1_b phi2_b}} \
-    {1 0.5 {vocm sb_p1 outp} {phi2_b phi1_b}} \
-    {1 0.5 {vbp sb_p2 cmc} {phi2_b phi1_b}} \
-    {1 0.5 {vocm sb_n1 outn} {phi2_b phi1_b}} \
-    {1 0.5 {vbp sb_n2 cmc} {phi2_b phi1_b}} \
-    {1 0.5 {outp outn} {rst_b}} \
+    {4 1 {vnc nbp vnc} {vbpc vbpc}} \
+    {2 20 {nbp vdda} {vbp}} \
     tap
 
 set bchannel_top [expr {$bbottom + 4.0 + 0.4 + 1.5}]
@@ -269,11 +269,11 @@ set ycap [expr {$bchannel_top + 0.5 + 6 * $track_pitch + 9.0}]
 set x 4.0
 foreach {name size topnet bottomnet} {
     cc1 10 cmc   outp
+    cc2 10 cmc   outn
     cs1 5  sa_p2 sa_p1
     cs2 5  sa_n2 sa_n1
     cs3 5  sb_p2 sb_p1
     cs4 5  sb_n2 sb_n1
-    cc2 10 cmc   outn
 } {
     set half [expr {$size / 2.0 + 0.6}]
     set xc [expr {$x + $half}]
@@ -296,8 +296,14 @@ foreach {name size topnet bottomnet} {
 # Trunks and tracks
 # ----------------------------------------------------------------------------
 
+# bias trunks on the left, supplies and tail on the right
+set x -1.0
+foreach net {vpc vnc vbp cmg} {
+    lappend trunks($net) [list $x {}]
+    set x [expr {$x - $trunk_pitch}]
+}
 set x [expr {$width + 1.0}]
-foreach net {vssa vdda tail vpc vnc vbp cmg} {
+foreach net {vssa vdda tail} {
     lappend trunks($net) [list $x {}]
     set x [expr {$x + $trunk_pitch}]
 }
