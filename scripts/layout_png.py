@@ -1,8 +1,7 @@
 # ============================================================================
 # layout_png.py  picture of a drawn cell for the documents
 # ============================================================================
-# klayout -zz -r scripts/layout_png.py -rd gds=build/layout/core_sc.gds \
-#     -rd png=doc/layout_core_sc.png
+# klayout -zz -rd gds=GDS -rd png=PNG -r scripts/layout_png.py
 
 import os
 import struct
