@@ -100,6 +100,81 @@ are still missed are listed in section 4.
   phi2 has fallen and closes before phi1e. The integrator reset is released
   in the same window, so phi2_run and phi1_run never see a partial phase.
 
+1.4 Drawn core
+--------------
+
+The core is drawn as two cells by Magic scripts that place the PDK's own
+device generators and wire them explicitly: the OTA (layout/ota.tcl,
+158 x 96 um, 15152 um2) and the switches with the capacitor array
+(layout/core_sc.tcl, 54609 um2). The gated-phase logic core_ctl stays a
+schematic beside them. Both cells pass DRC and LVS in signoff/core.toml,
+and their capacitance-only extractions replace the schematics in every
+bench of signoff/scitherm.toml.
+
+The matched OTA devices are drawn as follows. Every group has shorted
+dummies at both ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Schematic
+     - Drawn
+   * - MI1, MI2
+     - 10/1 um each
+     - 2 x 5/1 per side, ABBA in one diffusion around the tail
+   * - MC1, MC2
+     - 2/2 um each
+     - 2 x 1/2 per side, ABBA
+   * - MPC1, MPC2
+     - 4/1 um each
+     - 2 x 2/1 per side, ABBA
+   * - ML1, ML2
+     - 6/20 um, ng = 3
+     - 2 x 3/20 per side, ABBA sharing vdda
+   * - MT1, MB3
+     - 6/10 um, ng = 6, and 1/10 um
+     - seven 1/10 um fingers in one diffusion
+
+The array holds 12 x 7 units of 10 x 10 um with a ring of 34 dummies on
+vssa. Each unit has its twin of the other half mirrored through the array
+centre. The group centroids lie on the centre except bank A (0.55 um off),
+bank B and Cff2 (6.1 um, half a column), Cs2 (14.2 um, half a row) and Cff1
+(6.1 and 28.4 um). The switches sit in an NMOS and a PMOS row around one
+signal channel, with the clock tracks outside the rows.
+
+Failures met while drawing:
+
+- The wire-load capacitors of the OTA, core_sc and cap_array schematics are
+  ideal elements, which LVS refuses. They were removed, because the
+  extraction now gives the loads. benches/swap_charge.sp keeps the array
+  loads as its own lines (swap error 0.00045 mV).
+- Magic writes rppd without EXTBlock, so LVS saw no resistor. The OTA script
+  adds the layer to the GDS after Magic writes it.
+- DRC found NW.e1 (tap enclosure 0.60 um, 0.62 needed), LU.a (MF tapped at one
+  end only), M2.b (stubs overshooting their terminals), TV1.d (TopVia1 as
+  wide as its strap), pSD.i and pSD.j1 (the generators' guard ring with one
+  gate contact) and M2.d (small pads). Each was fixed in the scripts.
+- A top-plate track beside the plates of its channel coupled into the
+  neighbouring bottom plates (s_n into t1_p, 3.2 fF), and bank B read 2%
+  high. A vssa track now runs along the plates in every channel. The
+  extracted ratio of bank A to bank B is 10.916 to 10.933 over the three
+  corners, against 11 on the schematic (row core_bank_ratio).
+- Full-width tracks at 0.8 um pitch halved the loop unity-gain frequency of
+  integrator 1 (634 to 306 kHz at tt). Tracks now end at their last stub at
+  1.2 um pitch. Most of the remaining loss is coupling between the halves of
+  t1, t2, y1, y2 and ff2 on adjacent tracks. The extracted wiring on these
+  nodes is 40 to 130 fF, where the schematic estimated 8 to 10 fF.
+- The stability bench reads saturation margins from device names, which the
+  extraction renumbers. That part of the bench now runs only on the
+  schematic (`--schematic --at margins=1`).
+
+With only the OTA extracted, the phase margins stayed within 1 degree of the
+schematic at every corner and the unity-gain frequencies fell by 4 to 7%. With
+only core_sc extracted, the tt margins read 88.55 and 87.33 degrees
+(schematic 89.24 and 86.99) and the integrator 1 unity-gain frequency fell
+from 634 to 433 kHz. Figures of both extracted together are in section 6.
+
 2 Whole sensor
 ==============
 

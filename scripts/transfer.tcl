@@ -2,7 +2,7 @@
 # ============================================================================
 # transfer.tcl  datasheet constants of T = A mu + B
 # ============================================================================
-# Typical sweep: temperatures -20.000000, 27.000000, 85.000000 C, codes 4773, 5689, 6839.
+# Typical sweep: temperatures -20.000000, 27.000000, 85.000000 C, codes 4896, 5820, 6975.
 
-set transfer_slope  654.3891
-set transfer_offset -262.3350
+set transfer_slope  650.3527
+set transfer_offset -267.0919
