@@ -106,7 +106,7 @@ are still missed are listed in section 4.
 The core is drawn as two cells by Magic scripts that place the PDK's own
 device generators and wire them explicitly: the OTA (layout/ota.tcl,
 158 x 96 um, 15152 um2) and the switches with the capacitor array
-(layout/core_sc.tcl, 54609 um2). The gated-phase logic core_ctl stays a
+(layout/core_sc.tcl, 78270 um2). The gated-phase logic core_ctl stays a
 schematic beside them. Both cells pass DRC and LVS in signoff/core.toml,
 and their capacitance-only extractions replace the schematics in every
 bench of signoff/scitherm.toml.
@@ -158,13 +158,18 @@ Failures met while drawing:
 - A top-plate track beside the plates of its channel coupled into the
   neighbouring bottom plates (s_n into t1_p, 3.2 fF), and bank B read 2%
   high. A vssa track now runs along the plates in every channel. The
-  extracted ratio of bank A to bank B is 10.916 to 10.933 over the three
-  corners, against 11 on the schematic (row core_bank_ratio).
+  extracted ratio of bank A to bank B is 10.891 to 10.923 over the three
+  corners, against 11 on the schematic (row core_bank_ratio, `signoff run
+  signoff/core.toml` after the routing fix below).
 - Full-width tracks at 0.8 um pitch halved the loop unity-gain frequency of
   integrator 1 (634 to 306 kHz at tt). Tracks now end at their last stub at
   1.2 um pitch. Most of the remaining loss is coupling between the halves of
   t1, t2, y1, y2 and ff2 on adjacent tracks. The extracted wiring on these
   nodes is 40 to 130 fF, where the schematic estimated 8 to 10 fF.
+- With one track per net, the first drawn core read 0.61 to 0.91% of full
+  scale in test mode against +-0.1% (section 6.3). Each net now runs beside
+  its other half with a vssa shield between groups, which grew the cell from
+  54609 to 78270 um2.
 - The stability bench reads saturation margins from device names, which the
   extraction renumbers. That part of the bench now runs only on the
   schematic (`--schematic --at margins=1`).
@@ -455,3 +460,158 @@ start-up device M23 of ptat_ref to vssa. At tt and slow_cold the reference
 then stays dead, the startup bench reads 120 us (the whole window after the
 ramp), and row reference_startup fails. At fast_hot the reference starts from
 leakage alone. The other three faults are open with their parts.
+
+6 Corners and crossings
+=======================
+
+6.1 Crossings
+-------------
+
+`make crossings` ran the shortest bench of each block once, outside CI, at
+five crossings that the ranges of the specification allow. Every run used
+the schematic and the 22 ns falling window that the grid then had. The
+corners are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 10 10 20
+
+   * - Corner
+     - MOS
+     - vdda (V)
+     - Temp (C)
+     - Resistor, capacitor and bipolar
+   * - ss_cold_bcs
+     - ss
+     - 3.0
+     - -20
+     - bcs
+   * - ss_hot_bcs
+     - ss
+     - 3.0
+     - 85
+     - bcs
+   * - ff_hot_low
+     - ff
+     - 3.0
+     - 85
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 3.6
+     - 85
+     - wcs
+   * - ff_cold_wcs
+     - ff
+     - 3.6
+     - -20
+     - wcs
+
+The worst figure of each bench over the five corners is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 20
+
+   * - Bench
+     - Worst figure
+     - Corner
+   * - startup
+     - 0 us to the reference current
+     - every corner
+   * - stability
+     - phase margin 87.83 deg, CMFB 86.78 deg, saturation margin 109.7 mV
+       (MB3)
+     - ff_cold_wcs for the margin
+   * - comparator
+     - 0 V decision in 3.85 ns
+     - ss_hot_bcs
+   * - swap_charge
+     - 0.0006 mV referred to bank A
+     - every corner
+   * - reset_bias
+     - vcm 1.012 to 1.225 V, vocm 1.72 to 2.06 V
+     - over the five
+   * - frontend
+     - source margin 218.8 mV
+     - ss_cold_bcs
+   * - core_tran
+     - completed, OTA inputs above 0.842 V
+     - every corner
+   * - clockgen
+     - last falling edge 22.45 ns after clk, chop margin 1.32 ns
+     - ss_hot_bcs, ff_cold_wcs
+
+Two faults were found and mended:
+
+- With slow devices at 85 C and 3.0 V the last phase edge came 22.45 ns
+  after the falling clk edge, beyond the 22 ns breakpoint window. The
+  falling window now runs to 24 ns (benches/edge_grid.inc regenerated),
+  clockgen_window is held to 24 ns, and row clockgen_window_slow_hot
+  (slow_cold devices at 85 C) keeps that crossing in CI. It read 22.65 ns
+  in `signoff sim signoff/scitherm.toml clockgen --corner slow_cold`.
+- The comparator bench took its placeholder for an unmeasured decision as
+  any level below zero, and a settled -18 nV read as "not measured". The
+  placeholder test is now below -0.5.
+
+6.2 Curvature and leakage cases
+-------------------------------
+
+R2 (curvature where hbt wcs meets res bcs) was run as the sweep bench at
+corner hbt_wcs_res_bcs of the crossings configuration, on the schematic.
+The codes read 4733, 5633 and 6757 at -20, 27 and 85 C, and after the
+27 C trim the error is +1.27 C at -20 C and -0.89 C at 85 C. That meets
++-2 C and misses the +-1 C stretch. Each conversion cost 600 to 630 CPU
+seconds.
+
+R11 (leakage of the off switches at fast_hot) is judged by row
+trimmed_error at fast_hot. In the CI run of commit c2fe7eb, with the first
+drawn core, trimmed_error read -0.69 to 0.60 C over the three corners,
+inside the +-1 C stretch as well.
+
+6.3 Test mode on the drawn core
+-------------------------------
+
+The CI run of commit c2fe7eb, the first with both cells extracted, read
+test_mode_ratio_error at 0.61 to 0.91% of full scale over the three
+corners, against +-0.1% and against 0.008% on the schematic. At tt the two
+codes were 3310 and 9763 where 3220 and 9660 are ideal. The runs below
+repeated the 25% conversion at tt on copies of that deck with the
+extracted coupling capacitors of core_sc changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 12
+
+   * - Coupling capacitors of core_sc
+     - Code
+   * - as extracted
+     - 3310
+   * - all set to zero
+     - 3220
+   * - each averaged with its mirror across the halves
+     - 3303
+   * - zero between vg, t1, t2 and the swinging nets (vo, y, cs2, ff, OTA outputs)
+     - 3286
+   * - zero on vg_p and vg_n
+     - 3290
+
+The error therefore came from the wiring, not from the devices or the bank
+ratio, and not only from its asymmetry. The script gave every net one
+track, in a fixed order, with no shields. That put 22 fF between cs2_p and
+y1_n, 20 fF between cs2_n and y2_p and 16 fF between ff1_p and y2_n, each a
+switched plate beside a plate that floats while the other integrator
+holds the OTA, and 6 to 7 fF between the virtual ground and an integrator
+output (vg_n beside vo_p, ff2_n beside vg_p). Charge coupled into a
+floating integrator plate changes the stored state, so the first
+integrator no longer integrates exactly, which an incremental converter
+turns into a code error.
+
+The script now runs the two halves of each net side by side, both ending
+at the same point, with a vssa shield track between groups in every
+channel and between the collectors. A wire crossing a group then couples
+equally into both halves. The largest coupling left on y1 and y2 outside
+their own integrator is 4 fF (ff1 beside y1, through the switch that joins
+them). DRC and LVS pass, and the cell grew from 54609 to 78270 um2. The
+test-mode codes at tt now read 3219 and 9667, -0.008% and +0.054% of full
+scale (`signoff sim signoff/scitherm.toml test_mode --corner tt`).

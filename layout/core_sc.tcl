@@ -126,17 +126,32 @@ set pmos_switches {
 # ----------------------------------------------------------------------------
 # Track tables
 # ----------------------------------------------------------------------------
-# Every channel keeps this order of nets, top track first. vssa runs
-# along the plates above each channel, because a top-plate track there
-# picked up the neighbouring bottom plates and read bank B 2% high.
+# The two halves of a net run side by side as one group, and a vssa shield
+# track separates the groups, so a wire that crosses a group couples
+# equally into both halves. With one track per net and no shields, up to
+# 22 fF lay between a switched plate and a floating integrator plate
+# (cs2_p beside y1_n) and 6 to 7 fF between an integrator output and the
+# shared virtual ground, and the test-mode codes read 0.7% of full scale
+# high.
 
-set array_nets {
-    vssa t1_p t1_n t2_p t2_n sum_n sum_p s_p s_n bkb_p bkb_n y1_p y1_n
-    cs2_p cs2_n y2_p y2_n ff1_p ff1_n ff2_p ff2_n
+set array_groups {
+    {t1_p t1_n} {t2_p t2_n} {sum_n sum_p} {s_p s_n} {bkb_p bkb_n}
+    {y1_p y1_n} {cs2_p cs2_n} {y2_p y2_n} {ff1_p ff1_n} {ff2_p ff2_n}
 }
-set signal_nets [concat $array_nets {
-    vg_p vg_n vo_p vo_n ota_inp ota_inn ota_outp ota_outn vcm vocm
-}]
+set core_groups {{vg_p vg_n} {vo_p vo_n} {ota_inp ota_inn} {ota_outp ota_outn} vcm vocm}
+set array_nets [concat vssa {*}$array_groups]
+
+# Track order of a channel, top first, with shield standing for a vssa track
+proc track_order {groups} {
+    set order vssa
+    foreach group $groups {
+        lappend order {*}$group shield
+    }
+    return $order
+}
+set signal_order [track_order [concat $array_groups $core_groups]]
+set collected    [llength [track_order $array_groups]]
+
 set nmos_gates {
     chop chop_b phi1 phi2 phi1e phi2e phi1_run phi2_run phi2_one phi2_zero
     phiq rst
@@ -162,7 +177,7 @@ set x_end      [expr {$x_switch + [llength $nmos_switches] / 4 * $site + 2.0}]
 set y_ngate    1.0
 set y_nmos     [expr {$y_ngate + ([llength $nmos_gates] - 1) * $pitch + 2.5}]
 set y_signal   [expr {$y_nmos + 2.0}]
-set signal_top [expr {$y_signal + ([llength $signal_nets] - 1) * $pitch}]
+set signal_top [expr {$y_signal + ([llength $signal_order] - 1) * $pitch}]
 set y_pmos     [expr {$signal_top + 2.5}]
 set y_pgate    [expr {$y_pmos + 2.5}]
 set y_array    [expr {$y_pgate + ([llength $pmos_gates] - 1) * $pitch + 2.5}]
@@ -177,12 +192,22 @@ foreach net $pmos_gates {
     set pgate_y($net) [expr {$y_pgate + $index * $pitch}]
     incr index
 }
+# Collectors stand in the same order, right to left, for the array nets
+# and their shields.
 set index 0
-foreach net $signal_nets {
-    set signal_y($net) [expr {$signal_top - $index * $pitch}]
-    set collector_x($net) [expr {$x_switch - 1.5 - $index * $pitch}]
+foreach net $signal_order {
+    set y [expr {$signal_top - $index * $pitch}]
+    set x [expr {$x_switch - 1.5 - $index * $pitch}]
+    if {$net eq "shield"} {
+        lappend shield_y $y
+        if {$index < $collected} {lappend shield_column $x $y}
+    } else {
+        set signal_y($net) $y
+        set collector_x($net) $x
+    }
     incr index
 }
+set x_left [lindex $shield_column end-1]
 
 # ----------------------------------------------------------------------------
 # Gate and signal channels
@@ -218,14 +243,29 @@ foreach switches [list $nmos_switches $pmos_switches] x_first {2.2 4.4} {
 }
 foreach net $ports {set signal_end($net) $x_end}
 
-foreach net $signal_nets {
+# Both halves of a group end together
+foreach group [concat $array_groups $core_groups] {
+    set end 0
+    foreach net $group {
+        if {$signal_end($net) > $end} {set end $signal_end($net)}
+    }
+    foreach net $group {set signal_end($net) $end}
+}
+
+# vssa and the shields start at the leftmost collector, which ties them
+foreach net $signal_order {
+    if {$net in {vssa shield}} continue
     set y $signal_y($net)
     set x_start $x_switch
-    if {[lsearch $array_nets $net] >= 0} {
+    if {$net in $array_nets} {
         set x_start [expr {$collector_x($net) - $half}]
         lappend collector_vias $collector_x($net) $y
     }
     rect m4 $x_start [expr {$y - $half}] $signal_end($net) [expr {$y + $half}]
+}
+foreach y [concat $signal_y(vssa) $shield_y] {
+    rect m4 [expr {$x_left - $half}] [expr {$y - $half}] $x_end [expr {$y + $half}]
+    lappend shield_tracks $y
 }
 
 # chop and chop_b drive both rows
@@ -345,7 +385,8 @@ array set plates {
     d {vssa  vssa}
 }
 
-# Each row gets a channel below it, with one track per net of the row.
+# Each row gets a channel below it: vssa along the plates, then every
+# group with a unit in the row, each followed by a shield.
 set rows    [llength $floor]
 set columns [string length [lindex $floor 0]]
 set most 0
@@ -354,12 +395,18 @@ foreach line $floor {
     foreach letter [split $line ""] {
         lappend nets {*}$plates($letter)
     }
-    set row_nets {}
-    foreach net $array_nets {
-        if {[lsearch $nets $net] >= 0} {lappend row_nets $net}
+    set row_groups {}
+    foreach group $array_groups {
+        foreach net $group {
+            if {$net in $nets} {
+                lappend row_groups $group
+                break
+            }
+        }
     }
-    lappend channel_nets $row_nets
-    if {[llength $row_nets] > $most} {set most [llength $row_nets]}
+    lappend channel_groups $row_groups
+    set order [track_order $row_groups]
+    if {[llength $order] > $most} {set most [llength $order]}
 }
 
 set unit_x   12.2
@@ -371,23 +418,41 @@ foreach net $array_nets {set collector_top($net) $signal_y($net)}
 for {set row 0} {$row < $rows} {incr row} {
     set y_unit [expr {$y_array + ($rows - $row - 1) * $unit_y + $unit_y - 5.6 - 0.4}]
     set line [lindex $floor $row]
+    set row_groups [lindex $channel_groups $row]
 
-    # Channel tracks, each ending past the last unit of its net
+    # Channel tracks, each group ending past the last unit of either half
+    array unset track_end
     for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$x_array + ($column + 0.5) * $unit_x}]
         lassign $plates([string index $line $column]) top bottom
         set track_end($bottom) [expr {$x - 2.5}]
         set track_end($top) [expr {$x + 3.0}]
     }
+    foreach group $row_groups {
+        set end 0
+        foreach net $group {
+            if {[info exists track_end($net)] && $track_end($net) > $end} {
+                set end $track_end($net)
+            }
+        }
+        foreach net $group {set track_end($net) $end}
+    }
     set index 0
-    foreach net [lindex $channel_nets $row] {
+    foreach net [track_order $row_groups] {
         set y [expr {$y_unit - 6.8 - $index * $pitch}]
+        incr index
+        if {$net in {vssa shield}} {
+            set track_y($net) $y
+            rect m4 [expr {$x_left - $half}] [expr {$y - $half}] \
+                $track_end(vssa) [expr {$y + $half}]
+            lappend shield_tracks $y
+            continue
+        }
         set track_y($net) $y
         set x $collector_x($net)
         rect m4 [expr {$x - $half}] [expr {$y - $half}] $track_end($net) [expr {$y + $half}]
         lappend collector_vias $x $y
         if {$y > $collector_top($net)} {set collector_top($net) $y}
-        incr index
     }
 
     # Units and plate stubs
@@ -415,12 +480,27 @@ for {set row 0} {$row < $rows} {incr row} {
 
 # Collectors from the array channels down to the signal channel
 foreach net $array_nets {
+    if {$net eq "vssa"} continue
     set x $collector_x($net)
     rect m3 [expr {$x - $half}] [expr {$signal_y($net) - $half}] \
         [expr {$x + $half}] [expr {$collector_top($net) + $half}]
 }
 foreach {x y} $collector_vias {
     via via3 $x $y 0.2
+}
+
+# The vssa collector and the shield collectors take every vssa track they
+# cross. The leftmost one also reaches the shields of the signal channel.
+set family_top    [tcl::mathfunc::max {*}$shield_tracks]
+set family_bottom [tcl::mathfunc::min {*}$shield_tracks]
+set verticals [list $collector_x(vssa) $signal_y(vssa) {*}$shield_column]
+lset verticals end $family_bottom
+foreach {x bottom} $verticals {
+    rect m3 [expr {$x - $half}] [expr {$bottom - $half}] \
+        [expr {$x + $half}] [expr {$family_top + $half}]
+    foreach y $shield_tracks {
+        if {$y >= $bottom - 0.01} {via via3 $x $y 0.2}
+    }
 }
 
 # ----------------------------------------------------------------------------
