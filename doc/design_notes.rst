@@ -602,7 +602,7 @@ track, in a fixed order, with no shields. That put 22 fF between cs2_p and
 y1_n, 20 fF between cs2_n and y2_p and 16 fF between ff1_p and y2_n, each a
 switched plate beside a plate that floats while the other integrator
 holds the OTA, and 6 to 7 fF between the virtual ground and an integrator
-output (vg_n beside vo_p, ff2_n beside vg_p). Charge coupled into a
+output (vg_n beside vo_p, ff2_n beside vg_p). By analysis, charge coupled into a
 floating integrator plate changes the stored state, so the first
 integrator no longer integrates exactly, which an incremental converter
 turns into a code error.

@@ -39,8 +39,10 @@ covers it. A run named as pending has not been made yet, for the reason given.
        res bcs.
      - blocking
      - a = 11 keeps the sum near 1.09 V.
-     - Row trimmed_error at every corner (bench sweep). The crossings run
-       outside CI is pending.
+     - Row trimmed_error at every corner (bench sweep). Outside CI, the
+       sweep at corner hbt_wcs_res_bcs of signoff/crossings/crossings.toml
+       read +1.27 C at -20 C and -0.89 C at 85 C after the 27 C trim, on
+       the schematic (design notes, section 6.2).
    * - R3
      - One vcm for both common modes drives integrator 2's virtual ground to
        0.3 V, below the tail, and a reset by shorting Cint puts the first
@@ -108,7 +110,9 @@ covers it. A run named as pending has not been made yet, for the reason given.
        and 85 C against 160 fC of full-scale charge.
      - minor
      - Small, long reset and hold switches.
-     - Row trimmed_error at fast_hot (bench sweep).
+     - Row trimmed_error at fast_hot (bench sweep). The CI run of commit
+       c2fe7eb, with the first drawn core, read -0.69 to 0.60 C over the
+       three corners.
    * - R12
      - kT/C on 1.7 pF weighs 0.041 C rms, twice the first budget.
      - minor
