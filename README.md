@@ -108,13 +108,14 @@ that were tried.
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells (xschem schematics), netlisted by `make netlist` |
-| spice/ | core, modulator and top level in hand-written SPICE |
+| spice/ | core, switch array, modulator and top level in hand-written SPICE |
+| layout/ | Magic scripts of the drawn OTA and switch array, written to GDS by `make layout` |
 | rtl/ | conversion control and CoI filter (SystemVerilog) |
 | benches/ | ngspice testbenches, the conversion testbench and its generated breakpoint grid |
 | scripts/ | conversion runner, measurements and transfer constants (Tcl) |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | unit tests of the measurements and the logic |
-| doc/ | design review and design notes |
+| signoff/ | sign-off configurations (the sensor, the drawn core, the crossings), locked limits and the pending list |
+| tests/ | unit tests of the measurements and the logic, test inputs and planted faults |
+| doc/ | design review, design notes and pictures of the layout |
 
 ## 7 Tools
 
@@ -122,9 +123,10 @@ The project needs `signoff`, the project's sign-off command, which is
 installed on the machine and judges every row. Only its last line
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
 pending list. It also needs ngspice 45 with the d_cosim and Icarus
-(ivlng) support, Icarus Verilog, xschem and the IHP SG13G2 PDK under
-`$PDK_ROOT`, all of which come with the chip machine image, and Tcl 8.6
-with tcllib from Debian.
+(ivlng) support, Icarus Verilog, xschem, Magic, KLayout and the IHP
+SG13G2 PDK under `$PDK_ROOT`, all of which come with the chip machine
+image, and Tcl 8.6 with tcllib from Debian. The layout pictures are drawn
+by a short KLayout script in Python, because KLayout has no Tcl interface.
 
 ## 8 Use
 
@@ -144,12 +146,15 @@ configuration in `signoff/`, then prints `signoff/pending`. Other targets:
 | make transfer | the typical sweep, and A and B into `scripts/transfer.tcl` |
 | make soak | 2000 cycles of the clock generator, comparator and latches at tt and slow_cold |
 | make grid | the breakpoint grid of the plain decks (`benches/edge_grid.inc`) |
+| make crossings | the shortest bench of each block at the five crossings of `signoff/crossings/crossings.toml` |
+| make layout | the GDS of the drawn cells, in `build/layout` |
+| make pictures | the layout pictures in `doc/` (KLayout) |
 
 `make soak` ran 2000 cycles of the clock generator, comparator and latches
 at tt and slow_cold on the conversion grid with no stop (2773 and 2766 CPU
 seconds).
 
 Every conversion runs on a grid of bench-only breakpoints every 0.5 ns over
-the first 14 ns after each rising clk edge and the first 22 ns after each
+the first 14 ns after each rising clk edge and the first 24 ns after each
 falling one. A conversion that stops is run once more on a second grid, and
 the command log says so in a line that starts with `# retry`.
