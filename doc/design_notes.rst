@@ -615,3 +615,41 @@ their own integrator is 4 fF (ff1 beside y1, through the switch that joins
 them). DRC and LVS pass, and the cell grew from 54609 to 78270 um2. The
 test-mode codes at tt now read 3219 and 9667, -0.008% and +0.054% of full
 scale (`signoff sim signoff/scitherm.toml test_mode --corner tt`).
+
+With both cells extracted after that fix, test mode read -0.008% and
++0.062% of full scale at fast_hot and -0.008% and +0.054% at slow_cold
+(`signoff sim signoff/scitherm.toml test_mode --corner fast_hot,slow_cold`).
+
+6.4 Loop stability with both cells extracted
+--------------------------------------------
+
+`signoff sim signoff/scitherm.toml stability --corner tt,slow_cold,fast_hot`
+on both extracted cells, after the routing fix, gives the figures below.
+The shield tracks add wiring capacitance on t1, so the unity-gain
+frequency of integrator 1 is lower than with the first drawn core (433 kHz
+at tt with core_sc alone extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Phase margin, integrator 1 and 2 (deg)
+     - 95.2, 88.3
+     - 94.7, 87.7
+     - 95.4, 88.5
+   * - CMFB phase margin, integrator 1 and 2 (deg)
+     - 88.3, 86.8
+     - 88.9, 87.3
+     - 87.9, 86.5
+   * - Unity-gain frequency, integrator 1 and 2 (kHz)
+     - 364, 1180
+     - 313, 1032
+     - 423, 1345
+
+At slow_cold the time constant of integrator 1 is 509 ns, so a 5 us phase
+leaves about e^-9.8 of a step. The test-mode codes above show no loss at
+that corner.
