@@ -8,12 +8,6 @@ stability
 
 .param vac_dm=0 iac_dm=0 vac_cm=0 iac_cm=0
 
-* The extracted OTA has renumbered devices, so the saturation margins below
-* read device names of the schematic and run only with --schematic --at
-* margins=1.
-.param margins=0
-.csparam margins={margins}
-
 Vdd vdda 0 {vdd}
 
 * ----------------------------------------------------------------------------
@@ -168,30 +162,11 @@ foreach side a b
   set name = int2
 end
 
-* Saturation margins, VDS - VDSAT in mV. Each name is printed for integrator
-* 1 and then integrator 2, and sat_min_mv is the least of each.
-if margins > 0
-  let worst_a = 1e6
-  let worst_b = 1e6
-  foreach dev mt1 mi1 mi2 mc1 mc2 mb3 mb4
-    let margin_a = 1e3 * (@n.xoa.x{$dev}.nsg13_hv_nmos[vds] - @n.xoa.x{$dev}.nsg13_hv_nmos[vdss])
-    let margin_b = 1e3 * (@n.xob.x{$dev}.nsg13_hv_nmos[vds] - @n.xob.x{$dev}.nsg13_hv_nmos[vdss])
-    echo "sat_{$dev}_mv = $&margin_a"
-    echo "sat_{$dev}_mv = $&margin_b"
-    let worst_a = min(worst_a, margin_a)
-    let worst_b = min(worst_b, margin_b)
-  end
-  foreach dev mpc1 mpc2 ml1 ml2 mb1 mb2 mf
-    let margin_a = 1e3 * (@n.xoa.x{$dev}.nsg13_hv_pmos[vds] - @n.xoa.x{$dev}.nsg13_hv_pmos[vdss])
-    let margin_b = 1e3 * (@n.xob.x{$dev}.nsg13_hv_pmos[vds] - @n.xob.x{$dev}.nsg13_hv_pmos[vdss])
-    echo "sat_{$dev}_mv = $&margin_a"
-    echo "sat_{$dev}_mv = $&margin_b"
-    let worst_a = min(worst_a, margin_a)
-    let worst_b = min(worst_b, margin_b)
-  end
-  echo "sat_min_mv = $&worst_a"
-  echo "sat_min_mv = $&worst_b"
-end
+* Operating point of every OSDI device for the saturation margins, which
+* scripts/margins.tcl finds by terminal nets because the extraction
+* renumbers the OTA devices
+set width=400
+show n : vds vdss
 
 * ----------------------------------------------------------------------------
 * Differential loop, voltage then current injection

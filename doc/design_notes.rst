@@ -170,9 +170,14 @@ Failures met while drawing:
   scale in test mode against +-0.1% (section 6.3). Each net now runs beside
   its other half with a vssa shield between groups, which grew the cell from
   54609 to 78270 um2.
-- The stability bench reads saturation margins from device names, which the
-  extraction renumbers. That part of the bench now runs only on the
-  schematic (`--schematic --at margins=1`).
+- The stability bench read saturation margins from device names, which the
+  extraction renumbers, so they printed only on the schematic. The bench now
+  prints the operating point of every device, and scripts/margins.tcl finds
+  each OTA device of the schematic in the netlist by its terminal nets (the
+  least margin of its parts where it is split). On both extracted cells the
+  least margin is MB3's, 128.7, 110.8 and 154.6 mV at tt, slow_cold and
+  fast_hot (`signoff sim signoff/scitherm.toml stability --corner
+  tt,slow_cold,fast_hot`), against 109.6 mV at slow_cold on the schematic.
 
 With only the OTA extracted, the phase margins stayed within 1 degree of the
 schematic at every corner and the unity-gain frequencies fell by 4 to 7%. With

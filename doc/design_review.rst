@@ -177,8 +177,9 @@ unless another command is named.
      - risk
      - MB4, MD, MF and MB2 resized, loads merged into one 6u/20u device, and
        each front-end cascode in its own n-well tied to its source.
-     - Bench stability prints 14 OTA margins at every corner, the smallest
-       110 mV (MB3, slow_cold). Row frontend_source_margin (bench frontend):
+     - Bench stability prints 14 OTA margins at every corner, on the
+       extracted core as well, the smallest 110.8 mV (MB3, slow_cold, both
+       cells extracted). Row frontend_source_margin (bench frontend):
        220 mV at slow_cold.
    * - R16
      - ngspice 45 restarts every retry of a failed step from the diverged
