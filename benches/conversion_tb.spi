@@ -3,18 +3,7 @@
 * ============================================================================
 * Included by scripts/conversion.tcl after the corner header, the cell
 * netlists, the parameters tb_test, tb_vtp and tb_vtn, and the d_cosim
-* model of the logic image.
-
-* Supplies
-Vdd       vdd_src   0 {vdd}
-Rdd       vdd_src   vdda 2
-Vlogic    vlog_src  0 {vdd_logic}
-Rlogic    vlog_src  vdd_logic 2
-
-* Clock pin, 100 kHz, first rising edge at 5 us
-Vclk      clk_src   0 PULSE(0 {vdd_logic} 5u 2n 2n 4.998u 10u)
-Rclk      clk_src   clk 200
-Cclk      clk       0 50f
+* model of the logic image, and followed by one stimulus.
 
 * Tester pins through the pad network
 Vtp       vtp_src   0 {tb_vtp}
@@ -24,14 +13,10 @@ Vtn       vtn_src   0 {tb_vtn}
 Rtn       vtn_src   vtn 1k
 Ctn       vtn       0 2p
 
-* Logic inputs: reset released at 12 us, start seen at the edge of 25 us
-Vrst_n    rst_n     0 PWL(0 0 12u 0 12.01u {vdd_logic})
-Vstart    start     0 PWL(0 0 18u 0 18.01u {vdd_logic} 28u {vdd_logic} 28.01u 0)
+* Test-mode select
 Vtest     test      0 {tb_test*vdd_logic}
 
 Xdut vdda 0 vdd_logic clk rst_int_n chop test_q bs_logic vtp vtn scitherm
-
-.include $ROOT/benches/op_anchor.inc
 
 * ----------------------------------------------------------------------------
 * Logic in Icarus through d_cosim

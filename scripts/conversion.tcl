@@ -2,8 +2,8 @@
 # ============================================================================
 # conversion.tcl  whole-sensor conversions for the sign-off benches
 # ============================================================================
-# Usage: tclsh scripts/conversion.tcl sweep|codes|conversion|test_mode|settings
-#            [-tstop_us N] [-grid NAME] [-retry_grid NAME] [-jobs N]
+# Usage: tclsh scripts/conversion.tcl sweep|codes|conversion|test_mode|settings|
+#            powerup|stopped [-tstop_us N] [-grid NAME] [-retry_grid NAME] [-jobs N]
 # Runs from the project root inside a signoff command bench, which sets
 # SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP.
 # make passes the options through signoff as SCITHERM_TSTOP_US, SCITHERM_GRID,
@@ -23,8 +23,21 @@ set trim_temp      27
 set sweep_temps    {-20 27 85}
 set test_ratios    {0.25 0.75}
 
-set conversion_us  1640
-set clock_source   Vclk
+set clock_sources  {Vclk Vclk_resume}
+
+# Conversion timing, which must match the logic: the start is seen at a
+# rising edge, the reset lasts settle_cycles, and done rises cycles later.
+set clock_us       10
+set cycles         160
+set settle_cycles  1
+set start_us       25
+set stop_ms        33
+
+proc done_after {start} {
+    return [expr {$start + ($::settle_cycles + $::cycles) * $::clock_us}]
+}
+
+set conversion_us  [expr {[done_after $start_us] + $clock_us / 2}]
 
 # Weight of one LSB where no transfer constants exist yet
 set default_lsb_c  0.055
@@ -94,8 +107,9 @@ set spread_settings {
 # Options
 # ----------------------------------------------------------------------------
 
-# jobs 0 runs every conversion of a bench at once
-set default_options [dict create tstop_us $conversion_us grid standard retry_grid fine jobs 0]
+# jobs 0 runs every conversion of a bench at once, and an empty tstop_us
+# runs every job to its own end
+set default_options [dict create tstop_us "" grid standard retry_grid fine jobs 0]
 set options $default_options
 
 proc read_options {arguments} {
@@ -118,8 +132,8 @@ proc read_options {arguments} {
     }
 
     set stop [dict get $::options tstop_us]
-    if {![string is double -strict $stop] || $stop <= 0 || $stop > $::conversion_us} {
-        error "tstop_us must lie in (0, $::conversion_us]: $stop"
+    if {$stop ne "" && (![string is double -strict $stop] || $stop <= 0)} {
+        error "tstop_us must be a positive time: $stop"
     }
     if {![string is entier -strict [dict get $::options jobs]] || [dict get $::options jobs] < 0} {
         error "jobs must be a count: [dict get $::options jobs]"
@@ -135,8 +149,89 @@ proc option {name} {
     return [dict get $::options $name]
 }
 
-proc whole_run {} {
-    return [expr {[option tstop_us] >= $::conversion_us}]
+# Stop time of a job whose whole run lasts span microseconds
+proc run_stop {span} {
+    set stop [option tstop_us]
+    if {$stop eq "" || $stop >= $span} {
+        return $span
+    }
+    return $stop
+}
+
+proc whole_run {{span ""}} {
+    if {$span eq ""} {
+        set span $::conversion_us
+    }
+    return [expr {[run_stop $span] >= $span}]
+}
+
+# ----------------------------------------------------------------------------
+# Stimuli
+# ----------------------------------------------------------------------------
+
+# PWL of a rail rising from zero as a raised cosine over 10 us from start_us
+proc rail_ramp {start_us level} {
+    set points [list 0 0]
+    if {$start_us > 0} {
+        lappend points ${start_us}u 0
+    }
+    for {set step 1} {$step <= 10} {incr step} {
+        set fraction [expr {(1.0 - cos(acos(-1) * $step / 10.0)) / 2.0}]
+        lappend points [format %gu [expr {$start_us + $step}]] [format "{%.5f*%s}" $fraction $level]
+    }
+    return "PWL([join $points { }])"
+}
+
+# A stimulus is a dict of its file, the tokens put into it, the span of the
+# run, the window of the judged conversion, which rise of done ends it, the
+# time at which an earlier code is read (or "") and whether the run starts
+# from zero (uic) instead of an operating point.
+proc stimulus {name} {
+    set done [done_after $::start_us]
+    set plan [dict create file stimulus_normal.inc tokens {} span_us $::conversion_us \
+        window [list $::start_us $done] done_rise 1 first_code_us "" zero_start 0]
+    switch -- $name {
+        normal {}
+        powerup_logic_first -
+        powerup_logic_last {
+            set logic_start [expr {$name eq "powerup_logic_first" ? 0 : 10}]
+            set analog_start [expr {10 - $logic_start}]
+            dict set plan file stimulus_powerup.inc
+            dict set plan tokens [list \
+                {$ANALOG_RAMP}     [rail_ramp $analog_start {vdd}] \
+                {$LOGIC_RAMP}      [rail_ramp $logic_start {vdd_logic}] \
+                {$ANALOG_START_US} $analog_start \
+                {$LOGIC_START_US}  $logic_start]
+            dict set plan zero_start 1
+        }
+        stopped {
+            set stop [expr {$done + $::clock_us / 2}]
+            set resume [expr {$stop + $::stop_ms * 1000}]
+            set second_done [done_after $resume]
+            dict set plan tokens [list \
+                {$STOP_US}           $stop \
+                {$RESUME_US}         $resume \
+                {$CLOCK_COUNT}       [expr {($done - 5) / $::clock_us + 1}] \
+                {$START_UP_US}       [expr {$resume - $::clock_us}] \
+                {$START_UP_END_US}   [expr {$resume - $::clock_us + 0.01}] \
+                {$START_DOWN_US}     [expr {$resume + $::clock_us / 2}] \
+                {$START_DOWN_END_US} [expr {$resume + $::clock_us / 2 + 0.01}]]
+            dict set plan file stimulus_stopped.inc
+            dict set plan span_us [expr {$second_done + $::clock_us / 2}]
+            dict set plan window [list $resume $second_done]
+            dict set plan done_rise 2
+            dict set plan first_code_us $stop
+        }
+        default {
+            error "no stimulus named $name"
+        }
+    }
+    return $plan
+}
+
+proc stimulus_text {plan} {
+    set text [read_file [file join $::root benches [dict get $plan file]]]
+    return [string map [concat [list {$ROOT} $::root] [dict get $plan tokens]] $text]
 }
 
 # ----------------------------------------------------------------------------
@@ -208,23 +303,35 @@ proc check_grid {grid} {
 }
 
 proc ladder_source {body grid} {
-    set edges [measure::clock_edges $body $::clock_source]
-    set pulses [measure::ladder_pulses $edges [dict get $grid rise_ns] [dict get $grid fall_ns]]
+    set pulses {}
+    foreach source $::clock_sources {
+        if {$source eq [lindex $::clock_sources 0]
+                || [regexp -nocase -line "^$source\\s" $body]} {
+            set edges [measure::clock_edges $body $source]
+            lappend pulses {*}[measure::ladder_pulses $edges [dict get $grid rise_ns] [dict get $grid fall_ns]]
+        }
+    }
     set text "* Breakpoint ladder after every clk edge, bench only. The sources drive\n"
     append text "* nothing but their own resistor.\n"
     set node 0
     foreach pulse $pulses {
-        lassign $pulse delay rise width fall period
+        lassign $pulse delay rise width fall period count
         set next [expr {$node + 1}]
-        append text [format "Vgrid%-3d grid%d %s PULSE(0 1 %.4fn %.4fn %.4fn %.4fn %.4fn)\n" \
-            $next $next [expr {$node ? "grid$node" : "0"}] $delay $rise $width $fall $period]
+        set tail ""
+        if {$count > 0} {
+            set tail " $count"
+        }
+        append text [format "Vgrid%-3d grid%d %s PULSE(0 1 %.4fn %.4fn %.4fn %.4fn %.4fn%s)\n" \
+            $next $next [expr {$node ? "grid$node" : "0"}] $delay $rise $width $fall $period $tail]
         set node $next
     }
     append text "Rgrid    grid$node 0 1k\n"
     return $text
 }
 
-proc control_section {grid} {
+proc control_section {grid plan} {
+    set span [dict get $plan span_us]
+    lassign [dict get $plan window] window_from window_to
     set lines {}
     lappend lines ".control" "set num_threads=1" ""
     lappend lines "* XSPICE lowers trtol to 1 whenever an A device is present, which makes the"
@@ -233,21 +340,31 @@ proc control_section {grid} {
     lappend lines "option method=[dict get $grid method] reltol=[dict get $grid reltol]\
         chgtol=[dict get $grid chgtol] pivtol=[dict get $grid pivtol]"
     lappend lines "save vdd#branch done bitstream c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13"
-    lappend lines "tran [dict get $grid tstep_ns]n [option tstop_us]u 0 [dict get $grid tmax_ns]n"
+    set start [expr {[dict get $plan zero_start] ? " uic" : ""}]
+    lappend lines "tran [dict get $grid tstep_ns]n [run_stop $span]u 0 [dict get $grid tmax_ns]n$start"
     lappend lines "rusage all" ""
     lappend lines "* Time reached"
     lappend lines "let last = length(time) - 1"
     lappend lines "let end_us = time\[last\] * 1e6"
     lappend lines "echo \"tb end_us \$&end_us\""
-    if {[whole_run]} {
+    if {[whole_run $span]} {
         lappend lines "" "* Code after done"
-        lappend lines "meas tran tdone when v(done)=0.5 rise=1"
+        lappend lines "meas tran tdone when v(done)=0.5 rise=[dict get $plan done_rise]"
         lappend lines "let code = 0"
         lappend lines "foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13"
         lappend lines "  let code = code + (v(c\$bit)\[last\] gt 0.5) * 2^\$bit"
         lappend lines "end" ""
-        lappend lines "* Analog supply over the conversion, edge 0 to edge 161"
-        lappend lines "meas tran iavg avg vdd#branch from=25u to=1635u"
+        if {[dict get $plan first_code_us] ne ""} {
+            lappend lines "" "* Code of the first conversion"
+            lappend lines "let code_first = 0"
+            lappend lines "foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13"
+            lappend lines "  meas tran first_bit find v(c\$bit) at=[dict get $plan first_code_us]u"
+            lappend lines "  let code_first = code_first + (first_bit gt 0.5) * 2^\$bit"
+            lappend lines "end"
+            lappend lines "echo \"tb code_first \$&code_first\""
+        }
+        lappend lines "" "* Analog supply over the conversion, from its start edge to done"
+        lappend lines "meas tran iavg avg vdd#branch from=${window_from}u to=${window_to}u"
         lappend lines "let iavg_ua = -iavg * 1e6"
         lappend lines "let tdone_us = tdone * 1e6" ""
         lappend lines "echo \"tb code \$&code\""
@@ -260,15 +377,20 @@ proc control_section {grid} {
 
 proc write_deck {path job} {
     set root $::root
+    set plan [stimulus [dict get $job stimulus]]
     set body [string map [list {$ROOT} $root] [read_file [file join $root benches conversion_tb.spi]]]
+    append body \n [stimulus_text $plan]
     if {[regexp -nocase -line {^\s*\.control} $body]} {
         error "the testbench holds its own .control section: the runner writes it"
+    }
+    if {[regexp {\$[A-Z_]+} $body token]} {
+        error "token $token of the stimulus is not filled in"
     }
     set grid [dict get $job grid]
     check_grid $grid
 
     set deck [open $path w]
-    puts $deck "scitherm conversion at [dict get $job temp] C"
+    puts $deck "scitherm conversion at [dict get $job temp] C, stimulus [dict get $job stimulus]"
     puts $deck ".include [env_value SIGNOFF_HEADER]"
     puts $deck ".temp [dict get $job temp]"
     puts $deck ".include [env_value SIGNOFF_NETLIST]"
@@ -281,7 +403,7 @@ proc write_deck {path job} {
         sim_args=\[\"[file join $root build scitherm_logic.vvp]\"\]"
     puts $deck $body
     puts $deck [ladder_source $body $grid]
-    puts $deck [control_section $grid]
+    puts $deck [control_section $grid $plan]
     puts $deck ".end"
     close $deck
 }
@@ -334,7 +456,8 @@ proc read_run {job} {
         error "simulator ran at $temp C, not [dict get $job temp] C, in $folder"
     }
 
-    set reason [measure::stop_reason $log $status [option tstop_us] [whole_run]]
+    set span [dict get [stimulus [dict get $job stimulus]] span_us]
+    set reason [measure::stop_reason $log $status [run_stop $span] [whole_run $span]]
     if {![catch {measure::parse_cost $log} cost]} {
         set result [dict merge $result $cost]
     }
@@ -345,7 +468,7 @@ proc read_run {job} {
     } else {
         dict set result cpu_s $cpu
     }
-    if {$reason eq "" && [whole_run]} {
+    if {$reason eq "" && [whole_run $span]} {
         set result [dict merge $result [measure::parse_log $log]]
     }
     dict set result reason $reason
@@ -377,14 +500,19 @@ proc grid_job {job grid_name} {
     return [dict merge $job [dict create grid_name $grid_name grid [dict get $::grids $grid_name]]]
 }
 
-# Each job is a list: name temp test vtp vtn. A run that stops is run once
-# more on the retry grid, and the bench fails if that run stops too.
+# Each job is a list: name temp test vtp vtn and, where it is not normal, the
+# stimulus. A run that stops is run once more on the retry grid, and the
+# bench fails if that run stops too.
 proc convert_all {jobs} {
     set first [option grid]
     set second [option retry_grid]
     set batch [lmap job $jobs {
-        lassign $job name temp test vtp vtn
-        grid_job [dict create name $name folder $name temp $temp test $test vtp $vtp vtn $vtn] $first
+        lassign $job name temp test vtp vtn stimulus
+        if {$stimulus eq ""} {
+            set stimulus normal
+        }
+        grid_job [dict create name $name folder $name temp $temp test $test vtp $vtp vtn $vtn \
+            stimulus $stimulus] $first
     }]
     set results [run_batch $batch]
 
@@ -424,8 +552,8 @@ proc convert_all {jobs} {
 # ----------------------------------------------------------------------------
 
 # A short run gives no code, so its bench stops after the run lines.
-proc whole_or_exit {} {
-    if {![whole_run]} {
+proc whole_or_exit {{span ""}} {
+    if {![whole_run $span]} {
         puts "# short run to [option tstop_us] us: no code, no figures"
         exit 0
     }
@@ -484,6 +612,46 @@ proc bench_test_mode {} {
     }
 }
 
+# First conversion after the supplies ramp from zero, with the logic rail
+# first and last, against a normal conversion at the same temperature
+proc bench_powerup {} {
+    set temp [env_value SIGNOFF_TEMP]
+    set orders {powerup_logic_first powerup_logic_last}
+    set jobs [list [list normal $temp 0 0 0 normal]]
+    foreach order $orders {
+        lappend jobs [list $order $temp 0 0 0 $order]
+    }
+    set results [convert_all $jobs]
+    whole_or_exit
+    lassign [load_transfer] slope
+    set reference [dict get $results normal code]
+    puts "reference_code = $reference"
+    foreach order $orders {
+        set code [dict get $results $order code]
+        puts "code = $code"
+        puts "shift_c = [format %.4f [measure::code_shift_c $code $reference $slope]]"
+    }
+}
+
+# Conversion after a stopped clock against the normal conversion before it
+proc bench_stopped {} {
+    set temp [env_value SIGNOFF_TEMP]
+    set result [dict get [convert_all [list [list stopped $temp 0 0 0 stopped]]] stopped]
+    whole_or_exit [dict get [stimulus stopped] span_us]
+    lassign [load_transfer] slope
+    if {![dict exists $result code_first]} {
+        error "no code of the first conversion in the stopped run"
+    }
+    set reference [dict get $result code_first]
+    if {[string is double -strict $reference] && $reference == int($reference)} {
+        set reference [expr {int($reference)}]
+    }
+    set code [dict get $result code]
+    puts "reference_code = $reference"
+    puts "code = $code"
+    puts "shift_c = [format %.4f [measure::code_shift_c $code $reference $slope]]"
+}
+
 proc lsb_weight {} {
     if {[file exists $::transfer_file]} {
         lassign [load_transfer] slope
@@ -502,7 +670,7 @@ proc bench_settings {} {
         set grid [dict merge [dict get $::grids $base] $change]
         set name settings_[join $change _]
         lappend jobs [dict create name $name folder $name temp $::trim_temp test 0 vtp 0 vtn 0 \
-            grid_name $base grid $grid]
+            stimulus normal grid_name $base grid $grid]
     }
     set results [run_batch $jobs]
 
@@ -534,7 +702,7 @@ proc bench_settings {} {
 proc grid_include {} {
     set grid [dict get $::grids [option grid]]
     check_grid $grid
-    set body [read_file [file join $::root benches conversion_tb.spi]]
+    set body [stimulus_text [stimulus normal]]
     set text "* Generated by make grid from the [option grid] grid of scripts/conversion.tcl.\n"
     append text "* Use it at tmax [dict get $grid tmax_ns]n, [dict get $grid method], reltol\
         [dict get $grid reltol], chgtol [dict get $grid chgtol] and pivtol [dict get $grid pivtol].\n"
@@ -543,7 +711,7 @@ proc grid_include {} {
 }
 
 proc main {arguments} {
-    set benches {sweep codes conversion test_mode settings grid}
+    set benches {sweep codes conversion test_mode settings powerup stopped grid}
     set bench [lindex $arguments 0]
     if {$bench ni $benches} {
         puts stderr "usage: conversion.tcl [join $benches |] \[-OPTION VALUE\]..."
@@ -556,6 +724,8 @@ proc main {arguments} {
         conversion { bench_conversion }
         test_mode  { bench_test_mode }
         settings   { bench_settings }
+        powerup    { bench_powerup }
+        stopped    { bench_stopped }
         grid       { puts -nonewline [grid_include] }
     }
 }

@@ -104,6 +104,20 @@ proc measure::ratio_error_pct {code ratio} {
     return [expr {100.0 * ($code - $ratio * $measure::full_scale) / $measure::full_scale}]
 }
 
+# Temperature shift of a code against a reference code of the same corner
+# and temperature, through the slope A of the transfer function
+proc measure::code_shift_c {code reference slope} {
+    foreach value [list $code $reference] {
+        if {![string is entier -strict $value] || $value <= 0 || $value >= $measure::full_scale} {
+            error "no code inside full scale: $value"
+        }
+    }
+    if {![string is double -strict $slope] || $slope <= 0} {
+        error "garbled transfer slope: $slope"
+    }
+    return [expr {double($code - $reference) * $slope / $measure::full_scale}]
+}
+
 proc measure::power_uw {iavg_ua vdd} {
     return [expr {$iavg_ua * $vdd}]
 }
@@ -148,28 +162,40 @@ proc measure::spice_value {text} {
     return [expr {$number * $scale}]
 }
 
-# Rising edge, falling edge and period of the clock pin in ns, from its PULSE
-# source in the testbench
+# Rising edge, falling edge, period and pulse count of the clock pin in ns,
+# from its PULSE source in the testbench. A count of 0 means that the clock
+# runs to the end.
 proc measure::clock_edges {text source} {
     if {![regexp -nocase -line "^$source\\s+\\S+\\s+\\S+\\s+PULSE\\s*\\((\[^)\]*)\\)" $text -> fields]} {
         error "no PULSE source $source in the testbench"
     }
-    if {[llength $fields] != 7} {
-        error "PULSE of $source needs seven fields: $fields"
+    if {[llength $fields] ni {7 8}} {
+        error "PULSE of $source needs seven fields and an optional count: $fields"
     }
-    lassign [lmap field [lrange $fields 2 end] {expr {[measure::spice_value $field] * 1e9}}] \
+    lassign [lmap field [lrange $fields 2 6] {expr {[measure::spice_value $field] * 1e9}}] \
         delay rise fall width period
     if {$period <= 0 || $rise + $width + $fall > $period} {
         error "PULSE of $source has no valid period: $fields"
     }
-    return [list $delay [expr {$delay + $rise + $width}] $period]
+    set count 0
+    if {[llength $fields] == 8} {
+        set count [lindex $fields 7]
+        if {![string is entier -strict $count] || $count < 1} {
+            error "PULSE of $source has no valid count: $fields"
+        }
+    }
+    return [list $delay [expr {$delay + $rise + $width}] $period $count]
 }
 
 # Breakpoint ladder as periodic PULSE sources: each takes four offsets after
-# one kind of clk edge and puts a breakpoint on every corner, once a period.
-# Returns one list a source of delay, rise, width, fall and period in ns.
+# one kind of clk edge and puts a breakpoint on every corner, once a period,
+# for as many periods as the clock runs. Returns one list a source of delay,
+# rise, width, fall, period in ns and the pulse count (0 for no end).
 proc measure::ladder_pulses {edges rise_offsets fall_offsets} {
-    lassign $edges rising falling period
+    lassign $edges rising falling period count
+    if {$count eq ""} {
+        set count 0
+    }
     set pulses {}
     foreach edge [list $rising $falling] offsets [list $rise_offsets $fall_offsets] {
         if {[llength $offsets] % 4} {
@@ -183,7 +209,7 @@ proc measure::ladder_pulses {edges rise_offsets fall_offsets} {
                 error "ladder offset $fourth ns reaches the next clk edge"
             }
             lappend pulses [list [expr {$edge + $first}] [expr {$second - $first}] \
-                [expr {$third - $second}] [expr {$fourth - $third}] $period]
+                [expr {$third - $second}] [expr {$fourth - $third}] $period $count]
         }
     }
     return $pulses

@@ -152,6 +152,30 @@ test power-known {5 uA at 3.3 V is 16.5 uW} -body {
     measure::power_uw 5.0 3.3
 } -result 16.5
 
+test shift-known {ten codes at a slope of 644 C are 0.5 C} -body {
+    format %.3f [measure::code_shift_c 5830 5820 644]
+} -result 0.500
+
+test shift-sign {a code below the reference reads negative} -body {
+    format %.3f [measure::code_shift_c 5810 5820 644]
+} -result -0.500
+
+test shift-garbled {a garbled code is an error} -body {
+    measure::code_shift_c 58x0 5820 644
+} -returnCodes error -match glob -result {no code inside full scale*}
+
+test shift-missing {a missing reference is an error} -body {
+    measure::code_shift_c 5820 {} 644
+} -returnCodes error -match glob -result {no code inside full scale*}
+
+test shift-full-scale {a code at full scale is no conversion} -body {
+    measure::code_shift_c 12880 5820 644
+} -returnCodes error -match glob -result {no code inside full scale*}
+
+test shift-slope {a garbled slope is an error} -body {
+    measure::code_shift_c 5830 5820 abc
+} -returnCodes error -match glob -result {garbled transfer slope*}
+
 test fit-ideal {the fit returns the line it was made from} -body {
     set temps {-20 27 85}
     set codes [lmap temp $temps {ideal_code $temp}]
@@ -177,7 +201,16 @@ test spice-value-garbled {a garbled number is an error} -body {
 test clock-edges-known {the deck's clock pin gives rising and falling edge starts} -body {
     lmap value [measure::clock_edges \
         "Vclk      clk_src   0 PULSE(0 {vdd_logic} 5u 2n 2n 4.998u 10u)" Vclk] {format %.3f $value}
-} -result {5000.000 10000.000 10000.000}
+} -result {5000.000 10000.000 10000.000 0.000}
+
+test clock-edges-count {a pulse count after the period is read} -body {
+    lindex [measure::clock_edges \
+        "Vclk      clk_mid   0 PULSE(0 {vdd_logic} 5u 2n 2n 4.998u 10u 164)" Vclk] 3
+} -result 164
+
+test clock-edges-bad-count {a count that is no whole number of pulses is an error} -body {
+    measure::clock_edges "Vclk clk_mid 0 PULSE(0 1.2 5u 2n 2n 4.998u 10u 1.5)" Vclk
+} -returnCodes error -match glob -result {PULSE of Vclk has no valid count*}
 
 test clock-edges-missing {a deck without the clock source is an error} -body {
     measure::clock_edges "Vclk clk_src 0 DC 0" Vclk
@@ -191,7 +224,13 @@ test ladder-known {four offsets after each kind of edge make one periodic source
     lmap pulse [measure::ladder_pulses {5000 10000 10000} {0.1 0.3 0.6 1} {0.2 0.5 0.9 2}] {
         lmap value $pulse {format %.1f $value}
     }
-} -result {{5000.1 0.2 0.3 0.4 10000.0} {10000.2 0.3 0.4 1.1 10000.0}}
+} -result {{5000.1 0.2 0.3 0.4 10000.0 0.0} {10000.2 0.3 0.4 1.1 10000.0 0.0}}
+
+test ladder-pulse-count {the ladder stops with a clock of limited count} -body {
+    lsort -unique [lmap pulse [measure::ladder_pulses {5000 10000 10000 164} {0.1 0.3 0.6 1} {0.2 0.5 0.9 2}] {
+        lindex $pulse 5
+    }]
+} -result 164
 
 test ladder-swapped-edges {rising offsets never follow a falling edge} -body {
     lmap pulse [measure::ladder_pulses {5000 10000 10000} {0.2 0.5 0.9 2} {0.1 0.3 0.6 1}] {

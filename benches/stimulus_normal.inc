@@ -1,0 +1,20 @@
+* ============================================================================
+* stimulus_normal.inc  supplies and clock of a normal conversion
+* ============================================================================
+
+* Supplies
+Vdd       vdd_src   0 {vdd}
+Rdd       vdd_src   vdda 2
+Vlogic    vlog_src  0 {vdd_logic}
+Rlogic    vlog_src  vdd_logic 2
+
+* Clock pin, 100 kHz, first rising edge at 5 us
+Vclk      clk_src   0 PULSE(0 {vdd_logic} 5u 2n 2n 4.998u 10u)
+Rclk      clk_src   clk 200
+Cclk      clk       0 50f
+
+* Logic inputs: reset released at 12 us, start seen at the edge of 25 us
+Vrst_n    rst_n     0 PWL(0 0 12u 0 12.01u {vdd_logic})
+Vstart    start     0 PWL(0 0 18u 0 18.01u {vdd_logic} 28u {vdd_logic} 28.01u 0)
+
+.include $ROOT/benches/op_anchor.inc

@@ -1,0 +1,29 @@
+* ============================================================================
+* stimulus_powerup.inc  supply ramps from zero before the first conversion
+* ============================================================================
+* The transient starts from zero on every node (uic), with no operating
+* point and no anchor. Each rail rises as a raised cosine over 10 us.
+
+* Supplies
+Vdd       vdd_src   0 $ANALOG_RAMP
+Rdd       vdd_src   vdda 2
+Vlogic    vlog_src  0 $LOGIC_RAMP
+Rlogic    vlog_src  vdd_logic 2
+
+* Breakpoints every 5 ns over the vdda ramp and every 10 ns over the
+* vdd_logic ramp, bench only. Latches and the start-up circuit snap as a
+* rail passes a threshold voltage, and such an edge inside a long step ends
+* the run (the vdda ramp stopped near 0.45 V without them).
+Vramp_analog ramp_analog 0 PULSE(0 1 $ANALOG_START_USu 5n 5n 5n 20n 500)
+Rramp_analog ramp_analog 0 1k
+Vramp_logic  ramp_logic  0 PULSE(0 1 $LOGIC_START_USu 10n 10n 10n 40n 250)
+Rramp_logic  ramp_logic  0 1k
+
+* Clock pin held low until both rails are up, first rising edge at 25 us
+Vclk      clk_src   0 PULSE(0 {vdd_logic} 25u 2n 2n 4.998u 10u)
+Rclk      clk_src   clk 200
+Cclk      clk       0 50f
+
+* Logic inputs: reset released at 22 us, start seen at the first clk edge
+Vrst_n    rst_n     0 PWL(0 0 22u 0 22.01u {vdd_logic})
+Vstart    start     0 PWL(0 0 23u 0 23.01u {vdd_logic} 33u {vdd_logic} 33.01u 0)
