@@ -425,16 +425,54 @@ test grid-rising-offsets {rising offsets are checked too} -body {
 
 test control-short {a short run sets the grid and measures no code} -body {
     read_options {-tstop_us 30}
-    set text [control_section [dict get $grids standard]]
+    set text [control_section [dict get $grids standard] [stimulus normal]]
     list [regexp -line {^tran 10n 30u 0 1000n$} $text] [regexp -line {^option method=trap reltol=1e-3 chgtol=1e-13 pivtol=1e-16$} $text] \
         [regexp {tb code} $text]
 } -result {1 1 0}
 
 test control-whole {a whole conversion measures code, done and current} -body {
     read_options {}
-    set text [control_section [dict get $grids fine]]
-    list [regexp -line {^tran 10n 1640u 0 500n$} $text] [regexp -all {echo "tb } $text]
+    set text [control_section [dict get $grids fine] [stimulus normal]]
+    list [regexp -line "^tran 10n ${conversion_us}u 0 500n\$" $text] [regexp -all {echo "tb } $text]
 } -result {1 4}
+
+test control-powerup {a power-up run starts from zero with no operating point} -body {
+    read_options {}
+    set text [control_section [dict get $grids standard] [stimulus powerup_logic_first]]
+    regexp -line {^tran 10n \S+ 0 1000n uic$} $text
+} -result 1
+
+test control-stopped {the stopped run reads the first code and judges the second} -body {
+    read_options {}
+    set text [control_section [dict get $grids standard] [stimulus stopped]]
+    list [regexp {rise=2} $text] [regexp -all {echo "tb } $text] [regexp {tb code_first} $text]
+} -result {1 5 1}
+
+test stimulus-stopped-timing {the clock stops for 33 ms after the first done} -body {
+    set plan [stimulus stopped]
+    set tokens [dict get $plan tokens]
+    list [expr {[dict get $tokens {$RESUME_US}] - [dict get $tokens {$STOP_US}]}] \
+        [expr {[dict get $plan first_code_us] > [done_after $start_us]}] \
+        [expr {[dict get $plan span_us] - [done_after [dict get $tokens {$RESUME_US}]]}]
+} -result {33000 1 5}
+
+test stimulus-unknown {an unknown stimulus is an error} -body {
+    stimulus warm
+} -returnCodes error -result {no stimulus named warm}
+
+test stimulus-filled {every token of each stimulus file is filled in} -body {
+    lmap name {normal powerup_logic_first powerup_logic_last stopped} {
+        regexp {\$[A-Z_]+} [stimulus_text [stimulus $name]]
+    }
+} -result {0 0 0 0}
+
+test rail-ramp-known {a rail rises as a raised cosine from its start} -body {
+    rail_ramp 10 {vdd}
+} -result {PWL(0 0 10u 0 11u {0.02447*vdd} 12u {0.09549*vdd} 13u {0.20611*vdd} 14u {0.34549*vdd} 15u {0.50000*vdd} 16u {0.65451*vdd} 17u {0.79389*vdd} 18u {0.90451*vdd} 19u {0.97553*vdd} 20u {1.00000*vdd})}
+
+test rail-ramp-zero {a ramp from time zero has no repeated first point} -body {
+    lrange [split [rail_ramp 0 {vdd_logic}]] 0 2
+} -result {PWL(0 0 1u}
 
 test ramp-default-start {a ramp starts one step above zero} -body {
     ramp_ns 0.5 2
@@ -453,8 +491,13 @@ test options-unknown {an unknown runner option is an error} -body {
     read_options {-tmax 1u}
 } -returnCodes error -result {unknown option -tmax}
 
-test options-long-stop {a stop time past one conversion is an error} -body {
-    read_options {-tstop_us 2000}
-} -returnCodes error -match glob -result {tstop_us must lie*}
+test options-bad-stop {a stop time that is no positive time is an error} -body {
+    read_options {-tstop_us -30}
+} -returnCodes error -match glob -result {tstop_us must be a positive time*}
+
+test options-long-stop {a stop time past a run's span runs it whole} -body {
+    read_options {-tstop_us 5000}
+    list [run_stop $conversion_us] [whole_run $conversion_us] [whole_run [dict get [stimulus stopped] span_us]]
+} -result [list $conversion_us 1 0]
 
 cleanupTests
