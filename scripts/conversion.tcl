@@ -25,11 +25,24 @@ set test_ratios    {0.25 0.75}
 
 set clock_sources  {Vclk Vclk_resume}
 
-# Conversion timing, which must match the logic: the start is seen at a
-# rising edge, the reset lasts settle_cycles, and done rises cycles later.
+# Conversion timing: the start is seen at a rising edge, the reset lasts
+# SETTLE_CYCLES of the logic, and done rises CYCLES later.
+proc logic_parameter {name} {
+    set path [file join $::root rtl scitherm_logic.sv]
+    if {[catch {open $path} channel]} {
+        error "missing $path"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp "parameter\\s+int\\s+$name\\s*=\\s*(\\d+)" $text -> value]} {
+        error "no parameter $name in $path"
+    }
+    return $value
+}
+
 set clock_us       10
-set cycles         160
-set settle_cycles  1
+set cycles         [logic_parameter CYCLES]
+set settle_cycles  [logic_parameter SETTLE_CYCLES]
 set start_us       25
 set stop_ms        33
 

@@ -456,6 +456,14 @@ test stimulus-stopped-timing {the clock stops for 33 ms after the first done} -b
         [expr {[dict get $plan span_us] - [done_after [dict get $tokens {$RESUME_US}]]}]
 } -result {33000 1 5}
 
+test logic-parameter-known {the runner takes the cycle counts from the logic} -body {
+    list [logic_parameter CYCLES] [expr {$conversion_us == $start_us + ($settle_cycles + $cycles) * $clock_us + 5}]
+} -result {160 1}
+
+test logic-parameter-missing {a parameter that the logic lacks is an error} -body {
+    logic_parameter WARMUP_CYCLES
+} -returnCodes error -match glob -result {no parameter WARMUP_CYCLES*}
+
 test stimulus-unknown {an unknown stimulus is an error} -body {
     stimulus warm
 } -returnCodes error -result {no stimulus named warm}

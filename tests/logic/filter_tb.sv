@@ -6,6 +6,8 @@
 
 module filter_tb;
 
+    localparam int SETTLE = 16;
+
     logic        clk = 1'b0;
     logic        rst_n;
     logic        start = 1'b0;
@@ -17,7 +19,7 @@ module filter_tb;
     int passed = 0;
     int failed = 0;
 
-    scitherm_logic dut (.*);
+    scitherm_logic #(.SETTLE_CYCLES(SETTLE)) dut (.*);
 
     always #5000 clk = ~clk;
 
@@ -49,6 +51,7 @@ module filter_tb;
 
     int   start_edge;
     int   done_edges;
+    int   reset_edges;
     logic chop_seen [0:7];
 
     task automatic convert(input logic test_level, input logic bit_in_reset);
@@ -57,16 +60,19 @@ module filter_tb;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
         start_edge = edge_count;
-        done_edges = 0;
+        done_edges  = 0;
+        reset_edges = 0;
         while (!done) begin
             @(posedge clk);
             #1;
             done_edges++;
-            if (done_edges >= 3 && done_edges <= 10) chop_seen[done_edges - 3] = chop;
+            if (!rst_int_n && !done) reset_edges++;
+            if (done_edges >= SETTLE + 2 && done_edges <= SETTLE + 9)
+                chop_seen[done_edges - SETTLE - 2] = chop;
             // A start in the middle of a conversion must change nothing
             if (done_edges == 50) start = 1'b1;
             if (done_edges == 51) start = 1'b0;
-            if (done_edges > 200) break;
+            if (done_edges > 200 + SETTLE) break;
         end
     endtask
 
@@ -78,11 +84,12 @@ module filter_tb;
         #20000 rst_n = 1'b1;
 
         convert(1'b0, 1'b0);
-        check("done after edge 161", done_edges == 161);
-        check("code of density one third", code == 14'(expected_code(start_edge + 1)));
+        check("done after the settle and run edges", done_edges == SETTLE + 160);
+        check("integrators reset for the settle cycles", reset_edges == SETTLE - 1);
+        check("code of density one third", code == 14'(expected_code(start_edge + SETTLE)));
         check("test not selected", test_q == 1'b0);
-        // Edges 3 to 10 send the signs of cycles 4 to 11 of the pattern
-        // + - - +, one cycle ahead of their use
+        // The first eight edges after the reset send the signs of cycles 4 to
+        // 11 of the pattern + - - +, one cycle ahead of their use
         check("chop pattern", {chop_seen[0], chop_seen[1], chop_seen[2], chop_seen[3],
                                 chop_seen[4], chop_seen[5], chop_seen[6], chop_seen[7]}
                                == 8'b0011_0011);
@@ -90,7 +97,7 @@ module filter_tb;
         // The bit registered at the end of the reset cycle is dropped
         begin
             convert(1'b1, 1'b1);
-            check("reset-cycle bit ignored", code == 14'(expected_code(start_edge + 1)));
+            check("reset-cycle bit ignored", code == 14'(expected_code(start_edge + SETTLE)));
             check("test registered at start", test_q == 1'b1);
         end
 
