@@ -181,6 +181,26 @@ C {lab_pin.sym} 1780 900 0 0 {name=l110 lab=start}
 C {lab_pin.sym} 1820 930 0 0 {name=l111 lab=vssa}
 C {lab_pin.sym} 1820 900 0 0 {name=l112 lab=vssa}
 T {pulls vbp low at power-up} 1840 830 0 0 0.2 0.2 {}
+T {Common-mode pre-charge} 0 1400 0 0 0.3 0.3 {}
+T {M26 charges vocm, and vcm through M19, while vcm is below the trip level of M25, so both are up a few microseconds after vdda.} 0 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=M24 w=0.5u l=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1630 0 0 {name=l131 lab=precharge}
+C {lab_pin.sym} -20 1600 0 0 {name=l132 lab=vbp}
+C {lab_pin.sym} 20 1570 0 0 {name=l133 lab=vdda}
+C {lab_pin.sym} 20 1600 0 0 {name=l134 lab=vdda}
+T {sixteenth unit current, a quarter of that in M20} 40 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1900 0 0 {name=M25 w=0.5u l=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1870 0 0 {name=l135 lab=precharge}
+C {lab_pin.sym} -20 1900 0 0 {name=l136 lab=vcm}
+C {lab_pin.sym} 20 1930 0 0 {name=l137 lab=vssa}
+C {lab_pin.sym} 20 1900 0 0 {name=l138 lab=vssa}
+T {copy of M20, trips below vcm} 40 1830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1900 0 0 {name=M26 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1870 0 0 {name=l139 lab=vdda}
+C {lab_pin.sym} 280 1900 0 0 {name=l140 lab=precharge}
+C {lab_pin.sym} 320 1930 0 0 {name=l141 lab=vocm}
+C {lab_pin.sym} 320 1900 0 0 {name=l142 lab=vssa}
+T {tens of uA into 7.4 pF while on} 340 1830 0 0 0.2 0.2 {}
 T {Wire loads} 2400 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 600 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2400 570 0 0 {name=l113 lab=gate_n}
@@ -209,3 +229,6 @@ C {lab_pin.sym} 3450 630 0 0 {name=l128 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 3600 600 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 3600 570 0 0 {name=l129 lab=vocm}
 C {lab_pin.sym} 3600 630 0 0 {name=l130 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 3750 600 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 3750 570 0 0 {name=l143 lab=precharge}
+C {lab_pin.sym} 3750 630 0 0 {name=l144 lab=vssa}
