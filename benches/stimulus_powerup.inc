@@ -24,6 +24,9 @@ Vclk      clk_src   0 PULSE(0 {vdd_logic} 25u 2n 2n 4.998u 10u)
 Rclk      clk_src   clk 200
 Cclk      clk       0 50f
 
-* Logic inputs: reset released at 22 us, start seen at the first clk edge
-Vrst_n    rst_n     0 PWL(0 0 22u 0 22.01u {vdd_logic})
+* Logic inputs: reset released at 22 us, start seen at the first clk edge.
+* rst_n is high for the first 0.1 us, because Icarus runs the asynchronous
+* reset only on a falling edge, and without one the logic stays unknown
+* (done never rose). The flops reset on the level in silicon.
+Vrst_n    rst_n     0 PWL(0 {vdd_logic} 0.1u {vdd_logic} 0.11u 0 22u 0 22.01u {vdd_logic})
 Vstart    start     0 PWL(0 0 23u 0 23.01u {vdd_logic} 33u {vdd_logic} 33.01u 0)
