@@ -11,13 +11,17 @@ Vlogic    vlog_src  0 $LOGIC_RAMP
 Rlogic    vlog_src  vdd_logic 2
 
 * Breakpoints every 5 ns over the vdda ramp and every 10 ns over the
-* vdd_logic ramp, bench only. Latches and the start-up circuit snap as a
-* rail passes a threshold voltage, and such an edge inside a long step ends
-* the run (the vdda ramp stopped near 0.45 V without them).
+* vdd_logic ramp, bench only, and every 1 ns while vdd_logic passes 20% to
+* 80%. Latches and the start-up circuit snap as a rail passes a threshold
+* voltage, and such an edge inside a long step ends the run. The vdda ramp
+* stopped near 0.45 V without them, and the vdd_logic ramp after vdda near
+* 0.66 V with 10 ns alone, where the up-shifters flip at full swing.
 Vramp_analog ramp_analog 0 PULSE(0 1 $ANALOG_START_USu 5n 5n 5n 20n 500)
 Rramp_analog ramp_analog 0 1k
 Vramp_logic  ramp_logic  0 PULSE(0 1 $LOGIC_START_USu 10n 10n 10n 40n 250)
 Rramp_logic  ramp_logic  0 1k
+Vramp_shift  ramp_shift  0 PULSE(0 1 $SHIFT_START_USu 1n 1n 1n 4n 1000)
+Rramp_shift  ramp_shift  0 1k
 
 * Clock pin held low until both rails are up, first rising edge at 25 us
 Vclk      clk_src   0 PULSE(0 {vdd_logic} 25u 2n 2n 4.998u 10u)

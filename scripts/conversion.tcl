@@ -214,7 +214,8 @@ proc stimulus {name} {
                 {$ANALOG_RAMP}     [rail_ramp $analog_start {vdd}] \
                 {$LOGIC_RAMP}      [rail_ramp $logic_start {vdd_logic}] \
                 {$ANALOG_START_US} $analog_start \
-                {$LOGIC_START_US}  $logic_start]
+                {$LOGIC_START_US}  $logic_start \
+                {$SHIFT_START_US}  [expr {$logic_start + 3}]]
             dict set plan zero_start 1
         }
         stopped {
