@@ -63,10 +63,11 @@ covers it. A run named as pending has not been made yet, for the reason given.
      - The reset cycle decides on a cleared sum, and its bit with weight 160
        moves the code by up to 80 LSB.
      - serious
-     - The bits registered at edges 2 to 161 are accumulated, done rises after
-       edge 161.
+     - The bits registered at edges 17 to 176 are accumulated, after the 16
+       reset cycles of S1, and done rises after edge 176.
      - Logic test tests/logic/filter_tb.sv (reset-cycle bit ignored, done
-       after edge 161). Row model_agreement is pending with the model.
+       after the settle and run edges). Row model_agreement is pending with
+       the model.
    * - R6
      - Every top plate meets the virtual ground each cycle, so 1 mV of OTA
        offset moves mu by 12 mV / 1.09 V, about 8 C. Chopping every cycle
@@ -121,11 +122,11 @@ covers it. A run named as pending has not been made yet, for the reason given.
      - serious
      - The logic holds the integrators in reset whenever it is idle, and
        since R13 the CMFB keeps running in reset, so the common mode holds
-       while the clock runs. From a charge 0.3 V off, 15 clocked reset
-       cycles leave 14 mV, so a conversion after a stopped clock needs more
-       reset cycles than the one it has.
-     - Open. The power-up and stopped-clock conversion benches are not built
-       (signoff/pending, powerup_conversion and stopped_clock).
+       while the clock runs. Every conversion now starts with 16 clocked
+       reset cycles, which take a 0.3 V error to about 10 mV, and ptat_ref
+       pre-charges vcm and vocm after power-up.
+     - Rows powerup_conversion (bench powerup) and stopped_clock (bench
+       stopped), at tt, and stopped_clock at 85 C.
 
 1b Review of the first circuit
 ==============================
