@@ -41,6 +41,7 @@ proc logic_parameter {name} {
 }
 
 set clock_us       10
+set first_edge_us  5
 set cycles         [logic_parameter CYCLES]
 set settle_cycles  [logic_parameter SETTLE_CYCLES]
 set start_us       25
@@ -225,7 +226,7 @@ proc stimulus {name} {
             dict set plan tokens [list \
                 {$STOP_US}           $stop \
                 {$RESUME_US}         $resume \
-                {$CLOCK_COUNT}       [expr {($done - 5) / $::clock_us + 1}] \
+                {$CLOCK_COUNT}       [expr {($done - $::first_edge_us) / $::clock_us + 1}] \
                 {$START_UP_US}       [expr {$resume - $::clock_us}] \
                 {$START_UP_END_US}   [expr {$resume - $::clock_us + 0.01}] \
                 {$START_DOWN_US}     [expr {$resume + $::clock_us / 2}] \
