@@ -464,7 +464,7 @@ core, bench stopped at 85 C, and the short runs with SCITHERM_TSTOP_US.
      - P5 with a falling rst_n edge at 0.1 us
      - vdd_logic first 5819, a shift of 0.000 C (855.7 CPU seconds). vdda
        first stopped at 15.304 us with vdd_logic near 0.66 V and completed
-       on the second grid at code RETRY_CODE.
+       on the second grid (gear) at 5817, -0.101 C (934.6 CPU seconds).
    * - P7
      - breakpoints every 1 ns while vdd_logic passes 20% to 80%, to 25 us
      - both reached 25 us, at 178 and 170 CPU seconds
@@ -473,7 +473,8 @@ core, bench stopped at 85 C, and the short runs with SCITHERM_TSTOP_US.
      - P8_RESULT
    * - S2
      - stopped at 85 C, 16 reset cycles and the pre-charge
-     - S2_RESULT
+     - codes 6969 before and 6970 after the stop, +0.05 C, 1668 CPU seconds
+       (171566 time points)
 
 The failures and their fixes were the following:
 
@@ -500,10 +501,10 @@ The failures and their fixes were the following:
   the logic stayed unknown. The power-up stimulus holds rst_n high for the
   first 0.1 us, which stands in for the level-sensitive reset of the flops.
 
-The stopped clock alone moved the code by 5 LSB with one reset cycle (run
-S1), inside the limit and close to the 5 LSB between the 85 C code of run S1
-before the stop (6970) and that of `make transfer` (6975), which is
-time-grid spread.
+The stopped clock moved the code by 5 LSB with one reset cycle (run S1)
+and by 1 LSB with 16 (run S2). Both are inside the limit, and 5 LSB is also
+the difference between the 85 C code before the stop in run S1 (6970) and
+that of `make transfer` (6975), which is time-grid spread.
 
 4 Limits not yet met
 ====================
