@@ -51,6 +51,9 @@ missed are listed in section 4.
   vcm is 8 mV low at 150 us at slow_cold and 0.6 mV low at fast_hot. A
   first trip current of an eighth unit let vcm overshoot by 75 mV at tt.
   In operation M25 holds the follower's gate near 0.06 V, so M26 is off.
+  Over the 20 mismatch seeds of bench reset_bias, vcm spans 1.087 to
+  1.121 V and vocm 1.876 to 1.919 V (mean +-3 sigma, `signoff sim` at tt),
+  against 1.089 to 1.121 V and 1.880 to 1.918 V without the pre-charge.
 
 1.2 Integrator core and OTA
 ---------------------------
@@ -450,8 +453,8 @@ core, bench stopped at 85 C, and the short runs with SCITHERM_TSTOP_US.
    * - P4
      - whole powerup, one reset cycle, vcm and vocm charged by M18 alone
      - vdd_logic first stopped at 43.256 us, 3.26 us after a falling clk
-       edge in the first integration cycle, with vcm and vocm still far
-       from their levels. The vdda-first run was ended past 120 us.
+       edge in the first integration cycle, with vcm and vocm near 0.03 V
+       and 0.5 V (section 1.1). The vdda-first run was ended past 120 us.
    * - S1
      - stopped at 85 C, one reset cycle, vcm and vocm charged by M18 alone
      - codes 6970 before and 6965 after the stop, -0.25 C, 1732 CPU seconds
