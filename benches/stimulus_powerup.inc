@@ -30,7 +30,7 @@ Cclk      clk       0 50f
 
 * Logic inputs: reset released at 22 us, start seen at the first clk edge.
 * rst_n is high for the first 0.1 us, because Icarus runs the asynchronous
-* reset only on a falling edge, and without one the logic stays unknown
-* (done never rose). The flops reset on the level in silicon.
+* reset only on a falling edge, and without one the logic stays unknown.
+* The flops reset on the level in silicon.
 Vrst_n    rst_n     0 PWL(0 {vdd_logic} 0.1u {vdd_logic} 0.11u 0 22u 0 22.01u {vdd_logic})
 Vstart    start     0 PWL(0 0 23u 0 23.01u {vdd_logic} 33u {vdd_logic} 33.01u 0)
