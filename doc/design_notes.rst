@@ -473,7 +473,9 @@ core, bench stopped at 85 C, and the short runs with SCITHERM_TSTOP_US.
      - both reached 25 us, at 178 and 170 CPU seconds
    * - P8
      - whole powerup as committed
-     - P8_RESULT
+     - all three on the first grid: normal 5819 (685.2 CPU seconds),
+       vdd_logic first 5817, -0.101 C (924.5 CPU seconds), vdda first 5823,
+       +0.202 C (866.7 CPU seconds)
    * - S2
      - stopped at 85 C, 16 reset cycles and the pre-charge
      - codes 6969 before and 6970 after the stop, +0.05 C, 1668 CPU seconds
@@ -504,7 +506,9 @@ The failures and their fixes were the following:
   the logic stayed unknown. The power-up stimulus holds rst_n high for the
   first 0.1 us, which stands in for the level-sensitive reset of the flops.
 
-The stopped clock moved the code by 5 LSB with one reset cycle (run S1)
+The power-up conversions read within 4 LSB of the normal one (run P8), and
+the 1 ns breakpoints over the vdd_logic ramp cost about 85 CPU seconds a
+run. The stopped clock moved the code by 5 LSB with one reset cycle (run S1)
 and by 1 LSB with 16 (run S2). Both are inside the limit, and 5 LSB is also
 the difference between the 85 C code before the stop in run S1 (6970) and
 that of `make transfer` (6975), which is time-grid spread.

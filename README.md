@@ -88,7 +88,7 @@ the design notes records the runs.
 
 | Row | Limit | Figure |
 |---|---|---|
-| powerup_conversion, vdd_logic first and vdda first (C) | +-0.5 | README_PU |
+| powerup_conversion, vdd_logic first and vdda first (C) | +-0.5 | -0.101, 0.202 (codes 5817, 5823 against 5819) |
 | stopped_clock, at 85 C (C) | +-0.5 | 0.050 (codes 6969 and 6970) |
 
 ## 4 Continuous integration
