@@ -152,6 +152,30 @@ test power-known {5 uA at 3.3 V is 16.5 uW} -body {
     measure::power_uw 5.0 3.3
 } -result 16.5
 
+test shift-known {ten codes at a slope of 644 C are 0.5 C} -body {
+    format %.3f [measure::code_shift_c 5830 5820 644]
+} -result 0.500
+
+test shift-sign {a code below the reference reads negative} -body {
+    format %.3f [measure::code_shift_c 5810 5820 644]
+} -result -0.500
+
+test shift-garbled {a garbled code is an error} -body {
+    measure::code_shift_c 58x0 5820 644
+} -returnCodes error -match glob -result {no code inside full scale*}
+
+test shift-missing {a missing reference is an error} -body {
+    measure::code_shift_c 5820 {} 644
+} -returnCodes error -match glob -result {no code inside full scale*}
+
+test shift-full-scale {a code at full scale is no conversion} -body {
+    measure::code_shift_c 12880 5820 644
+} -returnCodes error -match glob -result {no code inside full scale*}
+
+test shift-slope {a garbled slope is an error} -body {
+    measure::code_shift_c 5830 5820 abc
+} -returnCodes error -match glob -result {garbled transfer slope*}
+
 test fit-ideal {the fit returns the line it was made from} -body {
     set temps {-20 27 85}
     set codes [lmap temp $temps {ideal_code $temp}]
@@ -177,7 +201,16 @@ test spice-value-garbled {a garbled number is an error} -body {
 test clock-edges-known {the deck's clock pin gives rising and falling edge starts} -body {
     lmap value [measure::clock_edges \
         "Vclk      clk_src   0 PULSE(0 {vdd_logic} 5u 2n 2n 4.998u 10u)" Vclk] {format %.3f $value}
-} -result {5000.000 10000.000 10000.000}
+} -result {5000.000 10000.000 10000.000 0.000}
+
+test clock-edges-count {a pulse count after the period is read} -body {
+    lindex [measure::clock_edges \
+        "Vclk      clk_mid   0 PULSE(0 {vdd_logic} 5u 2n 2n 4.998u 10u 164)" Vclk] 3
+} -result 164
+
+test clock-edges-bad-count {a count that is no whole number of pulses is an error} -body {
+    measure::clock_edges "Vclk clk_mid 0 PULSE(0 1.2 5u 2n 2n 4.998u 10u 1.5)" Vclk
+} -returnCodes error -match glob -result {PULSE of Vclk has no valid count*}
 
 test clock-edges-missing {a deck without the clock source is an error} -body {
     measure::clock_edges "Vclk clk_src 0 DC 0" Vclk
@@ -191,7 +224,13 @@ test ladder-known {four offsets after each kind of edge make one periodic source
     lmap pulse [measure::ladder_pulses {5000 10000 10000} {0.1 0.3 0.6 1} {0.2 0.5 0.9 2}] {
         lmap value $pulse {format %.1f $value}
     }
-} -result {{5000.1 0.2 0.3 0.4 10000.0} {10000.2 0.3 0.4 1.1 10000.0}}
+} -result {{5000.1 0.2 0.3 0.4 10000.0 0.0} {10000.2 0.3 0.4 1.1 10000.0 0.0}}
+
+test ladder-pulse-count {the ladder stops with a clock of limited count} -body {
+    lsort -unique [lmap pulse [measure::ladder_pulses {5000 10000 10000 164} {0.1 0.3 0.6 1} {0.2 0.5 0.9 2}] {
+        lindex $pulse 5
+    }]
+} -result 164
 
 test ladder-swapped-edges {rising offsets never follow a falling edge} -body {
     lmap pulse [measure::ladder_pulses {5000 10000 10000} {0.2 0.5 0.9 2} {0.1 0.3 0.6 1}] {
@@ -386,16 +425,62 @@ test grid-rising-offsets {rising offsets are checked too} -body {
 
 test control-short {a short run sets the grid and measures no code} -body {
     read_options {-tstop_us 30}
-    set text [control_section [dict get $grids standard]]
+    set text [control_section [dict get $grids standard] [stimulus normal]]
     list [regexp -line {^tran 10n 30u 0 1000n$} $text] [regexp -line {^option method=trap reltol=1e-3 chgtol=1e-13 pivtol=1e-16$} $text] \
         [regexp {tb code} $text]
 } -result {1 1 0}
 
 test control-whole {a whole conversion measures code, done and current} -body {
     read_options {}
-    set text [control_section [dict get $grids fine]]
-    list [regexp -line {^tran 10n 1640u 0 500n$} $text] [regexp -all {echo "tb } $text]
+    set text [control_section [dict get $grids fine] [stimulus normal]]
+    list [regexp -line "^tran 10n ${conversion_us}u 0 500n\$" $text] [regexp -all {echo "tb } $text]
 } -result {1 4}
+
+test control-powerup {a power-up run starts from zero with no operating point} -body {
+    read_options {}
+    set text [control_section [dict get $grids standard] [stimulus powerup_logic_first]]
+    regexp -line {^tran 10n \S+ 0 1000n uic$} $text
+} -result 1
+
+test control-stopped {the stopped run reads the first code and judges the second} -body {
+    read_options {}
+    set text [control_section [dict get $grids standard] [stimulus stopped]]
+    list [regexp {rise=2} $text] [regexp -all {echo "tb } $text] [regexp {tb code_first} $text]
+} -result {1 5 1}
+
+test stimulus-stopped-timing {the clock stops for 33 ms after the first done} -body {
+    set plan [stimulus stopped]
+    set tokens [dict get $plan tokens]
+    list [expr {[dict get $tokens {$RESUME_US}] - [dict get $tokens {$STOP_US}]}] \
+        [expr {[dict get $plan first_code_us] > [done_after $start_us]}] \
+        [expr {[dict get $plan span_us] - [done_after [dict get $tokens {$RESUME_US}]]}]
+} -result {33000 1 5}
+
+test logic-parameter-known {the runner takes the cycle counts from the logic} -body {
+    list [logic_parameter CYCLES] [expr {$conversion_us == $start_us + ($settle_cycles + $cycles) * $clock_us + 5}]
+} -result {160 1}
+
+test logic-parameter-missing {a parameter that the logic lacks is an error} -body {
+    logic_parameter WARMUP_CYCLES
+} -returnCodes error -match glob -result {no parameter WARMUP_CYCLES*}
+
+test stimulus-unknown {an unknown stimulus is an error} -body {
+    stimulus warm
+} -returnCodes error -result {no stimulus named warm}
+
+test stimulus-filled {every token of each stimulus file is filled in} -body {
+    lmap name {normal powerup_logic_first powerup_logic_last stopped} {
+        regexp {\$[A-Z_]+} [stimulus_text [stimulus $name]]
+    }
+} -result {0 0 0 0}
+
+test rail-ramp-known {a rail rises as a raised cosine from its start} -body {
+    rail_ramp 10 {vdd}
+} -result {PWL(0 0 10u 0 11u {0.02447*vdd} 12u {0.09549*vdd} 13u {0.20611*vdd} 14u {0.34549*vdd} 15u {0.50000*vdd} 16u {0.65451*vdd} 17u {0.79389*vdd} 18u {0.90451*vdd} 19u {0.97553*vdd} 20u {1.00000*vdd})}
+
+test rail-ramp-zero {a ramp from time zero has no repeated first point} -body {
+    lrange [split [rail_ramp 0 {vdd_logic}]] 0 2
+} -result {PWL(0 0 1u}
 
 test ramp-default-start {a ramp starts one step above zero} -body {
     ramp_ns 0.5 2
@@ -414,8 +499,13 @@ test options-unknown {an unknown runner option is an error} -body {
     read_options {-tmax 1u}
 } -returnCodes error -result {unknown option -tmax}
 
-test options-long-stop {a stop time past one conversion is an error} -body {
-    read_options {-tstop_us 2000}
-} -returnCodes error -match glob -result {tstop_us must lie*}
+test options-bad-stop {a stop time that is no positive time is an error} -body {
+    read_options {-tstop_us -30}
+} -returnCodes error -match glob -result {tstop_us must be a positive time*}
+
+test options-long-stop {a stop time past a run's span runs it whole} -body {
+    read_options {-tstop_us 5000}
+    list [run_stop $conversion_us] [whole_run $conversion_us] [whole_run [dict get [stimulus stopped] span_us]]
+} -result [list $conversion_us 1 0]
 
 cleanupTests
