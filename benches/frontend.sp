@@ -117,6 +117,14 @@ let vbe_n  = vn_low * 1e3
 let ibias  = -idd_avg * 1e6
 let source_margin_mv  = source_margin * 1e3
 let cascode_margin_mv = cascode_margin * 1e3
+
+* Ratio that the loop balances. Bank B takes VBE from the n group alone, and
+* in a cycle with bs low it also carries the p group's VBE at I less the n
+* group's, so this, not the mean VBE, sets the code spread.
+let bank_ratio = 11
+let loop_signal = bank_ratio * (vp_high - vp_low + vn_high - vn_low) + vp_low - vn_low
+let loop_ratio = loop_signal / (loop_signal + 2 * vn_low)
+
 echo "dvbe_mv = $&dvbe_p"
 echo "dvbe_n_mv = $&dvbe_n"
 echo "vbe_mv = $&vbe_p"
@@ -124,5 +132,6 @@ echo "vbe_n_mv = $&vbe_n"
 echo "ibias_ua = $&ibias"
 echo "source_margin_mv = $&source_margin_mv"
 echo "cascode_margin_mv = $&cascode_margin_mv"
+echo "loop_ratio = $&loop_ratio"
 .endc
 .end

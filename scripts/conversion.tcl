@@ -15,9 +15,9 @@ source [file join $root scripts measure.tcl]
 # Datasheet transfer constants, fitted by make transfer
 set transfer_file [file join $root scripts transfer.tcl]
 
-# Converter reference of the test inputs, VBE + a dVBE at 27 C of four
-# parallel bipolars at 0.25 uA
-set test_reference 1.06
+# Converter reference of the test inputs, VBE + a dVBE at 27 C of twelve
+# parallel bipolars at 0.5 uA
+set test_reference 1.05
 set bank_ratio     11
 set trim_temp      27
 set sweep_temps    {-20 27 85}
