@@ -17,10 +17,10 @@ are still missed are listed in section 4.
 1.1 PTAT reference and front end
 --------------------------------
 
-- VBE at I reads 592 mV, not the 625 mV of the plan. Each of the four
-  parallel npn13G2 carries Iu/4, so VBE drops by VT ln 4. The converter
-  reference VBE + 11 dVBE is therefore 1.06 V, and the test-mode inputs use
-  1.06 V.
+- VBE at I reads 581 mV, not the 625 mV of the plan. Each of the twelve
+  parallel npn13G2 carries Iu/6 from a source unit of 2 Iu (section 1.5), so
+  VBE drops by VT ln 6. The converter reference VBE + 11 dVBE is therefore
+  1.05 V, and the test-mode inputs use 1.05 V.
 - The core current of the beta multiplier is 1.08 to 1.12 times
   VT ln K / R, not n VT ln K / R, because the K pair has its bulk at vssa. The
   start-up row keeps about 14% of margin over its 95% threshold.
@@ -174,6 +174,140 @@ schematic at every corner and the unity-gain frequencies fell by 4 to 7%. With
 only core_sc extracted, the tt margins read 88.55 and 87.33 degrees
 (schematic 89.24 and 86.99) and the integrator 1 unity-gain frequency fell
 from 634 to 433 kHz. Figures of both extracted together are in section 6.
+
+1.5 Bipolar mismatch
+--------------------
+
+The kit draws the npn13G2 area factor once per instance with a sigma of
+10%, whatever Nx, so a group averages as many draws as it has separate
+instances. Each half of the front end holds twelve npn13G2 with Nx = 1, and
+every front-end source unit is 4/20 um (2 Iu), so each device carries Iu/6
+at I.
+
+With four devices per half, the untrimmed error at 27 C was read over
+samples 1 to 8 of the mismatch run at tt (bench conversion), with mm_ok=0
+on parts of the circuit. The npn13G2 area draw carries about 0.72 C of the
+0.76 C sigma. A second run of the same samples at commit c2fe7eb is in the
+last table of this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in the run
+     - Sigma (C)
+   * - Every device
+     - 0.76
+   * - All but the npn13G2
+     - 0.24
+   * - All but the npn13G2, the front end and the reference
+     - 0.13
+
+The frontend bench reads VBE and dVBE of each group. Their spread, turned
+into temperature, gave only 0.33 C, because the loop does not weight the
+groups equally. Bank B takes VBE from s_n alone in every cycle with bs
+high, so the reference averages the draws of one group, not of both. In
+every cycle with bs low, the bottom plate of bank B moves from s_n (the n
+group at I) to s_p (the p group at I), so the difference between the
+groups adds to 11 (dVBE_p + dVBE_n). dVBE holds no area term, because each
+group gives it between 5I and I. The loop therefore balances the ratio::
+
+    loop_ratio = S / (S + 2 VBE_n)
+    S          = 11 (dVBE_p + dVBE_n) + VBE_p - VBE_n
+
+A draw of the n group counts about 2.5 times as much as one of the p
+group. The frontend bench prints loop_ratio, and its spread times A is the
+estimate used below. At commit c2fe7eb (four devices per half) it reads
+0.77 C sigma over the bench's 20 samples, against 0.33 C with VBE taken as
+the mean of both groups, in line with the conversions.
+
+Three front ends were compared on the frontend bench at tt over its 20
+samples, attempts 1 and 2 on netlists edited from c2fe7eb and attempt 3 on
+its schematic (commit 50b3856). The spread of loop_ratio is given in C with A = 650.35 for
+all of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Front end
+     - Devices per half
+     - Source unit
+     - VBE at I (mV)
+     - frontend_vbe_spread (mV)
+     - loop_ratio sigma (C)
+   * - c2fe7eb
+     - 4
+     - 2/20 um, Iu
+     - 592.3
+     - 589.3 to 595.6
+     - 0.77
+   * - Attempt 1
+     - 8
+     - 4/20 um, 2 Iu
+     - 591.8
+     - 589.0 to 594.8
+     - 0.54
+   * - Attempt 2
+     - 16
+     - 4/20 um, 2 Iu
+     - 573.4
+     - 571.1 to 576.4
+     - 0.31
+   * - Attempt 3
+     - 12
+     - 4/20 um, 2 Iu
+     - 581.0
+     - 578.6 to 584.2
+     - 0.30
+
+Attempt 1 keeps the current density and VBE, but only halves the variance.
+Attempt 2 leaves 1.1 mV above the 570 mV floor of frontend_vbe_spread and
+gains nothing over attempt 3 within 20 samples, so attempt 3 is built. Its
+dVBE stays at 42.6 mV (frontend_dvbe_spread 42.46 to 42.76 mV), and the
+worst source margin reads 272, 219 and 345 mV at tt, slow_cold and fast_hot
+(bench frontend). The front end draws 3.96 uA in place of 2.50 uA
+(frontend bench ibias_ua at tt), about 4.8 uW more.
+
+The conversions of the mismatch run over the same samples 1 to 8 (bench
+conversion at tt) give the following untrimmed error at 27 C. Each figure
+uses the transfer constants fitted for its own front end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Front end
+     - Sigma (C)
+     - Mean +- 3 sigma (C)
+     - Codes
+     - Nominal power (uW)
+   * - c2fe7eb, four per half
+     - 0.74
+     - -2.81 to 1.62
+     - 5791 to 5832
+     - 16.59
+   * - Twelve per half
+     - 0.49
+     - -1.69 to 1.24
+     - 5874 to 5900
+     - 21.40
+
+The sigma falls by a third, but not to the 0.33 C that loop_ratio (0.30 C)
+and the rest of the loop (0.13 C) predict together. Eight samples leave a
+sigma uncertain by about a quarter, and the gap is not explained yet.
+Taking the reference from both groups in turn would remove the larger
+weight of the n group, but needs a change of the steering or of the drawn
+switch array.
+
+The converter reference VBE + 11 dVBE falls from 1.06 to 1.05 V at tt and
+27 C, and the test-mode inputs follow it. The code at 27 C moves from 5820
+to 5880. The transfer bench at tt, fitted as make transfer does, gives
+A = 638.82 C and B = -265.07 C from codes 4946, 5880 and 7062 at -20, 27
+and 85 C. The trimmed error of that sweep is
+0.68 and 0.62 C at -20 and 85 C, against 0.34 and 0.32 C for the codes
+4896, 5820 and 6975 of c2fe7eb. loop_ratio from the frontend bench at the
+same three temperatures moves the same figure only from 0.49 to 0.58 C,
+so most of the rise comes from the loop and is not explained yet. The
+sweeps at slow_cold and fast_hot and the test-mode conversions were not
+run again with the new front end.
 
 2 Whole sensor
 ==============

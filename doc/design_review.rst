@@ -29,7 +29,9 @@ covers it. A run named as pending has not been made yet, for the reason given.
        15 C sigma.
      - blocking
      - Each half takes dVBE from one group at 5I and then I, so IS cancels.
-       VBE averages four separate instances.
+       Each group holds twelve separate instances, because bank B takes VBE
+       from the n group alone and adds the difference of the two groups
+       (design notes, section 1.5).
      - Row untrimmed_error_3sigma (bench conversion, 20 samples) and the
        stretch rows frontend_dvbe_spread and frontend_vbe_spread (bench
        frontend, 20 samples).

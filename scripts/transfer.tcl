@@ -2,7 +2,7 @@
 # ============================================================================
 # transfer.tcl  datasheet constants of T = A mu + B
 # ============================================================================
-# Typical sweep: temperatures -20.000000, 27.000000, 85.000000 C, codes 4896, 5820, 6975.
+# Typical sweep: temperatures -20.000000, 27.000000, 85.000000 C, codes 4946, 5880, 7062.
 
-set transfer_slope  650.3527
-set transfer_offset -267.0919
+set transfer_slope  638.8212
+set transfer_offset -265.0692

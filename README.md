@@ -1,7 +1,7 @@
 # scitherm
 
 scitherm is an on-die temperature sensor IP for a column-parallel CMOS image
-sensor in IHP SG13G2. Four diode-connected npn13G2 per half of a fully
+sensor in IHP SG13G2. Twelve diode-connected npn13G2 per half of a fully
 differential front end are biased alternately at 5I and I by a PTAT current,
 and a second-order feed-forward incremental sigma-delta loop balances 11 dVBE
 against VBE + 11 dVBE. One telescopic OTA with switched-capacitor
@@ -39,9 +39,9 @@ The constants come from the typical sweep, fitted by `make transfer` into
 
 | Constant | Value | Run |
 |---|---|---|
-| A | 654.39 C | make transfer (tt, codes 4773, 5689, 6839 at -20, 27, 85 C) |
-| B | -262.34 C | same |
-| One LSB | 0.051 C | same |
+| A | 638.82 C | make transfer (tt, extracted core, twelve bipolars per half, codes 4946, 5880, 7062 at -20, 27, 85 C) |
+| B | -265.07 C | same |
+| One LSB | 0.050 C | same |
 
 ## 3 Results
 
@@ -70,6 +70,10 @@ and parts that are not built, stand in `signoff/pending` with their reason.
 | comparator_decision_0v (ns) | <= 4.5 | 3.12 | 3.40 | 3.03 |
 | frontend_swap_error (mV) | +-0.05 | 0.0004 | -0.0005 | 0.00001 |
 | frontend_source_margin (mV) | >= 100 | 273 | 220 | 348 |
+
+The front end has since grown from four to twelve bipolars per half, which
+moves the codes and the power. Its mismatch and transfer runs are in the
+design notes (section 1.5).
 
 The stretch rows print as well: trimmed_error_stretch misses its +-1.0 C at
 slow_cold and -20 C (1.02 C), and analog_power_stretch misses its 15 uW
