@@ -191,7 +191,7 @@ C {lab_pin.sym} 20 1730 0 1 {name=l187 lab=vbe_p}
 C {lab_pin.sym} -20 1760 0 0 {name=l188 lab=vbe_p}
 C {lab_pin.sym} 20 1790 0 1 {name=l189 lab=vssa}
 C {lab_pin.sym} 20 1760 0 1 {name=l190 lab=vssa}
-T {Nx=1 each. The kit draws its 10% area sigma once per instance whatever Nx, so only separate instances average it, and twelve cut the VBE spread by the square root of 12.} 40 1690 0 0 0.2 0.2 {}
+T {Nx=1 each. The kit draws its 10% area sigma once per instance whatever Nx, so only separate instances average it.} 40 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 1760 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 320 1730 0 1 {name=l191 lab=vbe_p}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 20 1930 0 1 {name=l235 lab=vbe_n}
 C {lab_pin.sym} -20 1960 0 0 {name=l236 lab=vbe_n}
 C {lab_pin.sym} 20 1990 0 1 {name=l237 lab=vssa}
 C {lab_pin.sym} 20 1960 0 1 {name=l238 lab=vssa}
-T {Nx=1 each. The kit draws its 10% area sigma once per instance whatever Nx, so only separate instances average it, and twelve cut the VBE spread by the square root of 12.} 40 1890 0 0 0.2 0.2 {}
+T {VBE averages twelve IS draws} 40 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 1960 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 320 1930 0 1 {name=l239 lab=vbe_n}
