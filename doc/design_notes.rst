@@ -306,8 +306,10 @@ and 85 C. The trimmed error of that sweep is
 4896, 5820 and 6975 of c2fe7eb. loop_ratio from the frontend bench at the
 same three temperatures moves the same figure only from 0.49 to 0.58 C,
 so most of the rise comes from the loop and is not explained yet. The
-sweeps at slow_cold and fast_hot and the test-mode conversions were not
-run again with the new front end.
+sweep bench reads 0.92 and -0.17 C at slow_cold and 0.78 and 1.22 C at
+fast_hot (at -20 and 85 C), inside the +-2.0 C of trimmed_error, while
+trimmed_error_stretch now misses its +-1.0 C at fast_hot and 85 C. The
+test-mode conversions were not run again with the new front end.
 
 2 Whole sensor
 ==============
