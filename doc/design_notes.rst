@@ -700,8 +700,8 @@ figures are from the schematic.
 -------------------
 
 The real-number model, the logic's self-checking bench, reset test and
-OpenROAD flow, the drawn core, the datasheet and three of the four planted
-faults are not built yet. Their rows and keys stand in signoff/pending.
+OpenROAD flow, the datasheet and two of the four planted faults are not
+built yet. Their rows and keys stand in signoff/pending.
 
 5 Planted faults
 ================
@@ -710,7 +710,13 @@ One planted fault is in place. startup_gate_grounded ties the gate of the
 start-up device M23 of ptat_ref to vssa. At tt and slow_cold the reference
 then stays dead, the startup bench reads 120 us (the whole window after the
 ramp), and row reference_startup fails. At fast_hot the reference starts from
-leakage alone. The other three faults are open with their parts.
+leakage alone.
+
+The layout fault bank_unit_on_bank_b (signoff/core.toml) types the last
+bank A unit of the second active row as a bank B unit in the floor plan of
+layout/core_sc.tcl, so its bottom plate lands on bkb_p. LVS of core_sc then fails, and the
+fault is caught. The fault aimed at the model and the logic fault are open
+with their parts.
 
 6 Corners and crossings
 =======================
