@@ -498,9 +498,11 @@ The failures and their fixes were the following:
   logic now holds the integrators in reset for 16 clocked cycles at every
   start (SETTLE_CYCLES), which leaves about 10 mV of a 0.3 V error. A
   conversion takes 176 cycles, done rises at 1785 us in the testbench, and
-  the typical code at 27 C moved from 5820 to 5819 (run P5). The transfer
-  constants of scripts/transfer.tcl are from the single reset cycle and are
-  to be refitted by `make transfer`.
+  the typical code at 27 C moved from 5820 to 5819 (run P5). `make
+  transfer` then read 4897, 5819 and 6969 at -20, 27 and 85 C (761.4,
+  718.4 and 796.1 CPU seconds) and refitted A to 652.58 C and B to
+  -268.01 C. The shifts above were converted with the earlier A of
+  650.35 C, which changes them by 0.3%.
 - Icarus runs the asynchronous reset of the logic only on a falling rst_n
   edge. With rst_n low from time zero and no clock edge before its release,
   the logic stayed unknown. The power-up stimulus holds rst_n high for the

@@ -2,7 +2,7 @@
 # ============================================================================
 # transfer.tcl  datasheet constants of T = A mu + B
 # ============================================================================
-# Typical sweep: temperatures -20.000000, 27.000000, 85.000000 C, codes 4896, 5820, 6975.
+# Typical sweep: temperatures -20.000000, 27.000000, 85.000000 C, codes 4897, 5819, 6969.
 
-set transfer_slope  650.3527
-set transfer_offset -267.0919
+set transfer_slope  652.5769
+set transfer_offset -268.0089

@@ -35,16 +35,14 @@ window after phi2 has fallen.
 
 ## 2 Transfer function
 
-The constants come from the typical sweep, fitted by `make transfer` into
-`scripts/transfer.tcl`. They were fitted with one reset cycle a
-conversion. With 16, the typical code at 27 C reads 5819 in place of 5820
-(bench powerup, run P5 of the design notes), and the fit is to be made
-again.
+The constants come from the typical sweep on the extracted core with 16
+reset cycles a conversion, fitted by `make transfer` into
+`scripts/transfer.tcl`.
 
 | Constant | Value | Run |
 |---|---|---|
-| A | 654.39 C | make transfer (tt, codes 4773, 5689, 6839 at -20, 27, 85 C) |
-| B | -262.34 C | same |
+| A | 652.58 C | make transfer (tt, codes 4897, 5819, 6969 at -20, 27, 85 C) |
+| B | -268.01 C | same |
 | One LSB | 0.051 C | same |
 
 ## 3 Results
