@@ -513,7 +513,8 @@ the 1 ns breakpoints over the vdd_logic ramp cost about 85 CPU seconds a
 run. The stopped clock moved the code by 5 LSB with one reset cycle (run S1)
 and by 1 LSB with 16 (run S2). Both are inside the limit, and 5 LSB is also
 the difference between the 85 C code before the stop in run S1 (6970) and
-that of `make transfer` (6975), which is time-grid spread.
+that of the earlier `make transfer` with one reset cycle (6975), which is
+time-grid spread.
 
 4 Limits not yet met
 ====================
