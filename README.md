@@ -35,11 +35,9 @@ window after phi2 has fallen.
 
 ## 2 Transfer function
 
-The constants come from the typical sweep, fitted by `make transfer` into
-`scripts/transfer.tcl`. They were fitted with one reset cycle a
-conversion. With 16, the typical code at 27 C reads 5819 in place of 5820
-(bench powerup, run P5 of the design notes), and the fit is to be made
-again.
+The constants come from the typical sweep on the extracted core with 16
+reset cycles a conversion, fitted by `make transfer` into
+`scripts/transfer.tcl`.
 
 | Constant | Value | Run |
 |---|---|---|
