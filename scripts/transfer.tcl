@@ -2,7 +2,7 @@
 # ============================================================================
 # transfer.tcl  datasheet constants of T = A mu + B
 # ============================================================================
-# Typical sweep: temperatures -20.000000, 27.000000, 85.000000 C, codes 4946, 5880, 7062.
+# Typical sweep: temperatures -20.000000, 27.000000, 85.000000 C, codes 4817, 5753, 6931.
 
-set transfer_slope  638.8212
-set transfer_offset -265.0692
+set transfer_slope  639.4990
+set transfer_offset -258.9781

@@ -41,8 +41,8 @@ reset cycles a conversion, fitted by `make transfer` into
 
 | Constant | Value | Run |
 |---|---|---|
-| A | 638.82 C | make transfer (tt, extracted core, twelve bipolars per half, codes 4946, 5880, 7062 at -20, 27, 85 C) |
-| B | -265.07 C | same |
+| A | 639.50 C | make transfer (tt, both cells extracted with the shielded routing, twelve bipolars per half, codes 4817, 5753, 6931 at -20, 27, 85 C) |
+| B | -258.98 C | same |
 | One LSB | 0.050 C | same |
 
 ## 3 Results
