@@ -251,6 +251,27 @@ unless another command is named.
        conversion bench.
      - `make settings` (bench settings): seven runs over maximum step,
        reltol and method read 5689 to 5691, 2 LSB or 0.10 C.
+   * - R23
+     - The first drawn core gave each net one track in a fixed order with
+       no shields. A switched plate lay beside a floating integrator plate
+       (22 fF from cs2_p to y1_n) and an integrator output beside the
+       virtual ground, and test mode read 0.61 to 0.91% of full scale
+       against +-0.1%.
+     - serious
+     - Both halves of each net run side by side and end together, with a
+       vssa shield track between groups (layout/core_sc.tcl).
+     - Row test_mode_ratio_error at every corner on the extracted core.
+       Design notes, section 6.3.
+   * - R24
+     - Bank B takes VBE from the n group alone, and the two groups' VBE
+       difference adds to 11 dVBE, so an n-group area draw weighs about
+       2.5 times a p-group draw. With four npn13G2 a half the untrimmed
+       sigma was 0.74 C, 0.72 C of it from the bipolar area draws.
+     - risk
+     - Twelve npn13G2 a half (sigma 0.49 C over 8 seeds). Taking VBE from
+       both groups in turn is not built.
+     - Row untrimmed_error_3sigma (bench conversion, 20 samples). Pending
+       entry mismatch. Design notes, section 1.5.
 
 2 Cases that held
 =================
