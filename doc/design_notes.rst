@@ -662,6 +662,21 @@ the difference between the 85 C code before the stop in run S1 (6970) and
 that of the earlier `make transfer` with one reset cycle (6975), which is
 time-grid spread.
 
+The CI run of commit ec93065 then found that the pre-charge broke the
+operating point with ss devices at 85 C: the clockgen bench at slow_cold and
+85 C gave no value (gmin and source stepping and the transient fallback all
+failed), and the stability bench at slow_cold converged only by the
+transient fallback and read a CMFB margin of 140.5 degrees for integrator 1.
+Operating points of that deck with single devices removed showed the cause:
+without M24 it converged, without M26 it still failed, so the pre-charge
+node, held between two long devices in weak inversion, had no usable DC
+path. An off NMOS (M27, gate on vssa) on that node gives it a junction path
+and leaves the pre-charge working. With it, `signoff sim
+signoff/scitherm.toml clockgen --corner slow_cold --at temp=85` reads a
+window of 23.52 ns and a chop margin of 2.37 ns. The same bench run at tt
+and 85 C, a case outside the rows, stopped at 45.015 us ('timestep too
+small' in the npn13G2 of the front end), which is not explained yet.
+
 4 Limits not yet met
 ====================
 

@@ -47,82 +47,77 @@ reset cycles a conversion, fitted by `make transfer` into
 
 ## 3 Results
 
-Every figure below is from the schematic (no block is drawn yet) and comes
-from one `bash .ci/run` in a fresh clone with an empty HOME, at commit
-be91134, whose `signoff run` judged every row listed. Rows that are not met,
-and parts that are not built, stand in `signoff/pending` with their reason.
+Every figure below comes from one `bash .ci/run` in a fresh clone with an
+empty HOME, at commit ec93065, with both drawn cells (the OTA and core_sc)
+extracted in every bench and the other blocks as schematics. Rows that are
+not met, and parts that are not built, stand in `signoff/pending` with
+their reason.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| conversion_monotonic_tt, codes at -20, 27, 85 C | rising | 4773, 5690, 6839 | | |
-| conversion_monotonic, codes at -20, 27, 85 C | rising | same | 4758, 5663, 6799 | 4783, 5705, 6862 |
-| trimmed_error at -20 and 85 C (C) | +-2.0 | 0.41, 0.38 | 1.02, -0.28 | 0.16, 0.78 |
-| untrimmed_error_3sigma, 20 seeds (C) | +-5.0 | -2.86 to 1.70 | | |
-| test_mode_ratio_error at 25% and 75% (% FS) | +-0.1 | 0.0000, -0.0078 | 0.0078, 0.0078 | 0.0078, -0.0078 |
-| quantization_step (C) | <= 0.2 | 0.0508 | | |
-| analog_power (uW) | <= 30 | 16.17 | | |
-| ota_phase_margin, int1 and int2 (deg) | >= 55 | 101.2, 89.2 | 99.9, 88.3 | 102.4, 89.8 |
-| cmfb_phase_margin, int1 and int2 (deg) | >= 45 | 89.3, 87.0 | 89.8, 87.5 | 88.9, 86.7 |
+| conversion_monotonic, codes at -20, 27, 85 C | rising | 4817, 5753, 6931 | 4798, 5725, 6890 | 4834, 5772, 6957 |
+| trimmed_error at -20 and 85 C (C) | +-2.0 | 0.53, 0.49 | 0.97, -0.16 | 0.43, 0.84 |
+| untrimmed_error_3sigma, 20 seeds (C) | +-5.0 | -1.32 to 0.89 | | |
+| test_mode_ratio_error at 25% and 75% (% FS) | +-0.1 | 0.0000, 0.0543 | 0.0000, 0.0621 | -0.0078, 0.0621 |
+| quantization_step (C) | <= 0.2 | 0.0497 | | |
+| analog_power (uW) | <= 30 | 21.42 | | |
+| ota_phase_margin, int1 and int2 (deg) | >= 55 | 95.2, 88.3 | 92.5, 88.8 | 95.4, 88.5 |
+| cmfb_phase_margin, int1 and int2 (deg) | >= 45 | 88.3, 86.9 | 140.5, 87.4 | 87.9, 86.6 |
 | reference_startup (us) | <= 100 | 0 | 0 | 0 |
-| reset_vcm, mean +-3 sigma of 20 seeds (V) | 0.94 to 1.68 | 1.089 to 1.121 | | |
-| reset_vocm, mean +-3 sigma of 20 seeds (V) | 1.32 to 2.29 | 1.880 to 1.918 | | |
-| clockgen_window (ns) | <= 30 | 16.11 | 16.78 | 16.30 |
+| reset_vcm, mean +-3 sigma of 20 seeds (V) | 0.94 to 1.68 | 1.087 to 1.121 | | |
+| reset_vocm, mean +-3 sigma of 20 seeds (V) | 1.32 to 2.29 | 1.876 to 1.919 | | |
+| powerup_conversion, both rail orders (C) | +-0.5 | 0.000 (codes 5753, 5753 against 5753) | | |
+| stopped_clock, at 85 C (C) | +-0.5 | 0.000 (codes 6931 before and after) | | |
+| clockgen_window (ns) | <= 24 | 16.69 | 17.50 | 16.84 |
+| clockgen_window_slow_hot (ns) | <= 24 | | no value (see below) | |
 | clockgen_phase_order | 1 | 1 | 1 | 1 |
-| clockgen_chop_margin (ns) | >= 1 | 1.78 | 1.65 | 1.98 |
+| clockgen_chop_margin (ns) | >= 1 | 1.66 | 1.57 | 1.79 |
 | comparator_decision_0v (ns) | <= 4.5 | 3.12 | 3.40 | 3.03 |
-| frontend_swap_error (mV) | +-0.05 | 0.0004 | -0.0005 | 0.00001 |
-| frontend_source_margin (mV) | >= 100 | 273 | 220 | 348 |
+| frontend_swap_error (mV) | +-0.05 | 0.0003 | -0.0011 | 0.00002 |
+| frontend_source_margin (mV) | >= 100 | 272 | 219 | 345 |
 
-The front end has since grown from four to twelve bipolars per half, which
-moves the codes and the power. Its mismatch and transfer runs are in the
-design notes (section 1.5).
+The stretch rows print as well. trimmed_error_stretch is met at every
+corner (0.97 C at slow_cold and -20 C), analog_power_stretch misses its
+15 uW (21.42 uW), and frontend_dvbe_spread (42.41 to 42.80 mV) and
+frontend_vbe_spread (578.5 to 583.6 mV) are met. The drawn core is signed
+off on its own by `signoff run signoff/core.toml` in the same run: DRC and
+LVS pass on both cells, row core_bank_ratio reads 10.89 to 10.92, and the
+planted layout fault bank_unit_on_bank_b is caught. The layout pictures are
+doc/layout_ota.png and doc/layout_core_sc.png.
 
-The stretch rows print as well: trimmed_error_stretch misses its +-1.0 C at
-slow_cold and -20 C (1.02 C), and analog_power_stretch misses its 15 uW
-(16.17 uW). frontend_dvbe_spread and frontend_vbe_spread are met. The
-trimmed error and the OTA phase margin are specified on the extracted core,
-which is not drawn yet, so their figures are from the schematic.
-
-The rows powerup_conversion and stopped_clock came later and were run
-alone with `signoff sim` on the extracted core, at tt, and stopped_clock
-at 85 C. Their figures are given in the table below, and section 3.6 of
-the design notes records the runs.
-
-| Row | Limit | Figure |
-|---|---|---|
-| powerup_conversion, vdd_logic first and vdda first (C) | +-0.5 | -0.101, 0.202 (codes 5817, 5823 against 5819) |
-| stopped_clock, at 85 C (C) | +-0.5 | 0.050 (codes 6969 and 6970) |
+That run ended SIGNOFF FAIL. The clockgen bench at slow_cold and 85 C gave
+no value, because the operating point failed: the pre-charge node of
+ptat_ref had no DC path. The same operating-point trouble reached the
+stability bench at slow_cold, which converged only by ngspice's transient
+fallback, and its CMFB margin of 140.5 degrees is not trusted. An off NMOS
+(M27) on the pre-charge node now gives it a DC path. The runs that check
+this fix are listed in the design notes (section 3.6), and no whole CI run
+has been made on it yet.
 
 ## 4 Continuous integration
 
-That run took 55 minutes on eight cores: 52 minutes of `signoff run`, of
-which 36 whole-circuit conversions are most. 35 completed on the first
-grid, and one (the sweep at tt and 85 C) stopped at 525.015 us, 15 ns after
-a falling clk edge, and completed on the second grid. The test command ran
-88 unit tests with none failing, and the planted fault startup_gate_grounded
-was caught. The verdict was SIGNOFF FAIL only because four rows then on the
-pending list had passed. Those rows are removed, so the same run now ends
-SIGNOFF OPEN, with the real-number model, the logic's bench and its flow
-still open. At about 10 CPU minutes a conversion, CI needs about 6.5 CPU hours
-and would not fit its 120 minutes on a two-core machine. The power-up and
-stopped-clock benches, added after that run, hold five more conversions
-and the 33 ms stop, about 80 CPU minutes, and the 16 reset cycles make
-every conversion about a tenth longer.
+That run took 4968 s (83 minutes) on eight cores, 4947 s of it in
+`signoff run signoff/scitherm.toml`. Its 40 whole-circuit conversions
+and the stopped-clock run all completed on the first grid, with no retry.
+The unit tests (120) passed, and both planted faults were caught. On two
+cores the same run would take about four times as long, well past its
+120 minutes, so the conversion cost stays in `signoff/pending`.
 
 ## 5 Cost of a conversion
 
-One conversion at tt and 27 C (`make conversion`, on a machine running two
-other simulations) cost 603.0 CPU seconds on one thread, with 62198
-accepted and 722 rejected time points and 237955 Newton iterations. In the
-CI run above the conversions cost 594 to 684 CPU seconds each. That is
-about twice the 5 CPU minutes set for a conversion, and the row stands in
-`signoff/pending`. The design notes (section 3) record why, with the runs
-that were tried. With the 16 reset cycles, the normal conversion in bench
-powerup cost 771.9 CPU seconds with 69959 accepted time points (run P5 of
-the design notes, on a machine shared with other simulations).
-`make settings` ran the same conversion at five maximum steps, at reltol
-1e-3 and 1e-4, and with trap and gear: all seven completed and read 5689 to
-5691, a spread of 2 LSB or 0.10 C.
+A conversion now runs 176 clock cycles (16 reset and 160 integration) with
+both cells extracted. In the CI run above, the conversion at tt and 27 C
+cost 747.1 CPU seconds on one thread, with 69779 accepted and 792 rejected
+time points and 258288 Newton iterations, and the 39 conversions of the
+sweep, conversion and test_mode benches cost 727.8 to 867.6 CPU seconds
+each, with eight cores carrying more than eight simulations at once. That
+is two and a half times the 5 CPU minutes set for a conversion, and the
+row stands in `signoff/pending`. The design notes (section 3) record why,
+with the runs that were tried. The stopped-clock run (two conversions and
+the 33 ms stop) cost 1542.3 CPU seconds.
+`make settings` ran the conversion of the schematic with one reset cycle at
+five maximum steps, at reltol 1e-3 and 1e-4, and with trap and gear: all
+seven completed and read 5689 to 5691, a spread of 2 LSB or 0.10 C.
 
 ## 6 Repository
 
