@@ -703,16 +703,20 @@ the first grid. Three runs are too few to adopt that grid, because the
 stops of section 3.2 came about once in four conversions; the soak bench
 and a CI run on it are the next test. The
 row stands in signoff/pending. CI needs about 6.5 CPU hours, so it fits its
-120 minutes on eight cores (55 minutes) but not on two.
+120 minutes on eight cores (55 minutes) but not on two. With 16 reset
+cycles a conversion, both cells extracted and the power-up and
+stopped-clock benches, the CI run of commit ec93065 took 83 minutes on
+eight cores, and its conversions cost 727.8 to 867.6 CPU seconds each
+(747.1 s for the conversion at tt and 27 C).
 
 4.2 Stretch rows and the drawn core
 -----------------------------------
 
-The stretch rows print and gate nothing. trimmed_error_stretch misses its
-+-1.0 C by 0.02 C at slow_cold and -20 C, and analog_power_stretch reads
-16.17 uW against 15 uW. trimmed_error and ota_phase_margin are
-specified on the extracted core, which is not drawn yet, so their present
-figures are from the schematic.
+The stretch rows print and gate nothing. In the CI run of commit ec93065,
+with both cells extracted, trimmed_error_stretch is met at every corner
+(largest 0.97 C at slow_cold and -20 C), and analog_power_stretch reads
+21.42 uW against 15 uW, up from 16.17 uW with four bipolars per half
+(section 1.5).
 
 4.3 Parts not built
 -------------------
