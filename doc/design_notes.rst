@@ -676,6 +676,13 @@ signoff/scitherm.toml clockgen --corner slow_cold --at temp=85` reads a
 window of 23.52 ns and a chop margin of 2.37 ns. The same bench run at tt
 and 85 C, a case outside the rows, stopped at 45.015 us ('timestep too
 small' in the npn13G2 of the front end), which is not explained yet.
+`signoff sim signoff/scitherm.toml startup stability reset_bias --corner
+tt,slow_cold,fast_hot` with M27 reads reference_startup 0 us, phase margins
+of 87.7 to 95.4 degrees and CMFB margins of 86.6 to 88.9 degrees (the
+slow_cold operating point converged again), and reset_vcm and reset_vocm
+within their limits. `signoff sim signoff/scitherm.toml powerup --corner
+tt` reads 5753 for the normal conversion and both rail orders (0.000 C).
+The stopped-clock bench was not re-run with M27.
 
 4 Limits not yet met
 ====================

@@ -90,9 +90,11 @@ no value, because the operating point failed: the pre-charge node of
 ptat_ref had no DC path. The same operating-point trouble reached the
 stability bench at slow_cold, which converged only by ngspice's transient
 fallback, and its CMFB margin of 140.5 degrees is not trusted. An off NMOS
-(M27) on the pre-charge node now gives it a DC path. The runs that check
-this fix are listed in the design notes (section 3.6), and no whole CI run
-has been made on it yet.
+(M27) on the pre-charge node now gives it a DC path. With it, `signoff sim`
+reads clockgen_window_slow_hot 23.52 ns, phase margins of 87.7 to 95.4
+degrees, CMFB margins of 86.6 to 88.9 degrees and powerup_conversion
+0.000 C (design notes, section 3.6). No whole CI run has been made on the
+fix yet, and the stopped-clock bench was not re-run with it.
 
 ## 4 Continuous integration
 
