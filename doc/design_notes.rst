@@ -670,7 +670,7 @@ transient fallback and read a CMFB margin of 140.5 degrees for integrator 1.
 Operating points of that deck with single devices removed showed the cause:
 without M24 it converged, without M26 it still failed, so the pre-charge
 node, held between two long devices in weak inversion, had no usable DC
-path. An off NMOS (M27, gate on vssa) on that node gives it a junction path
+path. An off NMOS (M27, gate on vssa) on that node gives it a leakage path
 and leaves the pre-charge working. With it, `signoff sim
 signoff/scitherm.toml clockgen --corner slow_cold --at temp=85` reads a
 window of 23.52 ns and a chop margin of 2.37 ns. The same bench run at tt

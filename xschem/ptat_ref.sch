@@ -234,7 +234,7 @@ C {lab_pin.sym} 620 1870 0 0 {name=l145 lab=precharge}
 C {lab_pin.sym} 580 1900 0 0 {name=l146 lab=vssa}
 C {lab_pin.sym} 620 1930 0 0 {name=l147 lab=vssa}
 C {lab_pin.sym} 620 1900 0 0 {name=l148 lab=vssa}
-T {off device: its drain junction gives precharge a DC path, without which the operating point failed with ss devices at 85 C} 640 1830 0 0 0.2 0.2 {}
+T {off device: its leakage gives precharge a DC path, without which the operating point failed with ss devices at 85 C} 640 1830 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3750 600 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3750 570 0 0 {name=l143 lab=precharge}
 C {lab_pin.sym} 3750 630 0 0 {name=l144 lab=vssa}
