@@ -684,6 +684,58 @@ within their limits. `signoff sim signoff/scitherm.toml powerup --corner
 tt` reads 5753 for the normal conversion and both rail orders (0.000 C).
 The stopped-clock bench was not re-run with M27.
 
+3.7 Operating point of a mismatch sample
+----------------------------------------
+
+The CI run of commit 3a9d010 (with M27) ended SIGNOFF FAIL on one run:
+the conversion of mismatch sample 9 at tt gave no value, because its
+operating point failed on both grids (dynamic and true gmin stepping,
+source stepping and the transient fallback all failed, and the last node
+voltages were NaN). Every other conversion of that run completed on the
+first grid. The same sample had completed in the CI run of ec93065, but
+ngspice draws the mismatch of each instance in netlist order, so the one
+device added to ptat_ref gives every later device other draws, and sample
+9 is another circuit in each run.
+
+Operating points of that deck (copies, not committed) showed the cause:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Operating point
+   * - As run in CI
+     - fails
+   * - M27 left in place, its drain tied to vssa (same draws)
+     - fails
+   * - M27 removed (other draws)
+     - converges
+   * - Nodesets on ten nodes of ptat_ref (the bias, vcm, vocm, start and pre-charge nodes) at the values of the converged run above
+     - fails
+   * - gmin 1e-10, or itl1 2000 with 50 gmin and source steps
+     - fails
+   * - rshunt 1e12, 1e13 or 1e14 ohm
+     - converges
+
+So neither M27's connection nor the bias guess is the cause. Between the
+runs with rshunt 1e12 and 1e14 ohm, thirteen nodes moved by more than
+1 mV, all of them midpoints of CMOS stacks whose two devices are off in
+the reset state (for example h0_mid and pc_mid1 of the clock generator,
+nor3_mid2 of the comparator, pull_up of the front end and straight_mid of
+the test multiplexer). h0_mid moved from 0.36 to 3.26 V: such a node is
+held only by subthreshold leakage, which the PSP103 model compiled through
+OSDI gives without gmin, and Newton fails there for some draws. In silicon
+the junction leakage of each diffusion defines it.
+
+The conversion runner now sets rshunt 1e13 ohm on both grids (0.33 pA at
+3.3 V, below the junction leakage of a switch at 85 C). The CI deck of
+sample 9 with that one change (copy, not committed) completed on the first
+grid with code 5747 in 655.2 CPU s, and the deck of the typical conversion
+read 5753, as before, in 654.7 CPU s (69741 accepted points and 258966
+iterations against 69764 and 258386). The plain decks (clockgen, stability,
+startup, reset_bias, soak) do not set it: their operating points converged
+at every corner and seed of the CI runs.
+
 4 Limits not yet met
 ====================
 

@@ -74,7 +74,7 @@ proc ramp_ns {step last {first ""}} {
 
 # Each grid places breakpoints at rise_ns after the start of every rising
 # clk edge and at fall_ns after every falling one, and sets the maximum
-# step, the method, reltol, chgtol, pivtol and the print step. Every fast
+# step, the method, reltol, chgtol, pivtol, rshunt and the print step. Every fast
 # edge of the circuit lies inside these windows: the rising one ends with
 # the chop master latch taking a new sign after phi1 rises, 9 to 13 ns
 # after the edge, the falling one with phi2 at 16 to 19 ns, and at 22.5 ns
@@ -84,7 +84,11 @@ proc ramp_ns {step last {first ""}} {
 # Conversions with 1 ns rungs stopped at the strobe, at phi2 and after
 # phi2 falls, at -20 and 85 C. pivtol is lowered because the conductances
 # of off devices at -20 C fall below the default, which makes Sparse pivot
-# again and multiplies the factor time by 20. The second grid uses gear,
+# again and multiplies the factor time by 20. rshunt puts 1e13 ohm from
+# every node to ground (0.33 pA at 3.3 V), because the midpoints of CMOS
+# stacks whose devices are both off have no other DC path than their
+# subthreshold leakage, and the operating point of mismatch sample 9 at tt
+# failed on them (design notes, section 3.7). The second grid uses gear,
 # so that a retry does not meet the same trajectory.
 set grids [dict create \
     standard [dict create \
@@ -95,6 +99,7 @@ set grids [dict create \
         reltol     1e-3 \
         chgtol     1e-13 \
         pivtol     1e-16 \
+        rshunt     1e13 \
         tstep_ns   10] \
     fine [dict create \
         rise_ns    [concat [ramp_ns 0.5 14] {15 17 20 25}] \
@@ -104,6 +109,7 @@ set grids [dict create \
         reltol     1e-3 \
         chgtol     1e-13 \
         pivtol     1e-16 \
+        rshunt     1e13 \
         tstep_ns   10]]
 
 # Settings spread: the first grid with one setting changed in each run
@@ -309,7 +315,7 @@ proc check_grid {grid} {
     if {[dict get $grid method] ni {trap gear}} {
         error "method must be trap or gear: [dict get $grid method]"
     }
-    foreach name {tmax_ns reltol chgtol pivtol tstep_ns} {
+    foreach name {tmax_ns reltol chgtol pivtol rshunt tstep_ns} {
         set value [dict get $grid $name]
         if {![string is double -strict $value] || $value <= 0} {
             error "$name must be positive: $value"
@@ -353,7 +359,8 @@ proc control_section {grid plan} {
     lappend lines "* analog part about seven times slower. Restore the default of 7."
     lappend lines "set xtrtol=7" ""
     lappend lines "option method=[dict get $grid method] reltol=[dict get $grid reltol]\
-        chgtol=[dict get $grid chgtol] pivtol=[dict get $grid pivtol]"
+        chgtol=[dict get $grid chgtol] pivtol=[dict get $grid pivtol]\
+        rshunt=[dict get $grid rshunt]"
     lappend lines "save vdd#branch done bitstream c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13"
     set start [expr {[dict get $plan zero_start] ? " uic" : ""}]
     lappend lines "tran [dict get $grid tstep_ns]n [run_stop $span]u 0 [dict get $grid tmax_ns]n$start"

@@ -426,7 +426,7 @@ test grid-rising-offsets {rising offsets are checked too} -body {
 test control-short {a short run sets the grid and measures no code} -body {
     read_options {-tstop_us 30}
     set text [control_section [dict get $grids standard] [stimulus normal]]
-    list [regexp -line {^tran 10n 30u 0 1000n$} $text] [regexp -line {^option method=trap reltol=1e-3 chgtol=1e-13 pivtol=1e-16$} $text] \
+    list [regexp -line {^tran 10n 30u 0 1000n$} $text] [regexp -line {^option method=trap reltol=1e-3 chgtol=1e-13 pivtol=1e-16 rshunt=1e13$} $text] \
         [regexp {tb code} $text]
 } -result {1 1 0}
 
