@@ -736,6 +736,22 @@ iterations against 69764 and 258386). The plain decks (clockgen, stability,
 startup, reset_bias, soak) do not set it: their operating points converged
 at every corner and seed of the CI runs.
 
+Before that CI run, operating points of the 36 other conversion decks of
+the failed run (sweep, conversion, test_mode and stopped at every corner
+and seed) were taken with rshunt 1e13 ohm, and all converged. `make
+transfer` read the same codes as before (4817, 5753 and 6931), so A and B
+are unchanged. The CI run of commit 49dd9ec then completed every
+conversion, ending SIGNOFF OPEN with only the pending rows failing. Two of
+its 39 conversions stopped with 'timestep too small' on the first grid
+(mismatch sample 6 at 650.010 us, and fast_hot at -20 C at 970.011 us)
+and completed on the second grid with codes 5760 and 4831 (4834 on the
+first grid in the run of ec93065, 3 LSB of time-grid spread). The run of
+ec93065 had none. Whether rshunt makes such stops more likely is not known
+from two stops; the second grid caught both. The 20 seeds read an
+untrimmed error of -2.23 to 1.51 C (mean -0.36 C, sigma 0.62 C), against
+-1.32 to 0.89 C in the run of ec93065, whose draws differ (M27 shifts
+them).
+
 4 Limits not yet met
 ====================
 
@@ -766,7 +782,11 @@ row stands in signoff/pending. CI needs about 6.5 CPU hours, so it fits its
 cycles a conversion, both cells extracted and the power-up and
 stopped-clock benches, the CI run of commit ec93065 took 83 minutes on
 eight cores, and its conversions cost 727.8 to 867.6 CPU seconds each
-(747.1 s for the conversion at tt and 27 C).
+(747.1 s for the conversion at tt and 27 C). The CI run of commit
+49dd9ec, with rshunt (section 3.7), took 86 minutes; its conversion at tt
+and 27 C cost 741.7 CPU seconds, the other conversions that completed on
+the first grid 684.1 to 826.3 s, and the two that needed the second grid
+890.0 and 798.7 s after 241.8 and 444.4 s on the first.
 
 4.2 Stretch rows and the drawn core
 -----------------------------------

@@ -272,6 +272,17 @@ unless another command is named.
        both groups in turn is not built.
      - Row untrimmed_error_3sigma (bench conversion, 20 samples). Pending
        entry mismatch. Design notes, section 1.5.
+   * - R25
+     - The operating point of mismatch sample 9 at tt failed on both grids
+       (gmin and source stepping and the transient fallback). Midpoints of
+       CMOS stacks whose two devices are off in the reset state are held
+       only by subthreshold leakage, which the PSP103 model compiled through
+       OSDI gives without gmin.
+     - serious
+     - The conversion runner sets rshunt 1e13 ohm from every node to
+       ground (0.33 pA at 3.3 V) on both grids.
+     - Row untrimmed_error_3sigma (bench conversion, 20 samples) and every
+       conversion row. Design notes, section 3.7.
 
 2 Cases that held
 =================

@@ -41,82 +41,85 @@ reset cycles a conversion, fitted by `make transfer` into
 
 | Constant | Value | Run |
 |---|---|---|
-| A | 639.50 C | make transfer (tt, both cells extracted with the shielded routing, twelve bipolars per half, codes 4817, 5753, 6931 at -20, 27, 85 C) |
+| A | 639.50 C | make transfer (tt, both cells extracted with the shielded routing, twelve bipolars per half, codes 4817, 5753, 6931 at -20, 27, 85 C, read again with the same codes after rshunt was added, before commit 49dd9ec) |
 | B | -258.98 C | same |
 | One LSB | 0.050 C | same |
 
 ## 3 Results
 
 Every figure below comes from one `bash .ci/run` in a fresh clone with an
-empty HOME, at commit ec93065, with both drawn cells (the OTA and core_sc)
-extracted in every bench and the other blocks as schematics. Rows that are
-not met, and parts that are not built, stand in `signoff/pending` with
-their reason.
+empty HOME, at commit 49dd9ec, with both drawn cells (the OTA and core_sc)
+extracted in every bench and the other blocks as schematics. It ended
+SIGNOFF OPEN: every row that it fails stands in `signoff/pending`, with the
+parts that are not built yet and their reasons.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| conversion_monotonic, codes at -20, 27, 85 C | rising | 4817, 5753, 6931 | 4798, 5725, 6890 | 4834, 5772, 6957 |
-| trimmed_error at -20 and 85 C (C) | +-2.0 | 0.53, 0.49 | 0.97, -0.16 | 0.43, 0.84 |
-| untrimmed_error_3sigma, 20 seeds (C) | +-5.0 | -1.32 to 0.89 | | |
-| test_mode_ratio_error at 25% and 75% (% FS) | +-0.1 | 0.0000, 0.0543 | 0.0000, 0.0621 | -0.0078, 0.0621 |
+| conversion_monotonic, codes at -20, 27, 85 C | rising | 4817, 5753, 6931 | 4798, 5725, 6890 | 4831, 5772, 6957 |
+| trimmed_error at -20 and 85 C (C) | +-2.0 | 0.53, 0.49 | 0.97, -0.16 | 0.28, 0.84 |
+| untrimmed_error_3sigma, 20 seeds (C) | +-5.0 | -2.23 to 1.51 (mean -0.36, sigma 0.62) | | |
+| test_mode_ratio_error at 25% and 75% (% FS) | +-0.1 | 0.0000, 0.0621 | 0.0000, 0.0621 | -0.0078, 0.0621 |
 | quantization_step (C) | <= 0.2 | 0.0497 | | |
 | analog_power (uW) | <= 30 | 21.42 | | |
-| ota_phase_margin, int1 and int2 (deg) | >= 55 | 95.2, 88.3 | 92.5, 88.8 | 95.4, 88.5 |
-| cmfb_phase_margin, int1 and int2 (deg) | >= 45 | 88.3, 86.9 | 140.5, 87.4 | 87.9, 86.6 |
+| ota_phase_margin, int1 and int2 (deg) | >= 55 | 95.2, 88.3 | 94.7, 87.7 | 95.4, 88.5 |
+| cmfb_phase_margin, int1 and int2 (deg) | >= 45 | 88.3, 86.9 | 88.9, 87.4 | 87.9, 86.6 |
 | reference_startup (us) | <= 100 | 0 | 0 | 0 |
 | reset_vcm, mean +-3 sigma of 20 seeds (V) | 0.94 to 1.68 | 1.087 to 1.121 | | |
-| reset_vocm, mean +-3 sigma of 20 seeds (V) | 1.32 to 2.29 | 1.876 to 1.919 | | |
+| reset_vocm, mean +-3 sigma of 20 seeds (V) | 1.32 to 2.29 | 1.876 to 1.918 | | |
 | powerup_conversion, both rail orders (C) | +-0.5 | 0.000 (codes 5753, 5753 against 5753) | | |
 | stopped_clock, at 85 C (C) | +-0.5 | 0.000 (codes 6931 before and after) | | |
 | clockgen_window (ns) | <= 24 | 16.69 | 17.50 | 16.84 |
-| clockgen_window_slow_hot (ns) | <= 24 | | no value (see below) | |
+| clockgen_window_slow_hot, at 85 C (ns) | <= 24 | | 23.52 | |
 | clockgen_phase_order | 1 | 1 | 1 | 1 |
 | clockgen_chop_margin (ns) | >= 1 | 1.66 | 1.57 | 1.79 |
 | comparator_decision_0v (ns) | <= 4.5 | 3.12 | 3.40 | 3.03 |
-| frontend_swap_error (mV) | +-0.05 | 0.0003 | -0.0011 | 0.00002 |
+| frontend_swap_error (mV) | +-0.05 | 0.00001 | -0.0007 | -0.0003 |
 | frontend_source_margin (mV) | >= 100 | 272 | 219 | 345 |
 
 The stretch rows print as well. trimmed_error_stretch is met at every
 corner (0.97 C at slow_cold and -20 C), analog_power_stretch misses its
-15 uW (21.42 uW), and frontend_dvbe_spread (42.41 to 42.80 mV) and
-frontend_vbe_spread (578.5 to 583.6 mV) are met. The drawn core is signed
-off on its own by `signoff run signoff/core.toml` in the same run: DRC and
-LVS pass on both cells, row core_bank_ratio reads 10.89 to 10.92, and the
-planted layout fault bank_unit_on_bank_b is caught. The layout pictures are
-doc/layout_ota.png and doc/layout_core_sc.png.
+15 uW (21.42 uW), and frontend_dvbe_spread (42.43 to 42.78 mV) and
+frontend_vbe_spread (578.6 to 583.9 mV) are met. The drawn core is signed
+off on its own by `signoff run signoff/core.toml` in the same run
+(SIGNOFF PASS): DRC and LVS pass on both cells, row core_bank_ratio is
+met, and the planted layout fault bank_unit_on_bank_b is caught. The
+layout pictures are doc/layout_ota.png and doc/layout_core_sc.png.
 
-That run ended SIGNOFF FAIL. The clockgen bench at slow_cold and 85 C gave
-no value, because the operating point failed: the pre-charge node of
-ptat_ref had no DC path. The same operating-point trouble reached the
-stability bench at slow_cold, which converged only by ngspice's transient
-fallback, and its CMFB margin of 140.5 degrees is not trusted. An off NMOS
-(M27) on the pre-charge node now gives it a DC path. With it, `signoff sim`
-reads clockgen_window_slow_hot 23.52 ns, phase margins of 87.7 to 95.4
-degrees, CMFB margins of 86.6 to 88.9 degrees and powerup_conversion
-0.000 C (design notes, section 3.6). No whole CI run has been made on the
-fix yet, and the stopped-clock bench was not re-run with it.
+The clock generator's slowest edge falls 23.52 ns after clk with slow
+devices at 85 C and 3.0 V, inside the 24 ns of the breakpoint window but
+with little margin; the cause of its rise from 22.65 ns is not found yet.
+The untrimmed spread differs from that of the earlier run of commit
+ec93065 (-1.32 to 0.89 C) because ngspice draws the mismatch of each
+instance in netlist order, so the device added to ptat_ref (M27) gives
+every seed other draws (design notes, sections 1.5 and 3.7).
 
 ## 4 Continuous integration
 
-That run took 4968 s (83 minutes) on eight cores, 4947 s of it in
-`signoff run signoff/scitherm.toml`. Its 40 whole-circuit conversions
-and the stopped-clock run all completed on the first grid, with no retry.
-The unit tests (120) passed, and both planted faults were caught. On two
-cores the same run would take about four times as long, well past its
-120 minutes, so the conversion cost stays in `signoff/pending`.
+That run took 5176 s (86 minutes) on eight cores, 5156 s of it in
+`signoff run signoff/scitherm.toml`. Of its 39 whole-circuit conversions
+(sweep 9, conversion 21, test_mode 6, powerup 3), 37 completed on the
+first grid and two stopped with 'timestep too small'
+(mismatch sample 6 at 650 us and fast_hot at -20 C at 970 us) and
+completed on the second grid, with codes 5760 and 4831. The stopped-clock
+run completed on the first grid. The unit tests (120) passed, and both
+planted faults were caught. On two cores the same run would take about
+four times as long, well past its 120 minutes, so the conversion cost
+stays in `signoff/pending`.
 
 ## 5 Cost of a conversion
 
 A conversion now runs 176 clock cycles (16 reset and 160 integration) with
 both cells extracted. In the CI run above, the conversion at tt and 27 C
-cost 747.1 CPU seconds on one thread, with 69779 accepted and 792 rejected
-time points and 258288 Newton iterations, and the 39 conversions of the
-sweep, conversion and test_mode benches cost 727.8 to 867.6 CPU seconds
-each, with eight cores carrying more than eight simulations at once. That
-is two and a half times the 5 CPU minutes set for a conversion, and the
-row stands in `signoff/pending`. The design notes (section 3) record why,
-with the runs that were tried. The stopped-clock run (two conversions and
-the 33 ms stop) cost 1542.3 CPU seconds.
+cost 741.7 CPU seconds on one thread, with 69741 accepted and 796 rejected
+time points and 258201 Newton iterations. The other conversions that
+completed on the first grid cost 684.1 to 826.3 CPU seconds each, and the
+two power-up ramps 889.1 and 890.3 s, with eight cores carrying more than
+eight simulations at once. The two on the second grid cost 890.0 and
+798.7 s after 241.8 and 444.4 s on the first. That is about two
+and a half times the 5 CPU minutes set for a conversion, and the row
+stands in `signoff/pending`. The design notes (section 3) record why, with
+the runs that were tried. The stopped-clock run (two conversions and the
+33 ms stop) cost 1666.3 CPU seconds.
 `make settings` ran the conversion of the schematic with one reset cycle at
 five maximum steps, at reltol 1e-3 and 1e-4, and with trap and gear: all
 seven completed and read 5689 to 5691, a spread of 2 LSB or 0.10 C.
