@@ -723,12 +723,13 @@ runs with rshunt 1e12 and 1e14 ohm, thirteen nodes moved by more than
 the reset state (for example h0_mid and pc_mid1 of the clock generator,
 nor3_mid2 of the comparator, pull_up of the front end and straight_mid of
 the test multiplexer). h0_mid moved from 0.36 to 3.26 V: such a node is
-held only by subthreshold leakage, which the PSP103 model compiled through
-OSDI gives without gmin, and Newton fails there for some draws. In silicon
-the junction leakage of each diffusion defines it.
+held only by subthreshold leakage, and Newton fails there for some draws.
+A larger gmin did not help, while rshunt, which loads every node, did.
 
-The conversion runner now sets rshunt 1e13 ohm on both grids (0.33 pA at
-3.3 V, below the junction leakage of a switch at 85 C). The CI deck of
+The conversion runner now sets rshunt 1e13 ohm on both grids, at most
+0.33 pA at 3.3 V. On a virtual ground near vcm (1.1 V) it draws 0.11 pA,
+0.19 fC over the 1.76 ms of a conversion; no switch leakage was measured
+to compare it with. The CI deck of
 sample 9 with that one change (copy, not committed) completed on the first
 grid with code 5747 in 655.2 CPU s, and the deck of the typical conversion
 read 5753, as before, in 654.7 CPU s (69741 accepted points and 258966

@@ -276,8 +276,7 @@ unless another command is named.
      - The operating point of mismatch sample 9 at tt failed on both grids
        (gmin and source stepping and the transient fallback). Midpoints of
        CMOS stacks whose two devices are off in the reset state are held
-       only by subthreshold leakage, which the PSP103 model compiled through
-       OSDI gives without gmin.
+       only by subthreshold leakage, and a larger gmin did not help.
      - serious
      - The conversion runner sets rshunt 1e13 ohm from every node to
        ground (0.33 pA at 3.3 V) on both grids.
