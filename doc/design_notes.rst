@@ -785,7 +785,8 @@ stopped-clock benches, the CI run of commit ec93065 took 83 minutes on
 eight cores, and its conversions cost 727.8 to 867.6 CPU seconds each
 (747.1 s for the conversion at tt and 27 C). The CI run of commit
 49dd9ec, with rshunt (section 3.7), took 86 minutes; its conversion at tt
-and 27 C cost 741.7 CPU seconds, the other conversions that completed on
+and 27 C cost 741.7 CPU seconds (12.4 minutes, 69741 accepted and 796
+rejected time points, 258201 Newton iterations), the other conversions that completed on
 the first grid 684.1 to 826.3 s, and the two that needed the second grid
 890.0 and 798.7 s after 241.8 and 444.4 s on the first.
 
