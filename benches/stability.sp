@@ -142,6 +142,7 @@ foreach side a b
   let vbn  = v(vbn{$side})
   let vbpc = v(vbpc{$side})
   let vbnc = v(vbnc{$side})
+  let offset = 1e3 * (v(oo{$side}_p) - v(oo{$side}_n))
   echo "{$name}_input_cm_v = $&icm"
   echo "{$name}_output_cm_v = $&ocm"
   echo "{$name}_ota_supply_ua = $&idd"
@@ -159,6 +160,10 @@ foreach side a b
   echo "{$name}_vbn_v = $&vbn"
   echo "{$name}_vbpc_v = $&vbpc"
   echo "{$name}_vbnc_v = $&vbnc"
+
+  * Held at unity DC feedback by the bench resistors, so the OTA's input
+  * offset appears at its outputs
+  echo "{$name}_output_offset_mv = $&offset"
   set name = int2
 end
 

@@ -1,0 +1,119 @@
+// ============================================================================
+// sweep_tb.sv  model conversions over a temperature list
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module sweep_tb;
+
+    localparam real CLOCK_NS     = 10000.0;
+    localparam int  CYCLE_LIMIT  = 400;
+
+    logic        clk;
+    logic        rst_n;
+    logic        start;
+    logic        test;
+    logic        bs;
+    logic        chop;
+    logic        rst_int_n;
+    logic        test_q;
+    logic        bitstream;
+    logic        done;
+    logic [13:0] code;
+
+    string       params;
+    real         first_c;
+    real         last_c;
+    real         step_c;
+    real         temperature_c;
+    int          seed;
+    int          runs;
+    int          cycles;
+
+    scitherm_analog analog (
+        .clk       (clk),
+        .rst_int_n (rst_int_n),
+        .chop_in   (chop),
+        .test_q    (test_q),
+        .bs        (bs)
+    );
+
+    scitherm_logic logic_core (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .start     (start),
+        .test      (test),
+        .bs        (bs),
+        .chop      (chop),
+        .rst_int_n (rst_int_n),
+        .test_q    (test_q),
+        .bitstream (bitstream),
+        .done      (done),
+        .code      (code)
+    );
+
+    initial begin
+        clk = 1'b0;
+        #(CLOCK_NS / 2);
+        forever begin
+            clk = 1'b1;
+            #(CLOCK_NS / 2);
+            clk = 1'b0;
+            #(CLOCK_NS / 2);
+        end
+    end
+
+    // One conversion: start seen at a rising edge, code read after done
+    task automatic convert(output int result);
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        cycles = 0;
+        while (done !== 1'b1) begin
+            @(posedge clk);
+            cycles = cycles + 1;
+            if (cycles > CYCLE_LIMIT)
+                $fatal(1, "sweep_tb: no done within %0d cycles", CYCLE_LIMIT);
+        end
+        #1;
+        if (!analog.expected_valid || analog.expected_code != code)
+            $fatal(1, "sweep_tb: logic code %0d against the model's own %0d",
+                   code, analog.expected_code);
+        result = code;
+    endtask
+
+    // Sweep from first_c to last_c, or runs repeats of first_c with the
+    // sampling noise drawn from the seed
+    initial begin : sweep
+        int result;
+
+        if (!$value$plusargs("params=%s", params))
+            $fatal(1, "sweep_tb: no +params=FILE");
+        if (!$value$plusargs("first=%f", first_c) || !$value$plusargs("last=%f", last_c)
+                || !$value$plusargs("step=%f", step_c) || step_c <= 0.0)
+            $fatal(1, "sweep_tb: needs +first, +last and a positive +step");
+        if (!$value$plusargs("seed=%d", seed))
+            seed = 0;
+        if (!$value$plusargs("runs=%d", runs))
+            runs = 1;
+        analog.load(params);
+        analog.noise_seed = seed;
+        analog.vtp_v = 0.0;
+        analog.vtn_v = 0.0;
+
+        test  = 1'b0;
+        start = 1'b0;
+        rst_n = 1'b0;
+        #12000 rst_n = 1'b1;
+
+        for (int index = 0; first_c + index * step_c <= last_c + 1e-9; index++) begin
+            temperature_c = first_c + index * step_c;
+            analog.temperature_c = temperature_c;
+            for (int run = 0; run < runs; run++) begin
+                convert(result);
+                $display("sweep %.4f %0d", temperature_c, result);
+            end
+        end
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,415 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# model.tcl  real-number model from block simulations
+# ============================================================================
+# Usage: tclsh scripts/model.tcl agreement|sweep
+# Runs from the project root inside a signoff command bench, which sets
+# SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts conversion.tcl]
+
+namespace eval model {
+    variable boltzmann 1.380649e-23
+    variable charge    1.602176634e-19
+    variable kelvin    273.15
+
+    # Front-end temperatures of the VBE(T) fit, the middle one the reference
+    variable fit_temps {-20 27 85}
+
+    # Sweep of the datasheet curves and the fine sweep of the largest jump
+    variable sweep_first  -20
+    variable sweep_last    85
+    variable sweep_step    1
+    variable fine_first    26.5
+    variable fine_last     27.5
+    variable fine_step     0.01
+
+    # Offset run of the chop check
+    variable offset_check_v 0.010
+
+    # Noise estimate: conversions a seed list, each seed named
+    variable noise_seeds {
+        kt_over_c_first   11
+        kt_over_c_second  23
+        kt_over_c_third   37
+        kt_over_c_fourth  41
+        kt_over_c_fifth   53
+        kt_over_c_sixth   67
+        kt_over_c_seventh 79
+        kt_over_c_eighth  83
+    }
+
+    # Block decks whose includes the header and netlist already supply
+    variable supplied_includes {spice/core_sc.spice sg13g2_stdcell.spice}
+}
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+# Every "name = number" line of a log, as a dict of lists. A line in that
+# form whose value is not a number fails.
+proc model::parse_figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value] || $value ne [string trim $value]} {
+            error "garbled figure $name: $value"
+        }
+        dict lappend figures $name $value
+    }
+    return $figures
+}
+
+# The single value of a figure that a block deck must print
+proc model::figure {figures name source} {
+    if {![dict exists $figures $name]} {
+        error "no figure $name in $source"
+    }
+    return [lindex [dict get $figures $name] 0]
+}
+
+# Unit counts of the capacitor groups in the core_sc subcircuit, from the
+# cap_cmim areas. Both halves must agree.
+proc model::capacitor_ratios {netlist} {
+    set body {}
+    set inside 0
+    foreach line [split $netlist \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+core_sc\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            set inside 2
+            break
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {$inside != 2} {
+        error "no whole core_sc subcircuit in the netlist"
+    }
+    set areas [dict create]
+    foreach line $body {
+        if {![regexp -nocase {^\s*x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$} $line -> first second rest]} {
+            continue
+        }
+        if {![regexp -nocase {\yw=(\S+)} $rest -> width] || ![regexp -nocase {\yl=(\S+)} $rest -> length]} {
+            error "cap_cmim without w and l: $line"
+        }
+        set pair [join [lsort [list $first $second]] " "]
+        set area [expr {[spice_number $width] * [spice_number $length]}]
+        if {[dict exists $areas $pair]} {
+            set area [expr {$area + [dict get $areas $pair]}]
+        }
+        dict set areas $pair $area
+    }
+
+    set groups {
+        bank_a {s_HALF t1_HALF}
+        bank_b {bkb_HALF t1_HALF}
+        cint1  {t1_HALF y1_HALF}
+        cs2    {cs2_HALF t2_HALF}
+        cint2  {t2_HALF y2_HALF}
+        cff1   {ff1_HALF sum_OTHER}
+        cff2   {ff2_HALF sum_OTHER}
+    }
+    set ratios {}
+    foreach {half other} {p n n p} {
+        set area [dict create]
+        foreach {group nodes} $groups {
+            set pair [join [lsort [string map [list HALF $half OTHER $other] $nodes]] " "]
+            if {![dict exists $areas $pair] || [dict get $areas $pair] <= 0} {
+                error "no cap_cmim between $pair"
+            }
+            dict set area $group [dict get $areas $pair]
+        }
+        set bank_b [dict get $area bank_b]
+        lappend ratios [dict create \
+            bank_ratio  [expr {[dict get $area bank_a] / $bank_b}] \
+            cint1_units [expr {[dict get $area cint1] / $bank_b}] \
+            cs2_ratio   [expr {[dict get $area cs2] / [dict get $area cint2]}] \
+            cff_ratio   [expr {[dict get $area cff1] / [dict get $area cff2]}]]
+    }
+    lassign $ratios positive negative
+    dict for {name value} $positive {
+        if {abs($value - [dict get $negative $name]) > 1e-9 * abs($value)} {
+            error "halves differ in $name: $value and [dict get $negative $name]"
+        }
+    }
+    return $positive
+}
+
+# SPICE number with an optional scale letter
+proc model::spice_number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {[regexp -nocase {^([-+0-9.eE]+)([fpnumk]?)$} $text -> mantissa letter]
+            && [string is double -strict $mantissa]} {
+        if {$letter eq ""} {
+            return $mantissa
+        }
+        return [expr {$mantissa * [dict get $scales [string tolower $letter]]}]
+    }
+    error "not a SPICE number: $text"
+}
+
+# ----------------------------------------------------------------------------
+# Front-end temperature law
+# ----------------------------------------------------------------------------
+
+# VBE(T) = VG0 - (VG0 - VBE(T0)) T/T0 - eta VT ln(T/T0), solved for VG0 and
+# eta through the two temperatures other than the reference.
+proc model::fit_vbe {temps vbes reference} {
+    variable boltzmann
+    variable charge
+    variable kelvin
+    set index [lsearch -exact -real $temps $reference]
+    if {$index < 0 || [llength $temps] != 3 || [llength $vbes] != 3} {
+        error "VBE fit needs three temperatures with $reference among them"
+    }
+    set t0 [expr {$reference + $kelvin}]
+    set v0 [lindex $vbes $index]
+    set rows {}
+    foreach temp $temps vbe $vbes {
+        if {$temp == $reference} {
+            continue
+        }
+        set t [expr {$temp + $kelvin}]
+        lappend rows [list [expr {1.0 - $t / $t0}] \
+            [expr {-$boltzmann * $t / $charge * log($t / $t0)}] \
+            [expr {$vbe - $v0 * $t / $t0}]]
+    }
+    lassign [lindex $rows 0] a1 b1 c1
+    lassign [lindex $rows 1] a2 b2 c2
+    set determinant [expr {$a1 * $b2 - $a2 * $b1}]
+    if {abs($determinant) < 1e-12} {
+        error "VBE fit is singular"
+    }
+    return [list [expr {($c1 * $b2 - $c2 * $b1) / $determinant}] \
+        [expr {($a1 * $c2 - $a2 * $c1) / $determinant}]]
+}
+
+# dVBE(T) = dVBE(T0) T/T0 (1 + tc (T - T0)), least squares over the others
+proc model::fit_dvbe {temps dvbes reference} {
+    variable kelvin
+    set index [lsearch -exact -real $temps $reference]
+    if {$index < 0 || [llength $temps] != [llength $dvbes]} {
+        error "dVBE fit needs the reference temperature $reference"
+    }
+    set t0 [expr {$reference + $kelvin}]
+    set d0 [lindex $dvbes $index]
+    set numerator 0.0
+    set denominator 0.0
+    foreach temp $temps dvbe $dvbes {
+        set t [expr {$temp + $kelvin}]
+        set x [expr {$t - $t0}]
+        set y [expr {$dvbe / ($d0 * $t / $t0) - 1.0}]
+        set numerator [expr {$numerator + $x * $y}]
+        set denominator [expr {$denominator + $x * $x}]
+    }
+    if {$denominator == 0} {
+        error "dVBE fit needs two temperatures"
+    }
+    return [expr {$numerator / $denominator}]
+}
+
+# Temperature difference of two codes under the datasheet slope
+proc model::agreement_c {model_code circuit_code slope} {
+    foreach code [list $model_code $circuit_code] {
+        if {![string is entier -strict $code]} {
+            error "not a code: $code"
+        }
+    }
+    return [expr {($model_code - $circuit_code) * $slope / $measure::full_scale}]
+}
+
+# ----------------------------------------------------------------------------
+# Block simulations
+# ----------------------------------------------------------------------------
+
+proc model::block_deck {bench temp} {
+    variable supplied_includes
+    set text [read_file [file join $::root benches $bench.sp]]
+    set lines [split [string map [list {$ROOT} $::root] $text] \n]
+    set deck [list "[lindex $lines 0] at $temp C, model parameters" \
+        ".include [env_value SIGNOFF_HEADER]" ".temp $temp" ".include [env_value SIGNOFF_NETLIST]"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path]} {
+            set supplied 0
+            foreach name $supplied_includes {
+                if {[string match *$name $path]} {
+                    set supplied 1
+                }
+            }
+            if {$supplied} {
+                continue
+            }
+        }
+        lappend deck $line
+    }
+    return [join $deck \n]
+}
+
+# Runs each {name bench temp} in its own folder, all at once, and returns
+# the figures of each by name.
+proc model::run_blocks {jobs} {
+    set ::env(PDK) ihp-sg13g2
+    set scripts {}
+    foreach job $jobs {
+        lassign $job name bench temp
+        set folder [file join [env_value SIGNOFF_DIR] blocks $name]
+        file mkdir $folder
+        file delete -force [file join $folder deck.log] [file join $folder status]
+        file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+        write_file [file join $folder deck.sp] [block_deck $bench $temp]
+        write_file [file join $folder run.sh] \
+            "cd '$folder' || exit 1\nngspice -b deck.sp > deck.log 2>&1\necho \$? > status\n"
+        lappend scripts [file join $folder run.sh]
+    }
+    exec xargs -d "\n" -P [llength $scripts] -n 1 sh << [join $scripts \n] 2>@1
+
+    set results [dict create]
+    foreach job $jobs {
+        lassign $job name bench temp
+        set folder [file join [env_value SIGNOFF_DIR] blocks $name]
+        set log [read_file [file join $folder deck.log]]
+        set status [string trim [read_file [file join $folder status]]]
+        if {$status ne "0" || [regexp -line {^\s*ERROR} $log]} {
+            error "block deck $name failed (status $status), see $folder/deck.log"
+        }
+        if {![regexp {Doing analysis at TEMP = (\S+)} $log -> used] || abs($used - $temp) > 1e-6} {
+            error "block deck $name did not run at $temp C"
+        }
+        dict set results $name [parse_figures $log]
+    }
+    return $results
+}
+
+# Model parameters at one corner
+proc model::parameters {} {
+    variable fit_temps
+    set reference $::trim_temp
+    set jobs {}
+    foreach temp $fit_temps {
+        lappend jobs [list frontend_$temp frontend $temp]
+    }
+    lappend jobs [list comparator comparator $reference] [list stability stability $reference]
+    set blocks [run_blocks $jobs]
+
+    set vbe_p {}
+    set vbe_n {}
+    set dvbe_p {}
+    foreach temp $fit_temps {
+        set figures [dict get $blocks frontend_$temp]
+        lappend vbe_p  [expr {[figure $figures vbe_mv frontend] * 1e-3}]
+        lappend vbe_n  [expr {[figure $figures vbe_n_mv frontend] * 1e-3}]
+        lappend dvbe_p [expr {[figure $figures dvbe_mv frontend] * 1e-3}]
+    }
+    set front [dict get $blocks frontend_$reference]
+    lassign [fit_vbe $fit_temps $vbe_p $reference] bandgap curvature
+
+    set stability [dict get $blocks stability]
+    set parameters [dict create \
+        vbe_p_ref           [expr {[figure $front vbe_mv frontend] * 1e-3}] \
+        vbe_n_ref           [expr {[figure $front vbe_n_mv frontend] * 1e-3}] \
+        dvbe_p_ref          [expr {[figure $front dvbe_mv frontend] * 1e-3}] \
+        dvbe_n_ref          [expr {[figure $front dvbe_n_mv frontend] * 1e-3}] \
+        ref_temp_c          $reference \
+        bandgap_v           $bandgap \
+        curvature           $curvature \
+        dvbe_tc             [fit_dvbe $fit_temps $dvbe_p $reference] \
+        ota_gain_db         [figure $stability ota_dc_gain_db stability] \
+        ota_offset_v        [expr {[figure $stability int1_output_offset_mv stability] * 1e-3}] \
+        comparator_offset_v [expr {[figure [dict get $blocks comparator] offset_mv comparator] * 1e-3}] \
+        noise_rms_v         0]
+    set ratios [capacitor_ratios [read_file [env_value SIGNOFF_NETLIST]]]
+    return [dict merge $parameters $ratios]
+}
+
+proc model::write_parameters {path parameters} {
+    set text "# Written by scripts/model.tcl from the block simulations of this run\n"
+    dict for {name value} $parameters {
+        append text [format "%-20s %.9g\n" $name $value]
+    }
+    write_file $path $text
+}
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+proc model::image {testbench} {
+    set folder [file join [env_value SIGNOFF_DIR] model]
+    file mkdir $folder
+    set image [file join $folder $testbench.vvp]
+    exec iverilog -g2012 -o $image \
+        [file join $::root model scitherm_analog.sv] \
+        [file join $::root model $testbench.sv] \
+        [file join $::root rtl scitherm_logic.sv] 2>@1
+    return $image
+}
+
+# Code of one model conversion; every extra argument is a plusarg
+proc model::convert {image parameters temp args} {
+    set folder [file dirname $image]
+    set path [file join $folder [format "params_%08x.txt" [clock clicks]]]
+    write_parameters $path $parameters
+    set text [exec vvp -n $image +params=$path +temp_c=$temp {*}$args 2>@1]
+    file delete $path
+    set figures [parse_figures $text]
+    set code [figure $figures code "the model run"]
+    if {[figure $figures expected_valid "the model run"] != 1
+            || [figure $figures expected_code "the model run"] != $code} {
+        error "the model's own count disagrees with the logic: $text"
+    }
+    return $code
+}
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+proc model::bench_agreement {} {
+    variable offset_check_v
+    set parameters [parameters]
+    write_parameters [file join [env_value SIGNOFF_DIR] model.params] $parameters
+    dict for {name value} $parameters {
+        puts "# $name [format %.6g $value]"
+    }
+
+    set image [image conversion_tb]
+    set model_code [convert $image $parameters $::trim_temp]
+    set offset_code [convert $image [dict replace $parameters ota_offset_v $offset_check_v] $::trim_temp]
+    puts "# model at an OTA offset of [expr {$offset_check_v * 1e3}] mV: code $offset_code"
+
+    set result [dict get [convert_all [list [list conversion $::trim_temp 0 0 0]]] conversion]
+    whole_or_exit
+    set circuit_code [dict get $result code]
+    lassign [load_transfer] slope
+
+    puts "circuit_code = $circuit_code"
+    puts "model_code = $model_code"
+    puts "agreement_c = [format %.4f [agreement_c $model_code $circuit_code $slope]]"
+}
+
+proc model::bench_sweep {} {
+}
+
+proc model::main {arguments} {
+    set benches {agreement sweep}
+    set bench [lindex $arguments 0]
+    if {$bench ni $benches} {
+        puts stderr "usage: model.tcl [join $benches |] \[-OPTION VALUE\]..."
+        exit 2
+    }
+    read_options [lrange $arguments 1 end]
+    bench_$bench
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main $argv} message]} {
+        puts stderr "model.tcl: $message"
+        exit 1
+    }
+}

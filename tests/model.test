@@ -1,0 +1,114 @@
+# ============================================================================
+# model.test  tests of the model parameters and agreement
+# ============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts model.tcl]
+
+proc read_case {name} {
+    set channel [open [file join $::here cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# VBE of a known law, VG0 = 1.2 V and eta = 3.5 about 27 C
+proc known_vbe {temp} {
+    set t [expr {$temp + 273.15}]
+    set t0 300.15
+    set vt [expr {1.380649e-23 * $t / 1.602176634e-19}]
+    return [expr {1.2 - (1.2 - 0.6) * $t / $t0 - 3.5 * $vt * log($t / $t0)}]
+}
+
+proc known_dvbe {temp tc} {
+    set t [expr {$temp + 273.15}]
+    return [expr {0.0426 * $t / 300.15 * (1.0 + $tc * ($t - 300.15))}]
+}
+
+# ----------------------------------------------------------------------------
+# Block figures
+# ----------------------------------------------------------------------------
+
+test figures-good {every figure line is read, repeated names in order} -body {
+    set figures [model::parse_figures [read_case model_block_ok.log]]
+    list [model::figure $figures vbe_mv frontend] [dict get $figures phase_margin_deg]
+} -result {581.02 {90.1 88.5}}
+
+test figures-garbled {a figure that is not a number is an error} -body {
+    model::parse_figures [read_case model_block_garbled.log]
+} -returnCodes error -result {garbled figure vbe_mv: 581.0.2}
+
+test figures-missing {a figure that a block deck did not print is an error} -body {
+    model::figure [model::parse_figures [read_case model_block_ok.log]] offset_mv comparator
+} -returnCodes error -result {no figure offset_mv in comparator}
+
+# ----------------------------------------------------------------------------
+# Capacitor ratios
+# ----------------------------------------------------------------------------
+
+test ratios-good {unit counts of core_sc, not of a later subcircuit} -body {
+    set ratios [model::capacitor_ratios [read_case model_core_sc.spice]]
+    lmap name {bank_ratio cint1_units cs2_ratio cff_ratio} {format %.4f [dict get $ratios $name]}
+} -result {11.0000 4.0000 0.5000 0.5000}
+
+test ratios-unequal {halves that differ are an error} -body {
+    model::capacitor_ratios [read_case model_core_sc_unequal.spice]
+} -returnCodes error -match glob -result {halves differ in bank_ratio*}
+
+test ratios-missing {a netlist without core_sc is an error} -body {
+    model::capacitor_ratios ".subckt other a b\n.ends other\n"
+} -returnCodes error -result {no whole core_sc subcircuit in the netlist}
+
+test spice-number {scale letters and plain numbers} -body {
+    lmap text {10u 1.5e-6 2p} {format %.3g [model::spice_number $text]}
+} -result {1e-05 1.5e-06 2e-12}
+
+test spice-number-garbled {text that is no number is an error} -body {
+    model::spice_number 10x
+} -returnCodes error -result {not a SPICE number: 10x}
+
+# ----------------------------------------------------------------------------
+# Temperature laws
+# ----------------------------------------------------------------------------
+
+test vbe-fit {VG0 and eta of a known law come back} -body {
+    set temps {-20 27 85}
+    lmap value [model::fit_vbe $temps [lmap temp $temps {known_vbe $temp}] 27] {format %.4f $value}
+} -result {1.2000 3.5000}
+
+test vbe-fit-order {the reference may stand anywhere in the list} -body {
+    set temps {85 -20 27}
+    lmap value [model::fit_vbe $temps [lmap temp $temps {known_vbe $temp}] 27] {format %.4f $value}
+} -result {1.2000 3.5000}
+
+test vbe-fit-no-reference {a list without the reference is an error} -body {
+    model::fit_vbe {-20 0 85} {0.65 0.62 0.48} 27
+} -returnCodes error -match glob -result {VBE fit needs*}
+
+test dvbe-fit {the departure from PTAT comes back with its sign} -body {
+    set temps {-20 27 85}
+    list [format %.2e [model::fit_dvbe $temps [lmap temp $temps {known_dvbe $temp 1.7e-4}] 27]] \
+        [format %.2e [model::fit_dvbe $temps [lmap temp $temps {known_dvbe $temp -3.4e-4}] 27]]
+} -result {1.70e-04 -3.40e-04}
+
+# ----------------------------------------------------------------------------
+# Agreement
+# ----------------------------------------------------------------------------
+
+test agreement-sign {the model reading less the circuit reading, in C} -body {
+    list [format %.4f [model::agreement_c 5751 5753 639.499]] \
+        [format %.4f [model::agreement_c 5753 5751 639.499]]
+} -result {-0.0993 0.0993}
+
+test agreement-scale {forty codes at A = 644 C are two degrees} -body {
+    format %.4f [model::agreement_c 5793 5753 644.0]
+} -result {2.0000}
+
+test agreement-garbled {a code that is not a whole number is an error} -body {
+    model::agreement_c 5751.5 5753 639.499
+} -returnCodes error -result {not a code: 5751.5}
+
+cleanupTests
