@@ -12,7 +12,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic layout pictures check signoff test conversion settings transfer soak grid crossings clean
+.PHONY: all netlist logic logic_bench layout pictures check signoff test conversion settings transfer soak grid crossings clean
 
 all: netlist logic layout
 
@@ -64,6 +64,10 @@ logic: $(BUILD)/scitherm_logic.vvp
 $(BUILD)/scitherm_logic.vvp: rtl/scitherm_logic.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+# Logic testbenches with the real-number model
+logic_bench:
+	SIGNOFF_DIR=$(CURDIR)/$(BUILD)/logic tclsh scripts/logic.tcl
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -170,6 +170,7 @@ configuration in `signoff/`, then prints `signoff/pending`. Other targets:
 | make crossings | the shortest bench of each block at the five crossings of `signoff/crossings/crossings.toml` |
 | make layout | the GDS of the drawn cells, in `build/layout` |
 | make pictures | the layout pictures in `doc/` (KLayout) |
+| make logic_bench | the logic testbenches around the real-number model, in `build/logic` |
 
 `make soak` ran 2000 cycles of the clock generator, comparator and latches
 at tt and slow_cold on the conversion grid with no stop (2773 and 2766 CPU
