@@ -12,7 +12,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic logic_bench layout pictures check signoff test conversion settings transfer soak grid crossings clean
+.PHONY: all netlist logic logic_bench layout pictures check signoff test conversion settings transfer soak grid crossings model_sweep trim plots clean
 
 all: netlist logic layout
 
@@ -95,6 +95,8 @@ JOBS       ?=
 GRID       ?=
 RUNNER_ENV := SCITHERM_TSTOP_US=$(TSTOP_US) SCITHERM_JOBS=$(JOBS) SCITHERM_GRID=$(GRID)
 SIM_RUNS   := $(BUILD)/signoff/scitherm.sim
+comma      := ,
+space      := $(empty) $(empty)
 
 # One conversion of the whole sensor at the typical corner, with its cost
 conversion: all
@@ -113,6 +115,31 @@ transfer: all
 	tclsh scripts/fit_transfer.tcl $(SIM_RUNS).transfer/spec/transfer/tt/command.log \
 	  > $(BUILD)/transfer.tcl
 	mv $(BUILD)/transfer.tcl scripts/transfer.tcl
+
+# Model sweep from -20 to 85 C in 1 C steps with the one-point trim and the
+# noise estimate, parameters from block simulations at each corner
+MODEL_CORNERS := tt slow_cold fast_hot
+TRIM_SAMPLES  := 20
+
+model_sweep: all
+	signoff sim signoff/scitherm.toml model_sweep --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --samples 0
+	@mkdir -p $(BUILD)/model
+	@for corner in $(MODEL_CORNERS); do \
+	  cp $(SIM_RUNS).model_sweep/spec/model_sweep/$$corner/sweep.csv $(BUILD)/model/sweep_$$corner.csv || exit 1; \
+	done
+
+# One-point trim of the model over the mismatch samples at tt
+trim: all
+	signoff sim signoff/scitherm.toml model_sweep --corner tt --samples $(TRIM_SAMPLES)
+	@rm -rf $(BUILD)/model/trim && mkdir -p $(BUILD)/model/trim
+	@for sample in $$(seq 1 $(TRIM_SAMPLES)); do \
+	  cp $(SIM_RUNS).model_sweep/spec/model_sweep/tt_sample_$$sample/sweep.csv \
+	    $(BUILD)/model/trim/sample_$$sample.csv || exit 1; \
+	done
+
+# Datasheet curves from the two targets above
+plots:
+	tclsh scripts/plots.tcl $(BUILD)/model doc
 
 # 2000 cycles of the clock generator, comparator and latches at tt and
 # slow_cold, with the conversion grid

@@ -29,6 +29,7 @@ namespace eval model {
     variable offset_check_v 0.010
 
     # Noise estimate: conversions a seed list, each seed named
+    variable noise_runs 4
     variable noise_seeds {
         kt_over_c_first   11
         kt_over_c_second  23
@@ -39,6 +40,14 @@ namespace eval model {
         kt_over_c_seventh 79
         kt_over_c_eighth  83
     }
+
+    # Unit capacitor of the banks (cap_cmim, 10 x 10 um)
+    variable unit_capacitance 150e-15
+
+    # Integration band of the noise estimate. The stability bench's 100M
+    # resistors give the held plates a DC path with poles below 3 kHz, and
+    # their noise below the band is not in the circuit.
+    variable noise_band {10k 10g}
 
     # Block decks whose includes the header and netlist already supply
     variable supplied_includes {spice/core_sc.spice sg13g2_stdcell.spice}
@@ -228,7 +237,7 @@ proc model::agreement_c {model_code circuit_code slope} {
 # Block simulations
 # ----------------------------------------------------------------------------
 
-proc model::block_deck {bench temp} {
+proc model::block_deck {bench temp {extra ""}} {
     variable supplied_includes
     set text [read_file [file join $::root benches $bench.sp]]
     set lines [split [string map [list {$ROOT} $::root] $text] \n]
@@ -246,9 +255,28 @@ proc model::block_deck {bench temp} {
                 continue
             }
         }
+        if {$extra ne "" && [regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        }
         lappend deck $line
     }
+    if {$extra ne ""} {
+        lappend deck $extra ".end"
+    }
     return [join $deck \n]
+}
+
+# Output noise of integrator 1 in its amplifying phase, from the stability
+# bench's configuration with every probe source at zero
+proc model::noise_control {} {
+    variable noise_band
+    lassign $noise_band low high
+    return [join [list ".control" "set num_threads=1" \
+        "alterparam vac_dm=0" "alterparam iac_dm=0" "alterparam vac_cm=0" "alterparam iac_cm=0" \
+        "reset" "alter @vsa\[acmag\] = 1" \
+        "noise v(ooa_p,ooa_n) vsa dec 20 $low $high" \
+        "let int1_noise_uv = 1e6 * onoise_total" \
+        "echo \"int1_noise_uv = \$&int1_noise_uv\"" ".endc"] \n]
 }
 
 # Runs each {name bench temp} in its own folder, all at once, and returns
@@ -257,12 +285,12 @@ proc model::run_blocks {jobs} {
     set ::env(PDK) ihp-sg13g2
     set scripts {}
     foreach job $jobs {
-        lassign $job name bench temp
+        lassign $job name bench temp extra
         set folder [file join [env_value SIGNOFF_DIR] blocks $name]
         file mkdir $folder
         file delete -force [file join $folder deck.log] [file join $folder status]
         file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-        write_file [file join $folder deck.sp] [block_deck $bench $temp]
+        write_file [file join $folder deck.sp] [block_deck $bench $temp $extra]
         write_file [file join $folder run.sh] \
             "cd '$folder' || exit 1\nngspice -b deck.sp > deck.log 2>&1\necho \$? > status\n"
         lappend scripts [file join $folder run.sh]
@@ -287,7 +315,7 @@ proc model::run_blocks {jobs} {
 }
 
 # Model parameters at one corner
-proc model::parameters {} {
+proc model::parameters {{with_noise 0}} {
     variable fit_temps
     set reference $::trim_temp
     set jobs {}
@@ -295,6 +323,9 @@ proc model::parameters {} {
         lappend jobs [list frontend_$temp frontend $temp]
     }
     lappend jobs [list comparator comparator $reference] [list stability stability $reference]
+    if {$with_noise} {
+        lappend jobs [list noise stability $reference [noise_control]]
+    }
     set blocks [run_blocks $jobs]
 
     set vbe_p {}
@@ -323,8 +354,25 @@ proc model::parameters {} {
         ota_offset_v        [expr {[figure $stability int1_output_offset_mv stability] * 1e-3}] \
         comparator_offset_v [expr {[figure [dict get $blocks comparator] offset_mv comparator] * 1e-3}] \
         noise_rms_v         0]
-    set ratios [capacitor_ratios [read_file [env_value SIGNOFF_NETLIST]]]
-    return [dict merge $parameters $ratios]
+    set parameters [dict merge $parameters [capacitor_ratios [read_file [env_value SIGNOFF_NETLIST]]]]
+    if {$with_noise} {
+        set amplifying [expr {[figure [dict get $blocks noise] int1_noise_uv noise] * 1e-6}]
+        dict set parameters noise_rms_v [noise_per_cycle $amplifying \
+            [dict get $parameters bank_ratio] [dict get $parameters cint1_units] $reference]
+    }
+    return $parameters
+}
+
+# Noise of one cycle in the model's units (charge over one unit capacitor):
+# the integrator output noise of the amplifying phase from .noise, and the
+# kT/C of both halves' banks sampled in phi1.
+proc model::noise_per_cycle {amplifying_v bank_ratio cint1_units temp} {
+    variable boltzmann
+    variable kelvin
+    variable unit_capacitance
+    set sampling_v [expr {sqrt(2.0 * $boltzmann * ($temp + $kelvin) * ($bank_ratio + 1.0)
+        / $unit_capacitance) / $cint1_units}]
+    return [expr {$cint1_units * hypot($amplifying_v, $sampling_v)}]
 }
 
 proc model::write_parameters {path parameters} {
@@ -393,7 +441,111 @@ proc model::bench_agreement {} {
     puts "agreement_c = [format %.4f [agreement_c $model_code $circuit_code $slope]]"
 }
 
+# Largest code step between neighbours of a sweep
+proc model::largest_jump {codes} {
+    if {[llength $codes] < 2} {
+        error "a jump needs two codes"
+    }
+    set largest 0
+    foreach previous [lrange $codes 0 end-1] code [lrange $codes 1 end] {
+        set largest [expr {max($largest, abs($code - $previous))}]
+    }
+    return $largest
+}
+
+# Sample standard deviation
+proc model::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "a spread needs two values"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
+# Lines "sweep TEMP CODE" of sweep_tb as a list of temperature and code pairs
+proc model::parse_sweep {text} {
+    set pairs {}
+    foreach line [split $text \n] {
+        if {[regexp {^sweep\s+(\S+)\s+(\S+)\s*$} $line -> temp code]} {
+            if {![string is double -strict $temp] || ![string is entier -strict $code]} {
+                error "garbled sweep line: $line"
+            }
+            lappend pairs [list $temp $code]
+        }
+    }
+    if {[llength $pairs] == 0} {
+        error "no sweep lines"
+    }
+    return $pairs
+}
+
+proc model::sweep {image parameters first last step args} {
+    set folder [file dirname $image]
+    set path [file join $folder sweep.params]
+    write_parameters $path $parameters
+    return [parse_sweep [exec vvp -n $image +params=$path +first=$first +last=$last +step=$step \
+        {*}$args 2>@1]]
+}
+
+# Full sweep, one-point trim and noise estimate at one corner, written to
+# sweep.csv in the run folder for the datasheet
 proc model::bench_sweep {} {
+    variable sweep_first
+    variable sweep_last
+    variable sweep_step
+    variable fine_first
+    variable fine_last
+    variable fine_step
+    variable noise_seeds
+    variable noise_runs
+
+    set parameters [parameters 1]
+    write_parameters [file join [env_value SIGNOFF_DIR] model.params] $parameters
+    dict for {name value} $parameters {
+        puts "# $name [format %.6g $value]"
+    }
+    set image [image sweep_tb]
+    lassign [load_transfer] slope offset
+
+    # Temperature sweep without noise, trimmed at one point
+    set quiet [dict replace $parameters noise_rms_v 0]
+    set temps {}
+    set codes {}
+    foreach pair [sweep $image $quiet $sweep_first $sweep_last $sweep_step] {
+        lassign $pair temp code
+        lappend temps [format %g $temp]
+        lappend codes $code
+    }
+    set trimmed [measure::trimmed_errors $temps $codes $slope $offset $::trim_temp]
+    set lines [list "# Written by scripts/model.tcl sweep (model figures)" \
+        "temp_c,code,error_c,trimmed_error_c"]
+    foreach temp $temps code $codes error $trimmed {
+        set reading [measure::reading $code $slope $offset]
+        lappend lines [format "%.2f,%d,%.4f,%.4f" $temp $code [expr {$reading - $temp}] $error]
+    }
+    write_file [file join [env_value SIGNOFF_DIR] sweep.csv] [join $lines \n]\n
+    puts "monotonic = [measure::monotonic $temps $codes]"
+    puts "trimmed_error_min_c = [format %.4f [tcl::mathfunc::min {*}$trimmed]]"
+    puts "trimmed_error_max_c = [format %.4f [tcl::mathfunc::max {*}$trimmed]]"
+
+    # Fine sweep about the trim point
+    set fine [lmap pair [sweep $image $quiet $fine_first $fine_last $fine_step] {lindex $pair 1}]
+    puts "largest_jump_lsb = [largest_jump $fine]"
+
+    # Noise estimate: repeated conversions at the trim point
+    set noisy {}
+    dict for {name seed} $noise_seeds {
+        foreach pair [sweep $image $parameters $::trim_temp $::trim_temp 1 +seed=$seed +runs=$noise_runs] {
+            lappend noisy [lindex $pair 1]
+        }
+    }
+    puts "# noise estimate from [llength $noisy] conversions, seeds [dict keys $noise_seeds]"
+    puts "noise_rms_c_estimate = [format %.4f [expr {[sigma $noisy] * $slope / $measure::full_scale}]]"
 }
 
 proc model::main {arguments} {

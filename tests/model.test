@@ -111,4 +111,44 @@ test agreement-garbled {a code that is not a whole number is an error} -body {
     model::agreement_c 5751.5 5753 639.499
 } -returnCodes error -result {not a code: 5751.5}
 
+# ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+
+test sweep-good {sweep lines in order, other lines skipped} -body {
+    model::parse_sweep [read_case model_sweep_ok.log]
+} -result {{-20.0000 4819} {-19.0000 4838} {-18.0000 4858}}
+
+test sweep-garbled {a sweep line without a code is an error} -body {
+    model::parse_sweep [read_case model_sweep_garbled.log]
+} -returnCodes error -result {garbled sweep line: sweep -19.0000 48x8}
+
+test sweep-missing {output without sweep lines is an error} -body {
+    model::parse_sweep "sweep_tb: no +params=FILE\n"
+} -returnCodes error -result {no sweep lines}
+
+test jump-first {the largest jump is found at the start} -body {
+    model::largest_jump {100 104 105 106 107}
+} -result 4
+
+test jump-last {the largest jump is found at the end, and a fall counts} -body {
+    list [model::largest_jump {100 101 102 103 107}] [model::largest_jump {100 101 102 99}]
+} -result {4 3}
+
+test jump-short {one code has no jump} -body {
+    model::largest_jump {100}
+} -returnCodes error -result {a jump needs two codes}
+
+test sigma-known {sample deviation of a known set} -body {
+    format %.4f [model::sigma {2 4 4 4 5 5 7 9}]
+} -result 2.1381
+
+test noise-sampling {kT/C of twelve units in each half, seen on Cint1 of four} -body {
+    format %.3e [model::noise_per_cycle 0 11 4 26.85]
+} -result 8.141e-04
+
+test noise-sum {the two noise parts add in power} -body {
+    format %.3e [model::noise_per_cycle 3e-4 11 4 26.85]
+} -result 1.450e-03
+
 cleanupTests
