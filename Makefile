@@ -128,14 +128,18 @@ model_sweep: all
 	  cp $(SIM_RUNS).model_sweep/spec/model_sweep/$$corner/sweep.csv $(BUILD)/model/sweep_$$corner.csv || exit 1; \
 	done
 
-# One-point trim of the model over the mismatch samples at tt
+# One-point trim of the model over the mismatch samples at tt. A sample whose
+# block benches fail has no sweep: it is listed, and the target then fails
+# after copying the others, so that the curves of the rest can be drawn.
 trim: all
-	signoff sim signoff/scitherm.toml model_sweep --corner tt --samples $(TRIM_SAMPLES)
 	@rm -rf $(BUILD)/model/trim && mkdir -p $(BUILD)/model/trim
-	@for sample in $$(seq 1 $(TRIM_SAMPLES)); do \
-	  cp $(SIM_RUNS).model_sweep/spec/model_sweep/tt_sample_$$sample/sweep.csv \
-	    $(BUILD)/model/trim/sample_$$sample.csv || exit 1; \
-	done
+	-signoff sim signoff/scitherm.toml model_sweep --corner tt --samples $(TRIM_SAMPLES)
+	@missing=0; for sample in $$(seq 1 $(TRIM_SAMPLES)); do \
+	  run=$(SIM_RUNS).model_sweep/spec/model_sweep/tt_sample_$$sample; \
+	  if [ -s $$run/sweep.csv ]; then cp $$run/sweep.csv $(BUILD)/model/trim/sample_$$sample.csv; \
+	  else echo "sample $$sample: no sweep, see $$run/command.log"; missing=$$((missing + 1)); fi; \
+	done; \
+	echo "$$missing of $(TRIM_SAMPLES) samples without a sweep"; test $$missing -eq 0
 
 # Datasheet curves from the two targets above
 plots:

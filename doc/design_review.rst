@@ -70,8 +70,11 @@ covers it. A run named as pending has not been made yet, for the reason given.
      - The bits registered at edges 17 to 176 are accumulated, after the 16
        reset cycles of S1, and done rises after edge 176.
      - Logic test tests/logic/filter_tb.sv (reset-cycle bit ignored, done
-       after the settle and run edges). Row model_agreement is pending with
-       the model.
+       after the settle and run edges). The logic testbench checks every
+       code against the model's own count of the first 160 decisions after
+       the reset (row logic_bench_failures). Row model_agreement (bench
+       model), whose bitstream matches the transistor circuit's over the
+       first 59 edges (design notes, section 7.1).
    * - R6
      - Every top plate meets the virtual ground each cycle, so 1 mV of OTA
        offset moves mu by 12 mV / 1.09 V, about 8 C. Chopping every cycle
@@ -79,16 +82,19 @@ covers it. A run named as pending has not been made yet, for the reason given.
      - minor
      - Chop in the pattern + - - +, exact under the accumulator weights for
        N = 160.
-     - Logic test (chop pattern). Row untrimmed_error_3sigma. The model's
-       10 mV offset run is pending with the model.
+     - Logic testbench (chop pattern and the code at a 10 mV offset), row
+       untrimmed_error_3sigma. The model bench runs its offset parameter at
+       10 mV and reads 5751, the same code as at zero offset (design notes,
+       section 7.1).
    * - R7
      - A step figure computed from design ratios is not the temperature
        weight of one LSB.
      - minor
      - step_c is 105 C over the code difference of the -20 C and 85 C
        transistor conversions.
-     - Row quantization_step (bench sweep). The model's largest code jump is
-       pending with the model.
+     - Row quantization_step (bench sweep). `make model_sweep` records the
+       largest code jump over 26.5 to 27.5 C in 0.01 C steps: 1 code at
+       every corner.
    * - R8
      - With vtn at 0.63 V, the 75% test point needs a 2.5 V reference and the
        integrators reach 2.67 V at slow_cold.
@@ -106,8 +112,9 @@ covers it. A run named as pending has not been made yet, for the reason given.
        from 15 to 28 minutes.
      - minor
      - Circuit faults aim at the stability, startup and model benches.
-     - Pending with the planted faults. CI wall time is recorded in the
-       README.
+     - The circuit faults aim at the startup bench (startup_gate_grounded)
+       and the model bench (swap_latch_decision_tied, one conversion at tt).
+       CI wall time is recorded in the README.
    * - R11
      - An off switch across Cint leaks about 0.6 fC per um per cycle at ff
        and 85 C against 160 fC of full-scale charge.
@@ -120,7 +127,9 @@ covers it. A run named as pending has not been made yet, for the reason given.
      - kT/C on 1.7 pF weighs 0.041 C rms, twice the first budget.
      - minor
      - A 0.05 C rms line, estimated from .noise.
-     - Pending with the model's noise estimate.
+     - `make model_sweep` prints the estimate: 0.040 C rms at tt, 0.039 C
+       at slow_cold and fast_hot, from .noise of integrator 1 and the kT/C
+       of the banks (design notes, section 7.1).
    * - S1
      - After a stopped clock (33 ms at 85 C) or power-up, the SC CMFB
        capacitors lose their charge and one reset cycle leaves 64% of the

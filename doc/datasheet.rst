@@ -1,0 +1,280 @@
+.. ============================================================================
+.. datasheet.rst  scitherm temperature sensor IP datasheet
+.. ============================================================================
+
+==========================
+scitherm temperature sensor
+==========================
+
+scitherm is an on-die temperature sensor for a column-parallel CMOS image
+sensor in IHP SG13G2. Twelve diode-connected npn13G2 per half of a fully
+differential front end are biased alternately at 5I and I by a PTAT
+current. A second-order feed-forward incremental sigma-delta loop with one
+shared telescopic OTA balances 11 dVBE against VBE + 11 dVBE, and a
+cascade-of-integrators filter in 1.2 V logic returns a 14-bit code after
+176 cycles of a 100 kHz clock.
+
+Every figure names the run that made it. Transistor figures come from the
+CI run named in the README, with the drawn OTA and switch array
+extracted (capacitance only) and the other blocks as schematics. Figures
+marked *model* come from the real-number model with parameters from block
+simulations at the same corner (section 9).
+
+1 Features
+==========
+
+- Range -20 to 85 C, 3.0 to 3.6 V analog supply, 1.08 to 1.32 V logic.
+- 14-bit incremental code, full scale 12880, 0.050 C a code at tt.
+- Error after a one-point trim at 27 C within +-2.0 C at every corner.
+- 21.4 uW from the analog supply at tt during a conversion.
+- Test mode that replaces the bipolars by two pins, for a ratio check of
+  the converter alone.
+- Bitstream pin for production test.
+
+2 Block diagram
+===============
+
+The signal flows from the bias and the bipolar front end through the
+integrator core to the comparator and the logic::
+
+    vdda 3.3 V                                                vdd_logic 1.2 V
+      |                                                              |
+    ptat_ref --vbp,vbpc--> frontend --vbe_p,vbe_n--> testmux <-- vtp, vtn
+      |                       | swap (latched)          | s_p, s_n
+      +--vbn,vbnc,vcm,vocm--> core: banks A (11) and B (1), Cint1, Cs2,
+                              Cint2, Cff1, Cff2, chopper, shared OTA
+                                                 | sum_p, sum_n
+    clk --> sg13g2_buf_1 --> upshift --> clockgen --> phases, chop, rst
+                              comparator --> bs --> downshift --> logic
+                                                                  | code, done,
+                                                                  | bitstream
+
+The core (OTA and switch array with the capacitor array) is drawn. The
+pictures are doc/layout_ota.png and doc/layout_core_sc.png.
+
+3 Pins
+======
+
+The IP has the analog pins of the top cell and the pins of the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdda, vssa
+     - supply
+     - analog supply, 3.0 to 3.6 V, and ground
+   * - vdd_logic
+     - supply
+     - logic supply, 1.08 to 1.32 V
+   * - clk
+     - input
+     - 100 kHz conversion clock, logic levels
+   * - rst_n
+     - input
+     - asynchronous reset of the logic, active low
+   * - start
+     - input
+     - starts a conversion at the next rising clk edge, ignored while one runs
+   * - test
+     - input
+     - test mode, registered at start
+   * - vtp, vtn
+     - input
+     - test voltages, used in test mode only
+   * - code[13:0]
+     - output
+     - result, held from done until the next start
+   * - done
+     - output
+     - high when code is valid
+   * - bitstream
+     - output
+     - comparator decision registered at each rising clk edge
+
+4 Electrical characteristics
+============================
+
+The rows below are the specification's, from the CI run of commit 49dd9ec
+(transistors, 20 mismatch seeds at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 18 18
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Code at -20, 27, 85 C
+     - rising
+     - 4817, 5753, 6931
+     - 4798, 5725, 6890
+     - 4831, 5772, 6957
+   * - Error after trim at 27 C, at -20 and 85 C (C)
+     - +-2.0
+     - 0.53, 0.49
+     - 0.97, -0.16
+     - 0.28, 0.84
+   * - Untrimmed error at 27 C, mean +-3 sigma (C)
+     - +-5.0
+     - -2.23 to 1.51
+     -
+     -
+   * - Test-mode ratio error at 25 and 75 % (% FS)
+     - +-0.1
+     - 0.0000, 0.0621
+     - 0.0000, 0.0621
+     - -0.0078, 0.0621
+   * - Temperature weight of one code (C)
+     - <= 0.2
+     - 0.0497
+     -
+     -
+   * - Analog power in a conversion (uW)
+     - <= 30
+     - 21.42
+     -
+     -
+   * - First conversion after power-up, shift (C)
+     - +-0.5
+     - 0.000
+     -
+     -
+   * - Conversion after a 33 ms clock stop at 85 C, shift (C)
+     - +-0.5
+     - 0.000
+     -
+     -
+
+The corners are tt (3.3 V, 1.2 V, 27 C), slow_cold (ss, 3.0 V, 1.08 V,
+-20 C, worst-case resistors, capacitors and bipolars) and fast_hot (ff,
+3.6 V, 1.32 V, 85 C, best-case). The loop's phase margins, the reference
+start-up, the clock generator's windows and the comparator's decision time
+are listed in the README with the same run.
+
+5 Transfer function
+===================
+
+The temperature is read from the code as
+
+    T = A mu + B,  mu = code / 12880
+
+with the constants below, fitted once by `make transfer` to the typical
+sweep of the transistor circuit (codes 4817, 5753 and 6931 at -20, 27 and
+85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant
+     - Value
+   * - A
+     - 639.50 C
+   * - B
+     - -258.98 C
+
+6 Test mode and trim
+====================
+
+With test high at start, each half of the sampling network sees vtp where
+it would see VBE at 5I and vtn where it would see VBE at I. For a ratio r
+the inputs are vtn = (1 - r) 1.05 V and vtp = vtn + r 1.05 V / 11, and the
+ideal code is r times 12880. The test-mode row of section 4 holds these
+codes to +-0.1 % of full scale.
+
+The sensor is trimmed at one point. A conversion at a known temperature
+T0 (27 C in this datasheet) gives the offset t = A mu(T0) + B - T0, and
+every later reading is A mu + B - t. Section 9 shows the error that
+remains after this trim.
+
+7 Conversion timing
+===================
+
+A conversion is started by start seen high at a rising clk edge. The logic
+holds the integrators in reset for 16 cycles, so that the common-mode
+feedback settles after a clock stop or a power-up, then accumulates the
+decisions registered at the next 160 rising edges. done rises at the 176th
+rising edge after the start, and code holds until the next start. A start
+seen during a conversion is ignored. One conversion lasts 1.76 ms at
+100 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge after the start edge
+     - Event
+   * - 0
+     - start seen, test registered, integrators held in reset
+   * - 16
+     - reset released in the clock generator's window after the edge
+   * - 17 to 176
+     - decisions accumulated by the two accumulators
+   * - 176
+     - code valid, done high, integrators back in reset
+
+The logic sends the chop sign one cycle early in the pattern + - - + over
+every four cycles, and the clock generator applies it after phi2 has
+fallen, so that a constant OTA offset cancels under the accumulator
+weights.
+
+8 Power
+=======
+
+The analog supply draws 6.49 uA at 3.3 V (21.42 uW) at tt during a
+conversion, averaged from the start edge to done. The front end takes
+3.98 uA of it (frontend bench at tt). Between conversions the integrators
+stay in reset with the bias running. The idle current was not measured.
+
+9 Model figures
+===============
+
+The real-number SystemVerilog model (model/scitherm_analog.sv) reads VBE
+and dVBE of each bipolar group from the frontend bench at -20, 27 and
+85 C, the OTA's gain and offset from the stability bench, the comparator
+offset from its bench, and the capacitor ratios from the extracted
+switch array, all at the corner of the run. It runs the logic's own
+SystemVerilog. At tt and 27 C it gives code 5751 against 5753 for the
+transistor circuit, -0.10 C (model bench, signoff sim at commit 866f0bf).
+The model agreement row holds this to +-0.3 C.
+
+The curves below are *model* figures from `make model_sweep` (-20 to
+85 C in 1 C steps at each corner) and `make trim` (20 mismatch samples at
+tt), at commit 866f0bf.
+
+.. image:: datasheet_code.png
+
+.. image:: datasheet_trimmed_error.png
+
+.. image:: datasheet_mismatch.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Error after trim at 27 C, -20 to 85 C (C)
+     - -0.08 to 0.73
+     - -0.34 to 1.17
+     - -0.01 to 0.74
+   * - Largest code step over 26.5 to 27.5 C in 0.01 C steps (codes)
+     - 1
+     - 1
+     - 1
+   * - Thermal noise, estimate (C rms)
+     - 0.040
+     - 0.039
+     - 0.039
+
+The thermal noise is an estimate, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The output noise of
+integrator 1 in its amplifying phase is taken from .noise (10 kHz to
+10 GHz, above the poles of the bench's DC paths), the kT/C of both banks
+sampled in phi1 is added in power, and the model's code spread over 32
+conversions with named seeds gives the figure.

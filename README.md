@@ -132,11 +132,12 @@ seven completed and read 5689 to 5691, a spread of 2 LSB or 0.10 C.
 | spice/ | core, switch array, modulator and top level in hand-written SPICE |
 | layout/ | Magic scripts of the drawn OTA and switch array, written to GDS by `make layout` |
 | rtl/ | conversion control and CoI filter (SystemVerilog) |
+| model/ | real-number model of the analog loop and its conversion and sweep testbenches (SystemVerilog) |
 | benches/ | ngspice testbenches, the conversion testbench and its generated breakpoint grid |
 | scripts/ | conversion runner, measurements and transfer constants (Tcl) |
 | signoff/ | sign-off configurations (the sensor, the drawn core, the crossings), locked limits and the pending list |
 | tests/ | unit tests of the measurements and the logic, test inputs and planted faults |
-| doc/ | design review, design notes and pictures of the layout |
+| doc/ | datasheet, design review, design notes, datasheet curves and pictures of the layout |
 
 ## 7 Tools
 
@@ -148,6 +149,7 @@ pending list. It also needs ngspice 45 with the d_cosim and Icarus
 SG13G2 PDK under `$PDK_ROOT`, all of which come with the chip machine
 image, and Tcl 8.6 with tcllib from Debian. The layout pictures are drawn
 by a short KLayout script in Python, because KLayout has no Tcl interface.
+`make plots` needs gnuplot (Debian's gnuplot-nox), which CI does not use.
 
 ## 8 Use
 
@@ -171,6 +173,9 @@ configuration in `signoff/`, then prints `signoff/pending`. Other targets:
 | make layout | the GDS of the drawn cells, in `build/layout` |
 | make pictures | the layout pictures in `doc/` (KLayout) |
 | make logic_bench | the logic testbenches around the real-number model, in `build/logic` |
+| make model_sweep | the model from -20 to 85 C in 1 C steps at each corner, with the one-point trim and the noise estimate, into `build/model` |
+| make trim | the model's one-point trim over 20 mismatch samples at tt, into `build/model/trim` |
+| make plots | the datasheet curves in `doc/` from the two targets above (gnuplot) |
 
 `make soak` ran 2000 cycles of the clock generator, comparator and latches
 at tt and slow_cold on the conversion grid with no stop (2773 and 2766 CPU
