@@ -12,7 +12,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic layout pictures check signoff test conversion settings transfer soak grid crossings clean
+.PHONY: all netlist logic layout flow pictures check signoff test conversion settings transfer soak grid crossings clean
 
 all: netlist logic layout
 
@@ -64,6 +64,14 @@ logic: $(BUILD)/scitherm_logic.vvp
 $(BUILD)/scitherm_logic.vvp: rtl/scitherm_logic.sv
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Placed and routed logic
+# ----------------------------------------------------------------------------
+
+# Stock OpenROAD flow into build/flow, with its violation count and worst slack
+flow:
+	tclsh scripts/flow.tcl
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

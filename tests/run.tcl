@@ -28,6 +28,11 @@ set status [catch {exec tclsh [file join $here margins.test] 2>@1} text]
 puts $text
 tally margins $text {Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)}
 
+# Layout flow figures
+set status [catch {exec tclsh [file join $here flow.test] 2>@1} text]
+puts $text
+tally flow $text {Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)}
+
 # Logic against known bit patterns
 set image [file join $root build filter_tb.vvp]
 if {[catch {

@@ -132,6 +132,7 @@ seven completed and read 5689 to 5691, a spread of 2 LSB or 0.10 C.
 | spice/ | core, switch array, modulator and top level in hand-written SPICE |
 | layout/ | Magic scripts of the drawn OTA and switch array, written to GDS by `make layout` |
 | rtl/ | conversion control and CoI filter (SystemVerilog) |
+| flow/ | OpenROAD flow configuration and constraints of the logic |
 | benches/ | ngspice testbenches, the conversion testbench and its generated breakpoint grid |
 | scripts/ | conversion runner, measurements and transfer constants (Tcl) |
 | signoff/ | sign-off configurations (the sensor, the drawn core, the crossings), locked limits and the pending list |
@@ -146,8 +147,11 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
 pending list. It also needs ngspice 45 with the d_cosim and Icarus
 (ivlng) support, Icarus Verilog, xschem, Magic, KLayout and the IHP
 SG13G2 PDK under `$PDK_ROOT`, all of which come with the chip machine
-image, and Tcl 8.6 with tcllib from Debian. The layout pictures are drawn
-by a short KLayout script in Python, because KLayout has no Tcl interface.
+image, and Tcl 8.6 with tcllib from Debian. The logic is placed and routed
+by the stock OpenROAD-flow-scripts flow under `$FLOW_HOME` (default
+`/opt/orfs/flow`), with Yosys and OpenROAD from the same image. The layout
+pictures are drawn by a short KLayout script in Python, because KLayout has
+no Tcl interface.
 
 ## 8 Use
 
@@ -170,6 +174,7 @@ configuration in `signoff/`, then prints `signoff/pending`. Other targets:
 | make crossings | the shortest bench of each block at the five crossings of `signoff/crossings/crossings.toml` |
 | make layout | the GDS of the drawn cells, in `build/layout` |
 | make pictures | the layout pictures in `doc/` (KLayout) |
+| make flow | the logic through the stock OpenROAD flow into `build/flow`, with its violation count and worst slack |
 
 `make soak` ran 2000 cycles of the clock generator, comparator and latches
 at tt and slow_cold on the conversion grid with no stop (2773 and 2766 CPU
