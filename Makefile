@@ -12,7 +12,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic logic_bench layout pictures check signoff test conversion settings transfer soak grid crossings model_sweep trim plots clean
+.PHONY: all netlist logic logic_bench layout flow pictures check signoff test conversion settings transfer soak grid crossings model_sweep trim plots clean
 
 all: netlist logic layout
 
@@ -68,6 +68,14 @@ $(BUILD)/scitherm_logic.vvp: rtl/scitherm_logic.sv
 # Logic testbenches with the real-number model
 logic_bench:
 	SIGNOFF_DIR=$(CURDIR)/$(BUILD)/logic tclsh scripts/logic.tcl
+
+# ----------------------------------------------------------------------------
+# Placed and routed logic
+# ----------------------------------------------------------------------------
+
+# Stock OpenROAD flow into build/flow, with its violation count and worst slack
+flow:
+	tclsh scripts/flow.tcl
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

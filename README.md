@@ -133,6 +133,7 @@ seven completed and read 5689 to 5691, a spread of 2 LSB or 0.10 C.
 | layout/ | Magic scripts of the drawn OTA and switch array, written to GDS by `make layout` |
 | rtl/ | conversion control and CoI filter (SystemVerilog) |
 | model/ | real-number model of the analog loop and its conversion and sweep testbenches (SystemVerilog) |
+| flow/ | OpenROAD flow configuration and constraints of the logic |
 | benches/ | ngspice testbenches, the conversion testbench and its generated breakpoint grid |
 | scripts/ | conversion runner, measurements and transfer constants (Tcl) |
 | signoff/ | sign-off configurations (the sensor, the drawn core, the crossings), locked limits and the pending list |
@@ -147,8 +148,11 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
 pending list. It also needs ngspice 45 with the d_cosim and Icarus
 (ivlng) support, Icarus Verilog, xschem, Magic, KLayout and the IHP
 SG13G2 PDK under `$PDK_ROOT`, all of which come with the chip machine
-image, and Tcl 8.6 with tcllib from Debian. The layout pictures are drawn
-by a short KLayout script in Python, because KLayout has no Tcl interface.
+image, and Tcl 8.6 with tcllib from Debian. The logic is placed and routed
+by the stock OpenROAD-flow-scripts flow under `$FLOW_HOME` (default
+`/opt/orfs/flow`), with Yosys and OpenROAD from the same image. The layout
+pictures are drawn by a short KLayout script in Python, because KLayout has
+no Tcl interface.
 `make plots` needs gnuplot (Debian's gnuplot-nox), which CI does not use.
 
 ## 8 Use
@@ -176,6 +180,7 @@ configuration in `signoff/`, then prints `signoff/pending`. Other targets:
 | make model_sweep | the model from -20 to 85 C in 1 C steps at each corner, with the one-point trim and the noise estimate, into `build/model` |
 | make trim | the model's one-point trim over 20 mismatch samples at tt, into `build/model/trim` |
 | make plots | the datasheet curves in `doc/` from the two targets above (gnuplot) |
+| make flow | the logic through the stock OpenROAD flow into `build/flow`, with its violation count and worst slack |
 
 `make soak` ran 2000 cycles of the clock generator, comparator and latches
 at tt and slow_cold on the conversion grid with no stop (2773 and 2766 CPU
