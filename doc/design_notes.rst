@@ -821,10 +821,13 @@ fault is caught.
 
 The circuit fault swap_latch_decision_tied ties both gates of the decision
 input of the front end's swap latch to vdda. The front end then swaps its
-currents in every phi2, so in cycles with bs high bank B takes VBE of the
-n group at 5I instead of at I. The frontend bench holds bs low and reads
-the same VBE and dVBE, so the model keeps its code while the transistor
-conversion falls, and row model_agreement fails (section 7.1).
+currents in every phi2, so in cycles with bs high bank A carries a dVBE as
+well and bank B takes VBE of the n group at 5I instead of at I. The
+frontend bench holds bs low and reads the same VBE and dVBE, so the model
+keeps its code (5750) while the transistor code rises from 5753 to 10034,
+and row model_agreement misses by -212.7 C (`signoff sim
+signoff/scitherm.toml model --corner tt` on a patched clone of commit
+cc5a30b).
 
 The logic fault chop_alternating takes the chop sign from the low bit of
 the phase count, so the pattern becomes + - + -. The codes still match the
