@@ -49,8 +49,11 @@ integrator core to the comparator and the logic::
                                                                   | code, done,
                                                                   | bitstream
 
-The core (OTA and switch array with the capacitor array) is drawn. The
-pictures are doc/layout_ota.png and doc/layout_core_sc.png.
+The core (OTA and switch array with the capacitor array) is drawn.
+
+.. image:: layout_ota.png
+
+.. image:: layout_core_sc.png
 
 3 Pins
 ======
@@ -243,8 +246,12 @@ transistor circuit, -0.10 C (model bench, signoff sim at commit 866f0bf).
 The model agreement row holds this to +-0.3 C.
 
 The curves below are *model* figures from `make model_sweep` (-20 to
-85 C in 1 C steps at each corner) and `make trim` (20 mismatch samples at
-tt), at commit 866f0bf.
+85 C in 1 C steps at each corner) and `make trim` (mismatch samples at
+tt), drawn by `make plots`, at commit 65a9cdb. Of the 20 trim samples, 6
+have no curve, because the comparator bench that gives the model its
+comparator offset stopped on its own settling check in those samples
+(design notes, section 7.1). The other 14 read -1.03 to -0.09 C before
+trim at 27 C and -0.11 to 0.87 C after it.
 
 .. image:: datasheet_code.png
 

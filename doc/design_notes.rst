@@ -1084,6 +1084,20 @@ fast_hot). The lower band edge leaves out the noise of the bench's 100M
 DC paths below their poles, and their share above 10 kHz is still in the
 figure.
 
+`make trim` runs the same sweep on 20 mismatch samples at tt. Six of them
+(5, 13, 14, 15, 17 and 18) give no sweep, because the comparator bench
+stops on its own check that every comparator node has settled after a
+strobe: a node moved by the full 3.3 V between its two reads. That check
+was written for the corners, where the offset is 3.1 mV and the bench's
+inputs of -1, 0 and +1 mV all decide the same way, and it is not run on
+mismatch samples in CI. It was not investigated further. The 14 other
+samples read -1.03 to -0.09 C before trim at 27 C, a smaller spread than
+the transistor mismatch run (mean -0.36 C, sigma 0.62 C), in line with the
+0.33 C that the frontend bench predicts in section 1.5. Each model run
+draws the mismatch of its own block decks, whose instance order differs
+from the conversion deck's, so a sample of the model is not the same die
+as the conversion with the same seed.
+
 7.2 Logic testbench and reset test
 ----------------------------------
 

@@ -32,7 +32,7 @@ if {$model eq "" || $doc eq ""} {
 }
 
 set header {
-set terminal pngcairo size 640,400 font "sans,10"
+set terminal pngcairo size 640,400 font "sans,10" noenhanced
 set datafile separator ","
 set key top left
 set grid
