@@ -242,12 +242,13 @@ and dVBE of each bipolar group from the frontend bench at -20, 27 and
 offset from its bench, and the capacitor ratios from the extracted
 switch array, all at the corner of the run. It runs the logic's own
 SystemVerilog. At tt and 27 C it gives code 5751 against 5753 for the
-transistor circuit, -0.10 C (model bench, signoff sim at commit 866f0bf).
+transistor circuit, -0.10 C (model bench, signoff sim at commit cc5a30b).
 The model agreement row holds this to +-0.3 C.
 
 The curves below are *model* figures from `make model_sweep` (-20 to
 85 C in 1 C steps at each corner) and `make trim` (mismatch samples at
-tt), drawn by `make plots`, at commit 65a9cdb. Of the 20 trim samples, 6
+tt), drawn by `make plots`. make model_sweep ran at commit 866f0bf and
+make trim at commit 65a9cdb, with the same model. Of the 20 trim samples, 6
 have no curve, because the comparator bench that gives the model its
 comparator offset stopped on its own settling check in those samples
 (design notes, section 7.1). The other 14 read -1.03 to -0.09 C before
