@@ -22,19 +22,7 @@ module logic_reset_tb;
     logic        done;
     logic [13:0] code;
 
-    scitherm_logic logic_core (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .start     (start),
-        .test      (test),
-        .bs        (bs),
-        .chop      (chop),
-        .rst_int_n (rst_int_n),
-        .test_q    (test_q),
-        .bitstream (bitstream),
-        .done      (done),
-        .code      (code)
-    );
+    scitherm_logic logic_core (.*);
 
     // ------------------------------------------------------------------------
     // Output bits

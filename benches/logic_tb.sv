@@ -34,38 +34,9 @@ module logic_tb;
     logic        done;
     logic [13:0] code;
 
-    scitherm_analog analog (
-        .clk       (clk),
-        .rst_int_n (rst_int_n),
-        .chop_in   (chop),
-        .test_q    (test_q),
-        .bs        (bs)
-    );
+    scitherm_model dut (.*);
 
-    scitherm_logic logic_core (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .start     (start),
-        .test      (test),
-        .bs        (bs),
-        .chop      (chop),
-        .rst_int_n (rst_int_n),
-        .test_q    (test_q),
-        .bitstream (bitstream),
-        .done      (done),
-        .code      (code)
-    );
-
-    initial begin
-        clk = 1'b0;
-        #(CLOCK_NS / 2);
-        forever begin
-            clk = 1'b1;
-            #(CLOCK_NS / 2);
-            clk = 1'b0;
-            #(CLOCK_NS / 2);
-        end
-    end
+    bench_clock #(.PERIOD_NS(CLOCK_NS)) clock (.clk(clk));
 
     // ------------------------------------------------------------------------
     // Failure count
@@ -175,8 +146,8 @@ module logic_tb;
             // The model moves its chop in the window after the edge
             if (busy && index >= SETTLE) begin
                 #(WINDOW_NS);
-                if (analog.chop !== CHOP_PATTERN[3 - (index - SETTLE) % 4])
-                    miss(APPLIED_KIND, $sformatf("conversion cycle %0d applies %b", index, analog.chop));
+                if (dut.analog.chop !== CHOP_PATTERN[3 - (index - SETTLE) % 4])
+                    miss(APPLIED_KIND, $sformatf("conversion cycle %0d applies %b", index, dut.analog.chop));
             end
         end
     end
@@ -201,10 +172,10 @@ module logic_tb;
     task automatic convert(input string label, input real temperature_c,
                            input logic test_level, input real ratio,
                            input real offset_v, output int result);
-        analog.temperature_c = temperature_c;
-        analog.ota_offset_v  = offset_v;
-        analog.vtn_v         = (1.0 - ratio) * TEST_SPAN_V;
-        analog.vtp_v         = analog.vtn_v + ratio * TEST_SPAN_V / BANK_RATIO;
+        dut.analog.temperature_c = temperature_c;
+        dut.analog.ota_offset_v  = offset_v;
+        dut.analog.vtn_v         = (1.0 - ratio) * TEST_SPAN_V;
+        dut.analog.vtp_v         = dut.analog.vtn_v + ratio * TEST_SPAN_V / BANK_RATIO;
 
         @(negedge clk);
         start = 1'b1;
@@ -223,10 +194,10 @@ module logic_tb;
 
             if (edge_index == DONE_EDGE) begin
                 result = code;
-                check(label, "model count valid at done", analog.expected_valid === 1'b1,
-                      $sformatf("valid %b", analog.expected_valid));
-                check(label, "code matches the model count", code === 14'(analog.expected_code),
-                      $sformatf("code %0d against %0d", code, analog.expected_code));
+                check(label, "model count valid at done", dut.analog.expected_valid === 1'b1,
+                      $sformatf("valid %b", dut.analog.expected_valid));
+                check(label, "code matches the model count", code === 14'(dut.analog.expected_code),
+                      $sformatf("code %0d against %0d", code, dut.analog.expected_code));
             end
         end
         report_edges(label);
@@ -244,8 +215,8 @@ module logic_tb;
     initial begin
         if (!$value$plusargs("params=%s", params))
             $fatal(1, "logic_tb: no +params=FILE");
-        analog.load(params);
-        analog.noise_seed = 0;
+        dut.analog.load(params);
+        dut.analog.noise_seed = 0;
 
         rst_n = 1'b0;
         start = 1'b0;

@@ -25,40 +25,11 @@ module conversion_tb;
     real         temperature_c;
     int          cycle;
 
-    scitherm_analog analog (
-        .clk       (clk),
-        .rst_int_n (rst_int_n),
-        .chop_in   (chop),
-        .test_q    (test_q),
-        .bs        (bs)
-    );
-
-    scitherm_logic logic_core (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .start     (start),
-        .test      (test),
-        .bs        (bs),
-        .chop      (chop),
-        .rst_int_n (rst_int_n),
-        .test_q    (test_q),
-        .bitstream (bitstream),
-        .done      (done),
-        .code      (code)
-    );
+    scitherm_model dut (.*);
 
     // Stimulus of the transistor conversion: first rising edge at 5 us,
     // reset released at 12 us, start seen at the edge of 25 us
-    initial begin
-        clk = 1'b0;
-        #(CLOCK_NS / 2);
-        forever begin
-            clk = 1'b1;
-            #(CLOCK_NS / 2);
-            clk = 1'b0;
-            #(CLOCK_NS / 2);
-        end
-    end
+    bench_clock #(.PERIOD_NS(CLOCK_NS)) clock (.clk(clk));
 
     initial begin
         if (!$value$plusargs("params=%s", params))
@@ -67,15 +38,15 @@ module conversion_tb;
             $fatal(1, "conversion_tb: no +temp_c=VALUE");
         if (!$value$plusargs("test=%b", test))
             test = 1'b0;
-        analog.load(params);
-        analog.temperature_c = temperature_c;
-        analog.vtp_v = 0.0;
-        analog.vtn_v = 0.0;
+        dut.analog.load(params);
+        dut.analog.temperature_c = temperature_c;
+        dut.analog.vtp_v = 0.0;
+        dut.analog.vtn_v = 0.0;
         if (test) begin
-            if (!$value$plusargs("vtp=%f", analog.vtp_v) || !$value$plusargs("vtn=%f", analog.vtn_v))
+            if (!$value$plusargs("vtp=%f", dut.analog.vtp_v) || !$value$plusargs("vtn=%f", dut.analog.vtn_v))
                 $fatal(1, "conversion_tb: test mode needs +vtp and +vtn");
         end
-        void'($value$plusargs("noise_seed=%d", analog.noise_seed));
+        void'($value$plusargs("noise_seed=%d", dut.analog.noise_seed));
 
         rst_n = 1'b0;
         start = 1'b0;
@@ -95,8 +66,8 @@ module conversion_tb;
         wait (done === 1'b1);
         #1;
         $display("code = %0d", code);
-        $display("expected_code = %0d", analog.expected_code);
-        $display("expected_valid = %0d", analog.expected_valid);
+        $display("expected_code = %0d", dut.analog.expected_code);
+        $display("expected_valid = %0d", dut.analog.expected_valid);
         $finish;
     end
 

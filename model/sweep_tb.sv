@@ -30,38 +30,9 @@ module sweep_tb;
     int          runs;
     int          cycles;
 
-    scitherm_analog analog (
-        .clk       (clk),
-        .rst_int_n (rst_int_n),
-        .chop_in   (chop),
-        .test_q    (test_q),
-        .bs        (bs)
-    );
+    scitherm_model dut (.*);
 
-    scitherm_logic logic_core (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .start     (start),
-        .test      (test),
-        .bs        (bs),
-        .chop      (chop),
-        .rst_int_n (rst_int_n),
-        .test_q    (test_q),
-        .bitstream (bitstream),
-        .done      (done),
-        .code      (code)
-    );
-
-    initial begin
-        clk = 1'b0;
-        #(CLOCK_NS / 2);
-        forever begin
-            clk = 1'b1;
-            #(CLOCK_NS / 2);
-            clk = 1'b0;
-            #(CLOCK_NS / 2);
-        end
-    end
+    bench_clock #(.PERIOD_NS(CLOCK_NS)) clock (.clk(clk));
 
     // One conversion: start seen at a rising edge, code read after done
     task automatic convert(output int result);
@@ -75,9 +46,9 @@ module sweep_tb;
                 $fatal(1, "sweep_tb: no done within %0d cycles", CYCLE_LIMIT);
         end
         #1;
-        if (!analog.expected_valid || analog.expected_code != code)
+        if (!dut.analog.expected_valid || dut.analog.expected_code != code)
             $fatal(1, "sweep_tb: logic code %0d against the model's own %0d",
-                   code, analog.expected_code);
+                   code, dut.analog.expected_code);
         result = code;
     endtask
 
@@ -95,10 +66,10 @@ module sweep_tb;
             seed = 0;
         if (!$value$plusargs("runs=%d", runs))
             runs = 1;
-        analog.load(params);
-        analog.noise_seed = seed;
-        analog.vtp_v = 0.0;
-        analog.vtn_v = 0.0;
+        dut.analog.load(params);
+        dut.analog.noise_seed = seed;
+        dut.analog.vtp_v = 0.0;
+        dut.analog.vtn_v = 0.0;
 
         test  = 1'b0;
         start = 1'b0;
@@ -107,7 +78,7 @@ module sweep_tb;
 
         for (int index = 0; first_c + index * step_c <= last_c + 1e-9; index++) begin
             temperature_c = first_c + index * step_c;
-            analog.temperature_c = temperature_c;
+            dut.analog.temperature_c = temperature_c;
             for (int run = 0; run < runs; run++) begin
                 convert(result);
                 $display("sweep %.4f %0d", temperature_c, result);

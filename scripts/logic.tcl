@@ -90,7 +90,7 @@ proc logic::main {} {
     file mkdir $folder
 
     set params [file join $root model typical.params]
-    set checks [run_bench $folder logic_tb {model/scitherm_analog.sv rtl/scitherm_logic.sv} \
+    set checks [run_bench $folder logic_tb {model/scitherm_analog.sv model/scitherm_model.sv model/bench_clock.sv rtl/scitherm_logic.sv} \
                     [list +params=$params]]
     set reset  [run_bench $folder logic_reset_tb {rtl/scitherm_logic.sv} {}]
 

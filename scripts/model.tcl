@@ -393,6 +393,8 @@ proc model::image {testbench} {
     set image [file join $folder $testbench.vvp]
     exec iverilog -g2012 -o $image \
         [file join $::root model scitherm_analog.sv] \
+        [file join $::root model scitherm_model.sv] \
+        [file join $::root model bench_clock.sv] \
         [file join $::root model $testbench.sv] \
         [file join $::root rtl scitherm_logic.sv] 2>@1
     return $image

@@ -18,30 +18,12 @@ proc tally {name text pattern} {
     incr ::failed $bad
 }
 
-# Measurement scripts
-set status [catch {exec tclsh [file join $here measure.test] 2>@1} text]
-puts $text
-tally measure $text {Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)}
-
-# OTA saturation margins
-set status [catch {exec tclsh [file join $here margins.test] 2>@1} text]
-puts $text
-tally margins $text {Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)}
-
-# Model parameters and agreement
-set status [catch {exec tclsh [file join $here model.test] 2>@1} text]
-puts $text
-tally model $text {Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)}
-
-# Logic testbench results
-set status [catch {exec tclsh [file join $here logic.test] 2>@1} text]
-puts $text
-tally logic_results $text {Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)}
-
-# Layout flow figures
-set status [catch {exec tclsh [file join $here flow.test] 2>@1} text]
-puts $text
-tally flow $text {Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)}
+# Measurement, margin, model, logic-result and flow scripts
+foreach name {measure margins model logic flow} {
+    catch {exec tclsh [file join $here $name.test] 2>@1} text
+    puts $text
+    tally $name $text {Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)}
+}
 
 # Logic against known bit patterns
 set image [file join $root build filter_tb.vvp]
