@@ -1116,3 +1116,39 @@ benches/logic_reset_tb.sv starts with every input unknown, asserts rst_n,
 runs the clock with unknown and then known inputs, converts, resets again
 in the middle of a conversion with unknown inputs and converts once more.
 No output bit is ever unknown (reset_unknowns = 0).
+
+7.3 Logic flow
+--------------
+
+scripts/flow.tcl copies the RTL, flow/config.mk, the SDC and two track
+scripts into its run folder and runs the stock OpenROAD-flow-scripts flow
+on the ihp-sg13g2 platform with CORNERS = slow fast. The flow and the
+timing check both read the kit's Liberty (release 0.1.4), because the
+platform's copy is the older 0.1.3. The script then counts the detailed
+router's last violations, the antenna violations after routing and the
+markers of the kit's KLayout DRC on the final GDS (density rules left out,
+because they only apply to the whole chip with metal fill). It times the
+final design once per corner with only that corner's Liberty loaded, with
+the flow's parasitics, propagated clocks and a 5% early and late derate.
+
+Failures met on the way:
+
+- OpenSTA refuses `set_timing_derate -early 0.95 -late 1.05` in one
+  command (STA-0110), so the derate is set in two commands.
+- With CTS_BUF_DISTANCE = 100 the root buffer drove all 16 leaf buffers,
+  against the fanout limit of 8. At 50 a level of four sits between them.
+- A 100 um core came out 70% full, above the placer's density target, so
+  the core is 120 um and the die 160 um.
+- The flow's make targets do not depend on the configuration, so a changed
+  configuration was ignored. The script clears the run folder's stages
+  whenever a copied source has changed.
+- The kit's DRC script exits 1 whenever it finds a violation, so its
+  markers are counted from the report, and a failure without a report
+  fails the bench.
+
+The first runs (`signoff sim signoff/scitherm.toml flow` at commit c38aef7)
+gave 416 cells after routing (59 registers) plus fill, no violation, and a
+worst slack of 0.097 ns, hold at the fast corner on the chop register's own
+loop, which the hold margin of 0.1 ns and the 0.1 ns clock uncertainty
+set. Both corners use the flow's one nominal parasitic extraction, not the
+largest RC at slow and the smallest at fast.
