@@ -788,7 +788,10 @@ eight cores, and its conversions cost 727.8 to 867.6 CPU seconds each
 and 27 C cost 741.7 CPU seconds (12.4 minutes, 69741 accepted and 796
 rejected time points, 258201 Newton iterations), the other conversions that completed on
 the first grid 684.1 to 826.3 s, and the two that needed the second grid
-890.0 and 798.7 s after 241.8 and 444.4 s on the first.
+890.0 and 798.7 s after 241.8 and 444.4 s on the first. The CI run of commit
+da8579c, which adds the model bench's conversion and the logic flow, took
+103 minutes; its conversion at tt and 27 C ran the same 258201 iterations
+in 815.7 CPU seconds, the other first-grid conversions 717.4 to 915.7 s.
 
 4.2 Stretch rows and the drawn core
 -----------------------------------
@@ -1057,7 +1060,8 @@ corner of the run. It then runs the model and one transistor conversion at
 at commit cc5a30b, in a fresh clone) gave the parameters VBE
 581.02 mV, dVBE 42.605 mV, OTA gain 86.85 dB, comparator offset 3.14 mV and
 a = 11. The model read 5751 against 5753 for the transistor circuit, so
-the agreement is -0.10 C. The bitstreams registered by the logic in the
+the agreement is -0.10 C. The CI run of commit da8579c read the same
+codes. The bitstreams registered by the logic in the
 model and in a transistor conversion with the same stimulus (deck of the
 conversion bench with a print of each bit, run outside CI) are identical
 for the first 59 edges, including the first bits after the reset, and then

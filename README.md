@@ -10,6 +10,9 @@ conversion holds the integrators in reset for 16 cycles of the 100 kHz
 clock, and after 160 more, two accumulators give the 14-bit code
 (full scale 12880), read as T = A mu + B with mu = code / 12880.
 
+The datasheet, the design notes (every failure met and its fix) and the
+design review (the faults found in the plan) are in `doc/`.
+
 ## 1 Block diagram
 
 The signal flows from the bias and the bipolar front end through the
@@ -48,10 +51,11 @@ reset cycles a conversion, fitted by `make transfer` into
 ## 3 Results
 
 Every figure below comes from one `bash .ci/run` in a fresh clone with an
-empty HOME, at commit 49dd9ec, with both drawn cells (the OTA and core_sc)
+empty HOME, at commit da8579c, with both drawn cells (the OTA and core_sc)
 extracted in every bench and the other blocks as schematics. It ended
-SIGNOFF OPEN: every row that it fails stands in `signoff/pending`, with the
-parts that are not built yet and their reasons.
+SIGNOFF PASS for both configurations. The one open item of
+`signoff/pending` is the conversion cost of section 5, which no row of
+the sign-off judges.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -75,6 +79,11 @@ parts that are not built yet and their reasons.
 | comparator_decision_0v (ns) | <= 4.5 | 3.12 | 3.40 | 3.03 |
 | frontend_swap_error (mV) | +-0.05 | 0.00001 | -0.0007 | -0.0003 |
 | frontend_source_margin (mV) | >= 100 | 272 | 219 | 345 |
+| model_agreement, model less transistors at 27 C (C) | +-0.3 | -0.099 (codes 5751 and 5753) | | |
+| logic_bench_failures (no analog corner) | 0 | 0 | | |
+| logic_reset_unknowns (no analog corner) | 0 | 0 | | |
+| flow_violations (stock flow, slow and fast corners) | 0 | 0 | | |
+| flow_slack, 5% derate (ns) | >= 0 | 0.097 | | |
 
 The stretch rows print as well. trimmed_error_stretch is met at every
 corner (0.97 C at slow_cold and -20 C), analog_power_stretch misses its
@@ -95,31 +104,34 @@ every seed other draws (design notes, sections 1.5 and 3.7).
 
 ## 4 Continuous integration
 
-That run took 5176 s (86 minutes) on eight cores, 5156 s of it in
-`signoff run signoff/scitherm.toml`. Of its 39 whole-circuit conversions
-(sweep 9, conversion 21, test_mode 6, powerup 3), 37 completed on the
-first grid and two stopped with 'timestep too small'
-(mismatch sample 6 at 650 us and fast_hot at -20 C at 970 us) and
-completed on the second grid, with codes 5760 and 4831. The stopped-clock
-run completed on the first grid. The unit tests (120) passed, and both
-planted faults were caught. On two cores the same run would take about
-four times as long, well past its 120 minutes, so the conversion cost
-stays in `signoff/pending`.
+That run took 6175 s (103 minutes) on eight cores. Of its 40
+whole-circuit conversions (sweep 9, conversion 21, test_mode 6, powerup 3,
+model 1), 38 completed on the first grid and two stopped with 'timestep
+too small' (mismatch sample 6 at 650 us and fast_hot at -20 C at 970 us)
+and completed on the second grid, with codes 5760 and 4831, as in the run
+of commit 49dd9ec. The stopped-clock run completed on the first grid. The
+unit tests (175) passed, and all four planted faults were caught:
+startup_gate_grounded by reference_startup (120 us), swap_latch_decision_tied
+by model_agreement (-212.7 C), chop_alternating by logic_bench_failures
+(21 failures) and the layout fault bank_unit_on_bank_b by LVS of the core.
+On two cores the same run would take about four times as long, well past
+its 120 minutes, so the conversion cost stays in `signoff/pending`.
 
 ## 5 Cost of a conversion
 
 A conversion now runs 176 clock cycles (16 reset and 160 integration) with
 both cells extracted. In the CI run above, the conversion at tt and 27 C
-cost 741.7 CPU seconds on one thread, with 69741 accepted and 796 rejected
-time points and 258201 Newton iterations. The other conversions that
-completed on the first grid cost 684.1 to 826.3 CPU seconds each, and the
-two power-up ramps 889.1 and 890.3 s, with eight cores carrying more than
-eight simulations at once. The two on the second grid cost 890.0 and
-798.7 s after 241.8 and 444.4 s on the first. That is about two
-and a half times the 5 CPU minutes set for a conversion, and the row
-stands in `signoff/pending`. The design notes (section 3) record why, with
-the runs that were tried. The stopped-clock run (two conversions and the
-33 ms stop) cost 1666.3 CPU seconds.
+cost 815.7 CPU seconds on one thread (741.7 s in the run of commit
+49dd9ec, with the same 69741 accepted and 796 rejected time points and
+258201 Newton iterations). The other conversions that completed on the
+first grid cost 717.4 to 915.7 CPU seconds each, and the two power-up
+ramps 843.9 and 849.8 s, with eight cores carrying more than eight
+simulations at once. The two on the second grid cost 1015.5 and 970.1 s
+after 277.9 and 396.8 s on the first. That is about two and a half times
+the 5 CPU minutes set for a conversion, and the item stands in
+`signoff/pending`. The design notes (section 3) record why, with the runs
+that were tried. The stopped-clock run (two conversions and the 33 ms
+stop) cost 1522.2 CPU seconds.
 `make settings` ran the conversion of the schematic with one reset cycle at
 five maximum steps, at reltol 1e-3 and 1e-4, and with trap and gear: all
 seven completed and read 5689 to 5691, a spread of 2 LSB or 0.10 C.
