@@ -1065,7 +1065,10 @@ codes. The bitstreams registered by the logic in the
 model and in a transistor conversion with the same stimulus (deck of the
 conversion bench with a print of each bit, run outside CI) are identical
 for the first 59 edges, including the first bits after the reset, and then
-drift apart by single bits, which the filter turns into 2 codes.
+drift apart by single bits, which the filter turns into 2 codes. The
+model's bits were printed by a one-conversion testbench that was later
+folded into model/sweep_tb.sv, which prints codes only, so the comparison
+is not repeated by any target.
 
 The bank_ratio bench of the drawn core reads 10.90 and 10.92 through the
 switches, because it counts the wire coupling of each bank's drive node as

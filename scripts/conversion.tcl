@@ -434,29 +434,42 @@ proc write_deck {path job} {
 # Runs
 # ----------------------------------------------------------------------------
 
+# A folder for one ngspice run of deck.sp: the kit's .spiceinit, no results
+# of an earlier run, and a script that records the exit status and the CPU
+# time. Returns the script.
+proc spice_folder {folder} {
+    set ::env(PDK) ihp-sg13g2
+    file mkdir $folder
+    foreach name {deck.log status cpu} {
+        file delete -force [file join $folder $name]
+    }
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set script [file join $folder run.sh]
+    write_file $script \
+        "cd '$folder' || exit 1\nngspice -b deck.sp > deck.log 2>&1\necho \$? > status\ntimes > cpu\n"
+    return $script
+}
+
+# Runs the scripts, at most parallel of them at once
+proc run_scripts {scripts parallel} {
+    exec xargs -d "\n" -P $parallel -n 1 sh << [join $scripts \n] 2>@1
+}
+
 # A job is a dict of name, folder, temp, test, vtp, vtn, grid_name and grid.
 # Every job gets its own folder and ngspice process, at most jobs of them at
 # once (0: all), and the shell's times builtin records their CPU time.
 proc run_batch {jobs} {
-    set ::env(PDK) ihp-sg13g2
     set scripts {}
     foreach job $jobs {
         set folder [file join [env_value SIGNOFF_DIR] [dict get $job folder]]
-        file mkdir $folder
-        foreach name {deck.log status cpu} {
-            file delete -force [file join $folder $name]
-        }
-        file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+        lappend scripts [spice_folder $folder]
         write_deck [file join $folder deck.sp] $job
-        write_file [file join $folder run.sh] \
-            "cd '$folder' || exit 1\nngspice -b deck.sp > deck.log 2>&1\necho \$? > status\ntimes > cpu\n"
-        lappend scripts [file join $folder run.sh]
     }
     set parallel [option jobs]
     if {$parallel == 0} {
         set parallel [llength $scripts]
     }
-    exec xargs -d "\n" -P $parallel -n 1 sh << [join $scripts \n] 2>@1
+    run_scripts $scripts $parallel
 
     set results [dict create]
     foreach job $jobs {

@@ -282,20 +282,14 @@ proc model::noise_control {} {
 # Runs each {name bench temp} in its own folder, all at once, and returns
 # the figures of each by name.
 proc model::run_blocks {jobs} {
-    set ::env(PDK) ihp-sg13g2
     set scripts {}
     foreach job $jobs {
         lassign $job name bench temp extra
         set folder [file join [env_value SIGNOFF_DIR] blocks $name]
-        file mkdir $folder
-        file delete -force [file join $folder deck.log] [file join $folder status]
-        file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+        lappend scripts [spice_folder $folder]
         write_file [file join $folder deck.sp] [block_deck $bench $temp $extra]
-        write_file [file join $folder run.sh] \
-            "cd '$folder' || exit 1\nngspice -b deck.sp > deck.log 2>&1\necho \$? > status\n"
-        lappend scripts [file join $folder run.sh]
     }
-    exec xargs -d "\n" -P [llength $scripts] -n 1 sh << [join $scripts \n] 2>@1
+    run_scripts $scripts [llength $scripts]
 
     set results [dict create]
     foreach job $jobs {
@@ -400,20 +394,13 @@ proc model::image {testbench} {
     return $image
 }
 
-# Code of one model conversion; every extra argument is a plusarg
-proc model::convert {image parameters temp args} {
-    set folder [file dirname $image]
-    set path [file join $folder [format "params_%08x.txt" [clock clicks]]]
-    write_parameters $path $parameters
-    set text [exec vvp -n $image +params=$path +temp_c=$temp {*}$args 2>@1]
-    file delete $path
-    set figures [parse_figures $text]
-    set code [figure $figures code "the model run"]
-    if {[figure $figures expected_valid "the model run"] != 1
-            || [figure $figures expected_code "the model run"] != $code} {
-        error "the model's own count disagrees with the logic: $text"
+# Code of one model conversion
+proc model::convert {image parameters temp} {
+    set pairs [sweep $image $parameters $temp $temp 1]
+    if {[llength $pairs] != 1} {
+        error "one conversion at $temp C gave [llength $pairs] codes"
     }
-    return $code
+    return [lindex $pairs 0 1]
 }
 
 # ----------------------------------------------------------------------------
@@ -428,7 +415,7 @@ proc model::bench_agreement {} {
         puts "# $name [format %.6g $value]"
     }
 
-    set image [image conversion_tb]
+    set image [image sweep_tb]
     set model_code [convert $image $parameters $::trim_temp]
     set offset_code [convert $image [dict replace $parameters ota_offset_v $offset_check_v] $::trim_temp]
     puts "# model at an OTA offset of [expr {$offset_check_v * 1e3}] mV: code $offset_code"
