@@ -101,7 +101,7 @@ The IP has the analog pins of the top cell and the pins of the logic.
 4 Electrical characteristics
 ============================
 
-The rows below are the specification's, from the CI run of commit da8579c
+The rows below are the specification's, from the CI run of commit 1bdd599
 (transistors, 20 mismatch seeds at tt).
 
 .. list-table::
@@ -242,7 +242,7 @@ and dVBE of each bipolar group from the frontend bench at -20, 27 and
 offset from its bench, and the capacitor ratios from the extracted
 switch array, all at the corner of the run. It runs the logic's own
 SystemVerilog. At tt and 27 C it gives code 5751 against 5753 for the
-transistor circuit, -0.10 C (model bench in the CI run of commit da8579c,
+transistor circuit, -0.10 C (model bench in the CI run of commit 1bdd599,
 and the same codes with signoff sim at commit cc5a30b).
 The model agreement row holds this to +-0.3 C.
 

@@ -792,6 +792,8 @@ the first grid 684.1 to 826.3 s, and the two that needed the second grid
 da8579c, which adds the model bench's conversion and the logic flow, took
 103 minutes; its conversion at tt and 27 C ran the same 258201 iterations
 in 815.7 CPU seconds, the other first-grid conversions 717.4 to 915.7 s.
+The CI run of commit 1bdd599 took 109 minutes, with 808.1 s for the same
+conversion and 712.0 to 835.8 s for the others.
 
 4.2 Stretch rows and the drawn core
 -----------------------------------
@@ -1060,8 +1062,8 @@ corner of the run. It then runs the model and one transistor conversion at
 at commit cc5a30b, in a fresh clone) gave the parameters VBE
 581.02 mV, dVBE 42.605 mV, OTA gain 86.85 dB, comparator offset 3.14 mV and
 a = 11. The model read 5751 against 5753 for the transistor circuit, so
-the agreement is -0.10 C. The CI run of commit da8579c read the same
-codes. The bitstreams registered by the logic in the
+the agreement is -0.10 C. The CI runs of commits da8579c and 1bdd599
+read the same codes. The bitstreams registered by the logic in the
 model and in a transistor conversion with the same stimulus (deck of the
 conversion bench with a print of each bit, run outside CI) are identical
 for the first 59 edges, including the first bits after the reset, and then

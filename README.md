@@ -51,7 +51,7 @@ reset cycles a conversion, fitted by `make transfer` into
 ## 3 Results
 
 Every figure below comes from one `bash .ci/run` in a fresh clone with an
-empty HOME, at commit da8579c, with both drawn cells (the OTA and core_sc)
+empty HOME, at commit 1bdd599, with both drawn cells (the OTA and core_sc)
 extracted in every bench and the other blocks as schematics. It ended
 SIGNOFF PASS for both configurations. The one open item of
 `signoff/pending` is the conversion cost of section 5, which no row of
@@ -104,7 +104,7 @@ every seed other draws (design notes, sections 1.5 and 3.7).
 
 ## 4 Continuous integration
 
-That run took 6175 s (103 minutes) on eight cores. Of its 40
+That run took 6515 s (109 minutes) on eight cores. Of its 40
 whole-circuit conversions (sweep 9, conversion 21, test_mode 6, powerup 3,
 model 1), 38 completed on the first grid and two stopped with 'timestep
 too small' (mismatch sample 6 at 650 us and fast_hot at -20 C at 970 us)
@@ -121,17 +121,17 @@ its 120 minutes, so the conversion cost stays in `signoff/pending`.
 
 A conversion now runs 176 clock cycles (16 reset and 160 integration) with
 both cells extracted. In the CI run above, the conversion at tt and 27 C
-cost 815.7 CPU seconds on one thread (741.7 s in the run of commit
-49dd9ec, with the same 69741 accepted and 796 rejected time points and
-258201 Newton iterations). The other conversions that completed on the
-first grid cost 717.4 to 915.7 CPU seconds each, and the two power-up
-ramps 843.9 and 849.8 s, with eight cores carrying more than eight
-simulations at once. The two on the second grid cost 1015.5 and 970.1 s
-after 277.9 and 396.8 s on the first. That is about two and a half times
+cost 808.1 CPU seconds on one thread (13.5 minutes, 741.7 s in the run of
+commit 49dd9ec, with the same 69741 accepted and 796 rejected time points
+and 258201 Newton iterations). The other conversions that completed on the
+first grid cost 712.0 to 835.8 CPU seconds each, and the two power-up
+ramps 881.6 and 890.7 s, with eight cores carrying more than eight
+simulations at once. The two on the second grid cost 897.9 and 827.5 s
+after 239.7 and 435.6 s on the first. That is about two and a half times
 the 5 CPU minutes set for a conversion, and the item stands in
 `signoff/pending`. The design notes (section 3) record why, with the runs
 that were tried. The stopped-clock run (two conversions and the 33 ms
-stop) cost 1522.2 CPU seconds.
+stop) cost 1769.1 CPU seconds.
 `make settings` ran the conversion of the schematic with one reset cycle at
 five maximum steps, at reltol 1e-3 and 1e-4, and with trap and gear: all
 seven completed and read 5689 to 5691, a spread of 2 LSB or 0.10 C.
