@@ -88,8 +88,9 @@ signoff: all
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  PATH=$(CURDIR)/scripts/bin:$$PATH signoff run $$config || exit 1; \
 	done
+	@tclsh scripts/cost.tcl $(patsubst signoff/%.toml,$(BUILD)/signoff/%,$(filter-out %.limits.toml,$(CONFIGS)))
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -767,8 +767,11 @@ proc main {arguments} {
 
 # Errors end the bench with their message alone, so that signoff quotes it.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set status 0
     if {[catch {main $argv} message]} {
         puts stderr "conversion.tcl: $message"
-        exit 1
+        set status 1
     }
+    measure::print_cpu
+    exit $status
 }

@@ -243,8 +243,12 @@ proc flow::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    source [file join [file dirname [file normalize [info script]]] measure.tcl]
+    set status 0
     if {[catch {flow::main} message]} {
         puts stderr "flow: $message"
-        exit 1
+        set status 1
     }
+    measure::print_cpu
+    exit $status
 }

@@ -109,8 +109,12 @@ proc logic::main {} {
 
 # Errors end the bench with their message alone, so that signoff quotes it.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    source [file join $logic::root scripts measure.tcl]
+    set status 0
     if {[catch {logic::main} message]} {
         puts stderr "logic.tcl: $message"
-        exit 1
+        set status 1
     }
+    measure::print_cpu
+    exit $status
 }

@@ -256,6 +256,40 @@ proc measure::parse_cpu {text} {
     return [expr {60 * ($user_minutes + $system_minutes) + $user_seconds + $system_seconds}]
 }
 
+# CPU seconds of a process and its waited-for children, from the text of
+# /proc/PID/stat and the clock ticks a second. The command name in brackets
+# may hold spaces, so the fields are counted after its closing bracket.
+proc measure::stat_cpu_s {text ticks} {
+    set close [string last ")" $text]
+    if {$close < 0} {
+        error "garbled process status: [string trim $text]"
+    }
+    set fields [string trim [string range $text [expr {$close + 1}] end]]
+    if {[llength $fields] < 15 || ![string is entier -strict $ticks] || $ticks <= 0} {
+        error "garbled process status: [string trim $text]"
+    }
+    set total 0
+    foreach value [lrange $fields 11 14] {
+        if {![string is entier -strict $value] || $value < 0} {
+            error "garbled process status: [string trim $text]"
+        }
+        incr total $value
+    }
+    return [expr {double($total) / $ticks}]
+}
+
+proc measure::own_cpu_s {} {
+    set channel [open /proc/self/stat]
+    set text [read $channel]
+    close $channel
+    return [measure::stat_cpu_s $text [exec getconf CLK_TCK]]
+}
+
+# The closing line of a command bench, read by scripts/cost.tcl
+proc measure::print_cpu {} {
+    puts "# cpu_s [format %.1f [measure::own_cpu_s]]"
+}
+
 # Why a run gave no result, or "" when it reached its stop time (and, for a
 # whole conversion, a code). status is the exit status of ngspice.
 proc measure::stop_reason {text status stop_us whole} {

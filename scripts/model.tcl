@@ -549,8 +549,11 @@ proc model::main {arguments} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set status 0
     if {[catch {model::main $argv} message]} {
         puts stderr "model.tcl: $message"
-        exit 1
+        set status 1
     }
+    measure::print_cpu
+    exit $status
 }

@@ -18,8 +18,8 @@ proc tally {name text pattern} {
     incr ::failed $bad
 }
 
-# Measurement, margin, model, logic-result and flow scripts
-foreach name {measure margins model logic flow} {
+# Measurement, margin, model, logic-result, flow and cost scripts
+foreach name {measure margins model logic flow cost} {
     catch {exec tclsh [file join $here $name.test] 2>@1} text
     puts $text
     tally $name $text {Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)}
