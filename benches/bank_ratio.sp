@@ -34,7 +34,7 @@ Rsn    sn_src   s_n  2k
 * ----------------------------------------------------------------------------
 * phi2e joins t1 to the OTA input and chop keeps the straight path. The
 * integrator plates sit on vocm through the reset PMOS, and phi2_one puts
-* bank B of the positive half on s_n.
+* bank B of the positive half on s_n and that of the negative half on vssa.
 Vphi1   phi1       0  0
 Vphi1b  phi1_b     0  {vh}
 Vphi1e  phi1e      0  0
@@ -60,29 +60,58 @@ xdut   vdda 0 vcm vocm s_p s_n sum_p sum_n
 +      ota_inp ota_inn ota_outp ota_outn core_sc
 
 * ----------------------------------------------------------------------------
-* Ratio of each half
+* Ratio that the loop integrates, each half
 * ----------------------------------------------------------------------------
-* Positive half: bank A from s_p, then bank B from s_n. Negative half: bank
-* A from s_n, then bank B from s_p with phi2_zero in place of phi2_one.
+* In a cycle with bs low, s_p and s_n move by dVBE in opposite directions
+* and bank B carries no dVBE. In a cycle with bs high, s_p and s_n hold and
+* the bank B plates of the two halves swap between s_n and vssa. So a wire
+* that couples s_n into t1_p works against bank A, not with bank B. Four AC
+* runs, in the phi2_one and phi2_zero settings with s_p or s_n driven, give
+* each coupling into t1_p and t1_n:
+*   one, s_p   t1_p: s_p              t1_n: s_p
+*   one, s_n   t1_p: s_n + bank B p   t1_n: s_n + bank B n
+*   zero, s_n  t1_p: s_n              t1_n: s_n
+*   zero, s_p  t1_p: s_p + bank B n   t1_n: s_p + bank B n
 .control
 set num_threads=1
+let high = @vdd[dc]
+
+* phi2_one, s_p driven
 ac lin 1 10k 10k
-let bank_a_p = abs(i(vinp))
+let p_sp_one = imag(i(vinp))
+let n_sp_one = imag(i(vinn))
+
+* phi2_one, s_n driven
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 1
 ac lin 1 10k 10k
-let bank_b_p = abs(i(vinp))
-let bank_a_n = abs(i(vinn))
-alter @vsp[acmag] = 1
-alter @vsn[acmag] = 0
-let high = @vdd[dc]
+let p_sn_one = imag(i(vinp))
+let n_sn_one = imag(i(vinn))
+
+* phi2_zero, s_n driven
 alter @vone[dc] = 0
 alter @vzero[dc] = $&high
 ac lin 1 10k 10k
-let bank_b_n = abs(i(vinn))
-let ratio_a = ac1.bank_a_p / ac2.bank_b_p
+let p_sn_zero = imag(i(vinp))
+let n_sn_zero = imag(i(vinn))
+
+* phi2_zero, s_p driven
+alter @vsp[acmag] = 1
+alter @vsn[acmag] = 0
+ac lin 1 10k 10k
+let p_sp_zero = imag(i(vinp))
+let n_sp_zero = imag(i(vinn))
+
+* Positive half: bank A is s_p less s_n, bank B is bank B p less bank B n
+let bank_a_p = ac1.p_sp_one - ac3.p_sn_zero
+let bank_b_p = (ac2.p_sn_one - ac3.p_sn_zero) - (p_sp_zero - ac1.p_sp_one)
+let ratio_a = bank_a_p / bank_b_p
 print ratio_a
-let ratio_a = ac2.bank_a_n / bank_b_n
+
+* Negative half: bank A is s_n less s_p, bank B is bank B n less bank B p
+let bank_a_n = ac3.n_sn_zero - ac1.n_sp_one
+let bank_b_n = (n_sp_zero - ac1.n_sp_one) - (ac2.n_sn_one - ac3.n_sn_zero)
+let ratio_a = bank_a_n / bank_b_n
 print ratio_a
 .endc
 

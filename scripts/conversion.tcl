@@ -18,7 +18,6 @@ set transfer_file [file join $root scripts transfer.tcl]
 # Converter reference of the test inputs, VBE + a dVBE at 27 C of twelve
 # parallel bipolars at 0.5 uA
 set test_reference 1.05
-set bank_ratio     11
 set trim_temp      27
 set sweep_temps    {-20 27 85}
 set test_ratios    {0.25 0.75}
@@ -590,6 +589,7 @@ proc convert_all {jobs} {
 proc whole_or_exit {{span ""}} {
     if {![whole_run $span]} {
         puts "# short run to [option tstop_us] us: no code, no figures"
+        measure::print_cpu
         exit 0
     }
 }
@@ -632,10 +632,11 @@ proc bench_conversion {} {
 
 proc bench_test_mode {} {
     set temp [env_value SIGNOFF_TEMP]
+    set bank_ratio [dict get [measure::capacitor_ratios [read_file [env_value SIGNOFF_NETLIST]]] bank_ratio]
     set jobs {}
     foreach ratio $::test_ratios {
         set vtn [expr {(1.0 - $ratio) * $::test_reference}]
-        set vtp [expr {$vtn + $ratio * $::test_reference / $::bank_ratio}]
+        set vtp [expr {$vtn + $ratio * $::test_reference / $bank_ratio}]
         lappend jobs [list test_$ratio $temp 1 $vtp $vtn]
     }
     set results [convert_all $jobs]

@@ -216,6 +216,92 @@ proc measure::ladder_pulses {edges rise_offsets fall_offsets} {
 }
 
 # ----------------------------------------------------------------------------
+# Capacitor array
+# ----------------------------------------------------------------------------
+
+# Unit counts of the capacitor groups in the core_sc subcircuit, from the
+# cap_cmim areas. Both halves must agree.
+proc measure::capacitor_ratios {netlist} {
+    set body {}
+    set inside 0
+    foreach line [split $netlist \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+core_sc\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            set inside 2
+            break
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {$inside != 2} {
+        error "no whole core_sc subcircuit in the netlist"
+    }
+    set areas [dict create]
+    foreach line $body {
+        if {![regexp -nocase {^\s*x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$} $line -> first second rest]} {
+            continue
+        }
+        if {![regexp -nocase {\yw=(\S+)} $rest -> width] || ![regexp -nocase {\yl=(\S+)} $rest -> length]} {
+            error "cap_cmim without w and l: $line"
+        }
+        set pair [join [lsort [list $first $second]] " "]
+        set area [expr {[spice_number $width] * [spice_number $length]}]
+        if {[dict exists $areas $pair]} {
+            set area [expr {$area + [dict get $areas $pair]}]
+        }
+        dict set areas $pair $area
+    }
+
+    set groups {
+        bank_a {s_HALF t1_HALF}
+        bank_b {bkb_HALF t1_HALF}
+        cint1  {t1_HALF y1_HALF}
+        cs2    {cs2_HALF t2_HALF}
+        cint2  {t2_HALF y2_HALF}
+        cff1   {ff1_HALF sum_OTHER}
+        cff2   {ff2_HALF sum_OTHER}
+    }
+    set ratios {}
+    foreach {half other} {p n n p} {
+        set area [dict create]
+        foreach {group nodes} $groups {
+            set pair [join [lsort [string map [list HALF $half OTHER $other] $nodes]] " "]
+            if {![dict exists $areas $pair] || [dict get $areas $pair] <= 0} {
+                error "no cap_cmim between $pair"
+            }
+            dict set area $group [dict get $areas $pair]
+        }
+        set bank_b [dict get $area bank_b]
+        lappend ratios [dict create \
+            bank_ratio  [expr {[dict get $area bank_a] / $bank_b}] \
+            cint1_units [expr {[dict get $area cint1] / $bank_b}] \
+            cs2_ratio   [expr {[dict get $area cs2] / [dict get $area cint2]}] \
+            cff_ratio   [expr {[dict get $area cff1] / [dict get $area cff2]}]]
+    }
+    lassign $ratios positive negative
+    dict for {name value} $positive {
+        if {abs($value - [dict get $negative $name]) > 1e-9 * abs($value)} {
+            error "halves differ in $name: $value and [dict get $negative $name]"
+        }
+    }
+    return $positive
+}
+
+# SPICE number with an optional scale letter
+proc measure::spice_number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {[regexp -nocase {^([-+0-9.eE]+)([fpnumk]?)$} $text -> mantissa letter]
+            && [string is double -strict $mantissa]} {
+        if {$letter eq ""} {
+            return $mantissa
+        }
+        return [expr {$mantissa * [dict get $scales [string tolower $letter]]}]
+    }
+    error "not a SPICE number: $text"
+}
+
+# ----------------------------------------------------------------------------
 # Run cost and stops
 # ----------------------------------------------------------------------------
 

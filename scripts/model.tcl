@@ -81,88 +81,6 @@ proc model::figure {figures name source} {
     return [lindex [dict get $figures $name] 0]
 }
 
-# Unit counts of the capacitor groups in the core_sc subcircuit, from the
-# cap_cmim areas. Both halves must agree.
-proc model::capacitor_ratios {netlist} {
-    set body {}
-    set inside 0
-    foreach line [split $netlist \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+core_sc\s} $line]} {
-            set inside 1
-        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
-            set inside 2
-            break
-        } elseif {$inside} {
-            lappend body $line
-        }
-    }
-    if {$inside != 2} {
-        error "no whole core_sc subcircuit in the netlist"
-    }
-    set areas [dict create]
-    foreach line $body {
-        if {![regexp -nocase {^\s*x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$} $line -> first second rest]} {
-            continue
-        }
-        if {![regexp -nocase {\yw=(\S+)} $rest -> width] || ![regexp -nocase {\yl=(\S+)} $rest -> length]} {
-            error "cap_cmim without w and l: $line"
-        }
-        set pair [join [lsort [list $first $second]] " "]
-        set area [expr {[spice_number $width] * [spice_number $length]}]
-        if {[dict exists $areas $pair]} {
-            set area [expr {$area + [dict get $areas $pair]}]
-        }
-        dict set areas $pair $area
-    }
-
-    set groups {
-        bank_a {s_HALF t1_HALF}
-        bank_b {bkb_HALF t1_HALF}
-        cint1  {t1_HALF y1_HALF}
-        cs2    {cs2_HALF t2_HALF}
-        cint2  {t2_HALF y2_HALF}
-        cff1   {ff1_HALF sum_OTHER}
-        cff2   {ff2_HALF sum_OTHER}
-    }
-    set ratios {}
-    foreach {half other} {p n n p} {
-        set area [dict create]
-        foreach {group nodes} $groups {
-            set pair [join [lsort [string map [list HALF $half OTHER $other] $nodes]] " "]
-            if {![dict exists $areas $pair] || [dict get $areas $pair] <= 0} {
-                error "no cap_cmim between $pair"
-            }
-            dict set area $group [dict get $areas $pair]
-        }
-        set bank_b [dict get $area bank_b]
-        lappend ratios [dict create \
-            bank_ratio  [expr {[dict get $area bank_a] / $bank_b}] \
-            cint1_units [expr {[dict get $area cint1] / $bank_b}] \
-            cs2_ratio   [expr {[dict get $area cs2] / [dict get $area cint2]}] \
-            cff_ratio   [expr {[dict get $area cff1] / [dict get $area cff2]}]]
-    }
-    lassign $ratios positive negative
-    dict for {name value} $positive {
-        if {abs($value - [dict get $negative $name]) > 1e-9 * abs($value)} {
-            error "halves differ in $name: $value and [dict get $negative $name]"
-        }
-    }
-    return $positive
-}
-
-# SPICE number with an optional scale letter
-proc model::spice_number {text} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
-    if {[regexp -nocase {^([-+0-9.eE]+)([fpnumk]?)$} $text -> mantissa letter]
-            && [string is double -strict $mantissa]} {
-        if {$letter eq ""} {
-            return $mantissa
-        }
-        return [expr {$mantissa * [dict get $scales [string tolower $letter]]}]
-    }
-    error "not a SPICE number: $text"
-}
-
 # ----------------------------------------------------------------------------
 # Front-end temperature law
 # ----------------------------------------------------------------------------
@@ -308,6 +226,15 @@ proc model::run_blocks {jobs} {
     return $results
 }
 
+# Mean of a figure that a block deck prints once for each half
+proc model::halves_mean {figures name source} {
+    if {![dict exists $figures $name] || [llength [dict get $figures $name]] != 2} {
+        error "$source must print $name once for each half"
+    }
+    lassign [dict get $figures $name] first second
+    return [expr {($first + $second) / 2.0}]
+}
+
 # Model parameters at one corner
 proc model::parameters {{with_noise 0}} {
     variable fit_temps
@@ -316,7 +243,8 @@ proc model::parameters {{with_noise 0}} {
     foreach temp $fit_temps {
         lappend jobs [list frontend_$temp frontend $temp]
     }
-    lappend jobs [list comparator comparator $reference] [list stability stability $reference]
+    lappend jobs [list comparator comparator $reference] [list stability stability $reference] \
+        [list bank_ratio bank_ratio $reference]
     if {$with_noise} {
         lappend jobs [list noise stability $reference [noise_control]]
     }
@@ -348,7 +276,11 @@ proc model::parameters {{with_noise 0}} {
         ota_offset_v        [expr {[figure $stability int1_output_offset_mv stability] * 1e-3}] \
         comparator_offset_v [expr {[figure [dict get $blocks comparator] offset_mv comparator] * 1e-3}] \
         noise_rms_v         0]
-    set parameters [dict merge $parameters [capacitor_ratios [read_file [env_value SIGNOFF_NETLIST]]]]
+    set parameters [dict merge $parameters [measure::capacitor_ratios [read_file [env_value SIGNOFF_NETLIST]]]]
+
+    # The loop integrates bank A less the couplings that work against it, so
+    # the simulated ratio stands in for the unit count.
+    dict set parameters bank_ratio [halves_mean [dict get $blocks bank_ratio] ratio_a bank_ratio]
     if {$with_noise} {
         set amplifying [expr {[figure [dict get $blocks noise] int1_noise_uv noise] * 1e-6}]
         dict set parameters noise_rms_v [noise_per_cycle $amplifying \

@@ -50,29 +50,41 @@ test figures-missing {a figure that a block deck did not print is an error} -bod
 # ----------------------------------------------------------------------------
 
 test ratios-good {unit counts of core_sc, not of a later subcircuit} -body {
-    set ratios [model::capacitor_ratios [read_case model_core_sc.spice]]
+    set ratios [measure::capacitor_ratios [read_case model_core_sc.spice]]
     lmap name {bank_ratio cint1_units cs2_ratio cff_ratio} {format %.4f [dict get $ratios $name]}
 } -result {11.0000 4.0000 0.5000 0.5000}
 
 test ratios-unequal {halves that differ are an error} -body {
-    model::capacitor_ratios [read_case model_core_sc_unequal.spice]
+    measure::capacitor_ratios [read_case model_core_sc_unequal.spice]
 } -returnCodes error -match glob -result {halves differ in bank_ratio*}
 
 test ratios-missing {a netlist without core_sc is an error} -body {
-    model::capacitor_ratios ".subckt other a b\n.ends other\n"
+    measure::capacitor_ratios ".subckt other a b\n.ends other\n"
 } -returnCodes error -result {no whole core_sc subcircuit in the netlist}
 
 test spice-number {scale letters and plain numbers} -body {
-    lmap text {10u 1.5e-6 2p} {format %.3g [model::spice_number $text]}
+    lmap text {10u 1.5e-6 2p} {format %.3g [measure::spice_number $text]}
 } -result {1e-05 1.5e-06 2e-12}
 
 test spice-number-garbled {text that is no number is an error} -body {
-    model::spice_number 10x
+    measure::spice_number 10x
 } -returnCodes error -result {not a SPICE number: 10x}
 
 # ----------------------------------------------------------------------------
 # Temperature laws
 # ----------------------------------------------------------------------------
+
+test halves-mean {a figure of both halves gives their mean} -body {
+    format %.4f [model::halves_mean [dict create ratio_a {11.004 11.006}] ratio_a bank_ratio]
+} -result 11.0050
+
+test halves-one {a figure printed once is an error} -body {
+    model::halves_mean [dict create ratio_a {11.004}] ratio_a bank_ratio
+} -returnCodes error -match glob -result {bank_ratio must print ratio_a once for each half}
+
+test halves-missing {a missing figure is an error} -body {
+    model::halves_mean [dict create other {1 2}] ratio_a bank_ratio
+} -returnCodes error -match glob -result {bank_ratio must print*}
 
 test vbe-fit {VG0 and eta of a known law come back} -body {
     set temps {-20 27 85}
