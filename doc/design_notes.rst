@@ -1072,12 +1072,22 @@ model's bits were printed by a one-conversion testbench that was later
 folded into model/sweep_tb.sv, which prints codes only, so the comparison
 is not repeated by any target.
 
-The bank_ratio bench of the drawn core reads 10.90 and 10.92 through the
-switches, because it counts the wire coupling of each bank's drive node as
-part of that bank. With a = 10.91 the model would read 5725, 1.4 C below
-the transistor code, while the ratio of the units themselves (11) lands
-within 2 codes. The model takes the unit ratio. Which couplings the loop
-actually integrates was not traced further.
+The first bank_ratio bench of the drawn core read 10.90 and 10.92 through
+the switches, because it drove s_n with bank B switched in and so booked
+the coupling of s_n into t1_p as bank B. With a = 10.91 the model read
+5725, 1.4 C below the transistor code, and the model took the unit count
+(11) instead. In the loop, s_p and s_n move by dVBE in opposite
+directions only in a cycle with bs low, when bank B carries no dVBE, so a
+coupling of s_n into t1_p works against bank A. The bench now runs four AC
+cases (phi2_one and phi2_zero, with s_p or s_n driven) and books each
+coupling into t1_p and t1_n with the bank that it moves with. At tt the
+extracted core gives 1677.8 fF for bank A less the s_n coupling (1.2 fF)
+and 152.45 fF for bank B less the coupling of the other half's bank B
+plate (0.35 fF), a ratio of 11.005 for each half (11.004 to 11.005 at the
+three corners, `signoff sim signoff/core.toml bank_ratio`). The model takes
+this figure at its corner from the same bench, and core_bank_ratio reads
+it. The nominal 11 is no longer typed anywhere: the test-mode inputs take
+the unit count from the netlist.
 
 The model runs R6's case with a 10 mV OTA offset and reads 5751 again, so
 the + - - + chop cancels the offset (model bench, line 'model at an OTA
