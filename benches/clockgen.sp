@@ -40,9 +40,9 @@ set num_threads=1
 option method=trap reltol=1e-3 chgtol=1e-13 pivtol=1e-16
 save v(clk) v(vdda) v(bs_logic)
 + v(xdut.xloop.phi1) v(xdut.xloop.phi1e) v(xdut.xloop.phi2) v(xdut.xloop.phi2e)
-+ v(xdut.xloop.phis) v(xdut.xloop.phic) v(xdut.xloop.phiq) v(xdut.xloop.chop)
++ v(xdut.xloop.phis_b) v(xdut.xloop.phic) v(xdut.xloop.phiq) v(xdut.xloop.chop)
 + v(xdut.xloop.bs) v(xdut.xloop.sum_p) v(xdut.xloop.sum_n)
-+ v(xdut.xloop.xcore.phi2_run)
++ v(xdut.xloop.xcore.phi2_run) v(xdut.xloop.xclock.chop_m)
 tran 1n 96u 0 1u
 
 let failed = 0
@@ -52,9 +52,12 @@ let vh = 0.5*v(vdda)[0]
 * Edges of the cycles from 65 to 95 us
 * ----------------------------------------------------------------------------
 let window_max = 0
+let window_rise_max = 0
+let window_fall_max = 0
 let order_ok = 1
 let settled_min = 1
 let chop_margin_min = 1
+let chop_master_max = 0
 foreach cycle 0 1 2
   let t0 = 65u + 10u*$cycle
   let tf = t0 + 5u
@@ -63,10 +66,10 @@ foreach cycle 0 1 2
   let e = e - 1
   meas tran e0  when v(xdut.xloop.phi1e)=$&vh fall=1 td=$&tf
   meas tran e1  when v(xdut.xloop.phi1)=$&vh  fall=1 td=$&tf
-  meas tran e2  when v(xdut.xloop.phis)=$&vh  rise=1 td=$&tf
+  meas tran e2  when v(xdut.xloop.phis_b)=$&vh fall=1 td=$&tf
   meas tran e3  when v(xdut.xloop.phic)=$&vh  rise=1 td=$&tf
   meas tran e4  when v(xdut.xloop.phic)=$&vh  fall=1 td=$&tf
-  meas tran e5  when v(xdut.xloop.phis)=$&vh  fall=1 td=$&tf
+  meas tran e5  when v(xdut.xloop.phis_b)=$&vh rise=1 td=$&tf
   meas tran e6  when v(xdut.xloop.phi2e)=$&vh rise=1 td=$&tf
   meas tran e7  when v(xdut.xloop.phi2)=$&vh  rise=1 td=$&tf
   meas tran e8  when v(xdut.xloop.phi2e)=$&vh fall=1 td=$&tr
@@ -118,6 +121,12 @@ foreach cycle 0 1 2
   if vecmax(late) > window_max
     let window_max = vecmax(late)
   end
+  if late[0] > window_fall_max
+    let window_fall_max = late[0]
+  end
+  if late[1] > window_rise_max
+    let window_rise_max = late[1]
+  end
 
   * chop moves after phi2_run falls and before phi1e rises
   let tchop = -1
@@ -128,6 +137,15 @@ foreach cycle 0 1 2
     let margins[1] = e11 - tchop
     if vecmin(margins) < chop_margin_min
       let chop_margin_min = vecmin(margins)
+    end
+  end
+
+  * chop master, which flips inside the rising window
+  let tmaster = -1
+  meas tran tmaster when v(xdut.xloop.xclock.chop_m)=$&vh cross=1 td=$&tr
+  if tmaster > 0 and tmaster < tr + 100n
+    if tmaster - tr > chop_master_max
+      let chop_master_max = tmaster - tr
     end
   end
 
@@ -150,7 +168,7 @@ foreach cycle 0 1 2
   echo "sum_settled_mv = $&sum_end_mv"
 end
 
-if chop_margin_min ge 1
+if chop_margin_min ge 1 or chop_master_max le 0
   echo "ERROR: no chop change seen"
   let failed = 1
 end
@@ -188,11 +206,17 @@ echo "phi1e_on_ns = $&phi1e_on_ns"
 echo "phi1_on_ns = $&phi1_on_ns"
 
 let window_ns = 1e9*window_max
+let window_rise_ns = 1e9*window_rise_max
+let window_fall_ns = 1e9*window_fall_max
 let chop_margin_ns = 1e9*chop_margin_min
+let chop_master_ns = 1e9*chop_master_max
 let sum_settled_pct = 100*settled_min
 echo "window_ns = $&window_ns"
+echo "window_rise_ns = $&window_rise_ns"
+echo "window_fall_ns = $&window_fall_ns"
 echo "phase_order = $&order_ok"
 echo "chop_margin_ns = $&chop_margin_ns"
+echo "chop_master_ns = $&chop_master_ns"
 echo "sum_settled_pct = $&sum_settled_pct"
 .endc
 .end
