@@ -27,30 +27,22 @@ xref vdda 0 vbp vbpc vbn vbnc vcm vocm ptat_ref
 Vp1   p1s   0 pulse({vh} 0 5.04u {tedge} {tedge} 5.08u {tclk})
 Vp1b  p1bs  0 pulse(0 {vh} 5.04u {tedge} {tedge} 5.08u {tclk})
 Vp1e  p1es  0 pulse({vh} 0 5u {tedge} {tedge} 5.12u {tclk})
-Vp1eb p1ebs 0 pulse(0 {vh} 5u {tedge} {tedge} 5.12u {tclk})
 Vp2   p2s   0 pulse(0 {vh} 5.7u  {tedge} {tedge} 4.33u {tclk})
 Vp2b  p2bs  0 pulse({vh} 0 5.7u  {tedge} {tedge} 4.33u {tclk})
 Vp2e  p2es  0 pulse(0 {vh} 5.7u  {tedge} {tedge} 4.29u {tclk})
-Vp2eb p2ebs 0 pulse({vh} 0 5.7u  {tedge} {tedge} 4.29u {tclk})
-Vps   pss   0 pulse(0 {vh} 5.1u  {tedge} {tedge} 0.49u {tclk})
 Vpsb  psbs  0 pulse({vh} 0 5.1u  {tedge} {tedge} 0.49u {tclk})
 Vhi   his   0 {vh}
 
 Bpq   pqs   0 v = 'max(v(p1es), v(p2es))'
-Bpqb  pqbs  0 v = 'min(v(p1ebs), v(p2ebs))'
 
 Rp1   p1s   phi1    {rdrive}
 Rp1b  p1bs  phi1_b  {rdrive}
 Rp1e  p1es  phi1e   {rdrive}
-Rp1eb p1ebs phi1e_b {rdrive}
 Rp2   p2s   phi2    {rdrive}
 Rp2b  p2bs  phi2_b  {rdrive}
 Rp2e  p2es  phi2e   {rdrive}
-Rp2eb p2ebs phi2e_b {rdrive}
-Rps   pss   phis    {rdrive}
 Rpsb  psbs  phis_b  {rdrive}
 Rpq   pqs   phiq    {rdrive}
-Rpqb  pqbs  phiq_b  {rdrive}
 Rrst  his   rst     {rdrive}
 Rrstb rst_b 0       {rdrive}
 Rch   chop  0       {rdrive}
@@ -78,7 +70,7 @@ Csum2 sum_n 0 10f
 * Device under test
 * ----------------------------------------------------------------------------
 xcore vdda 0 vbn vbnc vbp vbpc vcm vocm s_p s_n sum_p sum_n
-+     phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b phis phis_b phiq phiq_b
++     phi1 phi1_b phi1e phi2 phi2_b phi2e phis_b phiq
 +     bs bs_b rst rst_b chop chop_b core
 
 * ----------------------------------------------------------------------------

@@ -22,11 +22,10 @@ Rsrc     src        a  1k
 Xdrive   lin a vdd_drive 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
-* Up-shifter into 100 fF each, then the down-shifter and its standard cell
+* Up-shifter into 100 fF, then the down-shifter and its standard cell
 * ----------------------------------------------------------------------------
-Xup      vdd_up vdda 0 lin hout hout_b upshift
+Xup      vdd_up vdda 0 lin hout upshift
 Cout     hout    0  100f
-Cout_b   hout_b  0  100f
 Xdown    vdd_down 0 hout dout downshift
 Cdin     dout    0  5f
 Xsink    sink dout vdd_load 0 sg13g2_buf_1
@@ -40,15 +39,11 @@ let vl = 0.5*v(vdd_up)[last]
 let vlo = 0.2*vh
 let vhi = 1.8*vh
 
-* up-shifter delays and edges
-meas tran t_up_rise   trig v(lin) val=$&vl rise=2 targ v(hout) val=$&vh rise=2
-meas tran t_up_fall   trig v(lin) val=$&vl fall=2 targ v(hout) val=$&vh fall=2
-meas tran t_upb_fall  trig v(lin) val=$&vl rise=2 targ v(hout_b) val=$&vh fall=2
-meas tran t_upb_rise  trig v(lin) val=$&vl fall=2 targ v(hout_b) val=$&vh rise=2
+* up-shifter delays and edges, with the output inverted
+meas tran t_up_rise   trig v(lin) val=$&vl fall=2 targ v(hout) val=$&vh rise=2
+meas tran t_up_fall   trig v(lin) val=$&vl rise=2 targ v(hout) val=$&vh fall=2
 meas tran t_out_r     trig v(hout) val=$&vlo rise=2 targ v(hout) val=$&vhi rise=2
 meas tran t_out_f     trig v(hout) val=$&vhi fall=2 targ v(hout) val=$&vlo fall=2
-meas tran t_outb_r    trig v(hout_b) val=$&vlo rise=2 targ v(hout_b) val=$&vhi rise=2
-meas tran t_outb_f    trig v(hout_b) val=$&vhi fall=2 targ v(hout_b) val=$&vlo fall=2
 
 * down-shifter delays
 meas tran t_down_rise trig v(hout) val=$&vh rise=2 targ v(dout) val=$&vl rise=2
@@ -65,9 +60,7 @@ meas tran i_dn     avg i(Vdown) from=12u to=22u
 
 let up_rise_ns = 1e9*t_up_rise
 let up_fall_ns = 1e9*t_up_fall
-let up_b_rise_ns = 1e9*t_upb_rise
-let up_b_fall_ns = 1e9*t_upb_fall
-let up_edge_ns = 1e9*max(max(t_out_r, t_out_f), max(t_outb_r, t_outb_f))
+let up_edge_ns = 1e9*max(t_out_r, t_out_f)
 let down_rise_ns = 1e9*t_down_rise
 let down_fall_ns = 1e9*t_down_fall
 let up_static_hi_na = -1e9*i_up_hi
@@ -79,8 +72,6 @@ let up_logic_iavg_na = -1e9*i_upl
 let down_iavg_na = -1e9*i_dn
 echo "up_rise_ns = $&up_rise_ns"
 echo "up_fall_ns = $&up_fall_ns"
-echo "up_b_rise_ns = $&up_b_rise_ns"
-echo "up_b_fall_ns = $&up_b_fall_ns"
 echo "up_edge_ns = $&up_edge_ns"
 echo "down_rise_ns = $&down_rise_ns"
 echo "down_fall_ns = $&down_fall_ns"

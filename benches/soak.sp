@@ -19,23 +19,23 @@ Vclk      clk_src   0  PULSE(0 {vdd_logic} 5u 2n 2n 4.998u 10u)
 Rclk      clk_src   clk 200
 Cclk      clk       0  50f
 Vchop     chop_src  0  PULSE(0 {vdd_logic} 35.001u 0.1n 0.1n 20u 40u)
-Rchop     chop_src  chop 200
+Rchop     chop_src  chop_pin 200
 Vrst      rst_src   0  PWL(0 0 25.001u 0 25.0011u {vdd_logic})
 Rrst      rst_src   rst_int_n 200
 
 * ----------------------------------------------------------------------------
 * Logic-side drivers and up-shifters, as at the top level
 * ----------------------------------------------------------------------------
-Xbuf_clk  clk_l  clk       vdd_logic 0 sg13g2_buf_1
+Xinv_clk  clk_l  clk       vdd_logic 0 sg13g2_inv_1
 Xbuf_rst  rst_l  rst_int_n vdd_logic 0 sg13g2_buf_1
-Xbuf_chop chop_l chop      vdd_logic 0 sg13g2_buf_1
-Xup_clk   vdd_logic vdda 0 clk_l  clk_h  clk_hb  upshift
-Xup_rst   vdd_logic vdda 0 rst_l  rst_hb rst_h   upshift
-Xup_chop  vdd_logic vdda 0 chop_l chop_h chop_hb upshift
+Xinv_chop chop_l chop_pin  vdd_logic 0 sg13g2_inv_1
+Xup_clk   vdd_logic vdda 0 clk_l  clk_h  upshift
+Xup_rst   vdd_logic vdda 0 rst_l  rst_h  upshift
+Xup_chop  vdd_logic vdda 0 chop_l chop_h upshift
 
 Xclock vdda 0 clk_h chop_h rst_h
-+      phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b
-+      phis phis_b phic phiq phiq_b chop chop_b rst rst_b clockgen
++      phi1 phi1_b phi1e phi2 phi2_b phi2e
++      phis_b phic phiq chop chop_b rst rst_b clockgen
 Xctl   vdda 0 phi1 phi2 bs bs_b rst_b phi1_run phi1_run_b phi2_run phi2_run_b
 +      phi2_one phi2_one_b phi2_zero phi2_zero_b core_ctl
 Xcomp  vdda 0 sum_p sum_n phic rst bs bs_b comparator
@@ -64,12 +64,9 @@ Csum_n    sum_n     0  450f
 Cphi1     phi1      0  120f
 Cphi1_b   phi1_b    0  80f
 Cphi1e    phi1e     0  60f
-Cphi1e_b  phi1e_b   0  20f
 Cphi2     phi2      0  120f
 Cphi2_b   phi2_b    0  80f
 Cphi2e    phi2e     0  60f
-Cphi2e_b  phi2e_b   0  20f
-Cphis     phis      0  40f
 Cphis_b   phis_b    0  40f
 Cphiq     phiq      0  20f
 Cchop     chop      0  40f

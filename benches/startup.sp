@@ -50,8 +50,8 @@ xcvocm vocm 0  cap_cmim w=20e-6 l=20e-6 m=1
 * ----------------------------------------------------------------------------
 * Reference current against VT ln K / R
 * ----------------------------------------------------------------------------
-* The current is read from the first rppd segment, the voltage across the
-* whole string, so R and the target come from this run and this corner.
+* The current and the voltage are read on the rppd, so R and the target come
+* from this run and this corner.
 Btemp  tkelvin 0  v=temper+273.15
 
 .control

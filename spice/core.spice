@@ -6,7 +6,7 @@
 * Core: gated phases, switched-capacitor network and the shared OTA
 * ----------------------------------------------------------------------------
 .subckt core vdda vssa vbn vbnc vbp vbpc vcm vocm s_p s_n sum_p sum_n
-+ phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b phis phis_b phiq phiq_b
++ phi1 phi1_b phi1e phi2 phi2_b phi2e phis_b phiq
 + bs bs_b rst rst_b chop chop_b
 
 xctl   vdda vssa phi1 phi2 bs bs_b rst_b phi1_run phi1_run_b phi2_run phi2_run_b

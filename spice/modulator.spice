@@ -9,8 +9,8 @@ Xref   vdda vssa vbp vbpc vbn vbnc vcm vocm ptat_ref
 
 * Phases, chop and the re-timed integrator reset
 Xclock vdda vssa clk chop_in rst_in
-+      phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b
-+      phis phis_b phic phiq phiq_b chop chop_b rst rst_b clockgen
++      phi1 phi1_b phi1e phi2 phi2_b phi2e
++      phis_b phic phiq chop chop_b rst rst_b clockgen
 
 * Bipolar front end and test multiplexer
 Xfront vdda vssa vbp vbpc phi1 phi2 bs_b vbe_p vbe_n swap swap_b frontend
@@ -18,8 +18,8 @@ Xmux   vdda vssa vbe_p vbe_n vtp vtn test_b swap swap_b s_p s_n testmux
 
 * Shared-OTA integrators
 Xcore  vdda vssa vbn vbnc vbp vbpc vcm vocm s_p s_n sum_p sum_n
-+      phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b
-+      phis phis_b phiq phiq_b bs bs_b rst rst_b chop chop_b core
++      phi1 phi1_b phi1e phi2 phi2_b phi2e
++      phis_b phiq bs bs_b rst rst_b chop chop_b core
 
 * Quantizer
 Xcomp  vdda vssa sum_p sum_n phic rst bs bs_b comparator

@@ -51,26 +51,15 @@ C {lab_pin.sym} 1520 370 0 1 {name=l29 lab=phi1e}
 C {lab_pin.sym} 1480 400 0 0 {name=l30 lab=phi1e_b}
 C {lab_pin.sym} 1520 430 0 1 {name=l31 lab=vssa}
 C {lab_pin.sym} 1520 400 0 1 {name=l32 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 400 0 0 {name=Mp1dp l=1u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 370 0 1 {name=l33 lab=vdda}
-C {lab_pin.sym} 1780 400 0 0 {name=l34 lab=phi1e_b}
-C {lab_pin.sym} 1820 430 0 1 {name=l35 lab=p1_dly}
-C {lab_pin.sym} 1820 400 0 1 {name=l36 lab=vdda}
-T {L = 1u: phi1 follows phi1e by about 0.5 ns} 1720 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 400 0 0 {name=Mp1dn l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 370 0 1 {name=l37 lab=p1_dly}
-C {lab_pin.sym} 2080 400 0 0 {name=l38 lab=phi1e_b}
-C {lab_pin.sym} 2120 430 0 1 {name=l39 lab=vssa}
-C {lab_pin.sym} 2120 400 0 1 {name=l40 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=Mp1bdp l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l41 lab=vdda}
-C {lab_pin.sym} -20 600 0 0 {name=l42 lab=p1_dly}
+C {lab_pin.sym} -20 600 0 0 {name=l42 lab=phi1e}
 C {lab_pin.sym} 20 630 0 1 {name=l43 lab=phi1_b}
 C {lab_pin.sym} 20 600 0 1 {name=l44 lab=vdda}
-T {phase driver} -80 645 0 0 0.2 0.2 {}
+T {phase driver, from phi1e so phi1 follows it} -80 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=Mp1bdn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l45 lab=phi1_b}
-C {lab_pin.sym} 280 600 0 0 {name=l46 lab=p1_dly}
+C {lab_pin.sym} 280 600 0 0 {name=l46 lab=phi1e}
 C {lab_pin.sym} 320 630 0 1 {name=l47 lab=vssa}
 C {lab_pin.sym} 320 600 0 1 {name=l48 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=Mp1odp l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -127,26 +116,15 @@ C {lab_pin.sym} 2120 770 0 1 {name=l85 lab=phi2e}
 C {lab_pin.sym} 2080 800 0 0 {name=l86 lab=phi2e_b}
 C {lab_pin.sym} 2120 830 0 1 {name=l87 lab=vssa}
 C {lab_pin.sym} 2120 800 0 1 {name=l88 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=Mp2dp l=1u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l89 lab=vdda}
-C {lab_pin.sym} -20 1000 0 0 {name=l90 lab=phi2e_b}
-C {lab_pin.sym} 20 1030 0 1 {name=l91 lab=p2_dly}
-C {lab_pin.sym} 20 1000 0 1 {name=l92 lab=vdda}
-T {L = 1u: phi2 follows phi2e by about 0.5 ns} -80 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=Mp2dn l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 970 0 1 {name=l93 lab=p2_dly}
-C {lab_pin.sym} 280 1000 0 0 {name=l94 lab=phi2e_b}
-C {lab_pin.sym} 320 1030 0 1 {name=l95 lab=vssa}
-C {lab_pin.sym} 320 1000 0 1 {name=l96 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=Mp2bdp l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l97 lab=vdda}
-C {lab_pin.sym} 580 1000 0 0 {name=l98 lab=p2_dly}
+C {lab_pin.sym} 580 1000 0 0 {name=l98 lab=phi2e}
 C {lab_pin.sym} 620 1030 0 1 {name=l99 lab=phi2_b}
 C {lab_pin.sym} 620 1000 0 1 {name=l100 lab=vdda}
-T {phase driver} 520 1045 0 0 0.2 0.2 {}
+T {phase driver, from phi2e so phi2 follows it} 520 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1000 0 0 {name=Mp2bdn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 970 0 1 {name=l101 lab=phi2_b}
-C {lab_pin.sym} 880 1000 0 0 {name=l102 lab=p2_dly}
+C {lab_pin.sym} 880 1000 0 0 {name=l102 lab=phi2e}
 C {lab_pin.sym} 920 1030 0 1 {name=l103 lab=vssa}
 C {lab_pin.sym} 920 1000 0 1 {name=l104 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=Mp2odp l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -182,17 +160,6 @@ C {lab_pin.sym} 920 1170 0 1 {name=l125 lab=pq_mid}
 C {lab_pin.sym} 880 1200 0 0 {name=l126 lab=phi2e_b}
 C {lab_pin.sym} 920 1230 0 1 {name=l127 lab=vssa}
 C {lab_pin.sym} 920 1200 0 1 {name=l128 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=Mpqbp l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l129 lab=vdda}
-C {lab_pin.sym} 1180 1200 0 0 {name=l130 lab=phiq}
-C {lab_pin.sym} 1220 1230 0 1 {name=l131 lab=phiq_b}
-C {lab_pin.sym} 1220 1200 0 1 {name=l132 lab=vdda}
-T {minimum, no switch load} 1120 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1200 0 0 {name=Mpqbn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1170 0 1 {name=l133 lab=phiq_b}
-C {lab_pin.sym} 1480 1200 0 0 {name=l134 lab=phiq}
-C {lab_pin.sym} 1520 1230 0 1 {name=l135 lab=vssa}
-C {lab_pin.sym} 1520 1200 0 1 {name=l136 lab=vssa}
 T {gap after clk falls: phis, settle, strobe} -300 1320 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=Mg0pa l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l137 lab=g0_mid}
@@ -313,17 +280,6 @@ C {lab_pin.sym} 1520 1770 0 1 {name=l221 lab=ps_mid}
 C {lab_pin.sym} 1480 1800 0 0 {name=l222 lab=gd_n}
 C {lab_pin.sym} 1520 1830 0 1 {name=l223 lab=vssa}
 C {lab_pin.sym} 1520 1800 0 1 {name=l224 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1800 0 0 {name=Mpsdp l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1770 0 1 {name=l225 lab=vdda}
-C {lab_pin.sym} 1780 1800 0 0 {name=l226 lab=phis_b}
-C {lab_pin.sym} 1820 1830 0 1 {name=l227 lab=phis}
-C {lab_pin.sym} 1820 1800 0 1 {name=l228 lab=vdda}
-T {phase driver} 1720 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1800 0 0 {name=Mpsdn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1770 0 1 {name=l229 lab=phis}
-C {lab_pin.sym} 2080 1800 0 0 {name=l230 lab=phis_b}
-C {lab_pin.sym} 2120 1830 0 1 {name=l231 lab=vssa}
-C {lab_pin.sym} 2120 1800 0 1 {name=l232 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2000 0 0 {name=Mpcpa l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l233 lab=vdda}
 C {lab_pin.sym} -20 2000 0 0 {name=l234 lab=ga}
@@ -631,7 +587,7 @@ C {lab_pin.sym} 300 3630 0 0 {name=l452 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 600 3600 0 0 {name=Cw3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 3570 0 0 {name=l453 lab=phi1e}
 C {lab_pin.sym} 600 3630 0 0 {name=l454 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 900 3600 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 900 3600 0 0 {name=Cw4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 900 3570 0 0 {name=l455 lab=phi1e_b}
 C {lab_pin.sym} 900 3630 0 0 {name=l456 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 1200 3600 0 0 {name=Cw5 model=cparasitic C=10f spiceprefix=X}
@@ -643,21 +599,15 @@ C {lab_pin.sym} 1500 3630 0 0 {name=l460 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 1800 3600 0 0 {name=Cw7 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1800 3570 0 0 {name=l461 lab=phi2e}
 C {lab_pin.sym} 1800 3630 0 0 {name=l462 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2100 3600 0 0 {name=Cw8 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2100 3600 0 0 {name=Cw8 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2100 3570 0 0 {name=l463 lab=phi2e_b}
 C {lab_pin.sym} 2100 3630 0 0 {name=l464 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 0 3800 0 0 {name=Cw9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 3770 0 0 {name=l465 lab=phis}
-C {lab_pin.sym} 0 3830 0 0 {name=l466 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 300 3800 0 0 {name=Cw10 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 300 3770 0 0 {name=l467 lab=phis_b}
 C {lab_pin.sym} 300 3830 0 0 {name=l468 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 600 3800 0 0 {name=Cw11 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 600 3770 0 0 {name=l469 lab=phiq}
 C {lab_pin.sym} 600 3830 0 0 {name=l470 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 900 3800 0 0 {name=Cw12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 3770 0 0 {name=l471 lab=phiq_b}
-C {lab_pin.sym} 900 3830 0 0 {name=l472 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 1200 3800 0 0 {name=Cw13 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1200 3770 0 0 {name=l473 lab=phic}
 C {lab_pin.sym} 1200 3830 0 0 {name=l474 lab=vssa}
@@ -709,16 +659,12 @@ C {ipin.sym} -700 -220 0 0 {name=p5 lab=rst_in}
 C {opin.sym} -700 -200 0 0 {name=p6 lab=phi1}
 C {opin.sym} -700 -180 0 0 {name=p7 lab=phi1_b}
 C {opin.sym} -700 -160 0 0 {name=p8 lab=phi1e}
-C {opin.sym} -700 -140 0 0 {name=p9 lab=phi1e_b}
 C {opin.sym} -700 -120 0 0 {name=p10 lab=phi2}
 C {opin.sym} -700 -100 0 0 {name=p11 lab=phi2_b}
 C {opin.sym} -700 -80 0 0 {name=p12 lab=phi2e}
-C {opin.sym} -700 -60 0 0 {name=p13 lab=phi2e_b}
-C {opin.sym} -700 -40 0 0 {name=p14 lab=phis}
 C {opin.sym} -700 -20 0 0 {name=p15 lab=phis_b}
 C {opin.sym} -700 0 0 0 {name=p16 lab=phic}
 C {opin.sym} -700 20 0 0 {name=p17 lab=phiq}
-C {opin.sym} -700 40 0 0 {name=p18 lab=phiq_b}
 C {opin.sym} -700 60 0 0 {name=p19 lab=chop}
 C {opin.sym} -700 80 0 0 {name=p20 lab=chop_b}
 C {opin.sym} -700 100 0 0 {name=p21 lab=rst}

@@ -32,72 +32,16 @@ C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=gate_n}
 C {lab_pin.sym} 20 -70 0 0 {name=l11 lab=vssa}
 C {lab_pin.sym} 20 -100 0 0 {name=l12 lab=vssa}
 T {40 um2 for matching, weak inversion at Iu} 40 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=M4 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=M4 w=20u l=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l13 lab=vbp}
 C {lab_pin.sym} 280 -100 0 0 {name=l14 lab=gate_n}
 C {lab_pin.sym} 320 -70 0 0 {name=l15 lab=degen}
 C {lab_pin.sym} 320 -100 0 0 {name=l16 lab=vssa}
-T {K = 8 separate units, 40 um2 each} 340 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 550 -100 0 0 {name=M5 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 570 -130 0 0 {name=l17 lab=vbp}
-C {lab_pin.sym} 530 -100 0 0 {name=l18 lab=gate_n}
-C {lab_pin.sym} 570 -70 0 0 {name=l19 lab=degen}
-C {lab_pin.sym} 570 -100 0 0 {name=l20 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -100 0 0 {name=M6 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -130 0 0 {name=l21 lab=vbp}
-C {lab_pin.sym} 780 -100 0 0 {name=l22 lab=gate_n}
-C {lab_pin.sym} 820 -70 0 0 {name=l23 lab=degen}
-C {lab_pin.sym} 820 -100 0 0 {name=l24 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1050 -100 0 0 {name=M7 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1070 -130 0 0 {name=l25 lab=vbp}
-C {lab_pin.sym} 1030 -100 0 0 {name=l26 lab=gate_n}
-C {lab_pin.sym} 1070 -70 0 0 {name=l27 lab=degen}
-C {lab_pin.sym} 1070 -100 0 0 {name=l28 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -100 0 0 {name=M8 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -130 0 0 {name=l29 lab=vbp}
-C {lab_pin.sym} 1280 -100 0 0 {name=l30 lab=gate_n}
-C {lab_pin.sym} 1320 -70 0 0 {name=l31 lab=degen}
-C {lab_pin.sym} 1320 -100 0 0 {name=l32 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1550 -100 0 0 {name=M9 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1570 -130 0 0 {name=l33 lab=vbp}
-C {lab_pin.sym} 1530 -100 0 0 {name=l34 lab=gate_n}
-C {lab_pin.sym} 1570 -70 0 0 {name=l35 lab=degen}
-C {lab_pin.sym} 1570 -100 0 0 {name=l36 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -100 0 0 {name=M10 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -130 0 0 {name=l37 lab=vbp}
-C {lab_pin.sym} 1780 -100 0 0 {name=l38 lab=gate_n}
-C {lab_pin.sym} 1820 -70 0 0 {name=l39 lab=degen}
-C {lab_pin.sym} 1820 -100 0 0 {name=l40 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2050 -100 0 0 {name=M11 w=20u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2070 -130 0 0 {name=l41 lab=vbp}
-C {lab_pin.sym} 2030 -100 0 0 {name=l42 lab=gate_n}
-C {lab_pin.sym} 2070 -70 0 0 {name=l43 lab=degen}
-C {lab_pin.sym} 2070 -100 0 0 {name=l44 lab=vssa}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {K = 8 as m = 8, mismatch of the mean of eight units} 340 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1 w=0.5e-6 l=456e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l45 lab=degen}
-C {lab_pin.sym} 300 230 0 0 {name=l46 lab=rs1}
-T {8 x 57 um segments, 233 k for Iu at tt} 340 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 550 200 0 0 {name=R2 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 550 170 0 0 {name=l47 lab=rs1}
-C {lab_pin.sym} 550 230 0 0 {name=l48 lab=rs2}
-C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=R3 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 170 0 0 {name=l49 lab=rs2}
-C {lab_pin.sym} 800 230 0 0 {name=l50 lab=rs3}
-C {sg13g2_pr/rppd.sym} 1050 200 0 0 {name=R4 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1050 170 0 0 {name=l51 lab=rs3}
-C {lab_pin.sym} 1050 230 0 0 {name=l52 lab=rs4}
-C {sg13g2_pr/rppd.sym} 1300 200 0 0 {name=R5 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 170 0 0 {name=l53 lab=rs4}
-C {lab_pin.sym} 1300 230 0 0 {name=l54 lab=rs5}
-C {sg13g2_pr/rppd.sym} 1550 200 0 0 {name=R6 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1550 170 0 0 {name=l55 lab=rs5}
-C {lab_pin.sym} 1550 230 0 0 {name=l56 lab=rs6}
-C {sg13g2_pr/rppd.sym} 1800 200 0 0 {name=R7 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 170 0 0 {name=l57 lab=rs6}
-C {lab_pin.sym} 1800 230 0 0 {name=l58 lab=rs7}
-C {sg13g2_pr/rppd.sym} 2050 200 0 0 {name=R8 w=0.5e-6 l=57e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2050 170 0 0 {name=l59 lab=rs7}
-C {lab_pin.sym} 2050 230 0 0 {name=l60 lab=vssa}
+C {lab_pin.sym} 300 230 0 0 {name=l46 lab=vssa}
+T {456 um, the eight 57 um segments in one, 232 k for Iu at tt} 340 130 0 0 0.2 0.2 {}
 T {Bias outputs} 0 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M12 w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l61 lab=vbn}

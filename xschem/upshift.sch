@@ -9,7 +9,6 @@ C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd_logic}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vdda}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=vssa}
 C {ipin.sym} -400 -240 0 0 {name=p4 lab=in}
-C {opin.sym} -400 -220 0 0 {name=p5 lab=out}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=out_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=vdd_logic}
@@ -44,23 +43,13 @@ C {lab_pin.sym} 1520 170 0 1 {name=l21 lab=vdda}
 C {lab_pin.sym} 1480 200 0 0 {name=l22 lab=x}
 C {lab_pin.sym} 1520 230 0 1 {name=l23 lab=y}
 C {lab_pin.sym} 1520 200 0 1 {name=l24 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=M7 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l25 lab=vdda}
-C {lab_pin.sym} -20 400 0 0 {name=l26 lab=x}
-C {lab_pin.sym} 20 430 0 1 {name=l27 lab=out}
-C {lab_pin.sym} 20 400 0 1 {name=l28 lab=vdda}
-T {output drivers for 100 fF} -80 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 370 0 1 {name=l29 lab=out}
-C {lab_pin.sym} 280 400 0 0 {name=l30 lab=x}
-C {lab_pin.sym} 320 430 0 1 {name=l31 lab=vssa}
-C {lab_pin.sym} 320 400 0 1 {name=l32 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=M9 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 400 0 0 {name=M7 l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l33 lab=vdda}
 C {lab_pin.sym} 580 400 0 0 {name=l34 lab=y}
 C {lab_pin.sym} 620 430 0 1 {name=l35 lab=out_b}
 C {lab_pin.sym} 620 400 0 1 {name=l36 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 400 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output driver for 100 fF, inverts in} 520 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 400 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l37 lab=out_b}
 C {lab_pin.sym} 880 400 0 0 {name=l38 lab=y}
 C {lab_pin.sym} 920 430 0 1 {name=l39 lab=vssa}
@@ -74,9 +63,6 @@ C {lab_pin.sym} 1500 430 0 0 {name=l44 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l45 lab=y}
 C {lab_pin.sym} 0 630 0 0 {name=l46 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 300 600 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 570 0 0 {name=l47 lab=out}
-C {lab_pin.sym} 300 630 0 0 {name=l48 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l49 lab=out_b}
 C {lab_pin.sym} 600 630 0 0 {name=l50 lab=vssa}
