@@ -41,6 +41,7 @@ option method=trap reltol=1e-3 chgtol=1e-13 pivtol=1e-16
 save v(clk) v(vdda) v(bs_logic)
 + v(xdut.xloop.phi1) v(xdut.xloop.phi1e) v(xdut.xloop.phi2) v(xdut.xloop.phi2e)
 + v(xdut.xloop.phis_b) v(xdut.xloop.phic) v(xdut.xloop.phiq) v(xdut.xloop.chop)
++ v(xdut.xloop.chop_b)
 + v(xdut.xloop.bs) v(xdut.xloop.sum_p) v(xdut.xloop.sum_n)
 + v(xdut.xloop.xcore.phi2_run) v(xdut.xloop.xclock.chop_m)
 tran 1n 96u 0 1u
@@ -58,6 +59,7 @@ let order_ok = 1
 let settled_min = 1
 let chop_margin_min = 1
 let chop_master_max = 0
+let chop_b_margin_min = 1
 foreach cycle 0 1 2
   let t0 = 65u + 10u*$cycle
   let tf = t0 + 5u
@@ -140,6 +142,18 @@ foreach cycle 0 1 2
     end
   end
 
+  * chop_b, one gate behind chop, against the same phases
+  let tchop_b = -1
+  meas tran tchop_b when v(xdut.xloop.chop_b)=$&vh cross=1 td=$&tr
+  if tchop_b > 0 and tchop_b < tr + 100n
+    let margins = vector(2)
+    let margins[0] = tchop_b - e10
+    let margins[1] = e11 - tchop_b
+    if vecmin(margins) < chop_b_margin_min
+      let chop_b_margin_min = vecmin(margins)
+    end
+  end
+
   * chop master, which flips inside the rising window
   let tmaster = -1
   meas tran tmaster when v(xdut.xloop.xclock.chop_m)=$&vh cross=1 td=$&tr
@@ -168,7 +182,7 @@ foreach cycle 0 1 2
   echo "sum_settled_mv = $&sum_end_mv"
 end
 
-if chop_margin_min ge 1 or chop_master_max le 0
+if chop_margin_min ge 1 or chop_b_margin_min ge 1 or chop_master_max le 0
   echo "ERROR: no chop change seen"
   let failed = 1
 end
@@ -210,12 +224,14 @@ let window_rise_ns = 1e9*window_rise_max
 let window_fall_ns = 1e9*window_fall_max
 let chop_margin_ns = 1e9*chop_margin_min
 let chop_master_ns = 1e9*chop_master_max
+let chop_b_margin_ns = 1e9*chop_b_margin_min
 let sum_settled_pct = 100*settled_min
 echo "window_ns = $&window_ns"
 echo "window_rise_ns = $&window_rise_ns"
 echo "window_fall_ns = $&window_fall_ns"
 echo "phase_order = $&order_ok"
 echo "chop_margin_ns = $&chop_margin_ns"
+echo "chop_b_margin_ns = $&chop_b_margin_ns"
 echo "chop_master_ns = $&chop_master_ns"
 echo "sum_settled_pct = $&sum_settled_pct"
 .endc

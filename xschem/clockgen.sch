@@ -522,26 +522,15 @@ C {lab_pin.sym} 320 3170 0 1 {name=l405 lab=rst_l}
 C {lab_pin.sym} 280 3200 0 0 {name=l406 lab=win_b}
 C {lab_pin.sym} 320 3230 0 1 {name=l407 lab=rst_in}
 C {lab_pin.sym} 320 3200 0 1 {name=l408 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 3200 0 0 {name=Mrlfp l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 3170 0 1 {name=l409 lab=vdda}
-C {lab_pin.sym} 580 3200 0 0 {name=l410 lab=rst_l}
-C {lab_pin.sym} 620 3230 0 1 {name=l411 lab=rst_lb}
-C {lab_pin.sym} 620 3200 0 1 {name=l412 lab=vdda}
-T {minimum, feeds the keeper only} 520 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 3200 0 0 {name=Mrlfn l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 3170 0 1 {name=l413 lab=rst_lb}
-C {lab_pin.sym} 880 3200 0 0 {name=l414 lab=rst_l}
-C {lab_pin.sym} 920 3230 0 1 {name=l415 lab=vssa}
-C {lab_pin.sym} 920 3200 0 1 {name=l416 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3200 0 0 {name=Mrlkp l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3170 0 1 {name=l417 lab=vdda}
-C {lab_pin.sym} 1180 3200 0 0 {name=l418 lab=rst_lb}
+C {lab_pin.sym} 1180 3200 0 0 {name=l418 lab=rst_b}
 C {lab_pin.sym} 1220 3230 0 1 {name=l419 lab=rst_l}
 C {lab_pin.sym} 1220 3200 0 1 {name=l420 lab=vdda}
-T {weak keeper, L = 4u} 1120 3245 0 0 0.2 0.2 {}
+T {weak keeper, L = 4u, fed back from rst_b} 1120 3245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3200 0 0 {name=Mrlkn l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 3170 0 1 {name=l421 lab=rst_l}
-C {lab_pin.sym} 1480 3200 0 0 {name=l422 lab=rst_lb}
+C {lab_pin.sym} 1480 3200 0 0 {name=l422 lab=rst_b}
 C {lab_pin.sym} 1520 3230 0 1 {name=l423 lab=vssa}
 C {lab_pin.sym} 1520 3200 0 1 {name=l424 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 3200 0 0 {name=Mrbpa l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

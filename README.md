@@ -25,7 +25,7 @@ integrator core to the comparator and the 1.2 V logic.
       +--vbn,vbnc,vcm,vocm--> core: banks A (11) and B (1), Cint1, Cs2,
                               Cint2, Cff1, Cff2, chopper, shared OTA
                                                  | sum_p, sum_n
-    clk --> sg13g2_buf_1 --> upshift --> clockgen --> phases, chop, rst
+    clk --> sg13g2_inv_1 --> upshift --> clockgen --> phases, chop, rst
                               comparator --> bs --> downshift --> logic
                                               (front end, banks)      | code, done,
                                                                       | bitstream
