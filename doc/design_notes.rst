@@ -54,6 +54,59 @@ missed are listed in section 4.
   Over the 20 mismatch seeds of bench reset_bias, vcm spans 1.087 to
   1.121 V and vocm 1.876 to 1.919 V (mean +-3 sigma, `signoff sim` at tt),
   against 1.089 to 1.121 V and 1.880 to 1.918 V without the pre-charge.
+- The eight K devices of the beta multiplier are now one kit device, M4
+  with m = 8, and the eight rppd segments in series are one rppd of the
+  whole 456 um (R1). The kit scales the threshold and mobility draws by
+  1/sqrt(m w l) (subcircuit sg13_hv_nmos in sg13g2_moshv_mod_mismatch.lib),
+  so M4 draws as the mean of eight units. Its 3 nm width and length draws
+  are taken once for the instance, which on 20/2 um moves the current by
+  about 0.15%. m = 8 on the resistor would have put the segments in
+  parallel. M1, M2 and M3 keep their own instances, because their mismatch
+  against one another sets the current. The single resistor reads
+  231.7 kOhm against 232.7 kOhm for the string at tt (two contact ends in
+  place of sixteen), and the kit's folded form (l = 57 um, b = 7) reads
+  234.3 kOhm, because each bend adds length. ptat_ref has 20 MOS instances
+  in place of 27 and one rppd in place of eight.
+
+The reference before (commit 426953c) and after (commit 1df4964) is
+compared in the table below. The currents come from bench startup
+(`signoff sim signoff/scitherm.toml startup --corner
+tt,slow_cold,fast_hot`), and vcm and vocm are mean +-3 sigma over the 20
+mismatch seeds of bench reset_bias at tt. The seeds draw other dies after
+the change, because the draws follow netlist order, so only the
+statistics compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Reference current at tt (uA)
+     - 0.2536
+     - 0.2547
+   * - Reference current at slow_cold (uA)
+     - 0.1951
+     - 0.1959
+   * - Reference current at fast_hot (uA)
+     - 0.3335
+     - 0.3351
+   * - reference_startup (us)
+     - 0
+     - 0
+   * - vcm (V)
+     - 1.087 to 1.121
+     - 1.087 to 1.124
+   * - vocm (V)
+     - 1.876 to 1.918
+     - 1.874 to 1.924
+
+The current rose by 0.4% at every corner, as the resistance fell. The
+sigma of vcm and vocm is 6.2 and 8.3 mV against about 5.7 and 7.0 mV, a
+rise of 8 and 19%, while a sigma from 20 samples is uncertain by about
+16%. The before figures of vcm and
+vocm are those of the CI run of commit 1bdd599, whose circuit is that of
+commit 426953c.
 
 1.2 Integrator core and OTA
 ---------------------------
@@ -113,6 +166,129 @@ missed are listed in section 4.
   it in phi1, and a slave latch passes it in a window that opens once
   phi2 has fallen and closes before phi1e. The integrator reset is released
   in the same window, so phi2_run and phi1_run never see a partial phase.
+
+The clock generator and the up-shifters were then cut to the devices that
+the loop uses, with the phase chain (phi1e, phi1, phis, settle, strobe,
+latch, phis off, phi2e, phi2) and the rising window of the chop master
+left as they were. The changes are the following:
+
+- The core never used phi1e_b, phi2e_b, phis or phiq_b (spice/core.spice,
+  the switch array and the drawn core_sc take none of them), so the core
+  and the modulator lost these ports and the drivers of phis and phiq_b
+  were removed. phi1e_b and phi2e_b remain as internal nodes with 2 fF of
+  wire load in place of the 10 fF of a routed phase line. The clockgen
+  bench reads phis on and off from phis_b.
+- phi1 and phi2 are driven from phi1e and phi2e instead of from a separate
+  L = 1 um gate on phi1e_b and phi2e_b. phi1 still follows phi1e by
+  0.66 ns at tt.
+- The keeper of the reset latch takes rst_b in place of its own inverter.
+  While rst_in is low, rst_b is the inverse of rst_l, and while rst_in is
+  high it holds rst_l high, so the reset is still set at once and released
+  only in the window.
+- The up-shifter keeps only the driver on its y node, so its output is the
+  inverse of its input. clk and chop leave the logic through sg13g2_inv_1
+  in place of sg13g2_buf_1 and arrive at the clock generator as before,
+  and the integrator reset and test_b take the inverted output as the
+  second output gave it before (spice/scitherm.spice, benches/soak.sp,
+  benches/shifters.sp).
+
+The MOS instances, counted in the netlists of one clockgen run with both
+drawn cells extracted and the logic-side standard cells included, are
+listed below. On this count the circuit of section 3.3 has 427 MOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Before
+     - After
+   * - clockgen
+     - 112
+     - 102
+   * - upshift, four instances
+     - 40
+     - 32
+   * - Logic-side standard cells
+     - 16
+     - 12
+   * - ptat_ref (section 1.1)
+     - 27
+     - 20
+   * - Whole IP
+     - 427
+     - 398
+
+Three versions of the clock generator were run with `signoff sim
+signoff/scitherm.toml clockgen` at tt, slow_cold, fast_hot and slow_cold
+devices at 85 C (row clockgen_window_slow_hot). The bench prints the last
+phase edge after the rising and after the falling clk edge
+(window_rise_ns and window_fall_ns) beside window_ns, the chop master's
+flip after the rising edge (chop_master_ns) and the margin of chop_b as
+well as that of chop. The attempts were the following:
+
+- Attempt 1 (commit 6eadcf6, 104 MOS) held every edge gap within 0.1 ns
+  at tt and brought every phase edge 0.1 to 0.3 ns earlier, because
+  phi1e_b and phis_b carry less load. At slow_cold devices and 85 C the
+  operating point failed (dynamic and true gmin stepping, source stepping
+  and the transient fallback), so the row gave no value. Operating points
+  of copies of that deck with the bench's options converged with the
+  earlier ptat_ref, with eight separate K devices, with eight resistor
+  segments, and with attempt 2, and failed with the bent form of the
+  resistor (l = 57 um, b = 7). With the configuration's reltol of 1e-4 in
+  place of the bench's 1e-3 the same deck converged. None of these changes
+  the circuit, so that operating point is marginal. It is the mechanism of
+  section 3.7 (midpoints of off CMOS stacks held only by leakage), which
+  the conversion runner treats with rshunt and the plain decks do not.
+- Attempt 2 (100 MOS, not committed) also drove the slave keeper and chop_b
+  from chop and dropped the slave's feedback inverter. chop_b then moved
+  0.80 ns before phi1e at slow_cold, against 1.03 ns with its own inverter,
+  so it was not kept.
+- Attempt 3 (commit 1df4964, 102 MOS) is attempt 1 with the reset latch
+  keeper on rst_b. Every row is met at every condition, as listed below.
+
+The figures in ns of the design before (commit 426953c, run with the bench
+of commit c4b7af2) and after (commit 1df4964) are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - window_rise_ns
+     - window_fall_ns
+     - chop_margin_ns
+     - chop_master_ns
+     - chop_b_margin_ns
+   * - tt
+     - 7.89, 7.82
+     - 16.69, 16.34
+     - 1.66, 1.59
+     - 7.80, 7.75
+     - 1.25 after
+   * - slow_cold
+     - 8.59, 8.54
+     - 17.50, 17.16
+     - 1.57, 1.44
+     - 8.58, 8.53
+     - 1.03 after
+   * - fast_hot
+     - 7.76, 7.63
+     - 16.84, 16.52
+     - 1.79, 1.73
+     - 7.72, 7.60
+     - 1.42 after
+   * - slow_cold devices at 85 C
+     - 10.90, 10.78
+     - 23.52, 23.00
+     - 2.37, 2.27
+     - 10.87, 10.75
+     - 1.78 after
+
+phase_order reads 1 everywhere. The chop margin at slow_cold fell by
+0.13 ns because phi1e rises 0.10 ns earlier. In the bench, chop_in moves
+1 ns after the rising edge, so the master flips as phi1 rises. The same
+bench at tt and 85 C, outside the rows, stopped at 45.015 us before the
+change and now completes with a window of 19.18 ns.
 
 1.4 Drawn core
 --------------

@@ -579,6 +579,7 @@ C {lab_pin.sym} 600 3630 0 0 {name=l454 lab=vssa}
 C {sg13g2_pr/cap_cpara.sym} 900 3600 0 0 {name=Cw4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 900 3570 0 0 {name=l455 lab=phi1e_b}
 C {lab_pin.sym} 900 3630 0 0 {name=l456 lab=vssa}
+T {phi1e_b and phi2e_b stay inside, 2 fF} 820 3645 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 3600 0 0 {name=Cw5 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1200 3570 0 0 {name=l457 lab=phi2}
 C {lab_pin.sym} 1200 3630 0 0 {name=l458 lab=vssa}
