@@ -190,7 +190,11 @@ left as they were. The changes are the following:
   in place of sg13g2_buf_1 and arrive at the clock generator as before,
   and the integrator reset and test_b take the inverted output as the
   second output gave it before (spice/scitherm.spice, benches/soak.sp,
-  benches/shifters.sp).
+  benches/shifters.sp). benches/shifters.sp, which no row reads, was run
+  by hand at tt with the kit's typical libraries. The kept output delays
+  are 0.69 ns rising and 1.59 ns falling, against 0.68 and 1.67 ns for the
+  same output before, and the supply current of one shifter switching at
+  100 kHz into 100 fF fell from 91.5 to 49.8 nA.
 
 The MOS instances, counted in the netlists of one clockgen run with both
 drawn cells extracted and the logic-side standard cells included, are
@@ -657,6 +661,43 @@ The limit of 5 CPU minutes is therefore not met (section 4.1). The next
 step is fewer devices in the clock generator and the level shifters, which
 are now a third of the MOS.
 
+The clock generator, the up-shifters and the reference then lost 29 MOS
+instances (427 to 398 on the count of section 1.3) and seven rppd. `make
+all && signoff sim signoff/scitherm.toml conversion --corner tt --samples
+0` at commit 1df4964 read code 5753 in 1202.1 CPU seconds (68505 accepted
+and 177 rejected time points, 245402 Newton iterations), on a machine
+shared with three other sets of runs. For a fair comparison the same
+command was run at once on commit 426953c and on commit 1df4964, side by
+side under the same load. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Code
+     - CPU (s)
+     - Accepted
+     - Rejected
+     - Iterations
+   * - 426953c, before
+     - 5753
+     - 1173.2
+     - 69741
+     - 796
+     - 258201
+   * - 1df4964, after
+     - 5753
+     - 1077.0
+     - 68505
+     - 177
+     - 245402
+
+The run before reproduces the time points and iterations of the CI runs,
+so only the CPU seconds carry the load. The cut saved 8.2% of the CPU
+time: 5.0% fewer iterations, mostly from 619 fewer rejected points, and
+3.4% less time an iteration. The code and the power (21.36 against
+21.42 uW) are unchanged within the time-grid spread.
+
 `make soak` ran the clock generator, comparator, latches and level shifters
 for 2000 cycles at tt and slow_cold on the first grid (with its rising
 window then ending at 10 ns), with a slow triangle of -3 to 3 mV on the
@@ -970,6 +1011,10 @@ da8579c, which adds the model bench's conversion and the logic flow, took
 in 815.7 CPU seconds, the other first-grid conversions 717.4 to 915.7 s.
 The CI run of commit 1bdd599 took 109 minutes, with 808.1 s for the same
 conversion and 712.0 to 835.8 s for the others.
+Fewer devices in the clock generator, the up-shifters and the reference
+(commit 1df4964) cut the conversion's iterations from 258201 to 245402
+and its CPU time by 8.2% in a side-by-side run (section 3.3), far short
+of the limit.
 
 4.2 Stretch rows and the drawn core
 -----------------------------------
@@ -992,7 +1037,10 @@ the logic testbench and the flow.
 One planted fault is in place. startup_gate_grounded ties the gate of the
 start-up device M23 of ptat_ref to vssa. At tt and slow_cold the reference
 then stays dead, the startup bench reads 120 us (the whole window after the
-ramp), and row reference_startup fails. At fast_hot the reference starts from
+ramp), and row reference_startup fails. This still holds with the single K
+device and resistor of section 1.1 (patch regenerated, `signoff sim
+signoff/scitherm.toml startup --corner tt,slow_cold` on a patched copy of
+commit 1df4964). At fast_hot the reference starts from
 leakage alone.
 
 The layout fault bank_unit_on_bank_b (signoff/core.toml) types the last
