@@ -694,8 +694,8 @@ side under the same load. The results are listed below.
 
 The run before reproduces the time points and iterations of the CI runs,
 so only the CPU seconds carry the load. The cut saved 8.2% of the CPU
-time: 5.0% fewer iterations, mostly from 619 fewer rejected points, and
-3.4% less time an iteration. The code and the power (21.36 against
+time: 5.0% fewer iterations over 1236 fewer accepted and 619 fewer
+rejected points, and 3.4% less time an iteration. The code and the power (21.36 against
 21.42 uW) are unchanged within the time-grid spread.
 
 `make soak` ran the clock generator, comparator, latches and level shifters
