@@ -231,8 +231,9 @@ flip after the rising edge (chop_master_ns) and the margin of chop_b as
 well as that of chop. The attempts were the following:
 
 - Attempt 1 (commit 6eadcf6, 104 MOS) held every edge gap within 0.1 ns
-  at tt and brought every phase edge 0.1 to 0.3 ns earlier, because
-  phi1e_b and phis_b carry less load. At slow_cold devices and 85 C the
+  at tt. It brought the edges after the falling clk edge 0.2 to 0.35 ns
+  earlier, because phi1e_b and phis_b carry less load, and moved those
+  after the rising edge by less than 0.1 ns. At slow_cold devices and 85 C the
   operating point failed (dynamic and true gmin stepping, source stepping
   and the transient fallback), so the row gave no value. Operating points
   of copies of that deck with the bench's options converged with the
