@@ -8,7 +8,8 @@ module logic_reset_tb;
 
     localparam real CLOCK_NS         = 10000.0;
     localparam int  OUTPUTS          = 19;
-    localparam int  CONVERSION_EDGES = 176;
+    localparam int  SETTLE_EDGES     = 16;
+    localparam int  CONVERSION_EDGES = 160;
 
     logic        clk;
     logic        rst_n;
@@ -69,7 +70,8 @@ module logic_reset_tb;
     // ------------------------------------------------------------------------
     // Every input starts unknown. The reset is asserted before the clock
     // runs, released once the inputs are known, and asserted again during a
-    // conversion with the inputs unknown. The bit source gives a density of
+    // conversion with the inputs unknown. Each start after a release falls in
+    // the settling and is held to its end. The bit source gives a density of
     // one third, so the code is no constant.
     task automatic clock_edges(input int count);
         repeat (count) begin
@@ -111,7 +113,7 @@ module logic_reset_tb;
         start = 1'b1;
         clock_edges(1);
         start = 1'b0;
-        clock_edges(CONVERSION_EDGES + 20);
+        clock_edges(SETTLE_EDGES + CONVERSION_EDGES + 20);
 
         start = 1'b1;
         clock_edges(1);
@@ -134,7 +136,7 @@ module logic_reset_tb;
         start = 1'b1;
         clock_edges(1);
         start = 1'b0;
-        clock_edges(CONVERSION_EDGES + 20);
+        clock_edges(SETTLE_EDGES + CONVERSION_EDGES + 20);
 
         sampling = 1'b0;
         foreach (unknown[k])

@@ -13,8 +13,10 @@ Vclk      clk_src   0 PULSE(0 {vdd_logic} 5u 2n 2n 4.998u 10u)
 Rclk      clk_src   clk 200
 Cclk      clk       0 50f
 
-* Logic inputs: reset released at 12 us, start seen at the edge of 25 us
-Vrst_n    rst_n     0 PWL(0 0 12u 0 12.01u {vdd_logic})
-Vstart    start     0 PWL(0 0 18u 0 18.01u {vdd_logic} 28u {vdd_logic} 28.01u 0)
+* Logic inputs: the start is seen at the first edge after the settling that
+* follows the release of rst_n
+Vrst_n    rst_n     0 PWL(0 0 $RELEASE_USu 0 $RELEASE_END_USu {vdd_logic})
+Vstart    start     0 PWL(0 0 $START_RISE_USu 0 $START_RISE_END_USu {vdd_logic}
++                           $START_FALL_USu {vdd_logic} $START_FALL_END_USu 0)
 
 .include $ROOT/benches/op_anchor.inc

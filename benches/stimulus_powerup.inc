@@ -23,14 +23,15 @@ Rramp_logic  ramp_logic  0 1k
 Vramp_shift  ramp_shift  0 PULSE(0 1 $SHIFT_START_USu 1n 1n 1n 4n 1000)
 Rramp_shift  ramp_shift  0 1k
 
-* Clock pin held low until both rails are up, first rising edge at 25 us
-Vclk      clk_src   0 PULSE(0 {vdd_logic} 25u 2n 2n 4.998u 10u)
+* Clock pin held low until both rails are up
+Vclk      clk_src   0 PULSE(0 {vdd_logic} $CLOCK_EDGE_USu 2n 2n 4.998u 10u)
 Rclk      clk_src   clk 200
 Cclk      clk       0 50f
 
-* Logic inputs: reset released at 22 us, start seen at the first clk edge.
-* rst_n is high for the first 0.1 us, because Icarus runs the asynchronous
-* reset only on a falling edge, and without one the logic stays unknown.
-* The flops reset on the level in silicon.
-Vrst_n    rst_n     0 PWL(0 {vdd_logic} 0.1u {vdd_logic} 0.11u 0 22u 0 22.01u {vdd_logic})
-Vstart    start     0 PWL(0 0 23u 0 23.01u {vdd_logic} 33u {vdd_logic} 33.01u 0)
+* Logic inputs: reset released once both rails are up, start seen at the
+* first edge after the settling. rst_n is high for the first 0.1 us, because
+* Icarus runs the asynchronous reset only on a falling edge, and without one
+* the logic stays unknown. The flops reset on the level in silicon.
+Vrst_n    rst_n     0 PWL(0 {vdd_logic} 0.1u {vdd_logic} 0.11u 0 $RELEASE_USu 0 $RELEASE_END_USu {vdd_logic})
+Vstart    start     0 PWL(0 0 $START_RISE_USu 0 $START_RISE_END_USu {vdd_logic}
++                           $START_FALL_USu {vdd_logic} $START_FALL_END_USu 0)

@@ -18,9 +18,11 @@ Vclk_resume clk_src   clk_mid PULSE(0 {vdd_logic} $RESUME_USu 2n 2n 4.998u 10u)
 Rclk        clk_src   clk 200
 Cclk        clk       0 50f
 
-* Logic inputs: reset released at 12 us, start seen at 25 us and at resume
-Vrst_n      rst_n     0 PWL(0 0 12u 0 12.01u {vdd_logic})
-Vstart      start     0 PWL(0 0 18u 0 18.01u {vdd_logic} 28u {vdd_logic} 28.01u 0
+* Logic inputs: the first start is seen after the settling, as in
+* stimulus_normal.inc, and the second at the resume edge
+Vrst_n      rst_n     0 PWL(0 0 $RELEASE_USu 0 $RELEASE_END_USu {vdd_logic})
+Vstart      start     0 PWL(0 0 $START_RISE_USu 0 $START_RISE_END_USu {vdd_logic}
++                           $START_FALL_USu {vdd_logic} $START_FALL_END_USu 0
 +                           $START_UP_USu 0 $START_UP_END_USu {vdd_logic}
 +                           $START_DOWN_USu {vdd_logic} $START_DOWN_END_USu 0)
 

@@ -34,18 +34,22 @@ module sweep_tb;
 
     bench_clock #(.PERIOD_NS(CLOCK_NS)) clock (.clk(clk));
 
-    // One conversion: start seen at a rising edge, code read after done
+    // One conversion: start seen at a rising edge, code read after done,
+    // which must rise exactly CYCLES edges after the start edge
     task automatic convert(output int result);
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
         cycles = 0;
-        while (done !== 1'b1) begin
+        do begin
             @(posedge clk);
+            #1;
             cycles = cycles + 1;
             if (cycles > CYCLE_LIMIT)
                 $fatal(1, "sweep_tb: no done within %0d cycles", CYCLE_LIMIT);
-        end
-        #1;
+        end while (done !== 1'b1);
+        if (cycles != dut.logic_core.CYCLES)
+            $fatal(1, "sweep_tb: done %0d edges after the start edge, not %0d",
+                   cycles, dut.logic_core.CYCLES);
         if (!dut.analog.expected_valid || dut.analog.expected_code != code)
             $fatal(1, "sweep_tb: logic code %0d against the model's own %0d",
                    code, dut.analog.expected_code);
@@ -75,6 +79,9 @@ module sweep_tb;
         start = 1'b0;
         rst_n = 1'b0;
         #12000 rst_n = 1'b1;
+
+        // Settling after rst_n, so the first start is taken as it is seen
+        repeat (dut.logic_core.SETTLE_CYCLES) @(posedge clk);
 
         for (int index = 0; first_c + index * step_c <= last_c + 1e-9; index++) begin
             temperature_c = first_c + index * step_c;

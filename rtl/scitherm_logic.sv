@@ -26,23 +26,25 @@ module scitherm_logic #(
 
     // Sequencer states
     typedef enum logic [1:0] {
-        IDLE  = 2'd0,
-        RESET = 2'd1,
-        RUN   = 2'd2
+        SETTLE = 2'd0,
+        IDLE   = 2'd1,
+        RUN    = 2'd2
     } state_t;
 
-    state_t                state;
-    logic                  reset_hold;
-    logic [COUNT_BITS-1:0] count;
+    state_t                 state;
+    logic                   reset_hold;
+    logic                   start_held;
+    logic [COUNT_BITS-1:0]  count;
     logic [SETTLE_BITS-1:0] settle_count;
-    logic [7:0]            acc1;
-    logic [13:0]           acc2;
-    logic [1:0]            chop_phase;
+    logic [7:0]             acc1;
+    logic [13:0]            acc2;
+    logic [1:0]             chop_phase;
 
     // Chop pattern + - - + over each group of four cycles. Each rising edge
     // sends the sign of the cycle after the one that it starts: the clock
     // generator samples it in phi1 and applies it after the next rising
     // edge, once phi2 is low, so the sign never moves near a clock edge.
+    // Idle edges send the sign of the first cycle.
     function automatic logic chop_sign(input logic [1:0] phase);
         return (phase == 2'd1) || (phase == 2'd2);
     endfunction
@@ -53,18 +55,19 @@ module scitherm_logic #(
     // still at zero (before the first evaluation, or unpowered) holds the
     // analog loop in reset.
     //
-    // Every conversion keeps the reset for SETTLE_CYCLES clocked cycles after
-    // its start, because the clock may have stopped while idle, or the
-    // supplies may just have come up. The CMFB settles only while clocked and
-    // removes about a fifth of a common-mode error a cycle, so 16 cycles take
-    // a 0.3 V error to about 10 mV.
+    // The CMFB has no DC path and removes about a fifth of a common-mode
+    // error a clocked cycle, so after rst_n the first SETTLE_CYCLES rising
+    // edges only settle it (a 0.3 V error to about 10 mV). A start seen at
+    // one of them is held and taken at edge SETTLE_CYCLES + 1, the first
+    // that a start may use. A clock stopped while idle gets no settling.
     assign rst_int_n = ~reset_hold & rst_n;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= IDLE;
+            state        <= SETTLE;
             count        <= '0;
             settle_count <= '0;
+            start_held   <= 1'b0;
             acc1         <= '0;
             acc2         <= '0;
             chop_phase   <= 2'd0;
@@ -78,34 +81,34 @@ module scitherm_logic #(
             bitstream    <= bs;
 
             case (state)
+                SETTLE: begin
+                    if (start)
+                        start_held <= 1'b1;
+                    if (settle_count == SETTLE_BITS'(SETTLE_CYCLES - 1))
+                        state        <= IDLE;
+                    else
+                        settle_count <= settle_count + 1'b1;
+                end
+
+                // The start edge releases the reset, and the cycle that it
+                // begins is the first of CYCLES integrations. The bit of
+                // the idle cycle before it is not accumulated.
                 IDLE: begin
-                    if (start) begin
-                        state        <= RESET;
+                    if (start || start_held) begin
+                        state        <= RUN;
+                        start_held   <= 1'b0;
+                        reset_hold   <= 1'b0;
                         test_q       <= test;
                         done         <= 1'b0;
                         acc1         <= '0;
                         acc2         <= '0;
                         count        <= '0;
-                        settle_count <= '0;
-                        chop_phase   <= 2'd1;
-                        chop         <= chop_sign(2'd0);
+                        chop_phase   <= 2'd2;
+                        chop         <= chop_sign(2'd1);
                     end
                 end
 
-                // Edge SETTLE_CYCLES ends the reset. Its strobe saw a
-                // cleared sum, so the bit registered here is dropped.
-                RESET: begin
-                    if (settle_count == SETTLE_BITS'(SETTLE_CYCLES - 1)) begin
-                        state        <= RUN;
-                        reset_hold   <= 1'b0;
-                        chop_phase   <= chop_phase + 2'd1;
-                        chop         <= chop_sign(chop_phase);
-                    end else begin
-                        settle_count <= settle_count + 1'b1;
-                    end
-                end
-
-                // Edges SETTLE_CYCLES + 1 to SETTLE_CYCLES + CYCLES accumulate
+                // Edges 1 to CYCLES accumulate
                 RUN: begin
                     acc1         <= acc1 + 8'(bs);
                     acc2         <= acc2 + 14'(acc1) + 14'(bs);

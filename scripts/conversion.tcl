@@ -25,8 +25,9 @@ set test_ratios    {0.25 0.75}
 
 set clock_sources  {Vclk Vclk_resume}
 
-# Conversion timing: the start is seen at a rising edge, the reset lasts
-# SETTLE_CYCLES of the logic, and done rises CYCLES later.
+# Conversion timing: after rst_n the logic settles for SETTLE_CYCLES rising
+# edges, a start is taken at a later rising edge, and done rises CYCLES
+# edges after it.
 proc logic_parameter {name} {
     set path [file join $::root rtl scitherm_logic.sv]
     if {[catch {open $path} channel]} {
@@ -42,16 +43,35 @@ proc logic_parameter {name} {
 
 set clock_us       10
 set first_edge_us  5
+set release_us     12
 set cycles         [logic_parameter CYCLES]
 set settle_cycles  [logic_parameter SETTLE_CYCLES]
-set start_us       25
 set stop_ms        33
 
-proc done_after {start} {
-    return [expr {$start + ($::settle_cycles + $::cycles) * $::clock_us}]
+# Power-up decks: clock held low until both rails are up
+set powerup_edge_us    25
+set powerup_release_us 22
+
+# First edge that may take a start: edge SETTLE_CYCLES + 1 after the release
+# of rst_n, on a clock whose first rising edge is at first_edge
+proc settled_edge {release first_edge} {
+    set first_after [expr {$first_edge + $::clock_us * int(ceil(double($release - $first_edge) / $::clock_us))}]
+    if {$first_after <= $release} {
+        set first_after [expr {$first_after + $::clock_us}]
+    }
+    return [expr {$first_after + $::settle_cycles * $::clock_us}]
 }
 
+proc done_after {start} {
+    return [expr {$start + $::cycles * $::clock_us}]
+}
+
+set start_us       [settled_edge $release_us $first_edge_us]
 set conversion_us  [expr {[done_after $start_us] + $clock_us / 2}]
+
+# start rises this long before the edge that sees it and falls after it
+set start_lead_us  7
+set start_hold_us  3
 
 # Weight of one LSB where no transfer constants exist yet
 set default_lsb_c  0.055
@@ -202,13 +222,24 @@ proc rail_ramp {start_us level} {
     return "PWL([join $points { }])"
 }
 
+# Tokens of a start pulse seen at the edge at time edge
+proc start_tokens {edge} {
+    set rise [expr {$edge - $::start_lead_us}]
+    set fall [expr {$edge + $::start_hold_us}]
+    return [list {$START_RISE_US} $rise {$START_RISE_END_US} [expr {$rise + 0.01}] \
+        {$START_FALL_US} $fall {$START_FALL_END_US} [expr {$fall + 0.01}]]
+}
+
 # A stimulus is a dict of its file, the tokens put into it, the span of the
 # run, the window of the judged conversion, which rise of done ends it, the
 # time at which an earlier code is read (or "") and whether the run starts
-# from zero (uic) instead of an operating point.
+# from zero (uic) instead of an operating point. Every deck starts its
+# judged conversion after the settling that follows rst_n.
 proc stimulus {name} {
     set done [done_after $::start_us]
-    set plan [dict create file stimulus_normal.inc tokens {} span_us $::conversion_us \
+    set tokens [concat [list {$RELEASE_US} $::release_us {$RELEASE_END_US} [expr {$::release_us + 0.01}]] \
+        [start_tokens $::start_us]]
+    set plan [dict create file stimulus_normal.inc tokens $tokens span_us $::conversion_us \
         window [list $::start_us $done] done_rise 1 first_code_us "" zero_start 0]
     switch -- $name {
         normal {}
@@ -216,20 +247,28 @@ proc stimulus {name} {
         powerup_logic_last {
             set logic_start [expr {$name eq "powerup_logic_first" ? 0 : 10}]
             set analog_start [expr {10 - $logic_start}]
+            set start [settled_edge $::powerup_release_us $::powerup_edge_us]
+            set done [done_after $start]
             dict set plan file stimulus_powerup.inc
+            dict set plan span_us [expr {$done + $::clock_us / 2}]
+            dict set plan window [list $start $done]
             dict set plan tokens [list \
+                {$CLOCK_EDGE_US}   $::powerup_edge_us \
+                {$RELEASE_US}      $::powerup_release_us \
+                {$RELEASE_END_US}  [expr {$::powerup_release_us + 0.01}] \
                 {$ANALOG_RAMP}     [rail_ramp $analog_start {vdd}] \
                 {$LOGIC_RAMP}      [rail_ramp $logic_start {vdd_logic}] \
                 {$ANALOG_START_US} $analog_start \
                 {$LOGIC_START_US}  $logic_start \
-                {$SHIFT_START_US}  [expr {$logic_start + 3}]]
+                {$SHIFT_START_US}  [expr {$logic_start + 3}] \
+                {*}[start_tokens $start]]
             dict set plan zero_start 1
         }
         stopped {
             set stop [expr {$done + $::clock_us / 2}]
             set resume [expr {$stop + $::stop_ms * 1000}]
             set second_done [done_after $resume]
-            dict set plan tokens [list \
+            dict set plan tokens [list {*}$tokens \
                 {$STOP_US}           $stop \
                 {$RESUME_US}         $resume \
                 {$CLOCK_COUNT}       [expr {($done - $::first_edge_us) / $::clock_us + 1}] \
@@ -657,7 +696,7 @@ proc bench_powerup {} {
         lappend jobs [list $order $temp 0 0 0 $order]
     }
     set results [convert_all $jobs]
-    whole_or_exit
+    whole_or_exit [dict get [stimulus [lindex $orders 0]] span_us]
     lassign [load_transfer] slope
     set reference [dict get $results normal code]
     puts "reference_code = $reference"

@@ -457,8 +457,36 @@ test stimulus-stopped-timing {the clock stops for 33 ms after the first done} -b
 } -result {33000 1 5}
 
 test logic-parameter-known {the runner takes the cycle counts from the logic} -body {
-    list [logic_parameter CYCLES] [expr {$conversion_us == $start_us + ($settle_cycles + $cycles) * $clock_us + 5}]
-} -result {160 1}
+    list [logic_parameter CYCLES] [logic_parameter SETTLE_CYCLES] \
+        [expr {$conversion_us == $start_us + $cycles * $clock_us + 5}]
+} -result {160 16 1}
+
+test settled-edge-known {the first start is taken at edge 17 after the release} -body {
+    list [settled_edge 12 5] [settled_edge 22 25] [settled_edge 0 5]
+} -result {175 185 165}
+
+test settled-edge-on-edge {a release on an edge counts from the next edge} -body {
+    list [settled_edge 15 5] [settled_edge 14.99 5]
+} -result {185 175}
+
+test stimulus-windows {every judged conversion lasts 160 cycles after the settling} -body {
+    lmap name {normal powerup_logic_first powerup_logic_last stopped} {
+        set plan [stimulus $name]
+        lassign [dict get $plan window] from to
+        list [expr {$to - $from}] [expr {[dict get $plan span_us] - $to}]
+    }
+} -result {{1600 5} {1600 5} {1600 5} {1600 5}}
+
+test stimulus-start-pulses {each start pulse covers its edge and follows the settling} -body {
+    lmap name {normal powerup_logic_first} release {12 22} {
+        set plan [stimulus $name]
+        set tokens [dict get $plan tokens]
+        set edge [lindex [dict get $plan window] 0]
+        list [expr {[dict get $tokens {$START_RISE_US}] < $edge && [dict get $tokens {$START_FALL_US}] > $edge}] \
+            [expr {$edge - [dict get $tokens {$RELEASE_US}] > $settle_cycles * $clock_us}] \
+            [expr {[dict get $tokens {$RELEASE_US}] == $release}]
+    }
+} -result {{1 1 1} {1 1 1}}
 
 test logic-parameter-missing {a parameter that the logic lacks is an error} -body {
     logic_parameter WARMUP_CYCLES
