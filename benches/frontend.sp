@@ -45,7 +45,7 @@ xbank_n  vcm  s_n  cap_cmim w=34.6e-6 l=34.6e-6 m=1
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(s_p) v(s_n) i(vdd)
+save v(s_p) v(s_n) v(vbe_p) v(vbe_n) i(vdd)
 + @n.xfe.xm1.nsg13_hv_pmos[vds]  @n.xfe.xm1.nsg13_hv_pmos[vdss]
 + @n.xfe.xm2.nsg13_hv_pmos[vds]  @n.xfe.xm2.nsg13_hv_pmos[vdss]
 + @n.xfe.xm3.nsg13_hv_pmos[vds]  @n.xfe.xm3.nsg13_hv_pmos[vdss]
@@ -74,6 +74,18 @@ meas tran vn_high  find v(s_n) at=40.003u
 meas tran idd_avg  avg  i(vdd) from=30u to=40u
 if (vp_high > 1e98) | (vn_low > 1e98) | (vp_low > 1e98) | (vn_high > 1e98) | (idd_avg > 1e98)
   echo "ERROR: a front-end level was not measured"
+  let failed = 1
+end
+
+* Highest voltage across any npn13G2 over the last two cycles, with every
+* swap edge. Collector and base sit on vbe_p or vbe_n, emitter and
+* substrate on vssa, so the group nodes give every terminal pair.
+let vbe_p_max = 1e99
+let vbe_n_max = 1e99
+meas tran vbe_p_max max v(vbe_p) from=20u to=40u
+meas tran vbe_n_max max v(vbe_n) from=20u to=40u
+if (vbe_p_max > 1e98) | (vbe_n_max > 1e98)
+  echo "ERROR: no peak voltage of the bipolars"
   let failed = 1
 end
 
@@ -117,6 +129,10 @@ let vbe_n  = vn_low * 1e3
 let ibias  = -idd_avg * 1e6
 let source_margin_mv  = source_margin * 1e3
 let cascode_margin_mv = cascode_margin * 1e3
+let bipolar_max_v = vbe_p_max
+if vbe_n_max > vbe_p_max
+  let bipolar_max_v = vbe_n_max
+end
 
 * Ratio that the loop balances. Bank B takes VBE from the n group alone, and
 * in a cycle with bs low it also carries the p group's VBE at I less the n
@@ -133,5 +149,6 @@ echo "ibias_ua = $&ibias"
 echo "source_margin_mv = $&source_margin_mv"
 echo "cascode_margin_mv = $&cascode_margin_mv"
 echo "loop_ratio = $&loop_ratio"
+echo "bipolar_max_v = $&bipolar_max_v"
 .endc
 .end

@@ -15,9 +15,9 @@ source [file join $root scripts measure.tcl]
 # Datasheet transfer constants, fitted by make transfer
 set transfer_file [file join $root scripts transfer.tcl]
 
-# Converter reference of the test inputs, VBE + a dVBE at 27 C of twelve
-# parallel bipolars at 0.5 uA
-set test_reference 1.05
+# Converter reference of the test inputs, VBE + 11 dVBE at 27 C of twelve
+# parallel bipolars at Iu (563.2 and 42.6 mV, bench frontend at tt)
+set test_reference 1.03
 set bank_ratio     11
 set trim_temp      27
 set sweep_temps    {-20 27 85}

@@ -18,37 +18,37 @@ C {opin.sym} -400 -220 0 0 {name=p10 lab=swap}
 C {opin.sym} -400 -200 0 0 {name=p11 lab=swap_b}
 T {Unit sources} 0 -560 0 0 0.3 0.3 {}
 T {The units are placed in one row as S1 S2 Fp Fn S3 S4. Each cascode sits in its own n-well tied to its source.} 0 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 w=4u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=cas1}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdda}
-T {Fp, 80 um2 unit in strong inversion, 2 Iu for twelve bipolars at Iu/6} 40 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=M2 w=4u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Fp, copy of the reference diode M2 (2u/20u), so one unit is Iu and each of twelve bipolars takes Iu/12} 40 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=M2 w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 1 {name=l5 lab=vdda}
 C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 320 -370 0 1 {name=l7 lab=cas2}
 C {lab_pin.sym} 320 -400 0 1 {name=l8 lab=vdda}
 T {S1} 340 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M3 w=4u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=M3 w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l9 lab=vdda}
 C {lab_pin.sym} 580 -400 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 620 -370 0 1 {name=l11 lab=cas3}
 C {lab_pin.sym} 620 -400 0 1 {name=l12 lab=vdda}
 T {S2} 640 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -400 0 0 {name=M4 w=4u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -400 0 0 {name=M4 w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 1 {name=l13 lab=vdda}
 C {lab_pin.sym} 880 -400 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 920 -370 0 1 {name=l15 lab=cas4}
 C {lab_pin.sym} 920 -400 0 1 {name=l16 lab=vdda}
 T {S3} 940 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=M5 w=4u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=M5 w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 1 {name=l17 lab=vdda}
 C {lab_pin.sym} 1180 -400 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 1220 -370 0 1 {name=l19 lab=cas5}
 C {lab_pin.sym} 1220 -400 0 1 {name=l20 lab=vdda}
 T {S4} 1240 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=M6 w=4u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -400 0 0 {name=M6 w=2u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -430 0 1 {name=l21 lab=vdda}
 C {lab_pin.sym} 1480 -400 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 1520 -370 0 1 {name=l23 lab=cas6}
