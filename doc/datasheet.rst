@@ -11,8 +11,8 @@ sensor in IHP SG13G2. Twelve diode-connected npn13G2 per half of a fully
 differential front end are biased alternately at 5I and I by a PTAT
 current. A second-order feed-forward incremental sigma-delta loop with one
 shared telescopic OTA balances 11 dVBE against VBE + 11 dVBE, and a
-cascade-of-integrators filter in 1.2 V logic returns a 14-bit code after
-176 cycles of a 100 kHz clock.
+cascade-of-integrators filter in 1.2 V logic returns a 14-bit code 160
+cycles of a 100 kHz clock after the start.
 
 Every figure names the run that made it. Transistor figures come from the
 CI run named in the README, with the drawn OTA and switch array
@@ -26,7 +26,7 @@ simulations at the same corner (section 9).
 - Range -20 to 85 C, 3.0 to 3.6 V analog supply, 1.08 to 1.32 V logic.
 - 14-bit incremental code, full scale 12880, 0.050 C a code at tt.
 - Error after a one-point trim at 27 C within +-2.0 C at every corner.
-- 21.4 uW from the analog supply at tt during a conversion.
+- CONV_UW uW from the analog supply at tt during a conversion.
 - Test mode that replaces the bipolars by two pins, for a ratio check of
   the converter alone.
 - Bitstream pin for production test.
@@ -81,7 +81,7 @@ The IP has the analog pins of the top cell and the pins of the logic.
      - asynchronous reset of the logic, active low
    * - start
      - input
-     - starts a conversion at the next rising clk edge, ignored while one runs
+     - starts a conversion at the next rising clk edge once the start-up has ended, ignored while one runs
    * - test
      - input
      - test mode, registered at start
@@ -186,7 +186,7 @@ sweep of the transistor circuit (codes 4817, 5753 and 6931 at -20, 27 and
 
 With test high at start, each half of the sampling network sees vtp where
 it would see VBE at 5I and vtn where it would see VBE at I. For a ratio r
-the inputs are vtn = (1 - r) 1.05 V and vtp = vtn + r 1.05 V / 11, and the
+the inputs are vtn = (1 - r) 1.03 V and vtp = vtn + r 1.03 V / 11, and the
 ideal code is r times 12880. The test-mode row of section 4 holds these
 codes to +-0.1 % of full scale.
 
@@ -198,13 +198,17 @@ remains after this trim.
 7 Conversion timing
 ===================
 
-A conversion is started by start seen high at a rising clk edge. The logic
-holds the integrators in reset for 16 cycles, so that the common-mode
-feedback settles after a clock stop or a power-up, then accumulates the
-decisions registered at the next 160 rising edges. done rises at the 176th
-rising edge after the start, and code holds until the next start. A start
-seen during a conversion is ignored. One conversion lasts 1.76 ms at
-100 kHz.
+A conversion is started by start seen high at a rising clk edge, the start
+edge. The integrator reset is released in the clock generator's window
+after that edge, the decisions registered at the next 160 rising edges are
+accumulated, and done rises at the 160th rising edge after the start edge.
+A conversion therefore lasts exactly 160 clock cycles, 1.6 ms at 100 kHz.
+code holds until the next start, and the integrators are back in reset
+from the edge that raises done. A start seen during a conversion is
+ignored. A start seen at the first edge after done is taken, which leaves
+one cycle of reset between conversions.
+
+The edges of one conversion are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -212,13 +216,35 @@ seen during a conversion is ignored. One conversion lasts 1.76 ms at
    * - Edge after the start edge
      - Event
    * - 0
-     - start seen, test registered, integrators held in reset
-   * - 16
-     - reset released in the clock generator's window after the edge
-   * - 17 to 176
+     - start taken, test registered, reset released in the window after the edge
+   * - 1 to 160
      - decisions accumulated by the two accumulators
-   * - 176
+   * - 160
      - code valid, done high, integrators back in reset
+
+The switched-capacitor common-mode feedback has no DC path and removes
+about a fifth of a common-mode error in each clocked cycle. After rst_n is
+released the logic therefore keeps the integrators in reset for 16 rising
+clk edges while the feedback settles. A start seen at one of these edges is
+held and taken at the 17th edge, as if it had been seen there. The start-up
+time, from the release of rst_n to the first start that is taken, is 16 to
+17 clock periods (160 to 170 us at 100 kHz), depending on where rst_n is
+released within a period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge after the release of rst_n
+     - Event
+   * - 1 to 16
+     - common-mode settling, integrators in reset, a start is held
+   * - 17
+     - first edge that takes a start
+
+The idle state keeps the integrators in reset with the feedback clocked, so
+later conversions need no settling. A clock stopped while idle gets none
+either. The first conversion after a 33 ms stop is held to +-0.5 C by the
+stopped-clock row of section 4.
 
 The logic sends the chop sign one cycle early in the pattern + - - + over
 every four cycles, and the clock generator applies it after phi2 has
@@ -228,10 +254,56 @@ weights.
 8 Power
 =======
 
-The analog supply draws 6.49 uA at 3.3 V (21.42 uW) at tt during a
-conversion, averaged from the start edge to done. The front end takes
-3.98 uA of it (frontend bench at tt). Between conversions the integrators
-stay in reset with the bias running. The idle current was not measured.
+The analog supply draws CONV_UA uA at 3.3 V (CONV_UW uW) at tt and 27 C during a
+conversion, averaged from the start edge to done (bench conversion,
+CONV_RUN). Between conversions the integrators stay in reset with the bias
+running. The idle current was not measured.
+
+The block currents below come from the block-current bench at tt and
+27 C (commit 50b0bbb). Each block of the running loop is fed through its
+own ammeter in the bench, and every figure is averaged over four whole
+clock cycles of one chop pattern. The bias lines are those of the
+specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current (uA)
+     - Bias line (uA)
+   * - Reference (ptat_ref)
+     - 0.968
+     - 1.0
+   * - Front end
+     - 1.534
+     - 1.5
+   * - OTA signal branches
+     - 1.509
+     - 1.5
+   * - OTA common-mode feedback and bias
+     - 0.505
+     - 0.5
+   * - Clock generator
+     - 0.379
+     -
+   * - Integrator switches and their control
+     - 0.066
+     -
+   * - Up-shifters (vdda side)
+     - 0.044
+     -
+   * - Comparator
+     - 0.032
+     -
+   * - Test multiplexer
+     - 0.000
+     -
+   * - Whole analog supply
+     - 5.037
+     - 4.5
+
+The logic-side buffers and shifters draw 0.006 uA from vdd_logic. The
+switching blocks add 0.52 uA to the bias lines, 1.73 uW at 3.3 V.
 
 9 Model figures
 ===============

@@ -18,10 +18,9 @@ missed are listed in section 4.
 1.1 PTAT reference and front end
 --------------------------------
 
-- VBE at I reads 581 mV, not the 625 mV of the plan. Each of the twelve
-  parallel npn13G2 carries Iu/6 from a source unit of 2 Iu (section 1.5), so
-  VBE drops by VT ln 6. The converter reference VBE + 11 dVBE is therefore
-  1.05 V, and the test-mode inputs use 1.05 V.
+- VBE at I read 581 mV, not the 625 mV of the plan, with each of the
+  twelve parallel npn13G2 at Iu/6 from a source unit of 2 Iu (section 1.5),
+  because VBE drops by VT ln 6. The units are now Iu (below).
 - The core current of the beta multiplier is 1.08 to 1.12 times
   VT ln K / R, not n VT ln K / R, because the K pair has its bulk at vssa. The
   start-up row keeps about 14% of margin over its 95% threshold.
@@ -55,6 +54,81 @@ missed are listed in section 4.
   1.121 V and vocm 1.876 to 1.919 V (mean +-3 sigma, `signoff sim` at tt),
   against 1.089 to 1.121 V and 1.880 to 1.918 V without the pre-charge.
 
+- The front end drew 12 Iu (2.98 uA at tt and 27 C, Iu = 0.254 uA),
+  twice its bias line of about 1.5 uA, because each of its six unit
+  sources was 4u/20u, twice the reference's 2u/20u diode M2. The units
+  were widened in section 1.5 to keep VBE while the bipolars went from four
+  to twelve per half. Each unit is now a copy of M2, so the block carries
+  6 Iu and each bipolar Iu/12 at I. The figures of the runs are listed
+  below. The 1:5 ratio, the twelve npn13G2 per half and the cascodes are
+  unchanged.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure (bench, run)
+       - tt
+       - slow_cold
+       - fast_hot
+     * - Front-end current, uA (block_current, commit 50b0bbb)
+       - 1.534
+       -
+       -
+     * - Supply of reference, front end and multiplexer, uA (frontend)
+       - 2.519 (3.977 before)
+       - 1.937
+       - 3.315
+     * - VBE at I, mV (frontend)
+       - 563.2 (581.0 before)
+       - 645.5
+       - 460.2
+     * - dVBE, mV (frontend)
+       - 42.60
+       - 35.66
+       - 51.33
+     * - frontend_source_margin, mV (frontend)
+       - 312 (272 before)
+       - 252
+       - 395
+     * - frontend_swap_error, mV (swap_charge)
+       - 0.0002
+       - 0.0004
+       - SWAP_FAST
+     * - Highest voltage across an npn13G2, V (frontend)
+       - 0.618
+       - 0.682
+       - 0.538
+
+  The frontend and swap_charge rows were run by `signoff sim
+  signoff/scitherm.toml frontend swap_charge --corner CORNER --samples 0`
+  on the schematic of the front end, with the drawn cells extracted. The
+  source margin grows, because the cascodes need less VSG at half the
+  current. The highest bipolar voltage is the peak of vbe_p and vbe_n over
+  two cycles with the current swapped in every phi2 (new figure
+  bipolar_max_v, row frontend_bipolar_voltage).
+- VBE at I fell by VT ln 2 to 563.2 mV, and the 20 mismatch samples of
+  the frontend bench at tt read 560.8 to 566.1 mV (mean +-3 sigma, 93 s
+  for 21 runs on two cores), outside the window of frontend_vbe_spread
+  (570 to 615 mV), which followed only the VBE of earlier front ends. The
+  window was derived again from the integrators' swing. A testbench
+  around the model (scitherm_model with the parameters of the logic
+  testbench and VBE at 27 C set to the new 563.2 mV, a copy not committed)
+  ran conversions at -20, 0, 27, 50 and 85 C with VBE shifted from 163 to
+  713 mV at 27 C and kept the peak differential output of each
+  integrator. Both peaks stay at or below 0.45 V from 263 to 653 mV,
+  about half of the OTA's 0.8 V differential range (vocm +-0.4 V a side),
+  which leaves the rest for the OTA offset, the chop steps and the charge
+  kick at each phase start. Above that range the first integrator grows
+  (0.479 V at 663 mV, 0.502 V at 713 mV), and below it the second (0.555 V
+  at 243 mV, 1.22 V at 203 mV) as the code at 85 C nears full scale. The
+  window is now 270 to 650 mV. Near the design value the swing hardly
+  depends on VBE (0.37 to 0.45 V from 313 to 653 mV), so the row mainly
+  prints where the spread lies. dVBE is unchanged (frontend_dvbe_spread
+  42.35 to 42.86 mV).
+- The converter reference of the test inputs, VBE + 11 dVBE at 27 C,
+  falls from 1.05 to 1.03 V (563.2 + 468.6 mV), and the conversion runner
+  uses 1.03 V. The test-mode bench was not run again with it.
+
 1.2 Integrator core and OTA
 ---------------------------
 
@@ -76,8 +150,8 @@ missed are listed in section 4.
   vocm and the CMFB node at a copy of vbp through bench-only conductances
   that fade out over the first 10 ns (benches/op_anchor.inc). The chip
   itself settles its common mode only while clocked (15 reset cycles leave
-  14 mV of a 0.3 V error), so every conversion starts with 16 reset cycles
-  (section 3.6).
+  14 mV of a 0.3 V error), so the logic settles it for 16 cycles after
+  rst_n (section 3.8).
 - The stability bench used ideal bias sources and a copy of the core. The
   core is now split into core_sc and ota, so the bench includes the core
   unchanged and is biased from ptat_ref.
@@ -204,9 +278,9 @@ from 634 to 433 kHz. Figures of both extracted together are in section 6.
 
 The kit draws the npn13G2 area factor once per instance with a sigma of
 10%, whatever Nx, so a group averages as many draws as it has separate
-instances. Each half of the front end holds twelve npn13G2 with Nx = 1, and
-every front-end source unit is 4/20 um (2 Iu), so each device carries Iu/6
-at I.
+instances. Each half of the front end holds twelve npn13G2 with Nx = 1.
+The attempts below used source units of 4/20 um (2 Iu), so each device
+carried Iu/6 at I. The units are now 2/20 um (Iu, section 1.1).
 
 With four devices per half, the untrimmed error at 27 C was read over
 samples 1 to 8 of the mismatch run at tt (bench conversion), with mm_ok=0
@@ -752,6 +826,47 @@ from two stops; the second grid caught both. The 20 seeds read an
 untrimmed error of -2.23 to 1.51 C (mean -0.36 C, sigma 0.62 C), against
 -1.32 to 0.89 C in the run of ec93065, whose draws differ (M27 shifts
 them).
+
+3.8 Settling after rst_n
+------------------------
+
+The 16 reset cycles at every start (section 3.6) made a conversion 176
+cycles long against the 160 of the specification. The idle state already
+keeps the integrators in reset with the CMFB clocked, so the settling is
+needed only once after rst_n. The logic now counts 16 rising edges after
+the release of rst_n in a state of its own, holds a start seen at one of
+them, and takes it at edge 17. The start edge itself releases the reset, so
+done rises exactly 160 edges after it. The clocked CMFB is unchanged,
+because a reset path that sets its capacitors is the clamp of section 1.2,
+and a DC path that keeps the OTA's gain would need about 0.86 Gohm a side.
+After a stopped clock there is no new settling, and the stopped-clock row
+judges that conversion.
+
+The chop pipeline keeps its timing: idle edges send the sign of the first
+cycle (+), and the start edge sends the sign of the second, as the edge
+that ended the reset did before. The bit registered at the start edge
+belongs to the idle cycle and is not accumulated.
+
+Every conversion deck now starts after the settling, so every row judges a
+160-cycle conversion. The runner takes the release of rst_n of each
+stimulus (12 us in the normal and stopped decks, 22 us in the power-up
+decks) and places the start at the 17th clk edge after it, 175 us and
+185 us, from SETTLE_CYCLES in the logic. done is due at 1775 and 1785 us.
+The judged window of every deck is 1600 us, and a normal deck runs to
+1780 us against 1790 us before.
+
+The logic testbench compares every edge with a reference sequencer that
+holds a start in the settling. It starts conversions at edge 2 after rst_n,
+at the last settling edge and at the first edge after it, and checks that
+each is taken at edge 17 with the code of the first conversion. The reset
+test counts no unknown output. The unit test of the logic checks the hold
+through the settling, 160 edges from start to done, no reset cycle inside
+the run, the chop signs of the first eight edges and the dropped idle bit.
+Against the logic of the earlier commit the testbench reports 79 failures
+and the unit test 3. The planted fault chop_alternating was regenerated,
+because its context lines changed, and with it the testbench reports 25
+failures. The model codes of the sweep testbench at -20, 32.5 and 85 C
+(4819, 5861, 6926) are those of the earlier logic.
 
 4 Limits not yet met
 ====================

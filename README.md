@@ -5,10 +5,11 @@ sensor in IHP SG13G2. Twelve diode-connected npn13G2 per half of a fully
 differential front end are biased alternately at 5I and I by a PTAT current,
 and a second-order feed-forward incremental sigma-delta loop balances 11 dVBE
 against VBE + 11 dVBE. One telescopic OTA with switched-capacitor
-common-mode feedback serves both integrators on half-delay clocks. Each
-conversion holds the integrators in reset for 16 cycles of the 100 kHz
-clock, and after 160 more, two accumulators give the 14-bit code
-(full scale 12880), read as T = A mu + B with mu = code / 12880.
+common-mode feedback serves both integrators on half-delay clocks. After
+rst_n the logic keeps the integrators in reset for 16 cycles of the
+100 kHz clock while the common mode settles. Each conversion then takes
+160 cycles from the start edge to done, and two accumulators give the
+14-bit code (full scale 12880), read as T = A mu + B with mu = code / 12880.
 
 The datasheet, the design notes (every failure met and its fix) and the
 design review (the faults found in the plan) are in `doc/`.
@@ -119,8 +120,8 @@ its 120 minutes, so the conversion cost stays in `signoff/pending`.
 
 ## 5 Cost of a conversion
 
-A conversion now runs 176 clock cycles (16 reset and 160 integration) with
-both cells extracted. In the CI run above, the conversion at tt and 27 C
+In the CI run above a conversion ran 176 clock cycles (16 reset and 160
+integration) with both cells extracted. In that run the conversion at tt and 27 C
 cost 808.1 CPU seconds on one thread (13.5 minutes, 741.7 s in the run of
 commit 49dd9ec, with the same 69741 accepted and 796 rejected time points
 and 258201 Newton iterations). The other conversions that completed on the
