@@ -26,7 +26,7 @@ simulations at the same corner (section 9).
 - Range -20 to 85 C, 3.0 to 3.6 V analog supply, 1.08 to 1.32 V logic.
 - 14-bit incremental code, full scale 12880, 0.050 C a code at tt.
 - Error after a one-point trim at 27 C within +-2.0 C at every corner.
-- CONV_UW uW from the analog supply at tt during a conversion.
+- 16.6 uW from the analog supply at tt during a conversion.
 - Test mode that replaces the bipolars by two pins, for a ratio check of
   the converter alone.
 - Bitstream pin for production test.
@@ -254,9 +254,10 @@ weights.
 8 Power
 =======
 
-The analog supply draws CONV_UA uA at 3.3 V (CONV_UW uW) at tt and 27 C during a
-conversion, averaged from the start edge to done (bench conversion,
-CONV_RUN). Between conversions the integrators stay in reset with the bias
+The analog supply draws 5.043 uA at 3.3 V (16.64 uW) at tt and 27 C
+during a conversion, averaged from the start edge to done (bench
+conversion at commit 50b0bbb, code 5854, done 1600 us after the start
+edge). Between conversions the integrators stay in reset with the bias
 running. The idle current was not measured.
 
 The block currents below come from the block-current bench at tt and

@@ -93,7 +93,7 @@ missed are listed in section 4.
      * - frontend_swap_error, mV (swap_charge)
        - 0.0002
        - 0.0004
-       - SWAP_FAST
+       - -0.0002
      * - Highest voltage across an npn13G2, V (frontend)
        - 0.618
        - 0.682
@@ -425,6 +425,29 @@ test-mode conversions were not run again with the new front end.
   conversion deck sets xtrtol to the default of 7.
 - d_cosim maps an output vector MSB first, so the code bits are listed from
   bit 13 down.
+
+- The block-current bench (benches/block_current.sp) runs the loop for
+  8.5 clock cycles with a stand-in for the logic (clk, chop in the pattern
+  + - - +, reset released at 25 us) and feeds each block through its own
+  0 V ammeter, wired in the bench as modulator.spice, core.spice and
+  scitherm.spice wire them. Its first run printed nothing, because
+  `let` does not expand a name built as avg_{$probe}, so every average is
+  now named in full. Its second run booked the reference as the beta
+  multiplier alone (0.508 uA against about 1 uA) and the OTA as its whole
+  cell (2.013 uA against about 1.5 uA). The architecture books ptat_ref
+  whole against 1.0 uA and the OTA as 1.5 uA with 0.5 uA of CMFB and bias,
+  so the bench now takes the OTA's signal branches from the drain currents
+  of its four load fingers in the extracted cell, and the rest of the cell
+  as common-mode and bias. The extraction names those devices, so the
+  bench fails if the bias branches (MB1 and MD) do not account for that
+  rest within 0.05 uA. At tt and 27 C (commit 50b0bbb, 82.6 s of analysis,
+  3293 accepted and 34 rejected points, 12172 transient iterations) it
+  reads 0.968, 1.534, 1.509 and 0.505 uA for the reference, the front end,
+  the OTA and its common-mode and bias, 0.379 uA for the clock generator,
+  0.066 uA for the integrator switches, 0.044 uA for the up-shifters and
+  0.032 uA for the comparator, 5.037 uA in all, and the blocks add up to the
+  supply within 1 pA. The bias lines add to 4.5 uA, and the switching
+  blocks take another 0.52 uA (1.72 uW).
 
 3 Whole-circuit transient
 =========================
@@ -865,8 +888,30 @@ the run, the chop signs of the first eight edges and the dropped idle bit.
 Against the logic of the earlier commit the testbench reports 79 failures
 and the unit test 3. The planted fault chop_alternating was regenerated,
 because its context lines changed, and with it the testbench reports 25
-failures. The model codes of the sweep testbench at -20, 32.5 and 85 C
+failures. For the logic of commit 38d7e1b, `signoff sim
+signoff/scitherm.toml logic` reads logic_bench_failures 0 and
+logic_reset_unknowns 0, and `signoff sim signoff/scitherm.toml flow` reads
+flow_violations 0 and flow_slack 0.0957 ns (0.097 ns before). The model codes of the sweep testbench at -20, 32.5 and 85 C
 (4819, 5861, 6926) are those of the earlier logic.
+
+One whole conversion with both changes, `make all && signoff sim
+signoff/scitherm.toml conversion --corner tt --samples 0` at commit
+50b0bbb, read code 5854 with done at 1775 us, 1600 us after the start
+edge, and 16.642 uW. It ran on the first grid in 1464.2 CPU seconds with
+69394 accepted and 795 rejected points and 256941 iterations, against
+808.1 s and 258201 iterations for the 1790 us deck in the CI run of
+commit 1bdd599. The iterations fell by 0.5%, as the deck did by 10 us.
+The CPU time per iteration nearly doubled, because the machine carried
+other simulations at the same time, so this run does not measure the
+cost. The code moved from 5753 by 101 LSB, because VBE at I fell by
+17.8 mV (section 1.1), and the transfer constants fitted to the earlier
+front end read it as 31.68 C.
+
+The sweep testbench of the model now checks that done rises exactly 160
+edges after the start edge. Its first version counted 161, because it
+read done at the clock edge before the logic had updated it. The count
+in the old loop had the same slip but was never checked. The testbench
+now reads done 1 ns after each edge.
 
 4 Limits not yet met
 ====================
@@ -917,7 +962,11 @@ The stretch rows print and gate nothing. In the CI run of commit ec93065,
 with both cells extracted, trimmed_error_stretch is met at every corner
 (largest 0.97 C at slow_cold and -20 C), and analog_power_stretch reads
 21.42 uW against 15 uW, up from 16.17 uW with four bipolars per half
-(section 1.5).
+(section 1.5). With the front end at 6 Iu (section 1.1) the conversion at
+tt and 27 C reads 16.64 uW and still misses it. The bias lines of the
+specification add to 4.5 uA (14.85 uW), and the block-current bench
+(section 2) puts the switching blocks at 0.52 uA (1.72 uW), so the row
+cannot be met inside those lines.
 
 4.3 Parts not built
 -------------------

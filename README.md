@@ -103,6 +103,14 @@ ec93065 (-1.32 to 0.89 C) because ngspice draws the mismatch of each
 instance in netlist order, so the device added to ptat_ref (M27) gives
 every seed other draws (design notes, sections 1.5 and 3.7).
 
+Two changes came after that run, and CI has not run them yet. A
+conversion now takes 160 cycles from the start edge to done, with the
+common-mode settling moved to the 16 cycles after rst_n, and the front end
+draws 6 Iu (1.53 uA) in place of 12 Iu. One conversion at tt and 27 C with
+both (`signoff sim`, commit 50b0bbb) reads code 5854 and 16.64 uW, and the
+block currents are tabled in the datasheet (section 8). The transfer
+constants above belong to the earlier front end.
+
 ## 4 Continuous integration
 
 That run took 6515 s (109 minutes) on eight cores. Of its 40
@@ -133,6 +141,9 @@ the 5 CPU minutes set for a conversion, and the item stands in
 `signoff/pending`. The design notes (section 3) record why, with the runs
 that were tried. The stopped-clock run (two conversions and the 33 ms
 stop) cost 1769.1 CPU seconds.
+The 160-cycle deck of commit 50b0bbb ran 256941 iterations (69394
+accepted and 795 rejected points) in 1464.2 CPU seconds on a machine
+shared with other simulations, so only its counts compare.
 `make settings` ran the conversion of the schematic with one reset cycle at
 five maximum steps, at reltol 1e-3 and 1e-4, and with trap and gear: all
 seven completed and read 5689 to 5691, a spread of 2 LSB or 0.10 C.
