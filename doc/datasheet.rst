@@ -24,7 +24,7 @@ simulations at the same corner (section 9).
 ==========
 
 - Range -20 to 85 C, 3.0 to 3.6 V analog supply, 1.08 to 1.32 V logic.
-- 14-bit incremental code, full scale 12880, 0.050 C a code at tt.
+- 14-bit incremental code, full scale 12880, 0.048 C a code at tt.
 - Error after a one-point trim at 27 C within +-2.0 C at every corner.
 - 16.6 uW from the analog supply at tt during a conversion.
 - Test mode that replaces the bipolars by two pins, for a ratio check of
@@ -168,8 +168,9 @@ The temperature is read from the code as
     T = A mu + B,  mu = code / 12880
 
 with the constants below, fitted once by `make transfer` to the typical
-sweep of the transistor circuit (codes 4817, 5753 and 6931 at -20, 27 and
-85 C).
+sweep of the transistor circuit (codes 4889, 5854 and 7075 at -20, 27 and
+85 C, commit d925d3f). After the trim at 27 C that sweep reads 0.67 and
+0.62 C at -20 and 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -177,9 +178,9 @@ sweep of the transistor circuit (codes 4817, 5753 and 6931 at -20, 27 and
    * - Constant
      - Value
    * - A
-     - 639.50 C
+     - 618.37 C
    * - B
-     - -258.98 C
+     - -254.48 C
 
 6 Test mode and trim
 ====================

@@ -905,7 +905,13 @@ The CPU time per iteration nearly doubled, because the machine carried
 other simulations at the same time, so this run does not measure the
 cost. The code moved from 5753 by 101 LSB, because VBE at I fell by
 17.8 mV (section 1.1), and the transfer constants fitted to the earlier
-front end read it as 31.68 C.
+front end read it as 31.68 C. `make transfer JOBS=2` at commit d925d3f
+then read 4889, 5854 and 7075 at -20, 27 and 85 C (1097.9, 1079.8 and
+1195.8 CPU seconds, 250741, 256941 and 260515 iterations, all on the first
+grid) and fitted A = 618.37 C and B = -254.48 C, against 639.50 and
+-258.98 C. After the 27 C trim that sweep reads 0.67 and 0.62 C at -20 and
+85 C (0.53 and 0.49 C before), and one code weighs 0.048 C. The sweep,
+test-mode, power-up, stopped-clock and model benches were not run again.
 
 The sweep testbench of the model now checks that done rises exactly 160
 edges after the start edge. Its first version counted 161, because it

@@ -2,7 +2,7 @@
 # ============================================================================
 # transfer.tcl  datasheet constants of T = A mu + B
 # ============================================================================
-# Typical sweep: temperatures -20.000000, 27.000000, 85.000000 C, codes 4817, 5753, 6931.
+# Typical sweep: temperatures -20.000000, 27.000000, 85.000000 C, codes 4889, 5854, 7075.
 
-set transfer_slope  639.4990
-set transfer_offset -258.9781
+set transfer_slope  618.3674
+set transfer_offset -254.4801

@@ -39,15 +39,15 @@ window after phi2 has fallen.
 
 ## 2 Transfer function
 
-The constants come from the typical sweep on the extracted core with 16
-reset cycles a conversion, fitted by `make transfer` into
-`scripts/transfer.tcl`.
+The constants come from the typical sweep on the extracted core, with the
+front end at 6 Iu and 160 cycles a conversion, fitted by `make transfer`
+into `scripts/transfer.tcl`.
 
 | Constant | Value | Run |
 |---|---|---|
-| A | 639.50 C | make transfer (tt, both cells extracted with the shielded routing, twelve bipolars per half, codes 4817, 5753, 6931 at -20, 27, 85 C, read again with the same codes after rshunt was added, before commit 49dd9ec) |
-| B | -258.98 C | same |
-| One LSB | 0.050 C | same |
+| A | 618.37 C | make transfer (tt, both cells extracted, twelve bipolars per half at Iu/12, codes 4889, 5854, 7075 at -20, 27, 85 C, commit d925d3f) |
+| B | -254.48 C | same |
+| One LSB | 0.048 C | same |
 
 ## 3 Results
 
@@ -109,7 +109,8 @@ common-mode settling moved to the 16 cycles after rst_n, and the front end
 draws 6 Iu (1.53 uA) in place of 12 Iu. One conversion at tt and 27 C with
 both (`signoff sim`, commit 50b0bbb) reads code 5854 and 16.64 uW, and the
 block currents are tabled in the datasheet (section 8). The transfer
-constants above belong to the earlier front end.
+constants of section 2 were fitted again for this front end, and the
+figures of this section belong to the earlier one.
 
 ## 4 Continuous integration
 
