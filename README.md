@@ -5,10 +5,11 @@ sensor in IHP SG13G2. Twelve diode-connected npn13G2 per half of a fully
 differential front end are biased alternately at 5I and I by a PTAT current,
 and a second-order feed-forward incremental sigma-delta loop balances 11 dVBE
 against VBE + 11 dVBE. One telescopic OTA with switched-capacitor
-common-mode feedback serves both integrators on half-delay clocks. Each
-conversion holds the integrators in reset for 16 cycles of the 100 kHz
-clock, and after 160 more, two accumulators give the 14-bit code
-(full scale 12880), read as T = A mu + B with mu = code / 12880.
+common-mode feedback serves both integrators on half-delay clocks. After
+rst_n the logic keeps the integrators in reset for 16 cycles of the
+100 kHz clock while the common mode settles. Each conversion then takes
+160 cycles from the start edge to done, and two accumulators give the
+14-bit code (full scale 12880), read as T = A mu + B with mu = code / 12880.
 
 The datasheet, the design notes (every failure met and its fix) and the
 design review (the faults found in the plan) are in `doc/`.
@@ -38,15 +39,15 @@ window after phi2 has fallen.
 
 ## 2 Transfer function
 
-The constants come from the typical sweep on the extracted core with 16
-reset cycles a conversion, fitted by `make transfer` into
-`scripts/transfer.tcl`.
+The constants come from the typical sweep on the extracted core, with the
+front end at 6 Iu and 160 cycles a conversion, fitted by `make transfer`
+into `scripts/transfer.tcl`.
 
 | Constant | Value | Run |
 |---|---|---|
-| A | 639.50 C | make transfer (tt, both cells extracted with the shielded routing, twelve bipolars per half, codes 4817, 5753, 6931 at -20, 27, 85 C, read again with the same codes after rshunt was added, before commit 49dd9ec) |
-| B | -258.98 C | same |
-| One LSB | 0.050 C | same |
+| A | 618.37 C | make transfer (tt, both cells extracted, twelve bipolars per half at Iu/12, codes 4889, 5854, 7075 at -20, 27, 85 C, commit d925d3f) |
+| B | -254.48 C | same |
+| One LSB | 0.048 C | same |
 
 ## 3 Results
 
@@ -102,6 +103,15 @@ ec93065 (-1.32 to 0.89 C) because ngspice draws the mismatch of each
 instance in netlist order, so the device added to ptat_ref (M27) gives
 every seed other draws (design notes, sections 1.5 and 3.7).
 
+Two changes came after that run, and CI has not run them yet. A
+conversion now takes 160 cycles from the start edge to done, with the
+common-mode settling moved to the 16 cycles after rst_n, and the front end
+draws 6 Iu (1.53 uA) in place of 12 Iu. One conversion at tt and 27 C with
+both (`signoff sim`, commit 50b0bbb) reads code 5854 and 16.64 uW, and the
+block currents are tabled in the datasheet (section 8). The transfer
+constants of section 2 were fitted again for this front end, and the
+figures of this section belong to the earlier one.
+
 ## 4 Continuous integration
 
 That run took 6515 s (109 minutes) on eight cores. Of its 40
@@ -119,8 +129,8 @@ its 120 minutes, so the conversion cost stays in `signoff/pending`.
 
 ## 5 Cost of a conversion
 
-A conversion now runs 176 clock cycles (16 reset and 160 integration) with
-both cells extracted. In the CI run above, the conversion at tt and 27 C
+In the CI run above a conversion ran 176 clock cycles (16 reset and 160
+integration) with both cells extracted. In that run the conversion at tt and 27 C
 cost 808.1 CPU seconds on one thread (13.5 minutes, 741.7 s in the run of
 commit 49dd9ec, with the same 69741 accepted and 796 rejected time points
 and 258201 Newton iterations). The other conversions that completed on the
@@ -132,6 +142,9 @@ the 5 CPU minutes set for a conversion, and the item stands in
 `signoff/pending`. The design notes (section 3) record why, with the runs
 that were tried. The stopped-clock run (two conversions and the 33 ms
 stop) cost 1769.1 CPU seconds.
+The 160-cycle deck of commit 50b0bbb ran 256941 iterations (69394
+accepted and 795 rejected points) in 1464.2 CPU seconds on a machine
+shared with other simulations, so only its counts compare.
 `make settings` ran the conversion of the schematic with one reset cycle at
 five maximum steps, at reltol 1e-3 and 1e-4, and with trap and gear: all
 seven completed and read 5689 to 5691, a spread of 2 LSB or 0.10 C.
