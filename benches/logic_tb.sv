@@ -84,7 +84,7 @@ module logic_tb;
     logic [13:0] held_code = '0;
 
     initial begin
-        kind_names = '{"bitstream is bs of the edge", "test_q follows test only at a start",
+        kind_names = '{"bitstream is bs of the edge", "test_q follows test only while idle",
                        "rst_int_n high from the start edge to done", "done rises at edge 160 and holds",
                        "code holds until the next start", "chop sent as + - - +",
                        "chop applied one cycle later", "no start taken in the settling"};
@@ -116,6 +116,8 @@ module logic_tb;
             start_at_edge = start;
             test_at_edge  = test;
             edges++;
+            if (!busy)
+                expected_test_q = test_at_edge;
             if (!busy && edges <= SETTLE && start_at_edge === 1'b1)
                 held = 1'b1;
             if (!busy && edges > SETTLE && (start_at_edge === 1'b1 || held)) begin

@@ -82,6 +82,7 @@ module scitherm_logic #(
 
             case (state)
                 SETTLE: begin
+                    test_q <= test;
                     if (start)
                         start_held <= 1'b1;
                     if (settle_count == SETTLE_BITS'(SETTLE_CYCLES - 1))
@@ -92,13 +93,15 @@ module scitherm_logic #(
 
                 // The start edge releases the reset, and the cycle that it
                 // begins is the first of CYCLES integrations. The bit of
-                // the idle cycle before it is not accumulated.
+                // the idle cycle before it is not accumulated. test_q
+                // follows test until then, so that the test multiplexer and
+                // the front end have settled before the first sample.
                 IDLE: begin
+                    test_q <= test;
                     if (start || start_held) begin
                         state        <= RUN;
                         start_held   <= 1'b0;
                         reset_hold   <= 1'b0;
-                        test_q       <= test;
                         done         <= 1'b0;
                         acc1         <= '0;
                         acc2         <= '0;
