@@ -168,7 +168,7 @@ crossings: all
 	    --out $(BUILD)/crossings/$$bench || exit 1; \
 	done
 
-# Breakpoint ladder of the first grid for the plain decks of the clocked loop
+# First conversion grid for the plain decks of the clocked loop
 grid:
 	tclsh scripts/conversion.tcl grid > $(BUILD)/edge_grid.inc
 	mv $(BUILD)/edge_grid.inc benches/edge_grid.inc

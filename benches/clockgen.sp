@@ -42,7 +42,8 @@ save v(clk) v(vdda) v(bs_logic)
 + v(xdut.xloop.phi1) v(xdut.xloop.phi1e) v(xdut.xloop.phi2) v(xdut.xloop.phi2e)
 + v(xdut.xloop.phis) v(xdut.xloop.phic) v(xdut.xloop.phiq) v(xdut.xloop.chop)
 + v(xdut.xloop.bs) v(xdut.xloop.sum_p) v(xdut.xloop.sum_n)
-+ v(xdut.xloop.xcore.phi2_run)
++ v(xdut.xloop.xcore.phi2_run) v(xdut.xloop.xclock.chop_m) v(xdut.xloop.xclock.chop_mb)
++ v(xdut.xloop.xcore.phi1_run)
 tran 1n 96u 0 1u
 
 let failed = 0
@@ -52,6 +53,8 @@ let vh = 0.5*v(vdda)[0]
 * Edges of the cycles from 65 to 95 us
 * ----------------------------------------------------------------------------
 let window_max = 0
+let rise_last_max = 0
+let fall_last_max = 0
 let order_ok = 1
 let settled_min = 1
 let chop_margin_min = 1
@@ -117,6 +120,45 @@ foreach cycle 0 1 2
   let late[1] = e12 - tr
   if vecmax(late) > window_max
     let window_max = vecmax(late)
+  end
+
+  * last edge after each clk edge, with the gated run phases and the chop
+  * master latch, which takes the new sign once phi1 has risen
+  let tmaster = -1
+  let tmaster_b = -1
+  let run1 = -1
+  let run2 = -1
+  meas tran tmaster when v(xdut.xloop.xclock.chop_m)=$&vh cross=1 td=$&tr
+  meas tran tmaster_b when v(xdut.xloop.xclock.chop_mb)=$&vh cross=1 td=$&tr
+  meas tran run1 when v(xdut.xloop.xcore.phi1_run)=$&vh rise=1 td=$&tr
+  meas tran run2 when v(xdut.xloop.xcore.phi2_run)=$&vh rise=1 td=$&tf
+  if (tmaster < tr) | (tmaster > tr + 100n) | (tmaster_b < tr) | (tmaster_b > tr + 100n)
+    echo "ERROR: the chop master latch did not move in cycle $cycle"
+    let failed = 1
+  end
+  if (run1 < tr) | (run1 > tr + 100n)
+    echo "ERROR: phi1_run did not rise in cycle $cycle"
+    let failed = 1
+  end
+  if (run2 < tf) | (run2 > tf + 100n)
+    echo "ERROR: phi2_run did not rise in cycle $cycle"
+    let failed = 1
+  end
+  let rise_edges = vector(4)
+  let rise_edges[0] = e12 - tr
+  let rise_edges[1] = tmaster - tr
+  let rise_edges[2] = tmaster_b - tr
+  let rise_edges[3] = run1 - tr
+  let rise_last = vecmax(rise_edges)
+  let fall_last = e7 - tf
+  if run2 - tf > fall_last
+    let fall_last = run2 - tf
+  end
+  if rise_last > rise_last_max
+    let rise_last_max = rise_last
+  end
+  if fall_last > fall_last_max
+    let fall_last_max = fall_last
   end
 
   * chop moves after phi2_run falls and before phi1e rises
@@ -188,9 +230,13 @@ echo "phi1e_on_ns = $&phi1e_on_ns"
 echo "phi1_on_ns = $&phi1_on_ns"
 
 let window_ns = 1e9*window_max
+let rise_last_ns = 1e9*rise_last_max
+let fall_last_ns = 1e9*fall_last_max
 let chop_margin_ns = 1e9*chop_margin_min
 let sum_settled_pct = 100*settled_min
 echo "window_ns = $&window_ns"
+echo "rise_last_ns = $&rise_last_ns"
+echo "fall_last_ns = $&fall_last_ns"
 echo "phase_order = $&order_ok"
 echo "chop_margin_ns = $&chop_margin_ns"
 echo "sum_settled_pct = $&sum_settled_pct"

@@ -11,6 +11,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts windows.tcl]
 
 # Datasheet transfer constants, fitted by make transfer
 set transfer_file [file join $root scripts transfer.tcl]
@@ -60,40 +61,34 @@ set default_lsb_c  0.055
 # Time grids
 # ----------------------------------------------------------------------------
 
-# Offsets in ns from first to last in equal steps; first defaults to step
-proc ramp_ns {step last {first ""}} {
-    if {$first eq ""} {
-        set first $step
-    }
-    set values {}
-    for {set index 0} {$first + $index * $step <= $last + 1e-9} {incr index} {
-        lappend values [format %g [expr {$first + $index * $step}]]
-    }
-    return $values
-}
-
-# Each grid places breakpoints at rise_ns after the start of every rising
-# clk edge and at fall_ns after every falling one, and sets the maximum
-# step, the method, reltol, chgtol, pivtol, rshunt and the print step. Every fast
-# edge of the circuit lies inside these windows: the rising one ends with
-# the chop master latch taking a new sign after phi1 rises, 9 to 13 ns
-# after the edge, the falling one with phi2 at 16 to 19 ns, and at 22.5 ns
-# with slow devices at 85 C and 3.0 V (a crossing of the ranges). The step
-# after a breakpoint starts at a tenth of the spacing and may double twice
-# before the next, so the spacing sets the longest step over the window.
-# Conversions with 1 ns rungs stopped at the strobe, at phi2 and after
-# phi2 falls, at -20 and 85 C. pivtol is lowered because the conductances
-# of off devices at -20 C fall below the default, which makes Sparse pivot
-# again and multiplies the factor time by 20. rshunt puts 1e13 ohm from
-# every node to ground (0.33 pA at 3.3 V), because the midpoints of CMOS
-# stacks whose devices are both off have no other DC path than their
-# subthreshold leakage, and the operating point of mismatch sample 9 at tt
-# failed on them (design notes, section 3.7). The second grid uses gear,
-# so that a retry does not meet the same trajectory.
+# Every fast edge of the circuit starts a few gate delays after a clk edge,
+# inside the windows that scripts/windows.tcl gives for the run's process,
+# supply and temperature. A grid keeps the step short over these windows in
+# one of two ways. A ladder places breakpoints every step_ns; the step after
+# a breakpoint starts at a tenth of the spacing and may double twice before
+# the next, so every rung costs about four time points. A burst drives a
+# windowed sine of burst_mhz into 1 pF, whose truncation error holds the
+# step near a tenth of its period without restarting it, at the price of
+# rejected points. A grid may set least_ns, windows that it never runs
+# shorter than. Conversions with 1 ns rungs stopped at the strobe, at phi2
+# and after phi2 falls, at -20 and 85 C.
+#
+# The first grid is the burst. A run that stops on it is run again on the
+# 0.5 ns ladder over at least 14 and 24 ns, the first grid of every
+# conversion before the burst, whose step sequence differs from the burst's.
+#
+# pivtol is lowered because the conductances of off devices at -20 C fall
+# below the default, which makes Sparse pivot again and multiplies the
+# factor time by 20. rshunt puts 1e13 ohm from every node to ground
+# (0.33 pA at 3.3 V), because the midpoints of CMOS stacks whose devices
+# are both off have no other DC path than their subthreshold leakage, and
+# the operating point of mismatch sample 9 at tt failed on them (design
+# notes, section 3.7).
 set grids [dict create \
-    standard [dict create \
-        rise_ns    [ramp_ns 0.5 14] \
-        fall_ns    [ramp_ns 0.5 24] \
+    burst [dict create \
+        kind       burst \
+        burst_mhz  400 \
+        least_ns   {0 0} \
         tmax_ns    1000 \
         method     trap \
         reltol     1e-3 \
@@ -101,16 +96,22 @@ set grids [dict create \
         pivtol     1e-16 \
         rshunt     1e13 \
         tstep_ns   10] \
-    fine [dict create \
-        rise_ns    [concat [ramp_ns 0.5 14] {15 17 20 25}] \
-        fall_ns    [concat [ramp_ns 0.5 7] [ramp_ns 0.25 14 7.25] [ramp_ns 0.5 21 14.5] {22 24 27 32}] \
-        tmax_ns    500 \
-        method     gear \
+    standard [dict create \
+        kind       ladder \
+        step_ns    0.5 \
+        least_ns   {14 24} \
+        tmax_ns    1000 \
+        method     trap \
         reltol     1e-3 \
         chgtol     1e-13 \
         pivtol     1e-16 \
         rshunt     1e13 \
         tstep_ns   10]]
+
+# Candidates measured against the two grids above (design notes, section 3.3)
+dict set grids burst300 [dict merge [dict get $grids burst] {burst_mhz 300}]
+dict set grids burst600 [dict merge [dict get $grids burst] {burst_mhz 600}]
+dict set grids short [dict merge [dict get $grids standard] {least_ns {0 0}}]
 
 # Settings spread: the first grid with one setting changed in each run
 set spread_settings {
@@ -129,7 +130,7 @@ set spread_settings {
 
 # jobs 0 runs every conversion of a bench at once, and an empty tstop_us
 # runs every job to its own end
-set default_options [dict create tstop_us "" grid standard retry_grid fine jobs 0]
+set default_options [dict create tstop_us "" grid burst retry_grid standard jobs 0]
 set options $default_options
 
 proc read_options {arguments} {
@@ -294,43 +295,61 @@ proc load_transfer {} {
 # Deck
 # ----------------------------------------------------------------------------
 
-# ngspice merges breakpoints that lie within tmax * 5e-5 of each other, so a
-# ladder finer than that would silently lose its first rungs.
 proc check_grid {grid} {
-    foreach side {rise_ns fall_ns} {
-        set offsets [dict get $grid $side]
-        set previous 0.0
-        foreach offset $offsets {
-            if {![string is double -strict $offset] || $offset <= $previous} {
-                error "ladder offsets must rise from zero: $offsets"
-            }
-            set spacing [expr {$offset - $previous}]
-            if {$spacing <= [dict get $grid tmax_ns] * 5e-5} {
-                error "ladder spacing $spacing ns is merged by ngspice at tmax [dict get $grid tmax_ns] ns"
-            }
-            set previous $offset
-        }
+    switch -- [dict get $grid kind] {
+        ladder { set sizes {step_ns} }
+        burst  { set sizes {burst_mhz} }
+        default { error "grid kind must be ladder or burst: [dict get $grid kind]" }
     }
-    measure::ladder_pulses {5000 10000 10000} [dict get $grid rise_ns] [dict get $grid fall_ns]
     if {[dict get $grid method] ni {trap gear}} {
         error "method must be trap or gear: [dict get $grid method]"
     }
-    foreach name {tmax_ns reltol chgtol pivtol rshunt tstep_ns} {
+    foreach name [concat $sizes {tmax_ns reltol chgtol pivtol rshunt tstep_ns}] {
         set value [dict get $grid $name]
         if {![string is double -strict $value] || $value <= 0} {
             error "$name must be positive: $value"
         }
     }
+
+    # ngspice merges breakpoints that lie within tmax * 5e-5 of each other,
+    # so a ladder finer than that would silently lose its rungs.
+    if {[dict get $grid kind] eq "ladder"
+            && [dict get $grid step_ns] <= [dict get $grid tmax_ns] * 5e-5} {
+        error "ladder spacing [dict get $grid step_ns] ns is merged by ngspice at tmax [dict get $grid tmax_ns] ns"
+    }
 }
 
-proc ladder_source {body grid} {
-    set pulses {}
+# Windows of a run in ns, rising then falling, from the corner table and the
+# grid's own least windows. The process comes from the sign-off header.
+proc run_windows {grid temp} {
+    set process [windows::process [read_file [env_value SIGNOFF_HEADER]]]
+    set found [windows::lookup $windows::table $process [env_value SIGNOFF_VDD] $temp]
+    return [lmap side $found least [dict get $grid least_ns] {expr {max($side, $least)}}]
+}
+
+# Breakpoint ladder or forcing burst after every clk edge of the testbench,
+# over windows given in ns or, for plain decks, as SPICE expressions
+proc grid_source {body grid windows} {
+    lassign $windows rise fall
+    set edge_list {}
     foreach source $::clock_sources {
         if {$source eq [lindex $::clock_sources 0]
                 || [regexp -nocase -line "^$source\\s" $body]} {
-            set edges [measure::clock_edges $body $source]
-            lappend pulses {*}[measure::ladder_pulses $edges [dict get $grid rise_ns] [dict get $grid fall_ns]]
+            lappend edge_list [measure::clock_edges $body $source]
         }
+    }
+    if {[dict get $grid kind] eq "ladder"} {
+        return [ladder_text $edge_list $grid $rise $fall]
+    }
+    return [burst_text $edge_list $grid $rise $fall]
+}
+
+proc ladder_text {edge_list grid rise fall} {
+    set step [dict get $grid step_ns]
+    set pulses {}
+    foreach edges $edge_list {
+        lappend pulses {*}[measure::ladder_pulses $edges \
+            [measure::ladder_offsets $step $rise] [measure::ladder_offsets $step $fall]]
     }
     set text "* Breakpoint ladder after every clk edge, bench only. The sources drive\n"
     append text "* nothing but their own resistor.\n"
@@ -347,6 +366,35 @@ proc ladder_source {body grid} {
         set node $next
     }
     append text "Rgrid    grid$node 0 1k\n"
+    return $text
+}
+
+proc burst_text {edge_list grid rise fall} {
+    set text "* Forcing burst over the windows after every clk edge, bench only. Its\n"
+    append text "* truncation error keeps the step short, and it drives nothing but 1 pF.\n"
+    set terms {}
+    set index 0
+    foreach edges $edge_list {
+        foreach pulse [measure::burst_windows $edges $rise $fall] {
+            lassign $pulse delay edge width period count
+            incr index
+            set tail ""
+            if {$count > 0} {
+                set tail " $count"
+            }
+            if {[string is double -strict $width]} {
+                set width [format %.4fn $width]
+            }
+            append text [format "Vwin%-4d win%d 0 PULSE(0 1 %.4fn %.4fn %.4fn %s %.4fn%s)\n" \
+                $index $index $delay $edge $edge $width $period $tail]
+            append text [format "Rwin%-4d win%d 0 1k\n" $index $index]
+            lappend terms "v(win$index)"
+        }
+    }
+    set omega [format %.6e [expr {2 * acos(-1) * [dict get $grid burst_mhz] * 1e6}]]
+    append text "Bburst   burst 0 V = ([join $terms { + }]) * sin($omega * time)\n"
+    append text "Rburst   burst burst_c 1\n"
+    append text "Cburst   burst_c 0 1p\n"
     return $text
 }
 
@@ -410,6 +458,7 @@ proc write_deck {path job} {
     }
     set grid [dict get $job grid]
     check_grid $grid
+    set windows [run_windows $grid [dict get $job temp]]
 
     set deck [open $path w]
     puts $deck "scitherm conversion at [dict get $job temp] C, stimulus [dict get $job stimulus]"
@@ -424,7 +473,8 @@ proc write_deck {path job} {
     puts $deck ".model logic d_cosim simulation=\"ivlng\"\
         sim_args=\[\"[file join $root build scitherm_logic.vvp]\"\]"
     puts $deck $body
-    puts $deck [ladder_source $body $grid]
+    puts $deck "* Grid [dict get $job grid_name], windows [join $windows { and }] ns"
+    puts $deck [grid_source $body $grid $windows]
     puts $deck [control_section $grid $plan]
     puts $deck ".end"
     close $deck
@@ -741,7 +791,17 @@ proc grid_include {} {
     set text "* Generated by make grid from the [option grid] grid of scripts/conversion.tcl.\n"
     append text "* Use it at tmax [dict get $grid tmax_ns]n, [dict get $grid method], reltol\
         [dict get $grid reltol], chgtol [dict get $grid chgtol] and pivtol [dict get $grid pivtol].\n"
-    append text [ladder_source $body $grid]
+    append text "* A plain deck sees only its supply, so it runs the longest windows of\n"
+    append text "* the corner table at that supply (bursts) or in the whole table (ladders).\n"
+    if {[dict get $grid kind] eq "burst"} {
+        set windows [lmap side {rise fall} least [dict get $grid least_ns] {
+            windows::supply_expression $windows::table $side $least
+        }]
+    } else {
+        set windows [windows::lookup $windows::table "" "" ""]
+        set windows [lmap side $windows least [dict get $grid least_ns] {expr {max($side, $least)}}]
+    }
+    append text [grid_source $body $grid $windows]
     return $text
 }
 

@@ -215,6 +215,49 @@ proc measure::ladder_pulses {edges rise_offsets fall_offsets} {
     return $pulses
 }
 
+# Rung offsets in ns of a ladder that covers a window, in whole sources of
+# four rungs each
+proc measure::ladder_offsets {step window} {
+    if {![string is double -strict $step] || $step <= 0
+            || ![string is double -strict $window] || $window <= 0} {
+        error "a ladder needs a positive step and window: $step $window"
+    }
+    set rungs [expr {4 * int(ceil($window / $step / 4.0 - 1e-9))}]
+    set offsets {}
+    for {set index 1} {$index <= $rungs} {incr index} {
+        lappend offsets [format %g [expr {$index * $step}]]
+    }
+    return $offsets
+}
+
+# Burst windows as periodic PULSE sources, one after the rising and one after
+# the falling clk edge. Each opens over 0.5 ns before its edge and stays open
+# for its width after it, given in ns or as a SPICE expression in braces.
+# Returns one list a window of delay, edge, width, period in ns and the pulse
+# count (0 for no end).
+proc measure::burst_windows {edges rise fall} {
+    lassign $edges rising falling period count
+    if {$count eq ""} {
+        set count 0
+    }
+    set opening 0.5
+    set windows {}
+    foreach edge [list $rising $falling] width [list $rise $fall] {
+        if {[string is double -strict $width]} {
+            if {$width <= 0} {
+                error "a burst window must be positive: $width"
+            }
+            if {$width + 2 * $opening >= $period / 2} {
+                error "burst window $width ns reaches the next clk edge"
+            }
+        } elseif {![regexp {^\{[^{}]+\}$} $width]} {
+            error "a burst window is a number or a braced expression: $width"
+        }
+        lappend windows [list [expr {$edge - $opening}] $opening $width $period $count]
+    }
+    return $windows
+}
+
 # ----------------------------------------------------------------------------
 # Run cost and stops
 # ----------------------------------------------------------------------------

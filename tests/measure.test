@@ -250,6 +250,35 @@ test ladder-reach {an offset that reaches the next edge is an error} -body {
     measure::ladder_pulses {5000 10000 10000} {0.1 0.3 0.6 5000} {0.1 0.3 0.6 1}
 } -returnCodes error -match glob -result {ladder offset 5000 ns reaches*}
 
+test ladder-offsets-known {a window is covered in whole sources of four rungs} -body {
+    list [llength [measure::ladder_offsets 0.5 12]] [lindex [measure::ladder_offsets 0.5 21] end] \
+        [lrange [measure::ladder_offsets 0.7 2] 0 1]
+} -result {24 22 {0.7 1.4}}
+
+test ladder-offsets-bad {a window that is no positive number is an error} -body {
+    measure::ladder_offsets 0.5 twelve
+} -returnCodes error -match glob -result {a ladder needs a positive step*}
+
+test burst-windows-known {each window opens 0.5 ns before its own clk edge} -body {
+    measure::burst_windows {5000 10000 10000} 12 21
+} -result {{4999.5 0.5 12 10000 0} {9999.5 0.5 21 10000 0}}
+
+test burst-windows-swapped {the rising width never follows the falling edge} -body {
+    lmap window [measure::burst_windows {5000 10000 10000 164} 21 12] {lrange $window 2 4}
+} -result {{21 10000 164} {12 10000 164}}
+
+test burst-windows-expression {a braced expression is passed on untouched} -body {
+    lindex [measure::burst_windows {5000 10000 10000} {{vdd < 3.15 ? 15n : 12n}} 21] 0 2
+} -result {{vdd < 3.15 ? 15n : 12n}}
+
+test burst-windows-reach {a window that reaches the next clk edge is an error} -body {
+    measure::burst_windows {5000 10000 10000} 12 4999.5
+} -returnCodes error -match glob -result {burst window 4999.5 ns reaches*}
+
+test burst-windows-garbled {a window that is neither number nor expression is an error} -body {
+    measure::burst_windows {5000 10000 10000} 12 21n
+} -returnCodes error -match glob -result {a burst window is a number*}
+
 # ----------------------------------------------------------------------------
 # Run cost, stops and retry
 # ----------------------------------------------------------------------------
@@ -404,24 +433,44 @@ test grids-valid {every named grid passes its own check} -body {
     foreach name [dict keys $grids] {
         check_grid [dict get $grids $name]
     }
-    dict keys $grids
-} -result {standard fine}
+    lrange [dict keys $grids] 0 1
+} -result {burst standard}
+
+test grid-defaults {conversions run the burst first and the ladder on a retry} -body {
+    read_options {}
+    list [option grid] [option retry_grid] [dict get $grids standard step_ns] [dict get $grids standard least_ns]
+} -result {burst standard 0.5 {14 24}}
 
 test grid-merged-rungs {a ladder finer than ngspice keeps at that tmax is an error} -body {
-    check_grid [dict replace [dict get $grids standard] tmax_ns 2000 fall_ns {0.05 1}]
+    check_grid [dict replace [dict get $grids standard] tmax_ns 2000 step_ns 0.05]
 } -returnCodes error -match glob -result {ladder spacing 0.05 ns is merged*}
 
 test grid-method {an unknown method is an error} -body {
     check_grid [dict replace [dict get $grids standard] method euler]
 } -returnCodes error -match glob -result {method must be trap or gear*}
 
-test grid-falling-offsets {offsets out of order are an error} -body {
-    check_grid [dict replace [dict get $grids standard] fall_ns {0.1 0.4 0.2}]
-} -returnCodes error -match glob -result {ladder offsets must rise*}
+test grid-kind {an unknown grid kind is an error} -body {
+    check_grid [dict replace [dict get $grids standard] kind comb]
+} -returnCodes error -match glob -result {grid kind must be*}
 
-test grid-rising-offsets {rising offsets are checked too} -body {
-    check_grid [dict replace [dict get $grids standard] rise_ns {0.1 0.4 0.2}]
-} -returnCodes error -match glob -result {ladder offsets must rise*}
+test grid-burst-frequency {a burst without a positive frequency is an error} -body {
+    check_grid [dict replace [dict get $grids burst] burst_mhz -400]
+} -returnCodes error -match glob -result {burst_mhz must be positive*}
+
+test burst-text-known {the burst runs at its frequency over both windows of each clock} -body {
+    set body "Vclk clk_src 0 PULSE(0 1.2 5u 2n 2n 4.998u 10u 20)\nVclk_resume clk_r 0 PULSE(0 1.2 40m 2n 2n 4.998u 10u)"
+    set text [grid_source $body [dict get $grids burst] {12 21}]
+    list [regexp -all -line {^Vwin} $text] \
+        [regexp -line {^Bburst +burst 0 V = \(v\(win1\) \+ v\(win2\) \+ v\(win3\) \+ v\(win4\)\) \* sin\(2.513274e\+09 \* time\)$} $text] \
+        [regexp -line {^Vwin1 +win1 0 PULSE\(0 1 4999.5000n 0.5000n 0.5000n 12.0000n 10000.0000n 20\)$} $text] \
+        [regexp -line {^Vwin2 +win2 0 PULSE\(0 1 9999.5000n 0.5000n 0.5000n 21.0000n 10000.0000n 20\)$} $text]
+} -result {4 1 1 1}
+
+test ladder-text-windows {a ladder covers each window in whole sources of four rungs} -body {
+    set body "Vclk clk_src 0 PULSE(0 1.2 5u 2n 2n 4.998u 10u)"
+    set text [grid_source $body [dict get $grids standard] {12 21}]
+    list [regexp -all -line {^Vgrid} $text] [regexp -line {PULSE\(0 1 10020.5000n 0.5000n 0.5000n 0.5000n} $text]
+} -result {17 1}
 
 test control-short {a short run sets the grid and measures no code} -body {
     read_options {-tstop_us 30}
@@ -432,8 +481,8 @@ test control-short {a short run sets the grid and measures no code} -body {
 
 test control-whole {a whole conversion measures code, done and current} -body {
     read_options {}
-    set text [control_section [dict get $grids fine] [stimulus normal]]
-    list [regexp -line "^tran 10n ${conversion_us}u 0 500n\$" $text] [regexp -all {echo "tb } $text]
+    set text [control_section [dict get $grids burst] [stimulus normal]]
+    list [regexp -line "^tran 10n ${conversion_us}u 0 1000n\$" $text] [regexp -all {echo "tb } $text]
 } -result {1 4}
 
 test control-powerup {a power-up run starts from zero with no operating point} -body {
@@ -481,14 +530,6 @@ test rail-ramp-known {a rail rises as a raised cosine from its start} -body {
 test rail-ramp-zero {a ramp from time zero has no repeated first point} -body {
     lrange [split [rail_ramp 0 {vdd_logic}]] 0 2
 } -result {PWL(0 0 1u}
-
-test ramp-default-start {a ramp starts one step above zero} -body {
-    ramp_ns 0.5 2
-} -result {0.5 1 1.5 2}
-
-test ramp-given-start {a ramp from a given start ends at its last value} -body {
-    ramp_ns 0.25 8 7.25
-} -result {7.25 7.5 7.75 8}
 
 test grid-include-current {the committed ladder of the plain decks is the generator's output} -body {
     read_options {}

@@ -19,7 +19,7 @@ proc tally {name text pattern} {
 }
 
 # Measurement, margin, model, logic-result and flow scripts
-foreach name {measure margins model logic flow} {
+foreach name {measure windows margins model logic flow} {
     catch {exec tclsh [file join $here $name.test] 2>@1} text
     puts $text
     tally $name $text {Passed\s+(\d+)\s+Skipped\s+\d+\s+Failed\s+(\d+)}
