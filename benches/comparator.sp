@@ -166,7 +166,9 @@ end
 * Internal nodes settle within the strobe and the precharge
 * ----------------------------------------------------------------------------
 * At the 0 V strobes every node must sit within 10 % of a rail 7 ns after
-* phic rises, and move less than that between 6 ns and 300 ns after it falls.
+* phic rises, and move less than that between 6 ns and 280 ns after it falls.
+* The late read comes before the rst edge at 9.3 us, which presets a 1 left
+* by the strobe at 9 us.
 let worst_rail = 0
 let worst_step = 0
 foreach start 7u 9u
@@ -176,7 +178,7 @@ foreach start 7u 9u
     let late = -1e99
     let strobed_time = $start + 7n
     let early_time = $start + 16n
-    let late_time = $start + 310n
+    let late_time = $start + 290n
     meas tran strobed find v(xdut.{$node}) at=$&strobed_time
     meas tran early   find v(xdut.{$node}) at=$&early_time
     meas tran late    find v(xdut.{$node}) at=$&late_time

@@ -51,6 +51,8 @@ module scitherm_analog #(
     // ------------------------------------------------------------------------
     real  x1;                // integrator outputs, differential (V)
     real  x2;
+    real  x2_low;            // range of x2 over the conversion
+    real  x2_high;
     logic reset;
     logic chop;
     logic chop_master;
@@ -227,6 +229,8 @@ module scitherm_analog #(
             accumulator1   = 0;
             accumulator2   = 0;
             expected_valid = 1'b0;
+            x2_low         = 0.0;
+            x2_high        = 0.0;
         end
 
         if (reset) begin
@@ -235,6 +239,10 @@ module scitherm_analog #(
         end else begin
             x2 = settled(1.0, cs2_ratio)
                  * (x2 + cs2_ratio * (x1 + (chop ? -ota_offset_v : ota_offset_v)));
+            if (x2 < x2_low)
+                x2_low = x2;
+            if (x2 > x2_high)
+                x2_high = x2;
         end
     end
 

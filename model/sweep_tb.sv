@@ -29,6 +29,7 @@ module sweep_tb;
     int          seed;
     int          runs;
     int          cycles;
+    bit          show_range;
 
     scitherm_model dut (.*);
 
@@ -66,6 +67,7 @@ module sweep_tb;
             seed = 0;
         if (!$value$plusargs("runs=%d", runs))
             runs = 1;
+        show_range = $test$plusargs("range");
         dut.analog.load(params);
         dut.analog.noise_seed = seed;
         dut.analog.vtp_v = 0.0;
@@ -82,6 +84,9 @@ module sweep_tb;
             for (int run = 0; run < runs; run++) begin
                 convert(result);
                 $display("sweep %.4f %0d", temperature_c, result);
+                if (show_range)
+                    $display("range %.4f %.6f %.6f", temperature_c,
+                             dut.analog.x2_low, dut.analog.x2_high);
             end
         end
         $finish;

@@ -87,7 +87,8 @@ set default_lsb_c  0.055
 set grids [dict create \
     burst [dict create \
         kind       burst \
-        burst_mhz  400 \
+        burst_mhz  700 \
+        phases     2 \
         least_ns   {0 0} \
         tmax_ns    1000 \
         method     trap \
@@ -109,8 +110,8 @@ set grids [dict create \
         tstep_ns   10]]
 
 # Candidates measured against the two grids above (design notes, section 3.3)
-dict set grids burst300 [dict merge [dict get $grids burst] {burst_mhz 300}]
-dict set grids burst600 [dict merge [dict get $grids burst] {burst_mhz 600}]
+dict set grids single [dict merge [dict get $grids burst] {burst_mhz 400 phases 1}]
+dict set grids burst540 [dict merge [dict get $grids burst] {burst_mhz 540}]
 dict set grids short [dict merge [dict get $grids standard] {least_ns {0 0}}]
 
 # Settings spread: the first grid with one setting changed in each run
@@ -298,7 +299,12 @@ proc load_transfer {} {
 proc check_grid {grid} {
     switch -- [dict get $grid kind] {
         ladder { set sizes {step_ns} }
-        burst  { set sizes {burst_mhz} }
+        burst  {
+            set sizes {burst_mhz}
+            if {[dict get $grid phases] ni {1 2}} {
+                error "a burst has one or two phases: [dict get $grid phases]"
+            }
+        }
         default { error "grid kind must be ladder or burst: [dict get $grid kind]" }
     }
     if {[dict get $grid method] ni {trap gear}} {
@@ -392,9 +398,15 @@ proc burst_text {edge_list grid rise fall} {
         }
     }
     set omega [format %.6e [expr {2 * acos(-1) * [dict get $grid burst_mhz] * 1e6}]]
-    append text "Bburst   burst 0 V = ([join $terms { + }]) * sin($omega * time)\n"
-    append text "Rburst   burst burst_c 1\n"
-    append text "Cburst   burst_c 0 1p\n"
+    set names [lrange {burst burstq} 0 [expr {[dict get $grid phases] - 1}]]
+    foreach name $names wave {sin cos} {
+        if {$name eq ""} {
+            continue
+        }
+        append text [format "B%-7s %s 0 V = (%s) * %s(%s * time)\n" $name $name [join $terms { + }] $wave $omega]
+        append text [format "R%-7s %s %s_c 1\n" $name $name $name]
+        append text [format "C%-7s %s_c 0 1p\n" $name $name]
+    }
     return $text
 }
 

@@ -28,6 +28,10 @@ namespace eval model {
     # Offset run of the chop check
     variable offset_check_v 0.010
 
+    # Comparator offsets of the offset check (V): none, the imbalance of the
+    # first circuit and the present one
+    variable offset_runs {0 0.00314 0.010 0.020 0.030 0.040}
+
     # Noise estimate: conversions a seed list, each seed named
     variable noise_runs 4
     variable noise_seeds {
@@ -473,6 +477,29 @@ proc model::parse_sweep {text} {
     return $pairs
 }
 
+# Lines "range TEMP LOW HIGH" of sweep_tb with +range, as a list of
+# temperature, lowest and highest x2 in V
+proc model::parse_range {text} {
+    set ranges {}
+    foreach line [split $text \n] {
+        if {[regexp {^range\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> temp low high]} {
+            foreach value [list $temp $low $high] {
+                if {![string is double -strict $value]} {
+                    error "garbled range line: $line"
+                }
+            }
+            if {$low > $high} {
+                error "range with its ends swapped: $line"
+            }
+            lappend ranges [list $temp $low $high]
+        }
+    }
+    if {[llength $ranges] == 0} {
+        error "no range lines"
+    }
+    return $ranges
+}
+
 proc model::sweep {image parameters first last step args} {
     set folder [file dirname $image]
     set path [file join $folder sweep.params]
@@ -537,8 +564,33 @@ proc model::bench_sweep {} {
     puts "noise_rms_c_estimate = [format %.4f [expr {[sigma $noisy] * $slope / $measure::full_scale}]]"
 }
 
+# Code and range of the second integrator at the typical parameters, with
+# the comparator offsets that offset_runs lists, at the sweep temperatures
+proc model::bench_offset {} {
+    variable offset_runs
+    set parameters [dict create]
+    foreach line [split [read_file [file join $::root model typical.params]] \n] {
+        if {[regexp {^\s*([a-z_0-9]+)\s+(\S+)\s*$} $line -> name value]} {
+            dict set parameters $name $value
+        }
+    }
+    set image [image sweep_tb]
+    set folder [file dirname $image]
+    foreach offset $offset_runs {
+        set path [file join $folder offset.params]
+        write_parameters $path [dict replace $parameters comparator_offset_v $offset]
+        foreach temp $::sweep_temps {
+            set text [exec vvp -n $image +params=$path +first=$temp +last=$temp +step=1 +range 2>@1]
+            set code [lindex [parse_sweep $text] 0 1]
+            lassign [lindex [parse_range $text] 0] -> low high
+            puts [format "offset %5.2f mV  %4d C  code %5d  x2 %7.1f to %6.1f mV" \
+                [expr {$offset * 1e3}] $temp $code [expr {$low * 1e3}] [expr {$high * 1e3}]]
+        }
+    }
+}
+
 proc model::main {arguments} {
-    set benches {agreement sweep}
+    set benches {agreement sweep offset}
     set bench [lindex $arguments 0]
     if {$bench ni $benches} {
         puts stderr "usage: model.tcl [join $benches |] \[-OPTION VALUE\]..."

@@ -466,6 +466,18 @@ test burst-text-known {the burst runs at its frequency over both windows of each
         [regexp -line {^Vwin2 +win2 0 PULSE\(0 1 9999.5000n 0.5000n 0.5000n 21.0000n 10000.0000n 20\)$} $text]
 } -result {4 1 1 1}
 
+test burst-text-quadrature {a two-phase burst adds a cosine on its own capacitor} -body {
+    set body "Vclk clk_src 0 PULSE(0 1.2 5u 2n 2n 4.998u 10u)"
+    set text [grid_source $body [dict replace [dict get $grids burst] phases 2 burst_mhz 700] {12 21}]
+    list [regexp -line {^Bburst +burst 0 V = \(v\(win1\) \+ v\(win2\)\) \* sin\(4.398230e\+09 \* time\)$} $text] \
+        [regexp -line {^Bburstq +burstq 0 V = \(v\(win1\) \+ v\(win2\)\) \* cos\(4.398230e\+09 \* time\)$} $text] \
+        [regexp -all -line {^C\S+ +\S+ 0 1p$} $text]
+} -result {1 1 2}
+
+test grid-burst-phases {a burst of three phases is an error} -body {
+    check_grid [dict replace [dict get $grids burst] phases 3]
+} -returnCodes error -match glob -result {a burst has one or two phases*}
+
 test ladder-text-windows {a ladder covers each window in whole sources of four rungs} -body {
     set body "Vclk clk_src 0 PULSE(0 1.2 5u 2n 2n 4.998u 10u)"
     set text [grid_source $body [dict get $grids standard] {12 21}]

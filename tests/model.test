@@ -127,6 +127,22 @@ test sweep-missing {output without sweep lines is an error} -body {
     model::parse_sweep "sweep_tb: no +params=FILE\n"
 } -returnCodes error -result {no sweep lines}
 
+test range-good {range lines give the lowest and highest x2} -body {
+    model::parse_range "sweep 27.0000 5751\nrange 27.0000 -0.211500 0.142300\nrange 85.0000 -0.156800 0.197300\n"
+} -result {{27.0000 -0.211500 0.142300} {85.0000 -0.156800 0.197300}}
+
+test range-swapped {a range whose ends are swapped is an error} -body {
+    model::parse_range "range 27.0000 0.142300 -0.211500\n"
+} -returnCodes error -match glob -result {range with its ends swapped*}
+
+test range-garbled {a range line with a garbled value is an error} -body {
+    model::parse_range "range 27.0000 -0.21x 0.142300\n"
+} -returnCodes error -match glob -result {garbled range line*}
+
+test range-missing {output without range lines is an error} -body {
+    model::parse_range "sweep 27.0000 5751\n"
+} -returnCodes error -result {no range lines}
+
 test jump-first {the largest jump is found at the start} -body {
     model::largest_jump {100 104 105 106 107}
 } -result 4
