@@ -153,10 +153,10 @@ trim: all
 plots:
 	tclsh scripts/plots.tcl $(BUILD)/model doc
 
-# 2000 cycles of the clock generator, comparator and latches at tt and
-# slow_cold, with the conversion grid
+# 2000 cycles of the clock generator, comparator and latches at tt,
+# slow_cold and fast_hot, with the first conversion grid
 soak: all
-	signoff sim signoff/scitherm.toml soak --corner tt,slow_cold
+	signoff sim signoff/scitherm.toml soak --corner tt,slow_cold,fast_hot -j 2
 
 # Shortest bench of each block at the five crossings, outside CI
 CROSSINGS       := ss_cold_bcs,ss_hot_bcs,ff_hot_low,ff_hot_wcs,ff_cold_wcs

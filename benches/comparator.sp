@@ -39,15 +39,16 @@ Rrst  rst_src  rst  2k
 * ----------------------------------------------------------------------------
 * Levels change halfway between strobes. Each small input is strobed once
 * from bs = 0 and once from bs = 1, so one of the two moves bs whatever the
-* decision. Then a ramp from -25 to 25 mV finds the offset, and the last
-* four strobes alternate.
-Vdiff  diff  0  PWL(0 20m 1.5u 20m 1.501u -20m 2.5u -20m 2.501u 20m
-+                   3.5u 20m 3.501u 1m 4.5u 1m 4.501u 20m 5.5u 20m 5.501u 1m
-+                   6.5u 1m 6.501u 0 7.5u 0 7.501u 20m 8.5u 20m 8.501u 0
-+                   9.5u 0 9.501u -1m 10.5u -1m 10.501u 20m 11.5u 20m 11.501u -1m
-+                   12.5u -1m 12.501u -25m 13.0u -25m 29.0u 25m
-+                   29.5u 25m 29.501u 20m 35u 20m 35.001u -20m 45u -20m 45.001u 20m
-+                   55u 20m 55.001u -20m)
+* decision. Then a ramp from -10 to 90 mV finds the offset, and the last
+* four strobes alternate. The large levels of 100 mV clear the designed
+* offset of about 32 mV and its mismatch.
+Vdiff  diff  0  PWL(0 100m 1.5u 100m 1.501u -100m 2.5u -100m 2.501u 100m
++                   3.5u 100m 3.501u 1m 4.5u 1m 4.501u 100m 5.5u 100m 5.501u 1m
++                   6.5u 1m 6.501u 0 7.5u 0 7.501u 100m 8.5u 100m 8.501u 0
++                   9.5u 0 9.501u -1m 10.5u -1m 10.501u 100m 11.5u 100m 11.501u -1m
++                   12.5u -1m 12.501u -10m 13.0u -10m 29.0u 90m
++                   29.5u 90m 29.501u 100m 35u 100m 35.001u -100m 45u -100m 45.001u 100m
++                   55u 100m 55.001u -100m)
 Vcm    cm  0  1.1
 Esrc_p  src_p  cm  diff  0  0.5
 Esrc_n  src_n  cm  diff  0  -0.5
@@ -80,7 +81,7 @@ let vhigh = 0.9*v(vdda)[last]
 let failed = 0
 
 * ----------------------------------------------------------------------------
-* Known decisions at 20 mV
+* Known decisions at 100 mV
 * ----------------------------------------------------------------------------
 * A level at ground can read a few nV below zero, so the -1 placeholder of
 * an unmeasured value is tested against -0.5.
@@ -91,7 +92,7 @@ meas tran bs_1 find v(bs) at=1.5u
 meas tran bs_2 find v(bs) at=2.5u
 meas tran bs_3 find v(bs) at=3.25u
 if (bs_1 < vhigh) | (bs_2 > vlow) | (bs_2 < -0.5) | (bs_3 < vhigh)
-  echo "ERROR: wrong decision at 20 mV: $&bs_1 $&bs_2 $&bs_3"
+  echo "ERROR: wrong decision at 100 mV: $&bs_1 $&bs_2 $&bs_3"
   let failed = 1
 end
 let t_rise = -1
@@ -99,7 +100,7 @@ let t_fall = -1
 meas tran t_rise trig v(phic) val=$&vh td=0.9u rise=1 targ v(bs) val=$&vh td=0.9u rise=1
 meas tran t_fall trig v(phic) val=$&vh td=1.9u rise=1 targ v(bs) val=$&vh td=1.9u fall=1
 if (t_rise <= 0) | (t_rise > 8n) | (t_fall <= 0) | (t_fall > 8n)
-  echo "ERROR: bs did not follow a 20 mV input within the strobe: $&t_rise $&t_fall"
+  echo "ERROR: bs did not follow a 100 mV input within the strobe: $&t_rise $&t_fall"
   let failed = 1
 end
 

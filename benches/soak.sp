@@ -45,12 +45,12 @@ Cbs    bs_logic 0 5f
 * ----------------------------------------------------------------------------
 * Slowly moving sum on the sum-node capacitance
 * ----------------------------------------------------------------------------
-* An 8 mV peak-to-peak triangle over 400 cycles crosses the comparator's
-* designed offset (2.2 to 4.4 mV over the corners) twice a period and puts
-* many strobes within 0.1 mV of a tie. 450 fF is the feed-forward
-* capacitance of one sum node, 20k stands for the phiq switch and wiring.
+* A triangle from 15 to 55 mV over 400 cycles crosses the comparator's
+* designed offset (24 to 44 mV over the corners) twice a period and puts
+* strobes within 0.1 mV of a tie. 450 fF is the feed-forward capacitance of one sum node,
+* 20k stands for the phiq switch and wiring.
 Vsum_cm   sum_cm    0  1.1
-Vsum_dm   sum_dm    0  PULSE(-1m 7m 25u 2m 2m 1n 4m)
+Vsum_dm   sum_dm    0  PULSE(15m 55m 25u 2m 2m 1n 4m)
 Esum_p    sum_p_src sum_cm sum_dm 0 0.5
 Esum_n    sum_n_src sum_cm sum_dm 0 -0.5
 Rsum_p    sum_p_src sum_p 20k

@@ -367,12 +367,14 @@ that NaN, so one divergence ends the run. The trigger was the clock
 generator of section 1.3, whose gates fired deep inside long steps.
 
 The fix has three parts: a clock generator whose every edge starts a few
-gate delays after a clk edge, a grid of bench-only breakpoints every
-0.5 ns over the first 14 ns after each rising clk edge and the first 22 ns
-after each falling one, so that every fast edge starts inside a short step,
-and one retry of a stopped conversion on a second grid (gear, 0.25 ns over
-the strobe). The breakpoints come from periodic PULSE sources that drive
-nothing but their own resistor.
+gate delays after a clk edge, a time grid that keeps the step at 0.26 ns
+or less over a window after each clk edge, so that every fast edge starts
+inside a short step, and one retry of a stopped conversion on a second
+grid. The windows are set for each run from the clock generator's timing
+at its corner (section 3.8). The first grid is a bench-only forcing burst,
+and the second places breakpoints every 0.5 ns over at least 14 ns after
+each rising clk edge and 24 ns after each falling one. Both come from
+sources that drive nothing but their own resistor or capacitor.
 
 3.2 Attempts
 ------------
@@ -752,6 +754,158 @@ from two stops; the second grid caught both. The 20 seeds read an
 untrimmed error of -2.23 to 1.51 C (mean -0.36 C, sigma 0.62 C), against
 -1.32 to 0.89 C in the run of ec93065, whose draws differ (M27 shifts
 them).
+
+3.8 Corner windows and the forcing burst
+----------------------------------------
+
+Each run takes its breakpoint windows from a table of the clock
+generator's timing (scripts/windows.tcl), keyed by the process of the
+sign-off header, the supply and the run's temperature. A window ends 3 ns
+after the 50% crossing of the last edge that follows its clk edge, rounded
+up to a whole nanosecond. After a rising edge the last edge is the latest
+of phi1, phi1_run and the chop master latch (chop_m and chop_mb), and
+after a falling edge the later of phi2 and phi2_run. Gate delays grow
+with temperature, so a run takes the row of its own process and supply
+with the lowest temperature at or above its own, and a run that no row
+covers (tt at 85 C, say) takes the longest windows. A plain deck sees only
+its supply and takes the longest windows at that supply. Each row is held
+by two rows of the sign-off configuration on bench clockgen, whose limits
+are the windows less the margin. The last edges of the present clock
+generator were read with bench clockgen, before chop_mb was added to it,
+on the 0.5 ns ladder (`signoff sim signoff/scitherm.toml clockgen
+--corner tt,slow_cold` and `--corner fast_hot`, commit 426953c with the
+bench's new figures). They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Last edge after rising clk (ns)
+     - Last edge after falling clk (ns)
+     - Windows (ns)
+   * - tt, 3.3 V, 27 C
+     - 8.40
+     - 17.21
+     - 12 and 21
+   * - slow_cold, 3.0 V, -20 C
+     - 9.17
+     - 18.09
+     - 13 and 22
+   * - slow_cold, 3.0 V, 85 C
+     - 11.63
+     - 24.26
+     - 15 and 28
+   * - fast_hot, 3.6 V, 85 C
+     - 8.23
+     - 17.32
+     - 12 and 21
+
+phi2_run rises 24.26 ns after the falling edge with slow devices at 85 C,
+after the end of the 24 ns window that every grid used before, and
+clockgen_window (phi2 alone, 23.52 ns) did not show it. The same bench at
+tt and 85 C stopped at 45.015 us, 15 ns after a rising edge and after the
+end of the 14 ns window, as in section 3.6.
+
+The forcing burst drives a windowed sine into 1 pF through 1 ohm. Its
+truncation error sets the step over the windows without restarting it at
+breakpoints. The first burst tried, one sine of 400 MHz, stopped the tt
+conversion at 220.010 us, 10 ns after a falling clk edge, where the
+comparator decides. Its step rises and falls with the phase of the sine
+and reached 0.50 ns, twice the longest step of the 0.5 ns ladder, the
+same as a 1 ns ladder, which stopped the soak deck at slow_cold at
+110.011 us. This is also why the two earlier forcing runs of section 3.3
+stopped. A second source of the same frequency in quadrature (a cosine on
+its own 1 pF) holds the step nearly constant, because one of the two
+always sees its largest third derivative. At 540 MHz the longest step in
+the windows matches that of the 0.5 ns ladder.
+
+The 40-cycle runs below are copies of the typical conversion at tt and
+27 C (`SCITHERM_TSTOP_US=400 SCITHERM_GRID=NAME signoff sim
+signoff/scitherm.toml conversion --corner tt --samples 0`, the 0.5 ns
+ladder as the retry of the first run, commit afc219f with the grids
+named). CPU seconds are from a machine running eight to nine
+simulations on eight cores, and the iteration counts are the figure to
+compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Grid and windows
+     - Accepted
+     - Rejected
+     - Newton iterations
+     - CPU (s)
+     - Result
+   * - 0.5 ns ladder, 14 and 24 ns (the grid before)
+     - 15319
+     - 162
+     - 55508
+     - 351.5
+     - reached 400 us
+   * - one sine of 400 MHz, 12 and 21 ns
+     - 3846
+     - 913
+     - 44842
+     - 159.0
+     - stopped at 220.010 us
+   * - two phases of 700 MHz, 12 and 21 ns
+     - 10701
+     - 3058
+     - 52689
+     - 303.3
+     - reached 400 us
+   * - two phases of 540 MHz, 12 and 21 ns (first grid)
+     - 8921
+     - 2246
+     - 44972
+     - 288.4
+     - reached 400 us
+
+The steps over the windows were read from copies of the soak deck at
+slow_cold, 40 cycles each (not committed), with the time points written
+out. The ladder's step starts at a tenth of each rung and doubles, so its
+steps are short on average but reach 0.26 ns. A burst's step is nearly
+the same everywhere in the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Grid (windows 13 and 22 ns, ladders 14 and 24 ns)
+     - Accepted
+     - Rejected
+     - Newton iterations
+     - Step in the windows, mean and longest (ns)
+     - Result
+   * - 0.5 ns ladder
+     - 15450
+     - 141
+     - 55834
+     - 0.11, 0.26
+     - reached 400 us
+   * - 1 ns ladder
+     -
+     -
+     -
+     -
+     - stopped at 110.011 us
+   * - one sine of 400 MHz
+     - 7471
+     - 1836
+     - 44230
+     - 0.32, 0.50
+     - reached 400 us
+   * - two phases of 400 MHz
+     - 7791
+     - 1598
+     - 39693
+     - 0.31, 0.38
+     - reached 400 us
+   * - two phases of 700 MHz
+     - 11164
+     - 3172
+     - 53220
+     - 0.18, 0.21
+     - reached 400 us
 
 4 Limits not yet met
 ====================

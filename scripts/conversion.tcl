@@ -87,7 +87,7 @@ set default_lsb_c  0.055
 set grids [dict create \
     burst [dict create \
         kind       burst \
-        burst_mhz  700 \
+        burst_mhz  540 \
         phases     2 \
         least_ns   {0 0} \
         tmax_ns    1000 \
@@ -111,7 +111,6 @@ set grids [dict create \
 
 # Candidates measured against the two grids above (design notes, section 3.3)
 dict set grids single [dict merge [dict get $grids burst] {burst_mhz 400 phases 1}]
-dict set grids burst540 [dict merge [dict get $grids burst] {burst_mhz 540}]
 dict set grids short [dict merge [dict get $grids standard] {least_ns {0 0}}]
 
 # Settings spread: the first grid with one setting changed in each run

@@ -14,6 +14,7 @@ namespace eval windows {
     # Process, supply (V), temperature (C), rising and falling window (ns)
     variable table {
         {tt  3.3   27   12  21}
+        {tt  3.3   85   13  24}
         {ss  3.0  -20   13  22}
         {ss  3.0   85   15  28}
         {ff  3.6   85   12  21}

@@ -459,7 +459,7 @@ test grid-burst-frequency {a burst without a positive frequency is an error} -bo
 
 test burst-text-known {the burst runs at its frequency over both windows of each clock} -body {
     set body "Vclk clk_src 0 PULSE(0 1.2 5u 2n 2n 4.998u 10u 20)\nVclk_resume clk_r 0 PULSE(0 1.2 40m 2n 2n 4.998u 10u)"
-    set text [grid_source $body [dict get $grids burst] {12 21}]
+    set text [grid_source $body [dict get $grids single] {12 21}]
     list [regexp -all -line {^Vwin} $text] \
         [regexp -line {^Bburst +burst 0 V = \(v\(win1\) \+ v\(win2\) \+ v\(win3\) \+ v\(win4\)\) \* sin\(2.513274e\+09 \* time\)$} $text] \
         [regexp -line {^Vwin1 +win1 0 PULSE\(0 1 4999.5000n 0.5000n 0.5000n 12.0000n 10000.0000n 20\)$} $text] \

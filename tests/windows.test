@@ -121,6 +121,7 @@ proc spec_rows {path} {
 # Corner name, process, supply and temperature of each window row
 set window_rows {
     tt        tt  3.3   27
+    tt_hot    tt  3.3   85
     slow_cold ss  3.0  -20
     fast_hot  ff  3.6   85
     slow_hot  ss  3.0   85
@@ -141,7 +142,7 @@ test rows-hold-table {each window has a clockgen row at its window less the marg
         }
     }
     set found
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test rows-cover-table {every row of the table is held by a sign-off row} -body {
     set covered {}

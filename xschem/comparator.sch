@@ -14,7 +14,7 @@ C {ipin.sym} -400 -300 0 0 {name=p6 lab=rst}
 C {opin.sym} -400 -280 0 0 {name=p7 lab=bs}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=bs_b}
 T {StrongARM latch} 0 -560 0 0 0.3 0.3 {}
-T {M3 is made wider than M2 on purpose. The few millivolts of offset let a 0 V input resolve in bounded time, and the loop shapes the offset like quantization error. The tail is precharged with x1 and x2, so it does not creep up through the input pair for microseconds after each strobe.} 0 -520 0 0 0.2 0.2 {}
+T {M3 is made wider than M2 on purpose. Its offset of about 32 mV lies more than four sigma of mismatch above zero, so a 0 V input resolves in bounded time on every die, and the loop shapes the offset like quantization error. The tail is precharged with x1 and x2, so it does not creep up through the input pair for microseconds after each strobe.} 0 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=M1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=phic}
@@ -27,12 +27,12 @@ C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 320 -370 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 -400 0 1 {name=l8 lab=vssa}
 T {input pair, 2 um2: 5 mV sigma} 340 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -400 0 0 {name=M3 w=2.05u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -400 0 0 {name=M3 w=2.6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l9 lab=x2}
 C {lab_pin.sym} 580 -400 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 620 -370 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 620 -400 0 1 {name=l12 lab=vssa}
-T {2.5 % wider: 2 to 4.4 mV of offset, so 0 V gives bs = 0} 640 -470 0 0 0.2 0.2 {}
+T {30 % wider: over 4 sigma of offset, so 0 V gives bs = 0} 640 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -400 0 0 {name=M4 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 880 -400 0 0 {name=l14 lab=outp}
