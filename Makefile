@@ -12,7 +12,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic logic_bench layout flow pictures check signoff test conversion settings transfer soak grid crossings model_sweep trim plots clean
+.PHONY: all netlist logic logic_bench layout flow pictures check signoff test conversion settings transfer soak grid crossings model_sweep trim comparator_offset plots clean
 
 all: netlist logic layout
 
@@ -148,6 +148,11 @@ trim: all
 	  else echo "sample $$sample: no sweep, see $$run/command.log"; missing=$$((missing + 1)); fi; \
 	done; \
 	echo "$$missing of $(TRIM_SAMPLES) samples without a sweep"; test $$missing -eq 0
+
+# Model codes and second-integrator range over the comparator offsets
+comparator_offset:
+	@mkdir -p $(BUILD)/model_offset
+	SIGNOFF_DIR=$(CURDIR)/$(BUILD)/model_offset tclsh scripts/model.tcl offset
 
 # Datasheet curves from the two targets above
 plots:

@@ -93,9 +93,56 @@ missed are listed in section 4.
 - Without its own precharge, the comparator's tail crept up to 0.84 V over
   microseconds after each strobe. It is now precharged with x1 and x2.
 - With no imbalance a 0 V input has no bounded decision time in the
-  simulator. The inn device is 2.5% wider, for 3.1 mV of designed offset at
-  tt, and a 0 V input decides in 3.0 to 3.4 ns at every corner (bench
-  comparator). The loop shapes this offset.
+  simulator, and the first strobe of every conversion sees a cleared sum.
+  The inn device was first made 2.5% wider, for 3.1 mV of designed offset
+  at tt. The mismatch run of bench comparator (`signoff sim
+  signoff/scitherm.toml comparator --corner tt --samples 20`, commit
+  afc219f) then read offsets of -11.2 to 14.4 mV (mean 3.4 mV, sigma
+  7.2 mV), and 6 of the 20 samples decided 1 at 0 V, so the sign of the
+  offset was a draw. The inn device is now 30% wider (2.6 um), for
+  32.5 mV at tt, 23.8 mV at slow_cold and 43.8 mV at fast_hot, 4.5 sigma
+  above zero at tt. A 0 V input decides 0 in 2.69, 3.01 and 2.53 ns
+  (`signoff sim signoff/scitherm.toml comparator --corner
+  tt,slow_cold,fast_hot --samples 0`, commit e4808d0). The bench's large
+  levels are now 100 mV and its offset ramp runs from -10 to 90 mV.
+- The loop shapes the comparator offset like quantization error. The
+  real-number model at its typical parameters (`make comparator_offset`)
+  gives the codes and second-integrator ranges below. The codes
+  move by 1 LSB at most. The largest excursion of the second integrator
+  over the three temperatures grows from 280.5 mV to 292.5 mV at the
+  designed offset and to 321 mV with four sigma of mismatch added, far
+  inside the OTA's output range of 0.4 V a side about vocm.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Comparator offset (mV)
+       - Codes at -20, 27, 85 C
+       - Second integrator over the three temperatures, lowest and highest (mV)
+     * - 0
+       - 4819, 5751, 6926
+       - -280.5, 197.3
+     * - 3.14 (first circuit)
+       - 4819, 5751, 6926
+       - -236.6, 197.3
+     * - 23.8 (slow_cold)
+       - 4818, 5751, 6926
+       - -250.1, 235.7
+     * - 32.5 (tt)
+       - 4818, 5750, 6926
+       - -202.7, 292.5
+     * - 43.8 (fast_hot)
+       - 4818, 5750, 6926
+       - -202.7, 245.1
+     * - 61.3 (tt, four sigma above)
+       - 4818, 5750, 6926
+       - -144.6, 321.0
+
+- The settling read of bench comparator came 310 ns after the 0 V strobe at
+  9 us, after the bench's own rst edge at 9.3 us, so a die that decided 1
+  at 0 V was preset before it was read and failed the check. That is why
+  `make trim` gave no sweep for 6 of 20 samples. The read now comes 290 ns
+  after the strobe.
 - The first clock generator built its delays from 0.25 uA current-starved
   cells on vbn. Its ramps forced sub-nanosecond steps after every clock
   edge, and its switching disturbed vbn. The second built them from

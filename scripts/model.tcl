@@ -28,9 +28,10 @@ namespace eval model {
     # Offset run of the chop check
     variable offset_check_v 0.010
 
-    # Comparator offsets of the offset check (V): none, the imbalance of the
-    # first circuit and the present one
-    variable offset_runs {0 0.00314 0.010 0.020 0.030 0.040}
+    # Comparator offsets of the offset check (V): none, the first circuit's,
+    # the present one at slow_cold, tt and fast_hot, and tt with four sigma
+    # of mismatch added
+    variable offset_runs {0 0.00314 0.0238 0.0325 0.0438 0.0613}
 
     # Noise estimate: conversions a seed list, each seed named
     variable noise_runs 4

@@ -26,7 +26,7 @@ C {lab_pin.sym} 320 -430 0 1 {name=l5 lab=x1}
 C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 320 -370 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 -400 0 1 {name=l8 lab=vssa}
-T {input pair, 2 um2: 5 mV sigma} 340 -470 0 0 0.2 0.2 {}
+T {input pair, 2 um2: 7.2 mV sigma of offset} 340 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -400 0 0 {name=M3 w=2.6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l9 lab=x2}
 C {lab_pin.sym} 580 -400 0 0 {name=l10 lab=inn}
