@@ -522,7 +522,8 @@ conversion were measured and rejected:
   on such a grid stopped after seven cycles.
 - A smooth bench-only forcing source that keeps the truncation-error step
   short over the windows, in place of most breakpoints, stopped within
-  70 us in both runs tried.
+  70 us in both runs tried. Its step reached twice that of the 0.5 ns
+  ladder (section 3.8).
 - KLU doubled the Newton iterations at 27 C and stopped at -20 C, and
   pivrel 1e-2 made the operating point fail.
 
@@ -846,12 +847,25 @@ bench's new figures). They are listed in the table below.
      - 8.23
      - 17.32
      - 12 and 21
+   * - tt, 3.3 V, 85 C (on the burst grid, with chop_mb)
+     - 9.67
+     - 20.25
+     - 13 and 24
 
 phi2_run rises 24.26 ns after the falling edge with slow devices at 85 C,
 after the end of the 24 ns window that every grid used before, and
 clockgen_window (phi2 alone, 23.52 ns) did not show it. The same bench at
-tt and 85 C stopped at 45.015 us, 15 ns after a rising edge and after the
-end of the 14 ns window, as in section 3.6.
+tt and 85 C stopped at 45.015 us on the 0.5 ns ladder, 15 ns after a
+rising edge and after the end of its 14 ns window, as in section 3.6. On
+the burst grid it reached the end (`signoff sim signoff/scitherm.toml
+clockgen --corner tt`, commit afc219f with the burst at 540 MHz), and
+its last edges gave the table's row for tt at 85 C. The same run read
+8.47 and 17.27 ns at tt and 27 C, inside the limits of 9 and 18 ns.
+
+The fine grid (gear, 0.25 ns over the strobe) is no longer kept. A
+stopped run is retried once, on the 0.5 ns ladder over at least 14 and
+24 ns, which was the first grid of every conversion before and whose
+step sequence differs from the burst's.
 
 The forcing burst drives a windowed sine into 1 pF through 1 ohm. Its
 truncation error sets the step over the windows without restarting it at
@@ -963,7 +977,7 @@ the same everywhere in the window.
 One conversion at tt and 27 C must cost at most 5 CPU minutes on one
 thread, and 3 is the goal. It costs 10.1 (603.0 s, `make conversion`), and
 594 to 684 s in the CI run, where eight cores carried about fifteen
-simulations at once. Three attempts were recorded in section 3.3:
+simulations at once. Four attempts were recorded in sections 3.3 and 3.8:
 
 1. Breakpoints every 0.7 or 1 ns in place of 0.5 ns. Cost down by a
    quarter to a third, but four of eleven conversions and the slow_cold
@@ -972,6 +986,11 @@ simulations at once. Three attempts were recorded in section 3.3:
    within 70 us.
 3. Other solvers and pivoting (KLU, pivrel). KLU doubled the iterations,
    pivrel 1e-2 failed the operating point.
+4. A two-phase forcing burst of 540 MHz over windows set for each corner,
+   with its longest step equal to the 0.5 ns ladder's. 40 cycles of the
+   typical conversion took 44972 Newton iterations against 55508, 19%
+   fewer. It is the first grid now, and the grid alone cannot give more
+   without longer steps, which stopped every grid that had them.
 
 The best figure of a grid on which every conversion tried completed is
 603 s. Runs 29 to 31 of section 3.2, made after the CI run with 0.7 ns

@@ -68,10 +68,12 @@ set default_lsb_c  0.055
 # a breakpoint starts at a tenth of the spacing and may double twice before
 # the next, so every rung costs about four time points. A burst drives a
 # windowed sine of burst_mhz into 1 pF, whose truncation error holds the
-# step near a tenth of its period without restarting it, at the price of
-# rejected points. A grid may set least_ns, windows that it never runs
-# shorter than. Conversions with 1 ns rungs stopped at the strobe, at phi2
-# and after phi2 falls, at -20 and 85 C.
+# step short without restarting it, at the price of rejected points. One
+# sine lets the step swing with its phase, so the second phase adds a
+# cosine on its own 1 pF, and the step stays near its shortest. A grid may
+# set least_ns, windows that it never runs shorter than. Steps longer than
+# those of the 0.5 ns ladder (0.26 ns) stopped conversions at the strobe,
+# at phi2 and after phi2 falls.
 #
 # The first grid is the burst. A run that stops on it is run again on the
 # 0.5 ns ladder over at least 14 and 24 ns, the first grid of every
@@ -109,9 +111,9 @@ set grids [dict create \
         rshunt     1e13 \
         tstep_ns   10]]
 
-# Candidates measured against the two grids above (design notes, section 3.3)
+# One sine of 400 MHz, which stopped the typical conversion at the strobe
+# (design notes, section 3.8)
 dict set grids single [dict merge [dict get $grids burst] {burst_mhz 400 phases 1}]
-dict set grids short [dict merge [dict get $grids standard] {least_ns {0 0}}]
 
 # Settings spread: the first grid with one setting changed in each run
 set spread_settings {
