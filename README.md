@@ -183,8 +183,9 @@ configuration in `signoff/`, then prints `signoff/pending`. Other targets:
 | make conversion | one conversion at tt and 27 C, with its CPU time and ngspice's counts |
 | make settings | the same conversion at five maximum steps, reltol 1e-4 and gear, and the spread of the codes |
 | make transfer | the typical sweep, and A and B into `scripts/transfer.tcl` |
-| make soak | 2000 cycles of the clock generator, comparator and latches at tt and slow_cold |
-| make grid | the breakpoint grid of the plain decks (`benches/edge_grid.inc`) |
+| make soak | 2000 cycles of the clock generator, comparator and latches at tt, slow_cold and fast_hot |
+| make grid | the first conversion grid for the plain decks (`benches/edge_grid.inc`) |
+| make comparator_offset | the model's codes and second-integrator range over the comparator offsets |
 | make crossings | the shortest bench of each block at the five crossings of `signoff/crossings/crossings.toml` |
 | make layout | the GDS of the drawn cells, in `build/layout` |
 | make pictures | the layout pictures in `doc/` (KLayout) |
@@ -198,7 +199,10 @@ configuration in `signoff/`, then prints `signoff/pending`. Other targets:
 at tt and slow_cold on the conversion grid with no stop (2773 and 2766 CPU
 seconds).
 
-Every conversion runs on a grid of bench-only breakpoints every 0.5 ns over
-the first 14 ns after each rising clk edge and the first 24 ns after each
-falling one. A conversion that stops is run once more on a second grid, and
+Every conversion runs first on a bench-only forcing burst (a sine and a
+cosine of 540 MHz, each into 1 pF) over a window after each clk edge. The
+windows are set for each run from the clock generator's timing at its
+process, supply and temperature (`scripts/windows.tcl`), 12 and 21 ns at tt
+and 27 C. A conversion that stops is run once more on a second grid of
+breakpoints every 0.5 ns over at least 14 and 24 ns, and
 the command log says so in a line that starts with `# retry`.
