@@ -103,8 +103,13 @@ missed are listed in section 4.
   32.5 mV at tt, 23.8 mV at slow_cold and 43.8 mV at fast_hot, 4.5 sigma
   above zero at tt. A 0 V input decides 0 in 2.69, 3.01 and 2.53 ns
   (`signoff sim signoff/scitherm.toml comparator --corner
-  tt,slow_cold,fast_hot --samples 0`, commit e4808d0). The bench's large
-  levels are now 100 mV and its offset ramp runs from -10 to 90 mV.
+  tt,slow_cold,fast_hot --samples 0`, commit e4808d0). Over the 20
+  mismatch samples the offset reads 18.8 to 43.2 mV (mean 32.8 mV, sigma
+  6.8 mV), every sample decides 0 at 0 V, in 2.64 to 2.79 ns, and row
+  comparator_decision_0v_mismatch is met (`signoff sim
+  signoff/scitherm.toml comparator --corner tt --samples 20`, commit
+  e4808d0). The bench's large levels are now 100 mV and its offset ramp
+  runs from -10 to 90 mV.
 - The loop shapes the comparator offset like quantization error. The
   real-number model at its typical parameters (`make comparator_offset`)
   gives the codes and second-integrator ranges below. The codes
