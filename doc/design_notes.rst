@@ -929,7 +929,7 @@ compare.
 
 The steps over the windows were read from copies of the soak deck at
 slow_cold, 40 cycles each (not committed), with the time points written
-out. The ladder's step starts at a tenth of each rung and doubles, so its
+out. These copies hold the comparator and soak stimulus of commit 426953c. The ladder's step starts at a tenth of each rung and doubles, so its
 steps are short on average but reach 0.26 ns. A burst's step is nearly
 the same everywhere in the window.
 
@@ -965,6 +965,12 @@ the same everywhere in the window.
      - 1598
      - 39693
      - 0.31, 0.38
+     - reached 400 us
+   * - two phases of 540 MHz (first grid)
+     - 9384
+     - 2433
+     - 46995
+     - 0.23, 0.26
      - reached 400 us
    * - two phases of 700 MHz
      - 11164
