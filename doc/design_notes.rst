@@ -820,7 +820,7 @@ of phi1, phi1_run and the chop master latch (chop_m and chop_mb), and
 after a falling edge the later of phi2 and phi2_run. Gate delays grow
 with temperature, so a run takes the row of its own process and supply
 with the lowest temperature at or above its own, and a run that no row
-covers (tt at 85 C, say) takes the longest windows. A plain deck sees only
+covers (ff at 3.0 V, say) takes the longest windows. A plain deck sees only
 its supply and takes the longest windows at that supply. Each row is held
 by two rows of the sign-off configuration on bench clockgen, whose limits
 are the windows less the margin. The last edges of the present clock
@@ -879,10 +879,10 @@ conversion at 220.010 us, 10 ns after a falling clk edge, where the
 comparator decides. Its step rises and falls with the phase of the sine
 and reached 0.50 ns, twice the longest step of the 0.5 ns ladder, the
 same as a 1 ns ladder, which stopped the soak deck at slow_cold at
-110.011 us. This is also why the two earlier forcing runs of section 3.3
-stopped. A second source of the same frequency in quadrature (a cosine on
+110.011 us. The two earlier forcing runs of section 3.3 most likely
+stopped the same way, but their decks were not kept. A second source of the same frequency in quadrature (a cosine on
 its own 1 pF) holds the step nearly constant, because one of the two
-always sees its largest third derivative. At 540 MHz the longest step in
+always sees at least 71% of its largest third derivative. At 540 MHz the longest step in
 the windows matches that of the 0.5 ns ladder.
 
 The 40-cycle runs below are copies of the typical conversion at tt and
