@@ -12,7 +12,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist logic logic_bench layout flow pictures check signoff test conversion settings transfer soak grid crossings model_sweep trim plots clean
+.PHONY: all netlist logic logic_bench layout flow pictures check signoff test conversion settings transfer soak grid crossings model_sweep trim comparator_offset plots clean
 
 all: netlist logic layout
 
@@ -150,14 +150,19 @@ trim: all
 	done; \
 	echo "$$missing of $(TRIM_SAMPLES) samples without a sweep"; test $$missing -eq 0
 
+# Model codes and second-integrator range over the comparator offsets
+comparator_offset:
+	@mkdir -p $(BUILD)/model_offset
+	SIGNOFF_DIR=$(CURDIR)/$(BUILD)/model_offset tclsh scripts/model.tcl offset
+
 # Datasheet curves from the two targets above
 plots:
 	tclsh scripts/plots.tcl $(BUILD)/model doc
 
-# 2000 cycles of the clock generator, comparator and latches at tt and
-# slow_cold, with the conversion grid
+# 2000 cycles of the clock generator, comparator and latches at tt,
+# slow_cold and fast_hot, with the first conversion grid
 soak: all
-	signoff sim signoff/scitherm.toml soak --corner tt,slow_cold
+	signoff sim signoff/scitherm.toml soak --corner tt,slow_cold,fast_hot -j 2
 
 # Shortest bench of each block at the five crossings, outside CI
 CROSSINGS       := ss_cold_bcs,ss_hot_bcs,ff_hot_low,ff_hot_wcs,ff_cold_wcs
@@ -169,7 +174,7 @@ crossings: all
 	    --out $(BUILD)/crossings/$$bench || exit 1; \
 	done
 
-# Breakpoint ladder of the first grid for the plain decks of the clocked loop
+# First conversion grid for the plain decks of the clocked loop
 grid:
 	tclsh scripts/conversion.tcl grid > $(BUILD)/edge_grid.inc
 	mv $(BUILD)/edge_grid.inc benches/edge_grid.inc

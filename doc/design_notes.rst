@@ -220,9 +220,61 @@ commit 426953c.
 - Without its own precharge, the comparator's tail crept up to 0.84 V over
   microseconds after each strobe. It is now precharged with x1 and x2.
 - With no imbalance a 0 V input has no bounded decision time in the
-  simulator. The inn device is 2.5% wider, for 3.1 mV of designed offset at
-  tt, and a 0 V input decides in 3.0 to 3.4 ns at every corner (bench
-  comparator). The loop shapes this offset.
+  simulator, and the first strobe of every conversion sees a cleared sum.
+  The inn device was first made 2.5% wider, for 3.1 mV of designed offset
+  at tt. The mismatch run of bench comparator (`signoff sim
+  signoff/scitherm.toml comparator --corner tt --samples 20`, commit
+  afc219f) then read offsets of -11.2 to 14.4 mV (mean 3.4 mV, sigma
+  7.2 mV), and 6 of the 20 samples decided 1 at 0 V, so the sign of the
+  offset was a draw. The inn device is now 30% wider (2.6 um), for
+  32.5 mV at tt, 23.8 mV at slow_cold and 43.8 mV at fast_hot, 4.5 sigma
+  above zero at tt. A 0 V input decides 0 in 2.69, 3.01 and 2.53 ns
+  (`signoff sim signoff/scitherm.toml comparator --corner
+  tt,slow_cold,fast_hot --samples 0`, commit e4808d0). Over the 20
+  mismatch samples the offset reads 18.8 to 43.2 mV (mean 32.8 mV, sigma
+  6.8 mV), every sample decides 0 at 0 V, in 2.64 to 2.79 ns, and row
+  comparator_decision_0v_mismatch is met (`signoff sim
+  signoff/scitherm.toml comparator --corner tt --samples 20`, commit
+  e4808d0). The bench's large levels are now 100 mV and its offset ramp
+  runs from -10 to 90 mV.
+- The loop shapes the comparator offset like quantization error. The
+  real-number model at its typical parameters (`make comparator_offset`)
+  gives the codes and second-integrator ranges below. The codes
+  move by 1 LSB at most. The largest excursion of the second integrator
+  over the three temperatures grows from 280.5 mV to 292.5 mV at the
+  designed offset and to 321 mV with four sigma of mismatch added, far
+  inside the OTA's output range of 0.4 V a side about vocm.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Comparator offset (mV)
+       - Codes at -20, 27, 85 C
+       - Second integrator over the three temperatures, lowest and highest (mV)
+     * - 0
+       - 4819, 5751, 6926
+       - -280.5, 197.3
+     * - 3.14 (first circuit)
+       - 4819, 5751, 6926
+       - -236.6, 197.3
+     * - 23.8 (slow_cold)
+       - 4818, 5751, 6926
+       - -250.1, 235.7
+     * - 32.5 (tt)
+       - 4818, 5750, 6926
+       - -202.7, 292.5
+     * - 43.8 (fast_hot)
+       - 4818, 5750, 6926
+       - -202.7, 245.1
+     * - 61.3 (tt, four sigma above)
+       - 4818, 5750, 6926
+       - -144.6, 321.0
+
+- The settling read of bench comparator came 310 ns after the 0 V strobe at
+  9 us, after the bench's own rst edge at 9.3 us, so a die that decided 1
+  at 0 V was preset before it was read and failed the check. That is why
+  `make trim` gave no sweep for 6 of 20 samples. The read now comes 290 ns
+  after the strobe.
 - The first clock generator built its delays from 0.25 uA current-starved
   cells on vbn. Its ramps forced sub-nanosecond steps after every clock
   edge, and its switching disturbed vbn. The second built them from
@@ -650,12 +702,14 @@ that NaN, so one divergence ends the run. The trigger was the clock
 generator of section 1.3, whose gates fired deep inside long steps.
 
 The fix has three parts: a clock generator whose every edge starts a few
-gate delays after a clk edge, a grid of bench-only breakpoints every
-0.5 ns over the first 14 ns after each rising clk edge and the first 22 ns
-after each falling one, so that every fast edge starts inside a short step,
-and one retry of a stopped conversion on a second grid (gear, 0.25 ns over
-the strobe). The breakpoints come from periodic PULSE sources that drive
-nothing but their own resistor.
+gate delays after a clk edge, a time grid that keeps the step at 0.26 ns
+or less over a window after each clk edge, so that every fast edge starts
+inside a short step, and one retry of a stopped conversion on a second
+grid. The windows are set for each run from the clock generator's timing
+at its corner (section 3.9). The first grid is a bench-only forcing burst,
+and the second places breakpoints every 0.5 ns over at least 14 ns after
+each rising clk edge and 24 ns after each falling one. Both come from
+sources that drive nothing but their own resistor or capacitor.
 
 3.2 Attempts
 ------------
@@ -756,7 +810,8 @@ conversion were measured and rejected:
   on such a grid stopped after seven cycles.
 - A smooth bench-only forcing source that keeps the truncation-error step
   short over the windows, in place of most breakpoints, stopped within
-  70 us in both runs tried.
+  70 us in both runs tried. Its step reached twice that of the 0.5 ns
+  ladder (section 3.9).
 - KLU doubled the Newton iterations at 27 C and stopped at -20 C, and
   pivrel 1e-2 made the operating point fail.
 
@@ -1142,6 +1197,177 @@ read done at the clock edge before the logic had updated it. The count
 in the old loop had the same slip but was never checked. The testbench
 now reads done 1 ns after each edge.
 
+3.9 Corner windows and the forcing burst
+----------------------------------------
+
+Each run takes its breakpoint windows from a table of the clock
+generator's timing (scripts/windows.tcl), keyed by the process of the
+sign-off header, the supply and the run's temperature. A window ends 3 ns
+after the 50% crossing of the last edge that follows its clk edge, rounded
+up to a whole nanosecond. After a rising edge the last edge is the latest
+of phi1, phi1_run and the chop master latch (chop_m and chop_mb), and
+after a falling edge the later of phi2 and phi2_run. Gate delays grow
+with temperature, so a run takes the row of its own process and supply
+with the lowest temperature at or above its own, and a run that no row
+covers (ff at 3.0 V, say) takes the longest windows. A plain deck sees only
+its supply and takes the longest windows at that supply. Each row is held
+by two rows of the sign-off configuration on bench clockgen, whose limits
+are the windows less the margin. The last edges of the present clock
+generator were read with bench clockgen, before chop_mb was added to it,
+on the 0.5 ns ladder (`signoff sim signoff/scitherm.toml clockgen
+--corner tt,slow_cold` and `--corner fast_hot`, commit 426953c with the
+bench's new figures). They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Last edge after rising clk (ns)
+     - Last edge after falling clk (ns)
+     - Windows (ns)
+   * - tt, 3.3 V, 27 C
+     - 8.40
+     - 17.21
+     - 12 and 21
+   * - slow_cold, 3.0 V, -20 C
+     - 9.17
+     - 18.09
+     - 13 and 22
+   * - slow_cold, 3.0 V, 85 C
+     - 11.63
+     - 24.26
+     - 15 and 28
+   * - fast_hot, 3.6 V, 85 C
+     - 8.23
+     - 17.32
+     - 12 and 21
+   * - tt, 3.3 V, 85 C (on the burst grid, with chop_mb)
+     - 9.67
+     - 20.25
+     - 13 and 24
+
+phi2_run rises 24.26 ns after the falling edge with slow devices at 85 C,
+after the end of the 24 ns window that every grid used before, and
+clockgen_window (phi2 alone, 23.52 ns) did not show it. The same bench at
+tt and 85 C stopped at 45.015 us on the 0.5 ns ladder, 15 ns after a
+rising edge and after the end of its 14 ns window, as in section 3.6. On
+the burst grid it reached the end (`signoff sim signoff/scitherm.toml
+clockgen --corner tt`, commit afc219f with the burst at 540 MHz), and
+its last edges gave the table's row for tt at 85 C. The same run read
+8.47 and 17.27 ns at tt and 27 C, inside the limits of 9 and 18 ns.
+
+The fine grid (gear, 0.25 ns over the strobe) is no longer kept. A
+stopped run is retried once, on the 0.5 ns ladder over at least 14 and
+24 ns, which was the first grid of every conversion before and whose
+step sequence differs from the burst's.
+
+The forcing burst drives a windowed sine into 1 pF through 1 ohm. Its
+truncation error sets the step over the windows without restarting it at
+breakpoints. The first burst tried, one sine of 400 MHz, stopped the tt
+conversion at 220.010 us, 10 ns after a falling clk edge, where the
+comparator decides. Its step rises and falls with the phase of the sine
+and reached 0.50 ns, twice the longest step of the 0.5 ns ladder, the
+same as a 1 ns ladder, which stopped the soak deck at slow_cold at
+110.011 us. The two earlier forcing runs of section 3.3 most likely
+stopped the same way, but their decks were not kept. A second source of the same frequency in quadrature (a cosine on
+its own 1 pF) holds the step nearly constant, because one of the two
+always sees at least 71% of its largest third derivative. At 540 MHz the longest step in
+the windows matches that of the 0.5 ns ladder.
+
+The 40-cycle runs below are copies of the typical conversion at tt and
+27 C (`SCITHERM_TSTOP_US=400 SCITHERM_GRID=NAME signoff sim
+signoff/scitherm.toml conversion --corner tt --samples 0`, the 0.5 ns
+ladder as the retry of the first run, commit afc219f with the grids
+named). CPU seconds are from a machine running eight to nine
+simulations on eight cores, and the iteration counts are the figure to
+compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Grid and windows
+     - Accepted
+     - Rejected
+     - Newton iterations
+     - CPU (s)
+     - Result
+   * - 0.5 ns ladder, 14 and 24 ns (the grid before)
+     - 15319
+     - 162
+     - 55508
+     - 351.5
+     - reached 400 us
+   * - one sine of 400 MHz, 12 and 21 ns
+     - 3846
+     - 913
+     - 44842
+     - 159.0
+     - stopped at 220.010 us
+   * - two phases of 700 MHz, 12 and 21 ns
+     - 10701
+     - 3058
+     - 52689
+     - 303.3
+     - reached 400 us
+   * - two phases of 540 MHz, 12 and 21 ns (first grid)
+     - 8921
+     - 2246
+     - 44972
+     - 288.4
+     - reached 400 us
+
+The steps over the windows were read from copies of the soak deck at
+slow_cold, 40 cycles each (not committed), with the time points written
+out. These copies hold the comparator and soak stimulus of commit 426953c. The ladder's step starts at a tenth of each rung and doubles, so its
+steps are short on average but reach 0.26 ns. A burst's step is nearly
+the same everywhere in the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Grid (windows 13 and 22 ns, ladders 14 and 24 ns)
+     - Accepted
+     - Rejected
+     - Newton iterations
+     - Step in the windows, mean and longest (ns)
+     - Result
+   * - 0.5 ns ladder
+     - 15450
+     - 141
+     - 55834
+     - 0.11, 0.26
+     - reached 400 us
+   * - 1 ns ladder
+     -
+     -
+     -
+     -
+     - stopped at 110.011 us
+   * - one sine of 400 MHz
+     - 7471
+     - 1836
+     - 44230
+     - 0.32, 0.50
+     - reached 400 us
+   * - two phases of 400 MHz
+     - 7791
+     - 1598
+     - 39693
+     - 0.31, 0.38
+     - reached 400 us
+   * - two phases of 540 MHz (first grid)
+     - 9384
+     - 2433
+     - 46995
+     - 0.23, 0.26
+     - reached 400 us
+   * - two phases of 700 MHz
+     - 11164
+     - 3172
+     - 53220
+     - 0.18, 0.21
+     - reached 400 us
+
 4 Limits not yet met
 ====================
 
@@ -1151,7 +1377,7 @@ now reads done 1 ns after each edge.
 One conversion at tt and 27 C must cost at most 5 CPU minutes on one
 thread, and 3 is the goal. It costs 10.1 (603.0 s, `make conversion`), and
 594 to 684 s in the CI run, where eight cores carried about fifteen
-simulations at once. Three attempts were recorded in section 3.3:
+simulations at once. Four attempts were recorded in sections 3.3 and 3.9:
 
 1. Breakpoints every 0.7 or 1 ns in place of 0.5 ns. Cost down by a
    quarter to a third, but four of eleven conversions and the slow_cold
@@ -1160,6 +1386,11 @@ simulations at once. Three attempts were recorded in section 3.3:
    within 70 us.
 3. Other solvers and pivoting (KLU, pivrel). KLU doubled the iterations,
    pivrel 1e-2 failed the operating point.
+4. A two-phase forcing burst of 540 MHz over windows set for each corner,
+   with its longest step equal to the 0.5 ns ladder's. 40 cycles of the
+   typical conversion took 44972 Newton iterations against 55508, 19%
+   fewer. It is the first grid now, and the grid alone cannot give more
+   without longer steps, which stopped every grid that had them.
 
 The best figure of a grid on which every conversion tried completed is
 603 s. Runs 29 to 31 of section 3.2, made after the CI run with 0.7 ns
