@@ -13,6 +13,8 @@ The plan was reviewed by reading before any circuit was designed. Each
 finding below was worked as a concrete failing case, and the plan carries its
 fix. The table gives the case, the severity, the fix and the test or run that
 covers it. A run named as pending has not been made yet, for the reason given.
+Findings R26 to R31 come from a review of the signed-off design, and R32 to
+R37 from a review of the change that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -291,6 +293,107 @@ unless another command is named.
        ground (0.33 pA at 3.3 V) on both grids.
      - Row untrimmed_error_3sigma (bench conversion, 20 samples) and every
        conversion row. Design notes, section 3.7.
+   * - R26
+     - The six 4u/20u unit sources of the front end were each twice the
+       reference's 2u/20u diode, so the block carried 12 Iu = 2.98 uA at tt
+       and 27 C against its bias line of about 1.5 uA, 19.7 uW of the
+       21.42 uW measured.
+     - serious
+     - The unit sources are copies of the diode (2u/20u), so the front end
+       carries 6 Iu. The block-current bench tables each block's current
+       in the running loop.
+     - Rows block_frontend_current, block_reference_current,
+       block_ota_current and block_bias_current (bench block_current),
+       analog_power and analog_power_stretch. Design notes, section 1.1.
+   * - R27
+     - The comparator's designed offset (inn device 2.05u against 2u,
+       3.1 mV) was smaller than its mismatch: over 20 samples at tt the
+       offset read -11.2 to 14.4 mV and 6 samples decided 1 at 0 V.
+     - risk
+     - The inn device is 2.6u (32.5 mV at tt, 4.5 sigma). The model moves
+       the codes by 1 LSB at most and the second integrator stays inside
+       0.33 V of its range (`make comparator_offset`).
+     - Row comparator_decision_0v_mismatch (bench comparator, 20
+       samples). Design notes, section 1.3.
+   * - R28
+     - The comparator bench read its late settling 310 ns after the 0 V
+       strobe, after its own rst edge at 9.301 us, so a die that decides 1
+       at 0 V was preset before the read and failed the check. `make trim`
+       gave no sweep for 6 of 20 samples.
+     - bench fault
+     - The read comes 290 ns after the strobe, before the rst edge.
+     - Bench comparator over 20 samples (row
+       comparator_decision_0v_mismatch). `make trim` was not run again
+       (section 4 of the design notes).
+   * - R29
+     - The model took the bank ratio from the count of cap_cmim units,
+       while the bank_ratio bench of the drawn core read 10.91 because it
+       booked the coupling of s_n into t1_p as bank B.
+     - model fault
+     - Four AC cases of the extracted core_sc book each coupling with the
+       bank that it moves with in the loop's two patterns. The loop
+       integrates 11.004 to 11.005. The model takes that figure from the
+       same bench at its corner, and the test inputs count the units in
+       the netlist, so 11 is typed nowhere.
+     - Rows core_bank_ratio (signoff/core.toml) and model_agreement.
+       Design notes, section 7.1.
+   * - R30, R33
+     - The logic held the reset for 16 cycles after every start, so done
+       rose 176 cycles after the start edge, and with settling at the
+       first start after rst_n every CI conversion would still run 176.
+     - serious
+     - The 16 settling cycles run once from the release of rst_n while
+       idle, and a start seen during them is held. A conversion takes 160
+       cycles from its start edge to done, and every deck starts at the
+       17th edge after rst_n.
+     - The conversion benches' done time (1775 us for a start at 175 us),
+       the logic bench and its reset test. Design notes, section 3.8.
+   * - R31, R32
+     - A conversion cost 13.5 CPU minutes (258201 Newton iterations), and
+       CI took most of its 120 minutes on eight cores.
+     - serious
+     - A two-phase forcing burst over windows set for each corner (19%
+       fewer iterations over 40 cycles), a clock generator, shifters and
+       reference with 29 fewer MOS (5% fewer iterations). The cost is
+       still about three times its 4 CPU minutes.
+     - Pending entry conversion_cpu. The CPU table that `make test`
+       prints after the sign-off runs. Design notes, sections 3.9 and 4.1.
+   * - R34
+     - A reset path that sets the CMFB capacitors, or a DC path, would
+       each break a measured figure (reset_vcm, or the OTA's gain).
+     - serious
+     - The clocked SC CMFB stays, and no settling follows a stopped clock.
+     - Row stopped_clock at tt and 85 C with the 160-cycle conversion.
+   * - R35
+     - The bias lines of the specification add to 4.5 uA, 14.85 uW at
+       3.3 V, before any switching, so the 15 uW stretch row is out of
+       reach inside them.
+     - serious against the plan
+     - The front end returns to its line, and the stretch row is printed
+       with its figure. A cut below the lines is a change of architecture
+       with its own review.
+     - Rows analog_power and analog_power_stretch (bench conversion).
+   * - R36
+     - Shorter clock-generator windows would compress the phase chain of
+       R17, and a 10 ns rising window stopped the clock generator bench
+       at fast_hot.
+     - serious
+     - The phase chain is kept. Each run takes its windows from a table
+       of the clock generator's timing at its process, supply and
+       temperature, 3 ns past its last edge.
+     - The grid_*_window rows on bench clockgen at tt, slow_cold,
+       fast_hot, tt at 85 C and slow_cold at 85 C. Design notes, section
+       3.9.
+   * - R37
+     - The reference's eight rppd segments are in series, so m = 8 would
+       put them in parallel. Any netlist change ahead of a sample redraws
+       its mismatch, so samples before and after a change are other dies.
+     - minor
+     - The eight K devices are one device with m = 8 and the eight
+       segments one rppd of the whole length (456 um). Spreads are
+       compared as mean and sigma over the 20 samples.
+     - Rows untrimmed_error_3sigma, reset_vcm and reset_vocm. Design
+       notes, sections 1.1 and 1.5.
 
 2 Cases that held
 =================
