@@ -2,7 +2,7 @@
 # ============================================================================
 # transfer.tcl  datasheet constants of T = A mu + B
 # ============================================================================
-# Typical sweep: temperatures -20.000000, 27.000000, 85.000000 C, codes 4889, 5854, 7075.
+# Typical sweep: temperatures -20.000000, 27.000000, 85.000000 C, codes 4891, 5855, 7078.
 
-set transfer_slope  618.3674
-set transfer_offset -254.4801
+set transfer_slope  618.0493
+set transfer_offset -254.4294
