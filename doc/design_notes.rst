@@ -864,8 +864,34 @@ tt and 85 C stopped at 45.015 us on the 0.5 ns ladder, 15 ns after a
 rising edge and after the end of its 14 ns window, as in section 3.6. On
 the burst grid it reached the end (`signoff sim signoff/scitherm.toml
 clockgen --corner tt`, commit afc219f with the burst at 540 MHz), and
-its last edges gave the table's row for tt at 85 C. The same run read
-8.47 and 17.27 ns at tt and 27 C, inside the limits of 9 and 18 ns.
+its last edges gave the table's row for tt at 85 C. On the burst grid
+with chop_mb, every row of the table is met at its own corner
+(`signoff sim signoff/scitherm.toml clockgen --corner tt` and `--corner
+slow_cold,fast_hot`, commit e4808d0). The last edges and limits are
+given in the table below. The headroom is 0.3 to 0.8 ns, so a slower
+clock generator must update the table and its rows together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - After rising clk, read and limit (ns)
+     - After falling clk, read and limit (ns)
+   * - tt, 27 C
+     - 8.47, 9
+     - 17.27, 18
+   * - tt, 85 C
+     - 9.67, 10
+     - 20.25, 21
+   * - slow_cold, -20 C
+     - 9.34, 10
+     - 18.29, 19
+   * - slow_cold, 85 C
+     - 11.73, 12
+     - 24.36, 25
+   * - fast_hot, 85 C
+     - 8.30, 9
+     - 17.45, 18
 
 The fine grid (gear, 0.25 ns over the strobe) is no longer kept. A
 stopped run is retried once, on the 0.5 ns ladder over at least 14 and
@@ -978,6 +1004,13 @@ the same everywhere in the window.
      - 53220
      - 0.18, 0.21
      - reached 400 us
+
+The soak bench ran 2000 cycles on the burst grid with the comparator
+and stimulus of commit e4808d0 (`signoff sim signoff/scitherm.toml soak
+--corner slow_cold`). At slow_cold it reached 20025 us with no stop, with
+bs high 76% of the time, in 3920 CPU seconds (541705 accepted and 147584
+rejected time points, 2529268 Newton iterations), against 754200 time
+points on the 0.5 ns ladder in section 3.3.
 
 4 Limits not yet met
 ====================
