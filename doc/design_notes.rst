@@ -1010,7 +1010,11 @@ and stimulus of commit e4808d0 (`signoff sim signoff/scitherm.toml soak
 --corner slow_cold`). At slow_cold it reached 20025 us with no stop, with
 bs high 76% of the time, in 3920 CPU seconds (541705 accepted and 147584
 rejected time points, 2529268 Newton iterations), against 754200 time
-points on the 0.5 ns ladder in section 3.3.
+points on the 0.5 ns ladder in section 3.3. At tt (`--corner tt`) it
+reached 20025 us with no stop, bs high 50% of the time, in 3703 CPU
+seconds (489535 accepted and 118768 rejected time points, 2371549
+Newton iterations). Both ran beside eight other simulations on eight
+cores.
 
 4 Limits not yet met
 ====================
