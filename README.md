@@ -195,9 +195,9 @@ configuration in `signoff/`, then prints `signoff/pending`. Other targets:
 | make plots | the datasheet curves in `doc/` from the two targets above (gnuplot) |
 | make flow | the logic through the stock OpenROAD flow into `build/flow`, with its violation count and worst slack |
 
-`make soak` ran 2000 cycles of the clock generator, comparator and latches
-at tt and slow_cold on the conversion grid with no stop (2773 and 2766 CPU
-seconds).
+The soak bench ran 2000 cycles of the clock generator, comparator and
+latches on the burst grid at tt and slow_cold with no stop (3703 and 3920
+CPU seconds on a loaded machine, commit e4808d0).
 
 Every conversion runs first on a bench-only forcing burst (a sine and a
 cosine of 540 MHz, each into 1 pF) over a window after each clk edge. The
