@@ -101,8 +101,12 @@ The IP has the analog pins of the top cell and the pins of the logic.
 4 Electrical characteristics
 ============================
 
-The rows below are the specification's, from the CI run of commit 1bdd599
-(transistors, 20 mismatch seeds at tt).
+The rows below are the specification's, from the CI run of commit be6de9d
+(transistors, both drawn cells extracted, 20 mismatch seeds at tt). The
+analog power comes from `signoff sim` of the conversion bench on the same
+circuit (commit 1012de9). The test-mode, power-up and stopped-clock rows
+were still running when this was written and have no figure on this
+circuit yet.
 
 .. list-table::
    :header-rows: 1
@@ -115,42 +119,27 @@ The rows below are the specification's, from the CI run of commit 1bdd599
      - fast_hot
    * - Code at -20, 27, 85 C
      - rising
-     - 4817, 5753, 6931
-     - 4798, 5725, 6890
-     - 4831, 5772, 6957
+     - 4891, 5855, 7078
+     - 4871, 5826, 7036
+     - 4900, 5872, 7103
    * - Error after trim at 27 C, at -20 and 85 C (C)
      - +-2.0
-     - 0.53, 0.49
-     - 0.97, -0.16
-     - 0.28, 0.84
+     - 0.74, 0.69
+     - 1.17, 0.06
+     - 0.36, 1.07
    * - Untrimmed error at 27 C, mean +-3 sigma (C)
      - +-5.0
-     - -2.23 to 1.51
+     - -2.23 to 1.32
      -
      -
-   * - Test-mode ratio error at 25 and 75 % (% FS)
-     - +-0.1
-     - 0.0000, 0.0621
-     - 0.0000, 0.0621
-     - -0.0078, 0.0621
    * - Temperature weight of one code (C)
      - <= 0.2
-     - 0.0497
+     - 0.0480
      -
      -
    * - Analog power in a conversion (uW)
      - <= 30
-     - 21.42
-     -
-     -
-   * - First conversion after power-up, shift (C)
-     - +-0.5
-     - 0.000
-     -
-     -
-   * - Conversion after a 33 ms clock stop at 85 C, shift (C)
-     - +-0.5
-     - 0.000
+     - 16.58
      -
      -
 
@@ -168,9 +157,9 @@ The temperature is read from the code as
     T = A mu + B,  mu = code / 12880
 
 with the constants below, fitted once by `make transfer` to the typical
-sweep of the transistor circuit (codes 4889, 5854 and 7075 at -20, 27 and
-85 C, commit d925d3f). After the trim at 27 C that sweep reads 0.67 and
-0.62 C at -20 and 85 C.
+sweep of the transistor circuit (codes 4891, 5855 and 7078 at -20, 27 and
+85 C, commit be6de9d). After the trim at 27 C that sweep reads 0.74 and
+0.69 C at -20 and 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -178,9 +167,9 @@ sweep of the transistor circuit (codes 4889, 5854 and 7075 at -20, 27 and
    * - Constant
      - Value
    * - A
-     - 618.37 C
+     - 618.05 C
    * - B
-     - -254.48 C
+     - -254.43 C
 
 6 Test mode and trim
 ====================
@@ -313,20 +302,23 @@ switching blocks add 0.52 uA to the bias lines, 1.73 uW at 3.3 V.
 The real-number SystemVerilog model (model/scitherm_analog.sv) reads VBE
 and dVBE of each bipolar group from the frontend bench at -20, 27 and
 85 C, the OTA's gain and offset from the stability bench, the comparator
-offset from its bench, and the capacitor ratios from the extracted
-switch array, all at the corner of the run. It runs the logic's own
-SystemVerilog. At tt and 27 C it gives code 5751 against 5753 for the
-transistor circuit, -0.10 C (model bench in the CI run of commit 1bdd599,
-and the same codes with signoff sim at commit cc5a30b).
-The model agreement row holds this to +-0.3 C.
+offset from its bench, the bank ratio that the loop integrates from a
+charge bench of the extracted switch array, and the other capacitor
+ratios from that array's netlist, all at the corner of the run. It runs
+the logic's own SystemVerilog. The model agreement row holds it to
++-0.3 C of the transistor code at tt and 27 C. On the circuit before the
+present front end it gave code 5751 against 5753 (-0.10 C, CI run of
+commit 1bdd599), and the model bench had not ended on the present circuit
+when this was written.
 
 The curves below are *model* figures from `make model_sweep` (-20 to
 85 C in 1 C steps at each corner) and `make trim` (mismatch samples at
 tt), drawn by `make plots`. make model_sweep ran at commit 866f0bf and
-make trim at commit 65a9cdb, with the same model. Of the 20 trim samples, 6
-have no curve, because the comparator bench that gives the model its
-comparator offset stopped on its own settling check in those samples
-(design notes, section 7.1). The other 14 read -1.03 to -0.09 C before
+make trim at commit 65a9cdb, with the model and circuit before the
+present front end. Of the 20 trim samples, 6 have no curve, because the
+comparator bench that gives the model its comparator offset read its
+settling after its own reset in those samples (design review R28, mended
+since; `make trim` was not run again). The other 14 read -1.03 to -0.09 C before
 trim at 27 C and -0.11 to 0.87 C after it.
 
 .. image:: datasheet_code.png

@@ -1437,10 +1437,16 @@ cores.
 4.1 Conversion cost
 -------------------
 
-One conversion at tt and 27 C must cost at most 5 CPU minutes on one
-thread, and 3 is the goal. It costs 10.1 (603.0 s, `make conversion`), and
-594 to 684 s in the CI run, where eight cores carried about fifteen
-simulations at once. Four attempts were recorded in sections 3.3 and 3.9:
+One conversion at tt and 27 C must cost at most 4 CPU minutes on one
+thread, and 3 is the goal. In the CI run of commit be6de9d (a fresh clone
+with an empty HOME) the typical sweep's 27 C conversion ran 206330 Newton
+iterations (40491 accepted and 10082 rejected time points) in 1322.0 CPU
+seconds, 22 minutes, and the mismatch samples cost 1151.8 to 1462.3 s
+each. The same machine that day ran the 258201 iterations of commit
+426953c in 1173.2 s (section 3.3), where the CI run of commit 426953c had
+taken 636 s, so the CPU seconds of this run are not comparable with the
+earlier ones, and the iterations are the figure to compare. Five attempts
+are recorded in sections 3.3 and 3.9:
 
 1. Breakpoints every 0.7 or 1 ns in place of 0.5 ns. Cost down by a
    quarter to a third, but four of eleven conversions and the slow_cold
@@ -1450,37 +1456,18 @@ simulations at once. Four attempts were recorded in sections 3.3 and 3.9:
 3. Other solvers and pivoting (KLU, pivrel). KLU doubled the iterations,
    pivrel 1e-2 failed the operating point.
 4. A two-phase forcing burst of 540 MHz over windows set for each corner,
-   with its longest step equal to the 0.5 ns ladder's. 40 cycles of the
-   typical conversion took 44972 Newton iterations against 55508, 19%
-   fewer. It is the first grid now, and the grid alone cannot give more
-   without longer steps, which stopped every grid that had them.
+   with its longest step equal to the 0.5 ns ladder's. It is the first
+   grid now. Over the whole typical sweep it takes 16% fewer iterations
+   than the ladder on the same circuit, with codes within 2 LSB (section
+   3.4).
+5. 29 fewer MOS in the clock generator, the up-shifters and the reference
+   (5% fewer iterations and 8.2% less CPU side by side, section 3.3).
 
-The best figure of a grid on which every conversion tried completed is
-603 s. Runs 29 to 31 of section 3.2, made after the CI run with 0.7 ns
-rungs and pivtol 1e-16, completed at 441 to 465 s with the same codes as
-the first grid. Three runs are too few to adopt that grid, because the
-stops of section 3.2 came about once in four conversions; the soak bench
-and a CI run on it are the next test. The
-row stands in signoff/pending. CI needs about 6.5 CPU hours, so it fits its
-120 minutes on eight cores (55 minutes) but not on two. With 16 reset
-cycles a conversion, both cells extracted and the power-up and
-stopped-clock benches, the CI run of commit ec93065 took 83 minutes on
-eight cores, and its conversions cost 727.8 to 867.6 CPU seconds each
-(747.1 s for the conversion at tt and 27 C). The CI run of commit
-49dd9ec, with rshunt (section 3.7), took 86 minutes; its conversion at tt
-and 27 C cost 741.7 CPU seconds (12.4 minutes, 69741 accepted and 796
-rejected time points, 258201 Newton iterations), the other conversions that completed on
-the first grid 684.1 to 826.3 s, and the two that needed the second grid
-890.0 and 798.7 s after 241.8 and 444.4 s on the first. The CI run of commit
-da8579c, which adds the model bench's conversion and the logic flow, took
-103 minutes; its conversion at tt and 27 C ran the same 258201 iterations
-in 815.7 CPU seconds, the other first-grid conversions 717.4 to 915.7 s.
-The CI run of commit 1bdd599 took 109 minutes, with 808.1 s for the same
-conversion and 712.0 to 835.8 s for the others.
-Fewer devices in the clock generator, the up-shifters and the reference
-(commit 1df4964) cut the conversion's iterations from 258201 to 245402
-and its CPU time by 8.2% in a side-by-side run (section 3.3), far short
-of the limit.
+Together they cut the iterations of the typical conversion from 258201 to
+206330 (20%). The grid cannot give more without longer steps, which
+stopped every grid that had them, and the rest of the cost is device
+evaluation of the 398 MOS. The row stands in signoff/pending with this
+figure.
 
 4.2 Stretch rows and the drawn core
 -----------------------------------

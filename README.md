@@ -45,109 +45,107 @@ into `scripts/transfer.tcl`.
 
 | Constant | Value | Run |
 |---|---|---|
-| A | 618.37 C | make transfer (tt, both cells extracted, twelve bipolars per half at Iu/12, codes 4889, 5854, 7075 at -20, 27, 85 C, commit d925d3f) |
-| B | -254.48 C | same |
+| A | 618.05 C | make transfer (tt, both cells extracted, burst grid, codes 4891, 5855, 7078 at -20, 27, 85 C, commit be6de9d) |
+| B | -254.43 C | same |
 | One LSB | 0.048 C | same |
 
 ## 3 Results
 
-Every figure below comes from one `bash .ci/run` in a fresh clone with an
-empty HOME, at commit 1bdd599, with both drawn cells (the OTA and core_sc)
-extracted in every bench and the other blocks as schematics. It ended
-SIGNOFF PASS for both configurations. The one open item of
-`signoff/pending` is the conversion cost of section 5, which no row of
-the sign-off judges.
+The figures below come from one `bash .ci/run` in a fresh clone with an
+empty HOME at commit be6de9d, with both drawn cells (the OTA and core_sc)
+extracted in every bench and the other blocks as schematics. That run had
+not ended when this was written (section 4), so a row whose benches had
+not finished names the run that gave its figure instead, and four rows
+have no figure on this circuit yet. Later commits change documents and
+the order of the project rows only.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| conversion_monotonic, codes at -20, 27, 85 C | rising | 4817, 5753, 6931 | 4798, 5725, 6890 | 4831, 5772, 6957 |
-| trimmed_error at -20 and 85 C (C) | +-2.0 | 0.53, 0.49 | 0.97, -0.16 | 0.28, 0.84 |
-| untrimmed_error_3sigma, 20 seeds (C) | +-5.0 | -2.23 to 1.51 (mean -0.36, sigma 0.62) | | |
-| test_mode_ratio_error at 25% and 75% (% FS) | +-0.1 | 0.0000, 0.0621 | 0.0000, 0.0621 | -0.0078, 0.0621 |
-| quantization_step (C) | <= 0.2 | 0.0497 | | |
-| analog_power (uW) | <= 30 | 21.42 | | |
+| conversion_monotonic, codes at -20, 27, 85 C | rising | 4891, 5855, 7078 | 4871, 5826, 7036 | 4900, 5872, 7103 |
+| trimmed_error at -20 and 85 C (C) | +-2.0 | 0.74, 0.69 | 1.17, 0.06 | 0.36, 1.07 |
+| untrimmed_error_3sigma, 20 seeds (C) | +-5.0 | -2.23 to 1.32 (mean -0.45, sigma 0.59) | | |
+| quantization_step (C) | <= 0.2 | 0.0480 | | |
+| analog_power (uW) | <= 30 | 16.58 (1) | | |
 | ota_phase_margin, int1 and int2 (deg) | >= 55 | 95.2, 88.3 | 94.7, 87.7 | 95.4, 88.5 |
-| cmfb_phase_margin, int1 and int2 (deg) | >= 45 | 88.3, 86.9 | 88.9, 87.4 | 87.9, 86.6 |
+| cmfb_phase_margin, int1 and int2 (deg) | >= 45 | 88.3, 86.9 | 88.9, 87.4 | 87.9, 86.7 |
 | reference_startup (us) | <= 100 | 0 | 0 | 0 |
-| reset_vcm, mean +-3 sigma of 20 seeds (V) | 0.94 to 1.68 | 1.087 to 1.121 | | |
-| reset_vocm, mean +-3 sigma of 20 seeds (V) | 1.32 to 2.29 | 1.876 to 1.918 | | |
-| powerup_conversion, both rail orders (C) | +-0.5 | 0.000 (codes 5753, 5753 against 5753) | | |
-| stopped_clock, at 85 C (C) | +-0.5 | 0.000 (codes 6931 before and after) | | |
-| clockgen_window (ns) | <= 24 | 16.69 | 17.50 | 16.84 |
-| clockgen_window_slow_hot, at 85 C (ns) | <= 24 | | 23.52 | |
+| reset_vcm, mean +-3 sigma of 20 seeds (V) | 0.94 to 1.68 | 1.087 to 1.124 | | |
+| reset_vocm, mean +-3 sigma of 20 seeds (V) | 1.32 to 2.29 | 1.874 to 1.924 | | |
+| clockgen_window (ns) | <= 24 | 16.51 | 17.28 | 16.66 |
+| clockgen_window_slow_hot, at 85 C (ns) | <= 24 | | 23.03 | |
+| grid windows, last edge after the rising and falling clk edge (ns) | 9/18, 10/19, 9/18 | 8.42, 17.02 | 9.31, 17.89 | 8.18, 17.15 |
+| grid windows at 85 C (ns) | tt 10/21, slow 12/25 | 9.55, 19.94 | 11.65, 23.77 | |
 | clockgen_phase_order | 1 | 1 | 1 | 1 |
-| clockgen_chop_margin (ns) | >= 1 | 1.66 | 1.57 | 1.79 |
-| comparator_decision_0v (ns) | <= 4.5 | 3.12 | 3.40 | 3.03 |
-| frontend_swap_error (mV) | +-0.05 | 0.00001 | -0.0007 | -0.0003 |
-| frontend_source_margin (mV) | >= 100 | 272 | 219 | 345 |
-| model_agreement, model less transistors at 27 C (C) | +-0.3 | -0.099 (codes 5751 and 5753) | | |
+| clockgen_chop_margin (ns) | >= 1 | 1.60 | 1.46 | 1.76 |
+| comparator_decision_0v (ns) | <= 4.5 | 2.69 (2) | 3.01 (2) | 2.53 (2) |
+| comparator_decision_0v_mismatch, 20 seeds (ns) | <= 4.5 | 2.64 to 2.79 (2) | | |
+| frontend_swap_error (mV) | +-0.05 | 0.0002 (3) | 0.0004 (3) | -0.0002 (3) |
+| frontend_source_margin (mV) | >= 100 | 312 (3) | 252 (3) | 395 (3) |
+| frontend_bipolar_voltage (V) | <= 1.2 | 0.619 | | |
+| block_frontend_current (uA) | 1.35 to 1.65 | 1.534 (3) | | |
 | logic_bench_failures (no analog corner) | 0 | 0 | | |
 | logic_reset_unknowns (no analog corner) | 0 | 0 | | |
 | flow_violations (stock flow, slow and fast corners) | 0 | 0 | | |
 | flow_slack, 5% derate (ns) | >= 0 | 0.097 | | |
 
-The stretch rows print as well. trimmed_error_stretch is met at every
-corner (0.97 C at slow_cold and -20 C), analog_power_stretch misses its
-15 uW (21.42 uW), and frontend_dvbe_spread (42.43 to 42.78 mV) and
-frontend_vbe_spread (578.6 to 583.9 mV) are met. The drawn core is signed
-off on its own by `signoff run signoff/core.toml` in the same run
-(SIGNOFF PASS): DRC and LVS pass on both cells, row core_bank_ratio is
-met, and the planted layout fault bank_unit_on_bank_b is caught. The
+(1) `signoff sim signoff/scitherm.toml conversion --corner tt`, commit
+1012de9, the same circuit: code 5855. (2) The same bench by `signoff sim`
+at commit e4808d0, with the comparator and clock generator of that
+branch. (3) `signoff sim` of the frontend, swap_charge and block_current
+benches at commit 50b0bbb, with the front end of this circuit.
+
+test_mode_ratio_error, powerup_conversion, stopped_clock and
+model_agreement have no figure on this circuit yet: their benches were
+still running when this was written. The last CI run that ended (commit
+1bdd599, 176 cycles a conversion and the front end at 12 Iu) met them.
+
+The stretch rows print as well. trimmed_error_stretch misses its 1.0 C at
+slow_cold and -20 C (1.17 C, 0.97 C before), analog_power_stretch misses
+its 15 uW (16.58 uW, out of reach inside the specification's bias lines,
+design review R35), and frontend_dvbe_spread (42.35 to 42.81 mV) and
+frontend_vbe_spread (560.7 to 566.0 mV in the window of 270 to 650 mV) are
+met. The drawn core is signed off on its own by `signoff run
+signoff/core.toml` in the same run (SIGNOFF PASS): DRC and LVS pass on
+both cells, row core_bank_ratio reads the loop's bank ratio (11.004 to
+11.005), and the planted layout fault bank_unit_on_bank_b is caught. The
 layout pictures are doc/layout_ota.png and doc/layout_core_sc.png.
 
-The clock generator's slowest edge falls 23.52 ns after clk with slow
-devices at 85 C and 3.0 V, inside the 24 ns of the breakpoint window but
-with little margin; the cause of its rise from 22.65 ns is not found yet.
-The untrimmed spread differs from that of the earlier run of commit
-ec93065 (-1.32 to 0.89 C) because ngspice draws the mismatch of each
-instance in netlist order, so the device added to ptat_ref (M27) gives
-every seed other draws (design notes, sections 1.5 and 3.7).
-
-Two changes came after that run, and CI has not run them yet. A
-conversion now takes 160 cycles from the start edge to done, with the
-common-mode settling moved to the 16 cycles after rst_n, and the front end
-draws 6 Iu (1.53 uA) in place of 12 Iu. One conversion at tt and 27 C with
-both (`signoff sim`, commit 50b0bbb) reads code 5854 and 16.64 uW, and the
-block currents are tabled in the datasheet (section 8). The transfer
-constants of section 2 were fitted again for this front end, and the
-figures of this section belong to the earlier one.
+The untrimmed spread is compared as a statistic, because every netlist
+change ahead of a sample redraws its mismatch: mean -0.45 C and sigma
+0.59 C over the 20 seeds, against -0.36 C and 0.62 C in the run of commit
+1bdd599.
 
 ## 4 Continuous integration
 
-That run took 6515 s (109 minutes) on eight cores. Of its 40
-whole-circuit conversions (sweep 9, conversion 21, test_mode 6, powerup 3,
-model 1), 38 completed on the first grid and two stopped with 'timestep
-too small' (mismatch sample 6 at 650 us and fast_hot at -20 C at 970 us)
-and completed on the second grid, with codes 5760 and 4831, as in the run
-of commit 49dd9ec. The stopped-clock run completed on the first grid. The
-unit tests (175) passed, and all four planted faults were caught:
-startup_gate_grounded by reference_startup (120 us), swap_latch_decision_tied
-by model_agreement (-212.7 C), chop_alternating by logic_bench_failures
-(21 failures) and the layout fault bank_unit_on_bank_b by LVS of the core.
-On two cores the same run would take about four times as long, well past
-its 120 minutes, so the conversion cost stays in `signoff/pending`.
+`bash .ci/run` started at 15:42 on eight cores, with three other
+simulations sharing the machine for its first hour, and core.toml had
+ended SIGNOFF PASS. At 115 minutes scitherm.toml had finished its sweeps,
+its 20 mismatch conversions, the block benches and the logic flow, and
+was running test mode, power-up, the stopped clock and the model. It will
+not end inside 120 minutes on this machine. `make test` prints the CPU
+seconds of every bench, the Newton iterations of every conversion and the
+total after the sign-off runs (scripts/cost.tcl), and `.ci/run` prints the
+CPU of the whole run. Of the conversions that had ended, one needed the
+second grid (mismatch sample 12, 'timestep too small' at 410 us on the
+burst grid, code 5834 on the 0.5 ns ladder). The unit tests (236) pass.
 
 ## 5 Cost of a conversion
 
-In the CI run above a conversion ran 176 clock cycles (16 reset and 160
-integration) with both cells extracted. In that run the conversion at tt and 27 C
-cost 808.1 CPU seconds on one thread (13.5 minutes, 741.7 s in the run of
-commit 49dd9ec, with the same 69741 accepted and 796 rejected time points
-and 258201 Newton iterations). The other conversions that completed on the
-first grid cost 712.0 to 835.8 CPU seconds each, and the two power-up
-ramps 881.6 and 890.7 s, with eight cores carrying more than eight
-simulations at once. The two on the second grid cost 897.9 and 827.5 s
-after 239.7 and 435.6 s on the first. That is about two and a half times
-the 5 CPU minutes set for a conversion, and the item stands in
-`signoff/pending`. The design notes (section 3) record why, with the runs
-that were tried. The stopped-clock run (two conversions and the 33 ms
-stop) cost 1769.1 CPU seconds.
-The 160-cycle deck of commit 50b0bbb ran 256941 iterations (69394
-accepted and 795 rejected points) in 1464.2 CPU seconds on a machine
-shared with other simulations, so only its counts compare.
-`make settings` ran the conversion of the schematic with one reset cycle at
-five maximum steps, at reltol 1e-3 and 1e-4, and with trap and gear: all
-seven completed and read 5689 to 5691, a spread of 2 LSB or 0.10 C.
+A conversion takes 160 cycles from its start edge to done, after 16
+settling cycles that follow rst_n. In the CI run above, the typical
+sweep's conversion at 27 C ran 206330 Newton iterations (40491 accepted
+and 10082 rejected time points) in 1322.0 CPU seconds on one thread, and
+the mismatch conversions cost 1151.8 to 1462.3 s each. The design before,
+with its 258201 iterations, took 1173.2 s on the same machine that day
+against 636 s in an earlier fresh-clone run, so the CPU seconds of this
+run are high for the machine, and the iterations are the figure to
+compare. The first grid (a two-phase forcing burst over windows set for
+each corner) and 29 fewer MOS cut the iterations by 20%. That is still
+far above the 4 CPU minutes set for a conversion, and the item stands in
+`signoff/pending`. The design notes (sections 3.3, 3.9 and 4.1) record
+each attempt with its runs. On the same circuit the 0.5 ns ladder read
+the typical sweep's codes within 2 LSB of the burst (4889, 5855, 7078
+against 4891, 5855, 7078). `make settings` was not run on the burst grid.
 
 ## 6 Repository
 
