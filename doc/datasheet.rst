@@ -174,7 +174,9 @@ sweep of the transistor circuit (codes 4891, 5855 and 7078 at -20, 27 and
 6 Test mode and trim
 ====================
 
-With test high at start, each half of the sampling network sees vtp where
+The logic passes test to the multiplexer at every clock edge while idle
+and holds it during a conversion, so test must be set at least one cycle
+before start. With test high, each half of the sampling network sees vtp where
 it would see VBE at 5I and vtn where it would see VBE at I. For a ratio r
 the inputs are vtn = (1 - r) 1.03 V and vtp = vtn + r 1.03 V / 11, and the
 ideal code is r times 12880. The test-mode row of section 4 holds these

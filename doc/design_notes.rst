@@ -1174,6 +1174,14 @@ cycle (+), and the start edge sends the sign of the second, as the edge
 that ended the reset did before. The bit registered at the start edge
 belongs to the idle cycle and is not accumulated.
 
+The first version registered test_q only at the start edge, as before.
+With the 16 reset cycles gone, the test multiplexer then switched as the
+first integrated cycle began, and the front-end nodes take about 5 us to
+settle after a change of mode at slow_cold, which is the whole of phi1.
+test_q now follows test at every edge while the logic is idle or settling
+and holds during a conversion, so test must be set at least one cycle
+before start. The logic bench checks that rule at every edge.
+
 Every conversion deck now starts after the settling, so every row judges a
 160-cycle conversion. The runner takes the release of rst_n of each
 stimulus (12 us in the normal and stopped decks, 22 us in the power-up
