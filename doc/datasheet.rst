@@ -103,10 +103,8 @@ The IP has the analog pins of the top cell and the pins of the logic.
 
 The rows below are the specification's, from the CI run of commit be6de9d
 (transistors, both drawn cells extracted, 20 mismatch seeds at tt). The
-analog power comes from `signoff sim` of the conversion bench on the same
-circuit (commit 1012de9). The test-mode, power-up and stopped-clock rows
-were still running when this was written and have no figure on this
-circuit yet.
+power-up and stopped-clock rows were still
+running when this was written and have no figure on this circuit yet.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +130,11 @@ circuit yet.
      - -2.23 to 1.32
      -
      -
+   * - Test-mode ratio error at 25 and 75 % (% FS)
+     - +-0.1
+     - 0.0155, 0.0699
+     - 0.0155, 0.0621
+     - 0.0233, 0.0932
    * - Temperature weight of one code (C)
      - <= 0.2
      - 0.0480
@@ -308,10 +311,9 @@ offset from its bench, the bank ratio that the loop integrates from a
 charge bench of the extracted switch array, and the other capacitor
 ratios from that array's netlist, all at the corner of the run. It runs
 the logic's own SystemVerilog. The model agreement row holds it to
-+-0.3 C of the transistor code at tt and 27 C. On the circuit before the
-present front end it gave code 5751 against 5753 (-0.10 C, CI run of
-commit 1bdd599), and the model bench had not ended on the present circuit
-when this was written.
++-0.3 C of the transistor code at tt and 27 C. On the present circuit it
+gives code 5850 against 5855, -0.24 C (model bench in
+the CI run of commit be6de9d).
 
 The curves below are *model* figures from `make model_sweep` (-20 to
 85 C in 1 C steps at each corner) and `make trim` (mismatch samples at

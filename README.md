@@ -55,7 +55,7 @@ The figures below come from one `bash .ci/run` in a fresh clone with an
 empty HOME at commit be6de9d, with both drawn cells (the OTA and core_sc)
 extracted in every bench and the other blocks as schematics. That run had
 not ended when this was written (section 4), so a row whose benches had
-not finished names the run that gave its figure instead, and four rows
+not finished names the run that gave its figure instead, and two rows
 have no figure on this circuit yet. Later commits change documents and
 the order of the project rows only.
 
@@ -64,8 +64,9 @@ the order of the project rows only.
 | conversion_monotonic, codes at -20, 27, 85 C | rising | 4891, 5855, 7078 | 4871, 5826, 7036 | 4900, 5872, 7103 |
 | trimmed_error at -20 and 85 C (C) | +-2.0 | 0.74, 0.69 | 1.17, 0.06 | 0.36, 1.07 |
 | untrimmed_error_3sigma, 20 seeds (C) | +-5.0 | -2.23 to 1.32 (mean -0.45, sigma 0.59) | | |
+| test_mode_ratio_error at 25% and 75% (% FS) | +-0.1 | 0.0155, 0.0699 | 0.0155, 0.0621 | 0.0233, 0.0932 |
 | quantization_step (C) | <= 0.2 | 0.0480 | | |
-| analog_power (uW) | <= 30 | 16.58 (1) | | |
+| analog_power (uW) | <= 30 | 16.58 (code 5855) | | |
 | ota_phase_margin, int1 and int2 (deg) | >= 55 | 95.2, 88.3 | 94.7, 87.7 | 95.4, 88.5 |
 | cmfb_phase_margin, int1 and int2 (deg) | >= 45 | 88.3, 86.9 | 88.9, 87.4 | 87.9, 86.7 |
 | reference_startup (us) | <= 100 | 0 | 0 | 0 |
@@ -82,22 +83,22 @@ the order of the project rows only.
 | frontend_swap_error (mV) | +-0.05 | 0.0002 (3) | 0.0004 (3) | -0.0002 (3) |
 | frontend_source_margin (mV) | >= 100 | 312 (3) | 252 (3) | 395 (3) |
 | frontend_bipolar_voltage (V) | <= 1.2 | 0.619 | | |
+| model_agreement, model less transistors at 27 C (C) | +-0.3 | -0.240 (codes 5850 and 5855) | | |
 | block_frontend_current (uA) | 1.35 to 1.65 | 1.534 (3) | | |
 | logic_bench_failures (no analog corner) | 0 | 0 | | |
 | logic_reset_unknowns (no analog corner) | 0 | 0 | | |
 | flow_violations (stock flow, slow and fast corners) | 0 | 0 | | |
 | flow_slack, 5% derate (ns) | >= 0 | 0.097 | | |
 
-(1) `signoff sim signoff/scitherm.toml conversion --corner tt`, commit
-1012de9, the same circuit: code 5855. (2) The same bench by `signoff sim`
+(2) The same bench by `signoff sim`
 at commit e4808d0, with the comparator and clock generator of that
 branch. (3) `signoff sim` of the frontend, swap_charge and block_current
 benches at commit 50b0bbb, with the front end of this circuit.
 
-test_mode_ratio_error, powerup_conversion, stopped_clock and
-model_agreement have no figure on this circuit yet: their benches were
-still running when this was written. The last CI run that ended (commit
-1bdd599, 176 cycles a conversion and the front end at 12 Iu) met them.
+powerup_conversion and stopped_clock have no figure on this circuit yet:
+their benches were still running when this was written. The last CI run
+that ended (commit 1bdd599, 176 cycles a conversion and the front end at
+12 Iu) met them.
 
 The stretch rows print as well. trimmed_error_stretch misses its 1.0 C at
 slow_cold and -20 C (1.17 C, 0.97 C before), analog_power_stretch misses
@@ -118,16 +119,18 @@ change ahead of a sample redraws its mismatch: mean -0.45 C and sigma
 ## 4 Continuous integration
 
 `bash .ci/run` started at 15:42 on eight cores, with three other
-simulations sharing the machine for its first hour, and core.toml had
-ended SIGNOFF PASS. At 115 minutes scitherm.toml had finished its sweeps,
-its 20 mismatch conversions, the block benches and the logic flow, and
-was running test mode, power-up, the stopped clock and the model. It will
-not end inside 120 minutes on this machine. `make test` prints the CPU
-seconds of every bench, the Newton iterations of every conversion and the
-total after the sign-off runs (scripts/cost.tcl), and `.ci/run` prints the
-CPU of the whole run. Of the conversions that had ended, one needed the
-second grid (mismatch sample 12, 'timestep too small' at 410 us on the
-burst grid, code 5834 on the 0.5 ns ladder). The unit tests (236) pass.
+simulations sharing the machine for its first hour, and core.toml ended
+SIGNOFF PASS. At 130 minutes scitherm.toml had finished its sweeps, its
+20 mismatch conversions, test mode, the conversion and model benches, the
+block benches and the logic flow, and was still running the power-up and
+stopped-clock benches, with the planted faults to follow. It does not
+end inside 120 minutes on this machine, and its verdict is not known.
+`make test` prints the CPU seconds of every bench, the Newton iterations
+of every conversion and the total after the sign-off runs
+(scripts/cost.tcl), and `.ci/run` prints the CPU of the whole run. Of the
+conversions that had ended, one needed the second grid (mismatch sample
+12, 'timestep too small' at 410 us on the burst grid, code 5834 on the
+0.5 ns ladder). The unit tests (236) pass.
 
 ## 5 Cost of a conversion
 
