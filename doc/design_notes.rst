@@ -1776,7 +1776,12 @@ plate (0.35 fF), a ratio of 11.005 for each half (11.004 to 11.005 at the
 three corners, `signoff sim signoff/core.toml bank_ratio`). The model takes
 this figure at its corner from the same bench, and core_bank_ratio reads
 it. The nominal 11 is no longer typed anywhere: the test-mode inputs take
-the unit count from the netlist.
+the unit count from the netlist. In the CI run of commit be6de9d, with
+this ratio (11.0044 at tt), the front end at 6 Iu and the comparator
+offset of section 1.3, the model reads 5850 against 5855 for the
+transistors, -0.24 C, inside the +-0.3 C of model_agreement but further
+off than the -0.10 C of the circuit before. Which of the three changes
+moved it was not separated.
 
 The model runs R6's case with a 10 mV OTA offset and reads 5751 again, so
 the + - - + chop cancels the offset (model bench, line 'model at an OTA
