@@ -130,7 +130,8 @@ of every conversion and the total after the sign-off runs
 (scripts/cost.tcl), and `.ci/run` prints the CPU of the whole run. Of the
 conversions that had ended, one needed the second grid (mismatch sample
 12, 'timestep too small' at 410 us on the burst grid, code 5834 on the
-0.5 ns ladder). The unit tests (236) pass.
+0.5 ns ladder), and the power-up run with the logic rail last stopped at
+550 us on the burst grid and was running again on the ladder. The unit tests (236) pass.
 
 ## 5 Cost of a conversion
 
