@@ -350,11 +350,14 @@ listed below. On this count the circuit of section 3.3 has 427 MOS.
 
 Three versions of the clock generator were run with `signoff sim
 signoff/scitherm.toml clockgen` at tt, slow_cold, fast_hot and slow_cold
-devices at 85 C (row clockgen_window_slow_hot). The bench prints the last
-phase edge after the rising and after the falling clk edge
+devices at 85 C (row clockgen_window_slow_hot). The bench then printed the
+last phase edge after the rising and after the falling clk edge
 (window_rise_ns and window_fall_ns) beside window_ns, the chop master's
 flip after the rising edge (chop_master_ns) and the margin of chop_b as
-well as that of chop. The attempts were the following:
+well as that of chop. Those three figures were later folded into
+rise_last_ns and fall_last_ns (section 3.9), which also take phi1_run,
+phi2_run and both chop master nodes, and the table below keeps the names
+of that run. The attempts were the following:
 
 - Attempt 1 (commit 6eadcf6, 104 MOS) held every edge gap within 0.1 ns
   at tt. It brought the edges after the falling clk edge 0.2 to 0.35 ns
