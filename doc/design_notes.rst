@@ -1475,7 +1475,18 @@ are recorded in sections 3.3 and 3.9:
    (5% fewer iterations and 8.2% less CPU side by side, section 3.3).
 
 Together they cut the iterations of the typical conversion from 258201 to
-206330 (20%). The grid cannot give more without longer steps, which
+206330 (20%).
+
+The CPU seconds of that CI run were also inflated by the runner itself.
+signoff starts one bench run for each processor, and the conversion benches
+then started all of their conversions together, so two to three simulator
+runs shared each processor. Copies of the first 80 us of the typical
+conversion deck (commit eb96772, one thread each, on the eight-processor
+machine) took 23.1 CPU s alone, 24.6 to 27.4 s with eight at once and 37.4
+to 39.8 s with 24 at once, whose wall time was 118 s against 27 s for eight.
+The conversions of a bench now run one after another, and signoff's own
+runs give the parallelism. The sweep and power-up benches, which hold three
+conversions and a retry, got 90 minutes. The grid cannot give more without longer steps, which
 stopped every grid that had them, and the rest of the cost is device
 evaluation of the 398 MOS. The row stands in signoff/pending with this
 figure.

@@ -149,9 +149,13 @@ set spread_settings {
 # Options
 # ----------------------------------------------------------------------------
 
-# jobs 0 runs every conversion of a bench at once, and an empty tstop_us
-# runs every job to its own end
-set default_options [dict create tstop_us "" grid burst retry_grid standard jobs 0]
+# Conversions of one bench run one after another by default. signoff
+# already starts one bench run for each processor, and a bench that started
+# its three conversions together put two to three simulator runs on every
+# processor, which raised the CPU time of each by about half (design notes,
+# section 4.1). jobs 0 runs every conversion of a bench at once, and an empty
+# tstop_us runs every job to its own end.
+set default_options [dict create tstop_us "" grid burst retry_grid standard jobs 1]
 set options $default_options
 
 proc read_options {arguments} {
