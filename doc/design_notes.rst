@@ -1442,6 +1442,20 @@ seconds (489535 accepted and 118768 rejected time points, 2371549
 Newton iterations). Both ran beside eight other simulations on eight
 cores.
 
+Where the time points of the first grid go was read from a copy of the
+typical conversion deck run to 80 us with its time points written out
+(commit eb96772, not committed). Of 223 accepted points a cycle, 188 lie
+in the 0 to 25 ns after a clk edge, at a nearly constant step of 0.23 ns,
+and 35 in the rest of the cycle. About 40 of the 188 are restarts at
+breakpoints: ngspice restarts the step at each corner of the PULSE
+windows and of the clk source, and climbs back in four to six points. A
+copy whose windows were drawn by B sources from time (smooth edges of
+0.1 ns, no breakpoints) lost those restarts but rejected more points
+when the burst switched on inside a long step. Over the same 80 us it
+ran 8569 Newton iterations with the windows starting 0.25 ns before the
+clk edge and 8404 with them starting 0.2 ns after it, against 8131 with
+the PULSE windows, so the PULSE windows stay.
+
 4 Limits not yet met
 ====================
 
