@@ -149,13 +149,13 @@ set spread_settings {
 # Options
 # ----------------------------------------------------------------------------
 
-# Conversions of one bench run one after another by default. signoff
-# already starts one bench run for each processor, and a bench that started
-# its three conversions together put two to three simulator runs on every
-# processor, which raised the CPU time of each by about half (design notes,
-# section 4.1). jobs 0 runs every conversion of a bench at once, and an empty
-# tstop_us runs every job to its own end.
-set default_options [dict create tstop_us "" grid burst retry_grid standard jobs 1]
+# jobs caps the conversions of one bench that run at once (0: no cap).
+# Beyond its first, a bench starts a conversion only while a processor has
+# no simulator (run_scripts), because signoff already starts one bench run
+# for each processor, and two to three simulator runs on every processor
+# raised the CPU time of each by about half (design notes, section 4.1).
+# An empty tstop_us runs every job to its own end.
+set default_options [dict create tstop_us "" grid burst retry_grid standard jobs 0]
 set options $default_options
 
 proc read_options {arguments} {
@@ -555,9 +555,62 @@ proc spice_folder {folder} {
     return $script
 }
 
-# Runs the scripts, at most parallel of them at once
-proc run_scripts {scripts parallel} {
-    exec xargs -d "\n" -P $parallel -n 1 sh << [join $scripts \n] 2>@1
+# Simulator runs on the whole machine, by process name
+proc busy_simulators {} {
+    set count 0
+    foreach path [glob -nocomplain -directory /proc {[0-9]*}] {
+        if {[catch {open [file join $path comm]} channel]} {
+            continue
+        }
+        set name [string trim [read $channel]]
+        close $channel
+        if {$name eq "ngspice"} {
+            incr count
+        }
+    }
+    return $count
+}
+
+proc processors {} {
+    if {[catch {exec nproc} count] || ![string is entier -strict $count] || $count < 1} {
+        error "no processor count: $count"
+    }
+    return $count
+}
+
+proc script_running {pid} {
+    if {[catch {open /proc/$pid/stat} channel]} {
+        return 0
+    }
+    set stat [read $channel]
+    close $channel
+    return [expr {![regexp {^\d+ \(.*\) Z} $stat]}]
+}
+
+# Runs the scripts, at most parallel of them at once. The first starts at
+# once, and each later one only while fewer simulators than processors run
+# on the machine, so that a bench adds runs where signoff's own runs leave
+# processors free and never waits with none of its own running.
+proc run_scripts {scripts parallel {poll_ms 2000}} {
+    set free [processors]
+    set waiting $scripts
+    set running {}
+    while {[llength $waiting] > 0 || [llength $running] > 0} {
+        set running [lmap pid $running {
+            if {![script_running $pid]} {
+                continue
+            }
+            set pid
+        }]
+        if {[llength $waiting] > 0 && [llength $running] < $parallel
+                && ([llength $running] == 0 || [busy_simulators] < $free)} {
+            lappend running [exec sh [lindex $waiting 0] > /dev/null 2>@ stderr &]
+            set waiting [lrange $waiting 1 end]
+        }
+        if {[llength $waiting] > 0 || [llength $running] > 0} {
+            after $poll_ms
+        }
+    }
 }
 
 # A job is a dict of name, folder, temp, test, vtp, vtn, grid_name and grid.

@@ -517,6 +517,35 @@ test stimulus-stopped-timing {the clock stops for 33 ms after the first done} -b
         [expr {[dict get $plan span_us] - [done_after [dict get $tokens {$RESUME_US}]]}]
 } -result {33000 1 5}
 
+test run-scripts-all {every script runs, and one at a time when capped at one} -setup {
+    set folder [makeDirectory run_scripts]
+    set scripts {}
+    foreach name {first second third} {
+        set script [file join $folder $name.sh]
+        write_file $script "echo $name >> '[file join $folder order]'\nsleep 0.2\necho $name >> '[file join $folder order]'\n"
+        lappend scripts $script
+    }
+} -body {
+    run_scripts $scripts 1 50
+    read_file [file join $folder order]
+} -cleanup {
+    removeDirectory run_scripts
+} -result "first\nfirst\nsecond\nsecond\nthird\nthird\n"
+
+test run-scripts-empty {no scripts is no run} -body {
+    run_scripts {} 4 50
+} -result {}
+
+test busy-simulators-count {the machine count is a whole number} -body {
+    string is entier -strict [busy_simulators]
+} -result 1
+
+test script-running-gone {a process that has ended is not running} -body {
+    set pid [exec sh -c {exit 0} &]
+    after 300
+    script_running $pid
+} -result 0
+
 test logic-parameter-known {the runner takes the cycle counts from the logic} -body {
     list [logic_parameter CYCLES] [logic_parameter SETTLE_CYCLES] \
         [expr {$conversion_us == $start_us + $cycles * $clock_us + 5}]
