@@ -1498,9 +1498,13 @@ runs shared each processor. Copies of the first 80 us of the typical
 conversion deck (commit eb96772, one thread each, on the eight-processor
 machine) took 23.1 CPU s alone, 24.6 to 27.4 s with eight at once and 37.4
 to 39.8 s with 24 at once, whose wall time was 118 s against 27 s for eight.
-The conversions of a bench now run one after another, and signoff's own
-runs give the parallelism. The sweep and power-up benches, which hold three
-conversions and a retry, got 90 minutes. The grid cannot give more without longer steps, which
+A bench now starts its first conversion at once and each later one only
+while fewer simulators than processors run on the machine, so signoff's
+own runs give the parallelism while they fill the machine, and a bench
+fills the processors that they leave free at the end of the run. With the
+machine full a bench runs its conversions one after another, so the sweep
+and power-up benches, which hold three conversions and a retry, got 90
+minutes. The grid cannot give more without longer steps, which
 stopped every grid that had them, and the rest of the cost is device
 evaluation of the 398 MOS. The row stands in signoff/pending with this
 figure.
