@@ -571,8 +571,10 @@ proc busy_simulators {} {
     return $count
 }
 
+# signoff sets OMP_NUM_THREADS=1 for its benches, which nproc would report
 proc processors {} {
-    if {[catch {exec nproc} count] || ![string is entier -strict $count] || $count < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+            || ![string is entier -strict $count] || $count < 1} {
         error "no processor count: $count"
     }
     return $count

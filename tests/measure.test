@@ -532,6 +532,15 @@ test run-scripts-all {every script runs, and one at a time when capped at one} -
     removeDirectory run_scripts
 } -result "first\nfirst\nsecond\nsecond\nthird\nthird\n"
 
+test processors-threads {the processor count ignores a thread limit of one} -setup {
+    set saved [expr {[info exists env(OMP_NUM_THREADS)] ? $env(OMP_NUM_THREADS) : ""}]
+} -body {
+    set env(OMP_NUM_THREADS) 1
+    expr {[processors] == [exec env -u OMP_NUM_THREADS nproc]}
+} -cleanup {
+    if {$saved eq ""} { unset -nocomplain env(OMP_NUM_THREADS) } else { set env(OMP_NUM_THREADS) $saved }
+} -result 1
+
 test run-scripts-empty {no scripts is no run} -body {
     run_scripts {} 4 50
 } -result {}
