@@ -555,16 +555,24 @@ proc spice_folder {folder} {
     return $script
 }
 
+# Text of a file under /proc, empty for a process that has ended. A process
+# can end between the open and the read, which then fails.
+proc process_file {path} {
+    if {[catch {open $path} channel]} {
+        return ""
+    }
+    if {[catch {read $channel} text]} {
+        set text ""
+    }
+    catch {close $channel}
+    return [string trim $text]
+}
+
 # Simulator runs on the whole machine, by process name
 proc busy_simulators {} {
     set count 0
     foreach path [glob -nocomplain -directory /proc {[0-9]*}] {
-        if {[catch {open [file join $path comm]} channel]} {
-            continue
-        }
-        set name [string trim [read $channel]]
-        close $channel
-        if {$name eq "ngspice"} {
+        if {[process_file [file join $path comm]] eq "ngspice"} {
             incr count
         }
     }
@@ -581,12 +589,8 @@ proc processors {} {
 }
 
 proc script_running {pid} {
-    if {[catch {open /proc/$pid/stat} channel]} {
-        return 0
-    }
-    set stat [read $channel]
-    close $channel
-    return [expr {![regexp {^\d+ \(.*\) Z} $stat]}]
+    set stat [process_file /proc/$pid/stat]
+    return [expr {$stat ne "" && ![regexp {^\d+ \(.*\) Z} $stat]}]
 }
 
 # Runs the scripts, at most parallel of them at once. The first starts at

@@ -549,6 +549,10 @@ test busy-simulators-count {the machine count is a whole number} -body {
     string is entier -strict [busy_simulators]
 } -result 1
 
+test process-file-read {a file of a running process is read, and a missing one is empty} -body {
+    list [process_file /proc/[pid]/comm] [process_file /proc/0/no_such_file]
+} -result {tclsh {}}
+
 test script-running-gone {a process that has ended is not running} -body {
     set pid [exec sh -c {exit 0} &]
     after 300
