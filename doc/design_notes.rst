@@ -1504,7 +1504,16 @@ own runs give the parallelism while they fill the machine, and a bench
 fills the processors that they leave free at the end of the run. With the
 machine full a bench runs its conversions one after another, so the sweep
 and power-up benches, which hold three conversions and a retry, got 90
-minutes. The grid cannot give more without longer steps, which
+minutes.
+
+Two faults of this scheduler were found in a fresh-clone CI run of commit
+6560ccc, which was stopped after 60 minutes. signoff sets OMP_NUM_THREADS
+to 1 for its benches, and nproc reports that limit, so every bench ran its
+conversions one after another even when the machine had emptied. The count
+is now taken with the thread limits removed from the environment. The
+model bench failed with 'error reading "file3": no such process', because
+a block deck ended between the open and the read of its process file in
+/proc. Such a file now reads as empty, which counts as an ended process. The grid cannot give more without longer steps, which
 stopped every grid that had them, and the rest of the cost is device
 evaluation of the 398 MOS. The row stands in signoff/pending with this
 figure.
