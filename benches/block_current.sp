@@ -52,14 +52,14 @@ Ctn       vtn       0  2p
 * ----------------------------------------------------------------------------
 * Logic-side drivers and shifters
 * ----------------------------------------------------------------------------
-Xbuf_clk  clk_l  clk       vdd_buf 0 sg13g2_buf_1
+Xinv_clk  clk_l  clk       vdd_buf 0 sg13g2_inv_1
 Xbuf_rst  rst_l  rst_int_n vdd_buf 0 sg13g2_buf_1
-Xbuf_chop chop_l chop      vdd_buf 0 sg13g2_buf_1
+Xinv_chop chop_l chop      vdd_buf 0 sg13g2_inv_1
 Xbuf_test test_l test_q    vdd_buf 0 sg13g2_buf_1
-Xup_clk   vdd_buf vdda_shift 0 clk_l  clk_h  clk_hb  upshift
-Xup_rst   vdd_buf vdda_shift 0 rst_l  rst_hb rst_h   upshift
-Xup_chop  vdd_buf vdda_shift 0 chop_l chop_h chop_hb upshift
-Xup_test  vdd_buf vdda_shift 0 test_l test_h test_hb upshift
+Xup_clk   vdd_buf vdda_shift 0 clk_l  clk_h   upshift
+Xup_rst   vdd_buf vdda_shift 0 rst_l  rst_h   upshift
+Xup_chop  vdd_buf vdda_shift 0 chop_l chop_h  upshift
+Xup_test  vdd_buf vdda_shift 0 test_l test_hb upshift
 Xdown     vdd_buf 0 bs bs_logic downshift
 Cbs       bs_logic 0 5f
 
@@ -68,8 +68,8 @@ Cbs       bs_logic 0 5f
 * ----------------------------------------------------------------------------
 Xref   vdda_ref 0 vbp vbpc vbn vbnc vcm vocm ptat_ref
 Xclock vdda_clock 0 clk_h chop_h rst_h
-+      phi1 phi1_b phi1e phi1e_b phi2 phi2_b phi2e phi2e_b
-+      phis phis_b phic phiq phiq_b chop_a chop_b rst rst_b clockgen
++      phi1 phi1_b phi1e phi2 phi2_b phi2e
++      phis_b phic phiq chop_a chop_b rst rst_b clockgen
 Xfront vdda_front 0 vbp vbpc phi1 phi2 bs_b vbe_p vbe_n swap swap_b frontend
 Xmux   vdda_mux 0 vbe_p vbe_n vtp vtn test_hb swap swap_b s_p s_n testmux
 Xcomp  vdda_comp 0 sum_p sum_n phic rst bs bs_b comparator
