@@ -45,6 +45,11 @@ xbank_n  vcm  s_n  cap_cmim w=34.6e-6 l=34.6e-6 m=1
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
+
+* As in the conversion decks. With the swap latch's decision gates tied
+* high, the run at tt and -20 C stopped at the first phi1 edge without these
+* options and ran with them.
+option rshunt=1e13 pivtol=1e-16
 save v(s_p) v(s_n) v(vbe_p) v(vbe_n) i(vdd)
 + @n.xfe.xm1.nsg13_hv_pmos[vds]  @n.xfe.xm1.nsg13_hv_pmos[vdss]
 + @n.xfe.xm2.nsg13_hv_pmos[vds]  @n.xfe.xm2.nsg13_hv_pmos[vdss]
