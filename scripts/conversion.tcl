@@ -617,6 +617,10 @@ proc run_scripts {scripts parallel {poll_ms 2000}} {
             after $poll_ms
         }
     }
+
+    # Tcl waits for ended background children only inside a later exec, and
+    # only then does their CPU time count in this process's own.
+    exec true
 }
 
 # A job is a dict of name, folder, temp, test, vtp, vtn, grid_name and grid.

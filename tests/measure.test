@@ -541,6 +541,18 @@ test processors-threads {the processor count ignores a thread limit of one} -set
     if {$saved eq ""} { unset -nocomplain env(OMP_NUM_THREADS) } else { set env(OMP_NUM_THREADS) $saved }
 } -result 1
 
+test run-scripts-cpu {the CPU time of the scripts counts in the runner's own} -setup {
+    set folder [makeDirectory run_scripts_cpu]
+    set script [file join $folder busy.sh]
+    write_file $script "i=0\nwhile \[ \$i -lt 300000 \]; do i=\$((i + 1)); done\n"
+} -body {
+    set before [measure::own_cpu_s]
+    run_scripts [list $script] 1 50
+    expr {[measure::own_cpu_s] - $before > 0.2}
+} -cleanup {
+    removeDirectory run_scripts_cpu
+} -result 1
+
 test run-scripts-empty {no scripts is no run} -body {
     run_scripts {} 4 50
 } -result {}
