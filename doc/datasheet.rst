@@ -101,10 +101,11 @@ The IP has the analog pins of the top cell and the pins of the logic.
 4 Electrical characteristics
 ============================
 
-The rows below are the specification's, from the CI run of commit be6de9d
+The rows below are the specification's, from the CI run of commit e860e04
 (transistors, both drawn cells extracted, 20 mismatch seeds at tt). The
-power-up and stopped-clock rows were still
-running when this was written and have no figure on this circuit yet.
+first conversion after power-up, with either rail first, and the first
+after a 33 ms stopped clock at 85 C read the same code as a normal
+conversion in that run.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +162,9 @@ The temperature is read from the code as
 
 with the constants below, fitted once by `make transfer` to the typical
 sweep of the transistor circuit (codes 4891, 5855 and 7078 at -20, 27 and
-85 C, commit be6de9d). After the trim at 27 C that sweep reads 0.74 and
-0.69 C at -20 and 85 C.
+85 C, commit be6de9d, read again unchanged in the CI run of commit
+e860e04). After the trim at 27 C that sweep reads 0.74 and 0.69 C at -20
+and 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -249,14 +251,14 @@ weights.
 8 Power
 =======
 
-The analog supply draws 5.043 uA at 3.3 V (16.64 uW) at tt and 27 C
+The analog supply draws 5.025 uA at 3.3 V (16.58 uW) at tt and 27 C
 during a conversion, averaged from the start edge to done (bench
-conversion at commit 50b0bbb, code 5854, done 1600 us after the start
-edge). Between conversions the integrators stay in reset with the bias
+conversion in the CI run of commit e860e04, code 5855, done 1600 us after
+the start edge). Between conversions the integrators stay in reset with the bias
 running. The idle current was not measured.
 
 The block currents below come from the block-current bench at tt and
-27 C (commit 50b0bbb). Each block of the running loop is fed through its
+27 C (`signoff sim`, commit a98d800). Each block of the running loop is fed through its
 own ammeter in the bench, and every figure is averaged over four whole
 clock cycles of one chop pattern. The bias lines are those of the
 specification.
@@ -268,38 +270,38 @@ specification.
      - Current (uA)
      - Bias line (uA)
    * - Reference (ptat_ref)
-     - 0.968
+     - 0.972
      - 1.0
    * - Front end
-     - 1.534
+     - 1.541
      - 1.5
    * - OTA signal branches
-     - 1.509
+     - 1.515
      - 1.5
    * - OTA common-mode feedback and bias
-     - 0.505
+     - 0.507
      - 0.5
    * - Clock generator
-     - 0.379
+     - 0.353
      -
    * - Integrator switches and their control
-     - 0.066
+     - 0.069
      -
    * - Up-shifters (vdda side)
-     - 0.044
+     - 0.030
      -
    * - Comparator
-     - 0.032
+     - 0.046
      -
    * - Test multiplexer
      - 0.000
      -
    * - Whole analog supply
-     - 5.037
+     - 5.033
      - 4.5
 
 The logic-side buffers and shifters draw 0.006 uA from vdd_logic. The
-switching blocks add 0.52 uA to the bias lines, 1.73 uW at 3.3 V.
+switching blocks add 0.50 uA to the bias lines, 1.64 uW at 3.3 V.
 
 9 Model figures
 ===============
@@ -313,7 +315,7 @@ ratios from that array's netlist, all at the corner of the run. It runs
 the logic's own SystemVerilog. The model agreement row holds it to
 +-0.3 C of the transistor code at tt and 27 C. On the present circuit it
 gives code 5850 against 5855, -0.24 C (model bench in
-the CI run of commit be6de9d).
+the CI run of commit e860e04).
 
 The curves below are *model* figures from `make model_sweep` (-20 to
 85 C in 1 C steps at each corner) and `make trim` (mismatch samples at

@@ -688,7 +688,9 @@ test-mode conversions were not run again with the new front end.
   0.066 uA for the integrator switches, 0.044 uA for the up-shifters and
   0.032 uA for the comparator, 5.037 uA in all, and the blocks add up to the
   supply within 1 pA. The bias lines add to 4.5 uA, and the switching
-  blocks take another 0.52 uA (1.72 uW).
+  blocks take another 0.52 uA (1.72 uW). That bench wired the up-shifters
+  and the clock generator of its branch. With the present ones (section
+  3.10, commit a98d800) the switching blocks take 0.50 uA (1.64 uW).
 
 3 Whole-circuit transient
 =========================
@@ -1440,7 +1442,16 @@ points on the 0.5 ns ladder in section 3.3. At tt (`--corner tt`) it
 reached 20025 us with no stop, bs high 50% of the time, in 3703 CPU
 seconds (489535 accepted and 118768 rejected time points, 2371549
 Newton iterations). Both ran beside eight other simulations on eight
-cores.
+cores. At fast_hot, on the present clock generator, the soak stopped at
+17750.000 us, after 1775 of its 2000 cycles, with 'timestep too small' at
+the clk edge itself and node vdda named (`signoff sim
+signoff/scitherm.toml soak --corner fast_hot`, commit e860e04, 407685
+accepted and 92729 rejected time points, 3997474 Newton iterations). The
+soak deck has no retry grid. A stop in about eleven conversions' worth of
+cycles is more than the one conversion in twenty that may need the second
+grid, so the stop rate at fast_hot stands in signoff/pending. The CI run
+of the same commit ran its five conversions at fast_hot on the first grid
+with no stop.
 
 Where the time points of the first grid go was read from a copy of the
 typical conversion deck run to 80 us with its time points written out
@@ -1456,6 +1467,35 @@ ran 8569 Newton iterations with the windows starting 0.25 ns before the
 clk edge and 8404 with them starting 0.2 ns after it, against 8131 with
 the PULSE windows, so the PULSE windows stay.
 
+3.10 Bench faults found in the CI run of commit e860e04
+------------------------------------------------------
+
+The block-current bench gave no value: ngspice reported too many
+parameters for subcircuit type upshift. The bench had been written beside
+the front-end change and was run by `signoff sim` at commit 50b0bbb,
+before the device cut of the clock generator and the up-shifters (section
+3.3) was merged, and it still wired them with their earlier ports. It now
+wires the logic-side inverters, the single-output up-shifters and the
+clock generator as spice/scitherm.spice and spice/modulator.spice do
+(commit a98d800). `signoff sim signoff/scitherm.toml block_current
+--corner tt` then reads 1.541 uA for the front end, 0.972 uA for the
+reference, 1.515 uA for the OTA's signal branches and 0.507 uA for its
+common-mode feedback and bias, all inside their rows.
+
+The planted fault swap_latch_decision_tied was not caught. With the
+fault, the model bench's front-end deck at tt and -20 C stopped at
+12.085 ns, on the first phi1 edge ('timestep too small', with npn13G2
+xq1 named), so model_agreement gave no value, and signoff counts that as
+no change from pass to fail. Copies of that deck with the bias resistor
+of bs_b at 9.9k, 10.1k, 10.5k, 11k and 12k all stopped the same way, and
+every copy ran with rshunt = 1e13 and pivtol = 1e-16 (the options of the
+conversion decks) or with steps of at most 1 ns. benches/frontend.sp now
+sets the two options (commit 8110cc3). Its figures move by about 0.01 mV
+(`signoff sim signoff/scitherm.toml frontend --corner
+tt,slow_cold,fast_hot`: source margin 252.836 mV at slow_cold against
+252.827 mV in the CI run), and the model keeps its code of 5850.
+FAULT_RESULT
+
 4 Limits not yet met
 ====================
 
@@ -1463,15 +1503,14 @@ the PULSE windows, so the PULSE windows stay.
 -------------------
 
 One conversion at tt and 27 C must cost at most 4 CPU minutes on one
-thread, and 3 is the goal. In the CI run of commit be6de9d (a fresh clone
-with an empty HOME) the typical sweep's 27 C conversion ran 206330 Newton
-iterations (40491 accepted and 10082 rejected time points) in 1322.0 CPU
-seconds, 22 minutes, and the mismatch samples cost 1151.8 to 1462.3 s
-each. The same machine that day ran the 258201 iterations of commit
-426953c in 1173.2 s (section 3.3), where the CI run of commit 426953c had
-taken 636 s, so the CPU seconds of this run are not comparable with the
-earlier ones, and the iterations are the figure to compare. Five attempts
-are recorded in sections 3.3 and 3.9:
+thread, and 3 is the goal, and a whole CI run at most 240 CPU minutes. In
+the CI run of commit e860e04 (a fresh clone with an empty HOME, eight
+cores) the typical sweep's 27 C conversion ran 206330 Newton iterations
+(40491 accepted and 10082 rejected time points) in 598.5 CPU seconds, 10.0
+minutes, and the mismatch samples took 565 to 703 s each (about 228000
+iterations). The 43 conversion runs of that CI run took 454 CPU minutes
+and the whole run about 495. Five attempts on the conversion are recorded
+in sections 3.3 and 3.9:
 
 1. Breakpoints every 0.7 or 1 ns in place of 0.5 ns. Cost down by a
    quarter to a third, but four of eleven conversions and the slow_cold
@@ -1489,34 +1528,44 @@ are recorded in sections 3.3 and 3.9:
    (5% fewer iterations and 8.2% less CPU side by side, section 3.3).
 
 Together they cut the iterations of the typical conversion from 258201 to
-206330 (20%).
-
-The CPU seconds of that CI run were also inflated by the runner itself.
-signoff starts one bench run for each processor, and the conversion benches
-then started all of their conversions together, so two to three simulator
-runs shared each processor. Copies of the first 80 us of the typical
-conversion deck (commit eb96772, one thread each, on the eight-processor
-machine) took 23.1 CPU s alone, 24.6 to 27.4 s with eight at once and 37.4
-to 39.8 s with 24 at once, whose wall time was 118 s against 27 s for eight.
-A bench now starts its first conversion at once and each later one only
-while fewer simulators than processors run on the machine, so signoff's
-own runs give the parallelism while they fill the machine, and a bench
-fills the processors that they leave free at the end of the run. With the
-machine full a bench runs its conversions one after another, so the sweep
-and power-up benches, which hold three conversions and a retry, got 90
-minutes.
-
-Two faults of this scheduler were found in a fresh-clone CI run of commit
-6560ccc, which was stopped after 60 minutes. signoff sets OMP_NUM_THREADS
-to 1 for its benches, and nproc reports that limit, so every bench ran its
-conversions one after another even when the machine had emptied. The count
-is now taken with the thread limits removed from the environment. The
-model bench failed with 'error reading "file3": no such process', because
-a block deck ended between the open and the read of its process file in
-/proc. Such a file now reads as empty, which counts as an ended process. The grid cannot give more without longer steps, which
+206330 (20%). The grid cannot give more without longer steps, which
 stopped every grid that had them, and the rest of the cost is device
-evaluation of the 398 MOS. The row stands in signoff/pending with this
-figure.
+evaluation of the 398 MOS. Both figures stand in signoff/pending.
+
+In the CI run of commit be6de9d the same conversion took 1322.0 CPU
+seconds, and the mismatch samples 1151.8 to 1462.3 s. Those seconds were
+inflated by the runner itself. signoff starts one bench run for each
+processor, and the conversion benches then started all of their
+conversions together, so two to three simulator runs shared each
+processor. Copies of the first 80 us of the typical conversion deck
+(commit eb96772, one thread each, on the eight-processor machine) took
+23.1 CPU s alone, 24.6 to 27.4 s with eight at once and 37.4 to 39.8 s
+with 24 at once, whose wall time was 118 s against 27 s for eight. A bench
+now starts its first conversion at once and each later one only while
+fewer simulators than processors run on the machine, so signoff's own runs
+give the parallelism while they fill the machine, and a bench fills the
+processors that they leave free at the end of the run. With the machine
+full a bench runs its conversions one after another, so the sweep and
+power-up benches, which hold three conversions and a retry, got 90
+minutes. In the run of e860e04 a bench sometimes started a conversion in
+the seconds between the end of one of signoff's runs and the start of the
+next one's simulator, so up to ten simulations ran on the eight cores for
+a while.
+
+Three faults of this scheduler were found in the CI runs. In the run of
+commit 6560ccc, which was stopped after 60 minutes, every bench ran its
+conversions one after another even when the machine had emptied, because
+signoff sets OMP_NUM_THREADS to 1 for its benches and nproc reports that
+limit. The count is now taken with the thread limits removed from the
+environment. In the same run the model bench failed with 'error reading
+"file3": no such process', because a block deck ended between the open
+and the read of its process file in /proc. Such a file now reads as
+empty, which counts as an ended process. In the run of e860e04 the
+command benches printed their own CPU as about 0.1 s, because Tcl waits
+for ended background children only inside a later exec, so their CPU
+never reached the runner's own count. The runner now ends its scheduling
+with one more exec (commit f300365, with a unit test that fails without
+it).
 
 4.2 Stretch rows and the drawn core
 -----------------------------------
@@ -1526,10 +1575,10 @@ with both cells extracted, trimmed_error_stretch is met at every corner
 (largest 0.97 C at slow_cold and -20 C), and analog_power_stretch reads
 21.42 uW against 15 uW, up from 16.17 uW with four bipolars per half
 (section 1.5). With the front end at 6 Iu (section 1.1) the conversion at
-tt and 27 C reads 16.64 uW and still misses it. The bias lines of the
-specification add to 4.5 uA (14.85 uW), and the block-current bench
-(section 2) puts the switching blocks at 0.52 uA (1.72 uW), so the row
-cannot be met inside those lines.
+tt and 27 C reads 16.58 uW (CI run of commit e860e04) and still misses
+it. The bias lines of the specification add to 4.5 uA (14.85 uW), and the
+block-current bench (section 2) puts the switching blocks at 0.50 uA
+(1.64 uW), so the row cannot be met inside those lines.
 
 4.3 Parts not built
 -------------------

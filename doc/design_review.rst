@@ -354,10 +354,13 @@ unless another command is named.
      - serious
      - A two-phase forcing burst over windows set for each corner (19%
        fewer iterations over 40 cycles), a clock generator, shifters and
-       reference with 29 fewer MOS (5% fewer iterations). The cost is
-       still about three times its 4 CPU minutes.
-     - Pending entry conversion_cpu. The CPU table that `make test`
-       prints after the sign-off runs. Design notes, sections 3.9 and 4.1.
+       reference with 29 fewer MOS (5% fewer iterations), and at most
+       about one simulator run a processor. The conversion still costs
+       10 CPU minutes against its 4, and a CI run about 495 CPU minutes
+       against 240.
+     - Pending entries conversion_cpu and ci_cpu. The CPU table that
+       `make test` prints after the sign-off runs. Design notes, sections
+       3.9 and 4.1.
    * - R34
      - A reset path that sets the CMFB capacitors, or a DC path, would
        each break a measured figure (reset_vcm, or the OTA's gain).

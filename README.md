@@ -52,12 +52,12 @@ into `scripts/transfer.tcl`.
 ## 3 Results
 
 The figures below come from one `bash .ci/run` in a fresh clone with an
-empty HOME at commit be6de9d, with both drawn cells (the OTA and core_sc)
-extracted in every bench and the other blocks as schematics. That run had
-not ended when this was written (section 4), so a row whose benches had
-not finished names the run that gave its figure instead, and two rows
-have no figure on this circuit yet. Later commits change documents and
-the order of the project rows only.
+empty HOME at commit e860e04, with both drawn cells (the OTA and core_sc)
+extracted in every bench and the other blocks as schematics. That run
+ended SIGNOFF FAIL on two items, both faults of the benches and not of the
+circuit (section 4): the block-current rows gave no value, and the planted
+fault swap_latch_decision_tied was not caught. Their rows below carry the
+`signoff sim` runs that followed the fixes.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -74,82 +74,109 @@ the order of the project rows only.
 | reset_vocm, mean +-3 sigma of 20 seeds (V) | 1.32 to 2.29 | 1.874 to 1.924 | | |
 | clockgen_window (ns) | <= 24 | 16.51 | 17.28 | 16.66 |
 | clockgen_window_slow_hot, at 85 C (ns) | <= 24 | | 23.03 | |
-| grid windows, last edge after the rising and falling clk edge (ns) | 9/18, 10/19, 9/18 | 8.42, 17.02 | 9.31, 17.89 | 8.18, 17.15 |
-| grid windows at 85 C (ns) | tt 10/21, slow 12/25 | 9.55, 19.94 | 11.65, 23.77 | |
 | clockgen_phase_order | 1 | 1 | 1 | 1 |
 | clockgen_chop_margin (ns) | >= 1 | 1.60 | 1.46 | 1.76 |
-| comparator_decision_0v (ns) | <= 4.5 | 2.69 (2) | 3.01 (2) | 2.53 (2) |
-| comparator_decision_0v_mismatch, 20 seeds (ns) | <= 4.5 | 2.64 to 2.79 (2) | | |
-| frontend_swap_error (mV) | +-0.05 | 0.0002 (3) | 0.0004 (3) | -0.0002 (3) |
-| frontend_source_margin (mV) | >= 100 | 312 (3) | 252 (3) | 395 (3) |
-| frontend_bipolar_voltage (V) | <= 1.2 | 0.619 | | |
+| comparator_decision_0v (ns) | <= 4.5 | 2.69 | 3.01 | 2.53 |
+| comparator_decision_0v_mismatch, 20 seeds (ns) | <= 4.5 | 2.64 to 2.79 | | |
+| frontend_swap_error (mV) | +-0.05 | 0.0003 | -0.00002 | -0.0001 |
+| frontend_source_margin (mV) | >= 100 | 312.5 | 252.8 | 395.7 |
+| frontend_bipolar_voltage (V) | <= 1.2 | 0.618 | 0.682 | 0.538 |
 | model_agreement, model less transistors at 27 C (C) | +-0.3 | -0.240 (codes 5850 and 5855) | | |
-| block_frontend_current (uA) | 1.35 to 1.65 | 1.534 (3) | | |
+| stopped_clock, at 85 C (C) | +-0.5 | 0.000 (7078 and 7078) | | |
+| powerup_conversion, both rail orders (C) | +-0.5 | 0.000, 0.000 (5855) | | |
+| block_frontend_current (uA) | 1.35 to 1.65 | 1.541 (4) | | |
+| block_reference_current (uA) | 0.9 to 1.1 | 0.972 (4) | | |
+| block_ota_current (uA) | 1.35 to 1.65 | 1.515 (4) | | |
+| block_bias_current (uA) | 0.45 to 0.55 | 0.507 (4) | | |
 | logic_bench_failures (no analog corner) | 0 | 0 | | |
 | logic_reset_unknowns (no analog corner) | 0 | 0 | | |
 | flow_violations (stock flow, slow and fast corners) | 0 | 0 | | |
 | flow_slack, 5% derate (ns) | >= 0 | 0.097 | | |
 
-(2) The same bench by `signoff sim`
-at commit e4808d0, with the comparator and clock generator of that
-branch. (3) `signoff sim` of the frontend, swap_charge and block_current
-benches at commit 50b0bbb, with the front end of this circuit.
+(4) `signoff sim signoff/scitherm.toml block_current --corner tt` with the
+bench of commit a98d800.
 
-powerup_conversion and stopped_clock have no figure on this circuit yet:
-their benches were still running when this was written. The last CI run
-that ended (commit 1bdd599, 176 cycles a conversion and the front end at
-12 Iu) met them.
-
-The stretch rows print as well. trimmed_error_stretch misses its 1.0 C at
-slow_cold and -20 C (1.17 C, 0.97 C before), analog_power_stretch misses
-its 15 uW (16.58 uW, out of reach inside the specification's bias lines,
-design review R35), and frontend_dvbe_spread (42.35 to 42.81 mV) and
+The ten grid_*_window rows (the last clock-generator edges against the
+window table) are met at each of their conditions in the same run. The
+stretch rows print as well. trimmed_error_stretch misses its 1.0 C at
+slow_cold and -20 C (1.17 C), analog_power_stretch misses its 15 uW
+(16.58 uW, out of reach inside the specification's bias lines, design
+review R35), and frontend_dvbe_spread (42.35 to 42.81 mV) and
 frontend_vbe_spread (560.7 to 566.0 mV in the window of 270 to 650 mV) are
 met. The drawn core is signed off on its own by `signoff run
 signoff/core.toml` in the same run (SIGNOFF PASS): DRC and LVS pass on
 both cells, row core_bank_ratio reads the loop's bank ratio (11.004 to
-11.005), and the planted layout fault bank_unit_on_bank_b is caught. The
-layout pictures are doc/layout_ota.png and doc/layout_core_sc.png.
+11.005), and the planted layout fault bank_unit_on_bank_b is caught.
 
 The untrimmed spread is compared as a statistic, because every netlist
 change ahead of a sample redraws its mismatch: mean -0.45 C and sigma
 0.59 C over the 20 seeds, against -0.36 C and 0.62 C in the run of commit
 1bdd599.
 
+The stopped clock was also run once at fast_hot and 85 C outside CI
+(`signoff sim signoff/scitherm.toml stopped --corner fast_hot`, commit
+8110cc3): codes 7103 before and 7102 after the 33 ms stop, -0.048 C.
+
 ## 4 Continuous integration
 
-`bash .ci/run` started at 15:42 on eight cores, with three other
-simulations sharing the machine for its first hour, and core.toml ended
-SIGNOFF PASS. At 130 minutes scitherm.toml had finished its sweeps, its
-20 mismatch conversions, test mode, the conversion and model benches, the
-block benches and the logic flow, and was still running the power-up and
-stopped-clock benches, with the planted faults to follow. It does not
-end inside 120 minutes on this machine, and its verdict is not known.
-`make test` prints the CPU seconds of every bench, the Newton iterations
-of every conversion and the total after the sign-off runs
-(scripts/cost.tcl), and `.ci/run` prints the CPU of the whole run. Of the
-conversions that had ended, one needed the second grid (mismatch sample
-12, 'timestep too small' at 410 us on the burst grid, code 5834 on the
-0.5 ns ladder), and the power-up run with the logic rail last stopped at
-550 us on the burst grid and was running again on the ladder. The unit tests (236) pass.
+`bash .ci/run` of commit e860e04 ran on eight cores in 79.5 minutes, with
+a soak run sharing the machine for 32 of them and one more simulation for
+the last 8. core.toml ended SIGNOFF PASS. scitherm.toml ended SIGNOFF
+FAIL on two items, which later commits mend:
+
+- The block-current bench still wired the up-shifters and the clock
+  generator with the ports that they had before their device count was
+  cut, so ngspice refused it and its four rows gave no value. It is wired
+  as the top level now (commit a98d800), and its rows are met (section 3).
+- Under the planted fault swap_latch_decision_tied the model bench's
+  front-end deck at tt and -20 C stopped at the first phi1 edge, so
+  model_agreement gave no value instead of failing. The frontend bench
+  now runs with the conversion decks' shunt and pivot options (commit
+  8110cc3), which move its figures by about 0.01 mV, and the model bench
+  on a patched copy then runs to its figure (design notes, section 3.10).
+
+No whole CI run was made after these commits. `make test` prints the CPU
+seconds of every bench, the Newton iterations of every conversion and the
+total after the sign-off runs (scripts/cost.tcl), and `.ci/run` prints the
+CPU of the whole run. In the run of e860e04 the command benches'
+own CPU lines missed their simulator runs (mended in commit f300365), so
+the totals below are summed from the run lines of the command logs and the
+deck benches' records. The unit tests (243) pass.
+
+| Part of the run | CPU minutes |
+|---|---|
+| 43 whole-conversion runs (sweep 9, mismatch and nominal 21, test mode 6, power-up 3, model 1, stopped 1, two retries) | 454 |
+| block benches, the model's block decks and the logic flow | about 41 |
+| planted faults (the circuit fault's conversion was not reached) | under 1 |
+| whole run, about | 495 |
+
+A bench starts its first conversion at once and each later one while a
+processor has no simulator, so that the machine holds about one simulator
+run a processor (design notes, section 4.1). In the run above two to
+three simulations sometimes started in the seconds between two of
+signoff's own runs, so up to ten ran on the eight cores for a while. Two
+conversions needed the second grid (mismatch sample 12, 'timestep too
+small' at 410 us on the burst grid, code 5834 on the 0.5 ns ladder, and
+the power-up run with the logic rail last, at 550 us, code 5855 on the
+ladder), 2 of 43.
 
 ## 5 Cost of a conversion
 
 A conversion takes 160 cycles from its start edge to done, after 16
 settling cycles that follow rst_n. In the CI run above, the typical
 sweep's conversion at 27 C ran 206330 Newton iterations (40491 accepted
-and 10082 rejected time points) in 1322.0 CPU seconds on one thread, and
-the mismatch conversions cost 1151.8 to 1462.3 s each. The design before,
-with its 258201 iterations, took 1173.2 s on the same machine that day
-against 636 s in an earlier fresh-clone run, so the CPU seconds of this
-run are high for the machine, and the iterations are the figure to
-compare. The first grid (a two-phase forcing burst over windows set for
-each corner) and 29 fewer MOS cut the iterations by 20%. That is still
-far above the 4 CPU minutes set for a conversion, and the item stands in
-`signoff/pending`. The design notes (sections 3.3, 3.9 and 4.1) record
-each attempt with its runs. On the same circuit the 0.5 ns ladder read
-the typical sweep's codes within 2 LSB of the burst (4889, 5855, 7078
-against 4891, 5855, 7078). `make settings` was not run on the burst grid.
+and 10082 rejected time points) in 598.5 CPU seconds on one thread, 10.0
+minutes, and the mismatch conversions took 565 to 703 s each. In the CI
+run of commit be6de9d the same conversion took 1322 s, because every bench
+then started all of its conversions at once and two to three simulator
+runs shared each processor. The first grid (a two-phase forcing burst
+over windows set for each corner) and 29 fewer MOS cut the iterations by
+20% against the design before. That is still far above the 4 CPU minutes
+set for a conversion, and the whole run is about twice its 240 CPU
+minutes, so both stand in `signoff/pending`. The design notes (sections
+3.3, 3.9 and 4.1) record each attempt with its runs. On the same circuit
+the 0.5 ns ladder read the typical sweep's codes within 2 LSB of the burst
+(4889, 5855, 7078 against 4891, 5855, 7078).
 
 ## 6 Repository
 
@@ -212,7 +239,11 @@ configuration in `signoff/`, then prints `signoff/pending`. Other targets:
 
 The soak bench ran 2000 cycles of the clock generator, comparator and
 latches on the burst grid at tt and slow_cold with no stop (3703 and 3920
-CPU seconds on a loaded machine, commit e4808d0).
+CPU seconds on a loaded machine, commit e4808d0). At fast_hot it stopped
+at 17750 us, after 1775 cycles, with 'timestep too small' at a clk edge
+(`signoff sim signoff/scitherm.toml soak --corner fast_hot`, commit
+e860e04). The soak was not run again on the present clock generator at tt
+and slow_cold.
 
 Every conversion runs first on a bench-only forcing burst (a sine and a
 cosine of 540 MHz, each into 1 pF) over a window after each clk edge. The
