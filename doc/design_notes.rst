@@ -1494,7 +1494,11 @@ sets the two options (commit 8110cc3). Its figures move by about 0.01 mV
 (`signoff sim signoff/scitherm.toml frontend --corner
 tt,slow_cold,fast_hot`: source margin 252.836 mV at slow_cold against
 252.827 mV in the CI run), and the model keeps its code of 5850.
-FAULT_RESULT
+The model bench on a copy with the fault patched in then runs to its
+figure: circuit code 10346 against the model's 5850, -215.74 C, so
+model_agreement fails and the fault is caught. The same bench without
+the fault reads 5855 against 5850, -0.2399 C (`signoff sim
+signoff/scitherm.toml model --corner tt`, commit 8110cc3, both).
 
 4 Limits not yet met
 ====================
@@ -1611,7 +1615,9 @@ frontend bench holds bs low and reads the same VBE and dVBE, so the model
 keeps its code (5750) while the transistor code rises from 5753 to 10034,
 and row model_agreement misses by -212.7 C (`signoff sim
 signoff/scitherm.toml model --corner tt` on a patched clone of commit
-cc5a30b).
+cc5a30b). On the present circuit it misses by -215.74 C (codes 5850 and
+10346, commit 8110cc3), after the front-end deck of the model was made to
+run under the fault (section 3.10).
 
 The logic fault chop_alternating takes the chop sign from the low bit of
 the phase count, so the pattern becomes + - + -. The codes still match the
