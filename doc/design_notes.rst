@@ -930,8 +930,7 @@ steps at the switch edges, which the 0.5 ns breakpoints now resolve.
 The burst grid was checked against the 0.5 ns ladder on the same circuit
 (commit be6de9d). The typical sweep ran once on each grid, and the codes
 are listed in the table below. They agree within 2 LSB, and the burst
-takes 16% fewer Newton iterations over the whole conversion. `make
-settings` was not run on the burst grid.
+takes 16% fewer Newton iterations over the whole conversion.
 
 .. list-table::
    :header-rows: 1
@@ -952,6 +951,53 @@ settings` was not run on the burst grid.
 The burst runs are `make transfer` and the ladder runs the same bench with
 SCITHERM_GRID=standard (`signoff sim signoff/scitherm.toml transfer
 --corner tt --samples 0`), both on a machine shared with other runs.
+
+`make settings` on the burst grid (commit e860e04, five runs at once
+beside two other simulations, then two) spreads by 13 LSB, 0.62 C,
+against the 2 LSB of the ladder. Trap at every maximum step up to
+1000 ns and at reltol 1e-4 reads 5855, the code of the first grid, so
+trap is settled in both. The spread comes from gear (5868) and from a
+maximum step of 1500 ns (5859). Gear takes more points over the windows
+than trap on the burst, so the charge moved in the switch edges is
+integrated differently there, but which part of the edge moves the code
+has not been found. The item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 14 16
+
+   * - Setting (burst grid)
+     - Code
+     - CPU (s)
+     - Iterations
+   * - tmax 100 ns
+     - 5855
+     - 669.7
+     - 243381
+   * - tmax 200 ns
+     - 5855
+     - 595.2
+     - 221889
+   * - tmax 500 ns
+     - 5855
+     - 566.7
+     - 209677
+   * - tmax 1000 ns (first grid)
+     - 5855
+     - 577.5
+     - 206330
+   * - tmax 1500 ns
+     - 5859
+     - 567.4
+     - 205548
+   * - reltol 1e-4
+     - 5855
+     - 1098.2
+     - 432150
+   * - gear
+     - 5868
+     - 673.9
+     - 266168
 
 3.5 First code against a hand calculation
 -----------------------------------------

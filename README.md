@@ -176,7 +176,11 @@ set for a conversion, and the whole run is about twice its 240 CPU
 minutes, so both stand in `signoff/pending`. The design notes (sections
 3.3, 3.9 and 4.1) record each attempt with its runs. On the same circuit
 the 0.5 ns ladder read the typical sweep's codes within 2 LSB of the burst
-(4889, 5855, 7078 against 4891, 5855, 7078).
+(4889, 5855, 7078 against 4891, 5855, 7078). `make settings` on the burst
+grid reads 5855 with trap at every maximum step up to 1000 ns and at
+reltol 1e-4, but 5859 at 1500 ns and 5868 with gear, a spread of 13 LSB
+(0.62 C) against the 2 LSB allowed (design notes, section 3.4, commit
+e860e04).
 
 ## 6 Repository
 
