@@ -319,13 +319,9 @@ the CI run of commit e860e04).
 
 The curves below are *model* figures from `make model_sweep` (-20 to
 85 C in 1 C steps at each corner) and `make trim` (mismatch samples at
-tt), drawn by `make plots`. make model_sweep ran at commit 866f0bf and
-make trim at commit 65a9cdb, with the model and circuit before the
-present front end. Of the 20 trim samples, 6 have no curve, because the
-comparator bench that gives the model its comparator offset read its
-settling after its own reset in those samples (design review R28, mended
-since; `make trim` was not run again). The other 14 read -1.03 to -0.09 C before
-trim at 27 C and -0.11 to 0.87 C after it.
+tt), drawn by `make plots`, all three at commit 8110cc3. The 20 trim
+samples read -1.20 to -0.14 C before trim at 27 C and -0.08 to 0.98 C
+after it, from -20 to 85 C.
 
 .. image:: datasheet_code.png
 
@@ -341,17 +337,17 @@ trim at 27 C and -0.11 to 0.87 C after it.
      - slow_cold
      - fast_hot
    * - Error after trim at 27 C, -20 to 85 C (C)
-     - -0.08 to 0.73
-     - -0.34 to 1.17
-     - -0.01 to 0.74
+     - -0.05 to 0.84
+     - -0.26 to 1.23
+     - -0.05 to 0.97
    * - Largest code step over 26.5 to 27.5 C in 0.01 C steps (codes)
      - 1
      - 1
      - 1
    * - Thermal noise, estimate (C rms)
-     - 0.040
-     - 0.039
-     - 0.039
+     - 0.041
+     - 0.042
+     - 0.037
 
 The thermal noise is an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The output noise of

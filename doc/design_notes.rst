@@ -1935,19 +1935,17 @@ configuration of integrator 1 in its amplifying phase gives 262 uV rms of
 differential output noise by .noise from 10 kHz to 10 GHz, the kT/C of
 both banks sampled in phi1 adds 204 uV on x1, and 32 conversions with
 named seeds spread by 0.040 C rms at tt (0.039 C at slow_cold and
-fast_hot). The lower band edge leaves out the noise of the bench's 100M
+fast_hot). On the present circuit (commit 8110cc3) the estimate is
+0.041 C rms at tt, 0.042 C at slow_cold and 0.037 C at fast_hot. The lower band edge leaves out the noise of the bench's 100M
 DC paths below their poles, and their share above 10 kHz is still in the
 figure.
 
-`make trim` runs the same sweep on 20 mismatch samples at tt. Six of them
-(5, 13, 14, 15, 17 and 18) give no sweep, because the comparator bench
-stops on its own check that every comparator node has settled after a
-strobe: a node moved by the full 3.3 V between its two reads. That check
-was written for the corners, where the offset is 3.1 mV and the bench's
-inputs of -1, 0 and +1 mV all decide the same way, and it is not run on
-mismatch samples in CI. It was not investigated further. The 14 other
-samples read -1.03 to -0.09 C before trim at 27 C, a smaller spread than
-the transistor mismatch run (mean -0.36 C, sigma 0.62 C), in line with the
+`make trim` runs the same sweep on 20 mismatch samples at tt. At commit
+65a9cdb six of them gave no sweep, because the comparator bench read its
+settling after its own rst edge (design review R28). With the read moved
+before that edge every sample gives a sweep (commit 8110cc3). The 20
+samples read -1.20 to -0.14 C before trim at 27 C, a smaller spread than
+the transistor mismatch run (mean -0.45 C, sigma 0.59 C), in line with the
 0.33 C that the frontend bench predicts in section 1.5. Each model run
 draws the mismatch of its own block decks, whose instance order differs
 from the conversion deck's, so a sample of the model is not the same die

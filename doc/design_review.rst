@@ -129,9 +129,10 @@ R37 from a review of the change that followed it.
      - kT/C on 1.7 pF weighs 0.041 C rms, twice the first budget.
      - minor
      - A 0.05 C rms line, estimated from .noise.
-     - `make model_sweep` prints the estimate: 0.040 C rms at tt, 0.039 C
-       at slow_cold and fast_hot, from .noise of integrator 1 and the kT/C
-       of the banks (design notes, section 7.1).
+     - `make model_sweep` prints the estimate: 0.041 C rms at tt, 0.042 C
+       at slow_cold and 0.037 C at fast_hot (commit 8110cc3), from .noise
+       of integrator 1 and the kT/C of the banks (design notes, section
+       7.1).
    * - S1
      - After a stopped clock (33 ms at 85 C) or power-up, the SC CMFB
        capacitors lose their charge and one reset cycle leaves 64% of the
@@ -323,8 +324,8 @@ unless another command is named.
      - bench fault
      - The read comes 290 ns after the strobe, before the rst edge.
      - Bench comparator over 20 samples (row
-       comparator_decision_0v_mismatch). `make trim` was not run again
-       (section 4 of the design notes).
+       comparator_decision_0v_mismatch). `make trim` gives a sweep for
+       every one of the 20 samples (commit 8110cc3).
    * - R29
      - The model took the bank ratio from the count of cap_cmim units,
        while the bank_ratio bench of the drawn core read 10.91 because it
