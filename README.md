@@ -135,7 +135,11 @@ FAIL on two items, which later commits mend:
   8110cc3), which move its figures by about 0.01 mV, and the model bench
   on a patched copy then runs to its figure (design notes, section 3.10).
 
-No whole CI run was made after these commits. `make test` prints the CPU
+No whole CI run was made after these commits. `signoff run
+signoff/scitherm.toml --only faults` in a fresh clone of commit f5d5cb5
+ran the faulted model bench to its figure, -215.74 C (codes 10346 and
+5850), and was stopped while its clean baseline, a whole sign-off run,
+was still going, so its verdict is not known. `make test` prints the CPU
 seconds of every bench, the Newton iterations of every conversion and the
 total after the sign-off runs (scripts/cost.tcl), and `.ci/run` prints the
 CPU of the whole run. In the run of e860e04 the command benches'
