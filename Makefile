@@ -97,8 +97,7 @@ signoff: all
 test: check signoff
 
 # Runner options of the conversion targets, empty for the runner's defaults
-# (make conversion TSTOP_US=30 JOBS=2). settings and transfer run one bench
-# alone, so they start all of its conversions together unless JOBS is given. signoff sim prints figures only, so
+# (make conversion TSTOP_US=30 JOBS=2). signoff sim prints figures only, so
 # the run lines with cost, retries and settings are shown from its command log.
 TSTOP_US   ?=
 JOBS       ?=
@@ -115,12 +114,12 @@ conversion: all
 
 # Spread of the typical conversion over maximum step, reltol and method
 settings: all
-	@$(RUNNER_ENV) SCITHERM_JOBS=$(or $(JOBS),0) signoff sim signoff/scitherm.toml settings --corner tt; \
+	@$(RUNNER_ENV) signoff sim signoff/scitherm.toml settings --corner tt; \
 	  status=$$?; grep -h '^#' $(SIM_RUNS).settings/spec/settings/tt/command.log; exit $$status
 
 # Datasheet constants A and B from the typical sweep
 transfer: all
-	@$(RUNNER_ENV) SCITHERM_JOBS=$(or $(JOBS),0) signoff sim signoff/scitherm.toml transfer --corner tt; \
+	@$(RUNNER_ENV) signoff sim signoff/scitherm.toml transfer --corner tt; \
 	  status=$$?; grep -h '^#' $(SIM_RUNS).transfer/spec/transfer/tt/command.log; exit $$status
 	tclsh scripts/fit_transfer.tcl $(SIM_RUNS).transfer/spec/transfer/tt/command.log \
 	  > $(BUILD)/transfer.tcl

@@ -1559,7 +1559,7 @@ cores) the typical sweep's 27 C conversion ran 206330 Newton iterations
 (40491 accepted and 10082 rejected time points) in 598.5 CPU seconds, 10.0
 minutes, and the mismatch samples took 565 to 703 s each (about 228000
 iterations). The 43 conversion runs of that CI run took 454 CPU minutes
-and the whole run about 495. Five attempts on the conversion are recorded
+and the whole run about 495. Six attempts on the conversion are recorded
 in sections 3.3 and 3.9:
 
 1. Breakpoints every 0.7 or 1 ns in place of 0.5 ns. Cost down by a
@@ -1576,8 +1576,11 @@ in sections 3.3 and 3.9:
    3.4).
 5. 29 fewer MOS in the clock generator, the up-shifters and the reference
    (5% fewer iterations and 8.2% less CPU side by side, section 3.3).
+6. Burst windows drawn by B sources from time, with no breakpoints. Over
+   80 us they took 3% to 5% more iterations than the PULSE windows
+   (section 3.9), so they were not kept.
 
-Together they cut the iterations of the typical conversion from 258201 to
+Together the kept ones cut the iterations of the typical conversion from 258201 to
 206330 (20%). The grid cannot give more without longer steps, which
 stopped every grid that had them, and the rest of the cost is device
 evaluation of the 398 MOS. Both figures stand in signoff/pending.
