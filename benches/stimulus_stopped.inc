@@ -1,10 +1,11 @@
 * ============================================================================
-* stimulus_stopped.inc  two conversions around a stopped clock
+* stimulus_stopped.inc  conversion after a stopped clock
 * ============================================================================
-* The first conversion runs as in stimulus_normal.inc. The clock then stays
-* low from its falling edge at $STOP_US us until $RESUME_US us, and the start
-* is seen at the first edge after the stop. The two PULSE sources are in
-* series, so each gives its own breakpoints and no edge falls in the stop.
+* The clock runs through the settling that follows rst_n and one idle edge,
+* then stays low from its falling edge at $STOP_US us until $RESUME_US us.
+* The start is seen at the first edge after the stop. The two PULSE sources
+* are in series, so each gives its own breakpoints and no edge falls in the
+* stop.
 
 * Supplies
 Vdd         vdd_src   0 {vdd}
@@ -18,12 +19,9 @@ Vclk_resume clk_src   clk_mid PULSE(0 {vdd_logic} $RESUME_USu 2n 2n 4.998u 10u)
 Rclk        clk_src   clk 200
 Cclk        clk       0 50f
 
-* Logic inputs: the first start is seen after the settling, as in
-* stimulus_normal.inc, and the second at the resume edge
+* Logic inputs: no start before the stop, one at the resume edge
 Vrst_n      rst_n     0 PWL(0 0 $RELEASE_USu 0 $RELEASE_END_USu {vdd_logic})
 Vstart      start     0 PWL(0 0 $START_RISE_USu 0 $START_RISE_END_USu {vdd_logic}
-+                           $START_FALL_USu {vdd_logic} $START_FALL_END_USu 0
-+                           $START_UP_USu 0 $START_UP_END_USu {vdd_logic}
-+                           $START_DOWN_USu {vdd_logic} $START_DOWN_END_USu 0)
++                           $START_FALL_USu {vdd_logic} $START_FALL_END_USu 0)
 
 .include $ROOT/benches/op_anchor.inc

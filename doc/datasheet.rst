@@ -101,11 +101,11 @@ The IP has the analog pins of the top cell and the pins of the logic.
 4 Electrical characteristics
 ============================
 
-The rows below are the specification's, from the CI run of commit e860e04
-(transistors, both drawn cells extracted, 20 mismatch seeds at tt). The
-first conversion after power-up, with either rail first, and the first
-after a 33 ms stopped clock at 85 C read the same code as a normal
-conversion in that run.
+The rows below are the specification's, from the CI run of commit aecba03
+(transistors, both drawn cells extracted, 20 mismatch seeds at tt). In
+that run the first conversion after power-up, with either rail first, read
+the same code as a normal conversion, and the first after a 33 ms stopped
+clock at 85 C read one code more (0.048 C).
 
 .. list-table::
    :header-rows: 1
@@ -118,32 +118,32 @@ conversion in that run.
      - fast_hot
    * - Code at -20, 27, 85 C
      - rising
-     - 4891, 5855, 7078
-     - 4871, 5826, 7036
-     - 4900, 5872, 7103
+     - 4890, 5852, 7074
+     - 4870, 5824, 7033
+     - 4899, 5868, 7098
    * - Error after trim at 27 C, at -20 and 85 C (C)
      - +-2.0
-     - 0.74, 0.69
-     - 1.17, 0.06
-     - 0.36, 1.07
+     - 0.78, 0.72
+     - 1.16, 0.09
+     - 0.44, 1.10
    * - Untrimmed error at 27 C, mean +-3 sigma (C)
      - +-5.0
-     - -2.23 to 1.32
+     - -2.24 to 1.32
      -
      -
    * - Test-mode ratio error at 25 and 75 % (% FS)
      - +-0.1
-     - 0.0155, 0.0699
-     - 0.0155, 0.0621
-     - 0.0233, 0.0932
+     - 0.0155, 0.0311
+     - 0.0155, 0.0233
+     - 0.0233, 0.0466
    * - Temperature weight of one code (C)
      - <= 0.2
-     - 0.0480
+     - 0.0481
      -
      -
    * - Analog power in a conversion (uW)
      - <= 30
-     - 16.58
+     - 16.59
      -
      -
 
@@ -161,9 +161,9 @@ The temperature is read from the code as
     T = A mu + B,  mu = code / 12880
 
 with the constants below, fitted once by `make transfer` to the typical
-sweep of the transistor circuit (codes 4891, 5855 and 7078 at -20, 27 and
-85 C, commit be6de9d, read again unchanged in the CI run of commit
-e860e04). After the trim at 27 C that sweep reads 0.74 and 0.69 C at -20
+sweep of the transistor circuit (codes 4890, 5852 and 7074 at -20, 27 and
+85 C, commit 1be2b74, read again unchanged in the CI run of commit
+aecba03). After the trim at 27 C that sweep reads 0.78 and 0.72 C at -20
 and 85 C.
 
 .. list-table::
@@ -172,9 +172,9 @@ and 85 C.
    * - Constant
      - Value
    * - A
-     - 618.05 C
+     - 618.88 C
    * - B
-     - -254.43 C
+     - -254.69 C
 
 6 Test mode and trim
 ====================
@@ -251,14 +251,14 @@ weights.
 8 Power
 =======
 
-The analog supply draws 5.025 uA at 3.3 V (16.58 uW) at tt and 27 C
+The analog supply draws 5.027 uA at 3.3 V (16.59 uW) at tt and 27 C
 during a conversion, averaged from the start edge to done (bench
-conversion in the CI run of commit e860e04, code 5855, done 1600 us after
+conversion in the CI run of commit aecba03, code 5852, done 1600 us after
 the start edge). Between conversions the integrators stay in reset with the bias
 running. The idle current was not measured.
 
 The block currents below come from the block-current bench at tt and
-27 C (`signoff sim`, commit a98d800). Each block of the running loop is fed through its
+27 C (CI run of commit aecba03). Each block of the running loop is fed through its
 own ammeter in the bench, and every figure is averaged over four whole
 clock cycles of one chop pattern. The bias lines are those of the
 specification.
@@ -314,8 +314,8 @@ charge bench of the extracted switch array, and the other capacitor
 ratios from that array's netlist, all at the corner of the run. It runs
 the logic's own SystemVerilog. The model agreement row holds it to
 +-0.3 C of the transistor code at tt and 27 C. On the present circuit it
-gives code 5850 against 5855, -0.24 C (model bench in
-the CI run of commit e860e04).
+gives code 5850 against 5852, -0.096 C (model bench in
+the CI run of commit aecba03).
 
 The curves below are *model* figures from `make model_sweep` (-20 to
 85 C in 1 C steps at each corner) and `make trim` (mismatch samples at

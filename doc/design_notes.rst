@@ -465,7 +465,10 @@ vssa. Each unit has its twin of the other half mirrored through the array
 centre. The group centroids lie on the centre except bank A (0.55 um off),
 bank B and Cff2 (6.1 um, half a column), Cs2 (14.2 um, half a row) and Cff1
 (6.1 and 28.4 um). The switches sit in an NMOS and a PMOS row around one
-signal channel, with the clock tracks outside the rows.
+signal channel, with the clock tracks outside the rows. The integrator
+plates y1 and y2 have the channel's tracks next to the PMOS row and vo the
+ones next to the NMOS row, and a vssa column stands between the stubs of
+neighbouring switches (section 6.5).
 
 Failures met while drawing:
 
@@ -663,7 +666,8 @@ test-mode conversions were not run again with the new front end.
   zero (section 3.6).
 - XSPICE lowers trtol to 1 whenever an A device is present, which made the
   conversion about seven times slower than the analog parts alone. The
-  conversion deck sets xtrtol to the default of 7.
+  conversion decks set xtrtol to the default of 7, except those of test
+  mode, which set 3 (section 6.5).
 - d_cosim maps an output vector MSB first, so the code bits are listed from
   bit 13 down.
 
@@ -952,15 +956,22 @@ The burst runs are `make transfer` and the ladder runs the same bench with
 SCITHERM_GRID=standard (`signoff sim signoff/scitherm.toml transfer
 --corner tt --samples 0`), both on a machine shared with other runs.
 
-`make settings` on the burst grid (commit e860e04, five runs at once
-beside two other simulations, then two) spreads by 13 LSB, 0.62 C,
-against the 2 LSB of the ladder. Trap at every maximum step up to
-1000 ns and at reltol 1e-4 reads 5855, the code of the first grid, so
-trap is settled in both. The spread comes from gear (5868) and from a
-maximum step of 1500 ns (5859). Gear takes more points over the windows
-than trap on the burst, so the charge moved in the switch edges is
-integrated differently there, but which part of the edge moves the code
-has not been found. The item stands in signoff/pending.
+`make settings` on the burst grid spreads by 15 LSB, 0.72 C, against the
+2 LSB of the ladder (commit 1be2b74, seven runs at once beside three
+other simulations). Trap at every maximum step up to 1000 ns and at
+reltol 1e-4 reads 5852, the code of the first grid, so trap is settled in
+both. The spread comes from gear (5867) and from a maximum step of
+1500 ns (5856). Before the channel order of section 6.5 (commit e860e04)
+the same target read 5855 with trap, 5859 at 1500 ns and 5868 with gear,
+13 LSB.
+
+Gear at a 500 ns maximum step, on copies of the same deck, read 5853 on
+the present core and 5855 on the core before, within 1 LSB of trap on
+both. So the spread is gear's own at a 1000 ns step, where it takes more
+points over the windows than trap and integrates the charge moved in the
+switch edges differently, and the 2 LSB between the two cores are inside
+the 14 LSB that gear moves with the maximum step. Which part of the edge
+moves gear has not been found. The item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -971,33 +982,33 @@ has not been found. The item stands in signoff/pending.
      - CPU (s)
      - Iterations
    * - tmax 100 ns
-     - 5855
-     - 669.7
-     - 243381
+     - 5852
+     - 1348.6
+     - 243758
    * - tmax 200 ns
-     - 5855
-     - 595.2
-     - 221889
+     - 5852
+     - 1215.3
+     - 222287
    * - tmax 500 ns
-     - 5855
-     - 566.7
-     - 209677
+     - 5852
+     - 1124.5
+     - 209962
    * - tmax 1000 ns (first grid)
-     - 5855
-     - 577.5
-     - 206330
+     - 5852
+     - 1122.7
+     - 206528
    * - tmax 1500 ns
-     - 5859
-     - 567.4
-     - 205548
+     - 5856
+     - 1141.5
+     - 205805
    * - reltol 1e-4
-     - 5855
-     - 1098.2
-     - 432150
+     - 5852
+     - 2099.8
+     - 433733
    * - gear
-     - 5868
-     - 673.9
-     - 266168
+     - 5867
+     - 1304.0
+     - 265876
 
 3.5 First code against a hand calculation
 -----------------------------------------
@@ -1021,9 +1032,14 @@ operating point and no anchor. Each rail rises as a raised cosine over
 10 us, vdd_logic from 0 us and vdda from 10 us in one run and the reverse in
 the other. The clock pin stays low until its first rising edge at 25 us,
 which sees the start, and a normal conversion runs beside them. Bench
-stopped runs a normal conversion, holds clk low for 33 ms after it and sees
-the next start at the first rising edge after the stop. The 33 ms take about
-33000 steps of 1 us, because no breakpoint source runs during the stop.
+stopped clocks the logic through its settling and one idle edge, holds clk
+low for 33 ms and sees the start at the first rising edge after the stop,
+with a normal conversion beside it. The 33 ms take about 33000 steps of
+1 us, because no breakpoint source runs during the stop. Until commit
+f4ba8c4 the stop followed a whole conversion in the same run, which made
+that run the longest of a sign-off run. Both states hold the integrators
+in reset with the CMFB clocked (the logic sets the reset at done), so the
+stop now follows the settling, and the run is one conversion shorter.
 
 The runs are listed in the table below. Each was made by
 `signoff sim signoff/scitherm.toml BENCH --corner tt` on the extracted
@@ -1600,7 +1616,9 @@ give the parallelism while they fill the machine, and a bench fills the
 processors that they leave free at the end of the run. With the machine
 full a bench runs its conversions one after another, so the sweep and
 power-up benches, which hold three conversions and a retry, got 90
-minutes. In the run of e860e04 a bench sometimes started a conversion in
+minutes. The power-up and test-mode benches start late in a sign-off run,
+so they start all of their conversions at once, and one after another
+their conversions would end the run. In the run of e860e04 a bench sometimes started a conversion in
 the seconds between the end of one of signoff's runs and the start of the
 next one's simulator, so up to ten simulations ran on the eight cores for
 a while.
@@ -1619,6 +1637,54 @@ for ended background children only inside a later exec, so their CPU
 never reached the runner's own count. The runner now ends its scheduling
 with one more exec (commit f300365, with a unit test that fails without
 it).
+
+The run time of a whole CI run depends on the machine as much as on the
+circuit. On the project's CI the run of commit 2598a91 did not end within
+its 120 minutes. A fresh-clone run of commit c023b51 on the
+eight-processor machine here then took 179.3 minutes and 1063.5 CPU
+minutes, and ended SIGNOFF PASS on both configurations. Its typical
+conversion ran 206528 Newton iterations in 1153.6 CPU s, 5.59 ms each.
+The same conversion in the run of commit e860e04 ran 206330 in 598.5 s,
+2.90 ms each, so that machine was 1.93 times as fast. The first 80 us of
+the typical conversion, run alone on the same machine before the c023b51
+run, took 42.3 CPU s for 8133 iterations (5.2 ms each). In the c023b51 run
+the last row to start was the stopped clock, one run of two conversions
+and a 33 ms stop. It started 107 minutes into the rows and took 52
+minutes, and the planted faults then took 19.5 minutes, most of them in
+the model bench's conversion under swap_latch_decision_tied. Four of the
+42 first runs stopped on the burst grid and completed on the 0.5 ns
+ladder, against two of 43 in the run of e860e04. Three were mismatch
+samples (10, 17 and 18, which every netlist change redraws) and one the
+fast_hot sweep at 85 C.
+
+Two changes then shortened the sign-off run without changing a circuit or
+a figure. Benches of one sign-off run share the runs of identical decks.
+The first job to claim a deck's key runs it, and the others read its log
+once its script has marked the end. The key is the deck with the
+project's include files read in, comments and .temp lines left out, the
+logic image's checksum and the job's temperature, and the temperature of
+the log is still checked against the job's. The typical conversion at
+27 C thus serves the sweep, conversion, model and power-up benches, and
+that at 85 C the sweep and stopped-clock benches. A planted fault's copy
+holds its own claims, so it shares nothing with the main run. The
+stopped-clock bench now stops the clock after the settling (section 3.6),
+so its longest run holds one conversion. On the same eight-processor
+machine as the run of c023b51, the fresh-clone run of commit aecba03 took
+146.0 minutes and 986.4 CPU minutes, with 43 conversion runs (902.1 CPU
+minutes) in place of 46, and ended SIGNOFF PASS on both configurations
+with every figure unchanged. Its typical conversion ran 206528 Newton
+iterations in 1105.0 CPU s (18.4 minutes), every conversion completed, and
+4 of its 39 first runs needed the second grid (samples 10, 17 and 18 and
+the fast_hot sweep at 85 C, as before). The stopped run took 1592.2 CPU s
+against 2744.8 s. Its rows took 7577 s and the planted faults 1151 s. The
+stopped-clock and power-up runs started 94 minutes into the rows and were
+the last to end, after about 30 minutes, and the model bench's conversion
+under swap_latch_decision_tied then ran alone for 18 minutes. The
+benches of the locked rows' 35 conversions (20 mismatch samples, 9 sweep
+and 6 test-mode conversions) took 806.2 CPU minutes in that run with their
+retries, 100.8 minutes on eight processors if perfectly packed. With the
+19 minutes of the planted faults, which start after the rows, no schedule
+fits 120 minutes on that machine.
 
 4.2 Stretch rows and the drawn core
 -----------------------------------
@@ -1837,10 +1903,11 @@ With both cells extracted after that fix, test mode read -0.008% and
 --------------------------------------------
 
 `signoff sim signoff/scitherm.toml stability --corner tt,slow_cold,fast_hot`
-on both extracted cells, after the routing fix, gives the figures below.
-The shield tracks add wiring capacitance on t1, so the unity-gain
-frequency of integrator 1 is lower than with the first drawn core (433 kHz
-at tt with core_sc alone extracted).
+on both extracted cells, with the channel order and stub shields of
+section 6.5 (commit 1be2b74), gives the figures below. The shield tracks
+and columns add wiring capacitance on t1, so the unity-gain frequency of
+integrator 1 is lower than with the first drawn core (433 kHz at tt with
+core_sc alone extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1851,21 +1918,156 @@ at tt with core_sc alone extracted).
      - slow_cold
      - fast_hot
    * - Phase margin, integrator 1 and 2 (deg)
-     - 95.2, 88.3
-     - 94.7, 87.7
-     - 95.4, 88.5
+     - 95.0, 88.3
+     - 94.5, 87.7
+     - 95.2, 88.5
    * - CMFB phase margin, integrator 1 and 2 (deg)
-     - 88.3, 86.8
-     - 88.9, 87.3
-     - 87.9, 86.5
+     - 88.3, 87.0
+     - 88.9, 87.5
+     - 87.9, 86.7
    * - Unity-gain frequency, integrator 1 and 2 (kHz)
-     - 364, 1180
-     - 313, 1032
-     - 423, 1345
+     - 355, 1124
+     - 307, 987
+     - 412, 1279
 
-At slow_cold the time constant of integrator 1 is 509 ns, so a 5 us phase
-leaves about e^-9.8 of a step. The test-mode codes above show no loss at
-that corner.
+At slow_cold the time constant of integrator 1 is 518 ns, so a 5 us phase
+leaves about e^-9.7 of a step. The test-mode codes of section 6.5 show no
+loss at that corner.
+
+6.5 Test-mode gain error at fast_hot
+------------------------------------
+
+With the conversions on XSPICE's own trtol of 1, the test-mode code at
+fast_hot and 75% of the reference read 9673 against the ideal 9660, 0.101%
+of full scale against +-0.1%, and 3223 at 25% (copies of the test-mode
+deck of commit ee9bef0, run outside signoff). With xtrtol 7, the setting
+of every conversion then, the 75% code read 9672, which is why the CI
+runs before passed. The error grew with
+the ratio, so it was no offset.
+
+A run of the 75% deck over the first 40 cycles of the conversion, which
+recorded both integrator outputs at the end of each phase, showed where
+the charge went. In cycles
+with bs high, integrator 1 stepped by -0.1280 V on average against
+-0.1288 V for the reference charge of bank B, and the step grew with the
+integrator states (0.0033 V per volt of x1 and 0.0012 V per volt of x2 by
+a least-squares fit over 30 such cycles). In cycles with bs low it
+stepped 0.075% more than the charge of bank A. Those means alone put the
+code 15 codes high.
+
+Conversions of the same deck (xtrtol 7, where it read 9672) with groups of
+the extracted coupling capacitors of core_sc set to zero gave the codes
+below. Those of the extracted OTA changed nothing (9673 at trtol 1), and
+with every coupling between two signal nets of core_sc at zero the code
+read 9661 (trtol 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 12
+
+   * - Couplings set to zero
+     - Code
+   * - none
+     - 9672
+   * - y1 with vo
+     - 9650
+   * - y1 with every net but t1
+     - 9651
+   * - y1_p with y1_n
+     - 9677
+   * - y1 with ff2
+     - 9675
+   * - y1 with s, ff1, the OTA pins or the other nets, each group alone
+     - 9671 to 9673
+   * - t1 with vo
+     - 9682
+   * - t1 with ff2 (on the 0.5 ns ladder, the burst run stopped)
+     - 9678
+   * - t1 with y2, sum or the other nets, and vg with every net
+     - 9671 to 9673
+   * - y1 and t1 with vo
+     - 9659
+
+The cause was the coupling of vo into the integrator plates y1, 2.6 fF a
+side. Integrator 1 holds its charge with y1 floating in phi1, while the
+OTA output vo moves from the state of integrator 1 to that of integrator
+2, so each cycle moved the held state by a charge proportional to the
+difference of the two states. The sum of x1 over a conversion stays
+bounded, because integrator 2 integrates it, but the sum of x2 does not,
+and the mean of x2 grows with the ratio (0.16 V in cycles with bs low and
+0.30 V with bs high at 75%). Most of the coupling lay between the drain
+and source stubs of the y1v switches, 0.88 um apart over 19 um in the
+PMOS row and 16 um in the NMOS row, because y1 sat in the middle of the
+signal channel. The coupling of vo and ff2 into the t1 stubs of
+neighbouring switches worked the other way and hid about 16 codes of it.
+
+Fix. The signal channel now has y1 and y2 next to the PMOS row and vo
+next to the NMOS row, so the stubs of y1v run side by side for a few
+microns only, and a vssa column stands in every gap between the stubs of
+two neighbouring switches. The y1 to vo coupling fell to 0.87 fF a side
+and t1 to vo to 0.21 fF. The stub shields alone, before the new order,
+read 9681 at xtrtol 7, because they removed the t1 couplings that had
+hidden part of the error. DRC and LVS pass, the cell keeps its
+78270 um2, the bank ratio reads 11.005 at fast_hot, and the phase margins
+are those of section 6.4. The test-mode codes at trtol 1 (copies of the
+test-mode deck of commit 1be2b74, run outside signoff) are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Ratio
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 25%, ideal 3220
+     - 3222
+     - 3222
+     - 3223
+   * - 75%, ideal 9660
+     - 9664
+     - 9663
+     - 9665
+
+The 75% code at fast_hot is now 0.039% of full scale high. With the rest
+of the y1 to vo coupling removed as well, the copy read 9659 at xtrtol 7.
+
+The time control of test mode was then chosen on the same 75% deck at
+fast_hot. The codes below moved by one code between trtol settings on
+both cores, and only xtrtol 7 read the core before below 9673, which
+decided its row. At trtol 1 a test-mode conversion cost 33.7 to 35.8 CPU
+minutes, with eight to ten simulations on the eight processors, and in a
+whole sign-off run its two conversions would have ended the run. The
+test-mode bench therefore runs at xtrtol 3 and starts both of its
+conversions at once. The CPU minutes in the table come from five
+simulations at once. In the CI run of commit aecba03 the bench read 3222
+and 9664 at tt, 3222 and 9663 at slow_cold and 3223 and 9666 at fast_hot,
+0.0466% of full scale at most.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 20
+
+   * - xtrtol
+     - Core before
+     - Present core
+     - CPU (min)
+   * - 1 (XSPICE's own)
+     - 9673
+     - 9665
+     - 34 (eight at once)
+   * - 2
+     - 9674
+     - 9666
+     - 28.1 to 28.4
+   * - 3
+     - 9673
+     - 9666
+     - 24.6 to 24.9
+   * - 7
+     - 9672
+     - 9665
+     - 20.0
 
 7 Model, logic testbench and flow
 =================================

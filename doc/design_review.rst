@@ -13,8 +13,9 @@ The plan was reviewed by reading before any circuit was designed. Each
 finding below was worked as a concrete failing case, and the plan carries its
 fix. The table gives the case, the severity, the fix and the test or run that
 covers it. A run named as pending has not been made yet, for the reason given.
-Findings R26 to R31 come from a review of the signed-off design, and R32 to
-R37 from a review of the change that followed it.
+Findings R26 to R31 come from a review of the signed-off design, R32 to
+R37 from a review of the change that followed it, and R38 from a later
+run of test mode.
 
 .. list-table::
    :header-rows: 1
@@ -398,6 +399,14 @@ unless another command is named.
        compared as mean and sigma over the 20 samples.
      - Rows untrimmed_error_3sigma, reset_vcm and reset_vocm. Design
        notes, sections 1.1 and 1.5.
+   * - R38
+     - Test mode, fast_hot, 75%: 9673 against 9660 (0.101% FS); vo
+       coupled 2.6 fF into y1.
+     - minor
+     - y1 by the PMOS row, vo by the NMOS row, vssa columns between
+       stubs.
+     - test_mode_ratio_error_high_fast_hot 0.0466% (CI run of aecba03);
+       design notes, section 6.5.
 
 2 Cases that held
 =================

@@ -138,8 +138,18 @@ set array_groups {
     {t1_p t1_n} {t2_p t2_n} {sum_n sum_p} {s_p s_n} {bkb_p bkb_n}
     {y1_p y1_n} {cs2_p cs2_n} {y2_p y2_n} {ff1_p ff1_n} {ff2_p ff2_n}
 }
-set core_groups {{vg_p vg_n} {vo_p vo_n} {ota_inp ota_inn} {ota_outp ota_outn} vcm vocm}
+set core_groups {{vg_p vg_n} {ota_inp ota_inn} {ota_outp ota_outn} vcm vocm {vo_p vo_n}}
 set array_nets [concat vssa {*}$array_groups]
+
+# Signal channel, top first. A switch's two stubs run side by side as far
+# as the nearer of its two tracks, so the integrator plates y1 and y2 sit
+# next to the PMOS row and vo next to the NMOS row. With y1 in the middle,
+# vo coupled 2.6 fF into each y1 plate through the stubs of y1v, which
+# moved the stored state of integrator 1 while it held in phi1.
+set signal_groups {
+    {y1_p y1_n} {y2_p y2_n} {t1_p t1_n} {t2_p t2_n} {sum_n sum_p} {s_p s_n}
+    {bkb_p bkb_n} {cs2_p cs2_n} {ff1_p ff1_n} {ff2_p ff2_n}
+}
 
 # Track order of a channel, top first, with shield standing for a vssa track
 proc track_order {groups} {
@@ -149,8 +159,8 @@ proc track_order {groups} {
     }
     return $order
 }
-set signal_order [track_order [concat $array_groups $core_groups]]
-set collected    [llength [track_order $array_groups]]
+set signal_order [track_order [concat $signal_groups $core_groups]]
+set collected    [llength [track_order $signal_groups]]
 
 set nmos_gates {
     chop chop_b phi1 phi2 phi1e phi2e phi1_run phi2_run phi2_one phi2_zero
@@ -355,6 +365,29 @@ foreach {name gate drain source} $pmos_switches {
 set x_last [expr {$x_switch + 4.4 + ($index - 1) * $site}]
 rect m1 [expr {$x_switch + 2.4}] [expr {$y_pmos - 1.17}] \
     [expr {$x_last + 1.0}] [expr {$y_pmos - 1.01}]
+
+# ----------------------------------------------------------------------------
+# Stub shields
+# ----------------------------------------------------------------------------
+# Stubs of neighbouring switches run side by side across the signal
+# channel. Unshielded, the stub of t1_p took 1.9 fF from a vo_n stub and
+# that of t1_n 1.4 fF from a y2_p stub, both of which swing between the
+# phases, so a vssa column stands in every gap between two switches.
+
+set shield_bottom [expr {$y_signal - $half}]
+set shield_top    [expr {$signal_top + $half}]
+set columns_n     [expr {[llength $nmos_switches] / 4}]
+for {set index 0} {$index < $columns_n} {incr index} {
+    set x_n [expr {$x_switch + 2.2 + $index * $site}]
+    foreach offset {1.1 3.3} {
+        set x [expr {$x_n + $offset}]
+        if {$x > $x_end - 0.5} continue
+        rect m3 [expr {$x - 0.1}] $shield_bottom [expr {$x + 0.1}] $shield_top
+        foreach y [concat $signal_y(vssa) $shield_y] {
+            via via3 $x $y 0.2
+        }
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Capacitor array

@@ -117,6 +117,7 @@ set grids [dict create \
         chgtol     1e-13 \
         pivtol     1e-16 \
         rshunt     1e13 \
+        xtrtol     7 \
         tstep_ns   10] \
     standard [dict create \
         kind       ladder \
@@ -128,6 +129,7 @@ set grids [dict create \
         chgtol     1e-13 \
         pivtol     1e-16 \
         rshunt     1e13 \
+        xtrtol     7 \
         tstep_ns   10]]
 
 # One sine of 400 MHz, which stopped the typical conversion at the strobe
@@ -237,16 +239,15 @@ proc start_tokens {edge} {
 }
 
 # A stimulus is a dict of its file, the tokens put into it, the span of the
-# run, the window of the judged conversion, which rise of done ends it, the
-# time at which an earlier code is read (or "") and whether the run starts
-# from zero (uic) instead of an operating point. Every deck starts its
-# judged conversion after the settling that follows rst_n.
+# run, the window of its one conversion and whether the run starts from zero
+# (uic) instead of an operating point. Every deck starts its conversion after
+# the settling that follows rst_n.
 proc stimulus {name} {
     set done [done_after $::start_us]
-    set tokens [concat [list {$RELEASE_US} $::release_us {$RELEASE_END_US} [expr {$::release_us + 0.01}]] \
-        [start_tokens $::start_us]]
+    set release [list {$RELEASE_US} $::release_us {$RELEASE_END_US} [expr {$::release_us + 0.01}]]
+    set tokens [concat $release [start_tokens $::start_us]]
     set plan [dict create file stimulus_normal.inc tokens $tokens span_us $::conversion_us \
-        window [list $::start_us $done] done_rise 1 first_code_us "" zero_start 0]
+        window [list $::start_us $done] zero_start 0]
     switch -- $name {
         normal {}
         powerup_logic_first -
@@ -271,22 +272,17 @@ proc stimulus {name} {
             dict set plan zero_start 1
         }
         stopped {
-            set stop [expr {$done + $::clock_us / 2}]
+            set stop [expr {$::start_us + $::clock_us / 2}]
             set resume [expr {$stop + $::stop_ms * 1000}]
-            set second_done [done_after $resume]
-            dict set plan tokens [list {*}$tokens \
-                {$STOP_US}           $stop \
-                {$RESUME_US}         $resume \
-                {$CLOCK_COUNT}       [expr {($done - $::first_edge_us) / $::clock_us + 1}] \
-                {$START_UP_US}       [expr {$resume - $::clock_us}] \
-                {$START_UP_END_US}   [expr {$resume - $::clock_us + 0.01}] \
-                {$START_DOWN_US}     [expr {$resume + $::clock_us / 2}] \
-                {$START_DOWN_END_US} [expr {$resume + $::clock_us / 2 + 0.01}]]
+            set done [done_after $resume]
+            dict set plan tokens [list {*}$release \
+                {$STOP_US}        $stop \
+                {$RESUME_US}      $resume \
+                {$CLOCK_COUNT}    [expr {($::start_us - $::first_edge_us) / $::clock_us + 1}] \
+                {*}[start_tokens $resume]]
             dict set plan file stimulus_stopped.inc
-            dict set plan span_us [expr {$second_done + $::clock_us / 2}]
-            dict set plan window [list $resume $second_done]
-            dict set plan done_rise 2
-            dict set plan first_code_us $stop
+            dict set plan span_us [expr {$done + $::clock_us / 2}]
+            dict set plan window [list $resume $done]
         }
         default {
             error "no stimulus named $name"
@@ -358,6 +354,10 @@ proc check_grid {grid} {
         if {![string is double -strict $value] || $value <= 0} {
             error "$name must be positive: $value"
         }
+    }
+    set xtrtol [dict get $grid xtrtol]
+    if {![string is entier -strict $xtrtol] || $xtrtol < 1} {
+        error "xtrtol must be a whole number of at least 1: $xtrtol"
     }
 
     # ngspice merges breakpoints that lie within tmax * 5e-5 of each other,
@@ -459,8 +459,8 @@ proc control_section {grid plan} {
     set lines {}
     lappend lines ".control" "set num_threads=1" ""
     lappend lines "* XSPICE lowers trtol to 1 whenever an A device is present, which makes the"
-    lappend lines "* analog part about seven times slower. Restore the default of 7."
-    lappend lines "set xtrtol=7" ""
+    lappend lines "* analog part several times slower. xtrtol sets it for this run."
+    lappend lines "set xtrtol=[dict get $grid xtrtol]" ""
     lappend lines "option method=[dict get $grid method] reltol=[dict get $grid reltol]\
         chgtol=[dict get $grid chgtol] pivtol=[dict get $grid pivtol]\
         rshunt=[dict get $grid rshunt]"
@@ -474,20 +474,11 @@ proc control_section {grid plan} {
     lappend lines "echo \"tb end_us \$&end_us\""
     if {[whole_run $span]} {
         lappend lines "" "* Code after done"
-        lappend lines "meas tran tdone when v(done)=0.5 rise=[dict get $plan done_rise]"
+        lappend lines "meas tran tdone when v(done)=0.5 rise=1"
         lappend lines "let code = 0"
         lappend lines "foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13"
         lappend lines "  let code = code + (v(c\$bit)\[last\] gt 0.5) * 2^\$bit"
         lappend lines "end" ""
-        if {[dict get $plan first_code_us] ne ""} {
-            lappend lines "" "* Code of the first conversion"
-            lappend lines "let code_first = 0"
-            lappend lines "foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13"
-            lappend lines "  meas tran first_bit find v(c\$bit) at=[dict get $plan first_code_us]u"
-            lappend lines "  let code_first = code_first + (first_bit gt 0.5) * 2^\$bit"
-            lappend lines "end"
-            lappend lines "echo \"tb code_first \$&code_first\""
-        }
         lappend lines "" "* Analog supply over the conversion, from its start edge to done"
         lappend lines "meas tran iavg avg vdd#branch from=${window_from}u to=${window_to}u"
         lappend lines "let iavg_ua = -iavg * 1e6"
@@ -545,7 +536,7 @@ proc write_deck {path job} {
 proc spice_folder {folder} {
     set ::env(PDK) ihp-sg13g2
     file mkdir $folder
-    foreach name {deck.log status cpu} {
+    foreach name {deck.log status cpu shared} {
         file delete -force [file join $folder $name]
     }
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
@@ -553,6 +544,132 @@ proc spice_folder {folder} {
     write_file $script \
         "cd '$folder' || exit 1\nngspice -b deck.sp > deck.log 2>&1\necho \$? > status\ntimes > cpu\n"
     return $script
+}
+
+# ----------------------------------------------------------------------------
+# Shared runs
+# ----------------------------------------------------------------------------
+
+# Benches of one sign-off run write some decks more than once: the typical
+# conversion at 27 C serves the sweep, conversion, model and power-up
+# benches. The first job to claim a deck's key runs it, and the others read
+# its log once it has ended. Comments and the paths of the project's own
+# include files are not part of the key, their text is. The key takes the
+# job's temperature in place of the .temp lines, because the sign-off header
+# gives the corner's own and the deck then sets the job's. read_run checks
+# the temperature of the log that it reads against the job's.
+
+# Store of the claims: shared_runs in the nearest folder above dir that
+# signoff marks as its run folder, or "" outside a sign-off run
+proc shared_store {dir} {
+    set dir [file normalize $dir]
+    while {1} {
+        if {[file exists [file join $dir .signoff]]} {
+            return [file join $dir shared_runs]
+        }
+        set parent [file dirname $dir]
+        if {$parent eq $dir} {
+            return ""
+        }
+        set dir $parent
+    }
+}
+
+# Deck text with every include outside the kit replaced by its text, the
+# logic image by its checksum, and comments, blank lines and .temp lines
+# left out
+proc deck_key_text {path {depth 0}} {
+    if {$depth > 8} {
+        error "includes nested deeper than 8 at $path"
+    }
+    set kit [file normalize $::env(PDK_ROOT)]
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^\s*$} $line] || [regexp {^\s*\*} $line] || [regexp -nocase {^\s*\.temp\s} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> included]
+                && [string first $kit/ [file normalize $included]] != 0} {
+            lappend lines [deck_key_text $included [expr {$depth + 1}]]
+            continue
+        }
+        if {[regexp {sim_args=\["([^"]+)"\]} $line -> image]} {
+            if {![file exists $image]} {
+                error "missing logic image $image"
+            }
+            set line [string map [list $image [lindex [exec sha256sum $image] 0]] $line]
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc deck_key {path temp} {
+    return [lindex [exec sha256sum << "temp $temp\n[deck_key_text $path]"] 0]
+}
+
+# Claims the deck of folder. Returns {own DONE} for a run that this job
+# makes, where DONE is the file that its script writes at its end, {shared
+# CLAIM} for a run that another job has claimed, and {own ""} outside a
+# sign-off run.
+proc claim_deck {folder temp store} {
+    if {$store eq ""} {
+        return [list own ""]
+    }
+    file mkdir $store
+    set key [deck_key [file join $folder deck.sp] $temp]
+    set claim [file join $store $key.claim]
+    if {[catch {open $claim {WRONLY CREAT EXCL}} channel]} {
+        if {![file exists $claim]} {
+            error "cannot claim $claim: $channel"
+        }
+        return [list shared $claim]
+    }
+    puts $channel "[pid] $folder"
+    close $channel
+    return [list own [file join $store $key.done]]
+}
+
+# Appends to a run script the line that marks its run as ended for the jobs
+# that share it
+proc mark_end {script folder done} {
+    set channel [open $script a]
+    puts $channel "echo '$folder' > '$done.part' && mv '$done.part' '$done'"
+    close $channel
+}
+
+# Folder of a shared run below the sign-off run folder that holds it
+proc shared_name {folder} {
+    set store [shared_store $folder]
+    if {$store eq ""} {
+        return $folder
+    }
+    set top [file dirname $store]
+    return [string range [file normalize $folder] [expr {[string length $top] + 1}] end]
+}
+
+# Waits for the run of a claim to end and returns its folder. A claim whose
+# process has ended without that mark fails. The claiming process writes its
+# process number just after it creates the claim, so an empty claim is read
+# again a few times.
+proc await_claim {claim {poll_ms 2000}} {
+    set done "[file rootname $claim].done"
+    set empty 0
+    while {![file exists $done]} {
+        lassign [read_file $claim] owner folder
+        if {$owner eq "" && [incr empty] <= 5} {
+            after $poll_ms
+            continue
+        }
+        if {![string is entier -strict $owner] || ![script_running $owner]} {
+            if {[file exists $done]} {
+                break
+            }
+            error "the run of the same deck in $folder ended without a result"
+        }
+        after $poll_ms
+    }
+    return [string trim [read_file $done]]
 }
 
 # Text of a file under /proc, empty for a process that has ended. A process
@@ -594,11 +711,14 @@ proc script_running {pid} {
 }
 
 # Runs the scripts, at most parallel of them at once. The first starts at
-# once, and each later one only while fewer simulators than processors run
-# on the machine, so that a bench adds runs where signoff's own runs leave
-# processors free and never waits with none of its own running.
-proc run_scripts {scripts parallel {poll_ms 2000}} {
-    set free [processors]
+# once, and each later one only while fewer simulators than free run on the
+# machine (by default its processors), so that a bench adds runs where
+# signoff's own runs leave processors free and never waits with none of its
+# own running. free "all" starts them without that wait.
+proc run_scripts {scripts parallel {poll_ms 2000} {free ""}} {
+    if {$free eq ""} {
+        set free [processors]
+    }
     set waiting $scripts
     set running {}
     while {[llength $waiting] > 0 || [llength $running] > 0} {
@@ -609,7 +729,7 @@ proc run_scripts {scripts parallel {poll_ms 2000}} {
             set pid
         }]
         if {[llength $waiting] > 0 && [llength $running] < $parallel
-                && ([llength $running] == 0 || [busy_simulators] < $free)} {
+                && ([llength $running] == 0 || $free eq "all" || [busy_simulators] < $free)} {
             lappend running [exec sh [lindex $waiting 0] > /dev/null 2>@ stderr &]
             set waiting [lrange $waiting 1 end]
         }
@@ -626,18 +746,32 @@ proc run_scripts {scripts parallel {poll_ms 2000}} {
 # A job is a dict of name, folder, temp, test, vtp, vtn, grid_name and grid.
 # Every job gets its own folder and ngspice process, at most jobs of them at
 # once (0: all), and the shell's times builtin records their CPU time.
-proc run_batch {jobs} {
+proc run_batch {jobs {free ""}} {
+    set store [shared_store [env_value SIGNOFF_DIR]]
     set scripts {}
+    set claims {}
     foreach job $jobs {
         set folder [file join [env_value SIGNOFF_DIR] [dict get $job folder]]
-        lappend scripts [spice_folder $folder]
+        set script [spice_folder $folder]
         write_deck [file join $folder deck.sp] $job
+        lassign [claim_deck $folder [dict get $job temp] $store] kind path
+        if {$kind eq "shared"} {
+            lappend claims $folder $path
+            continue
+        }
+        if {$path ne ""} {
+            mark_end $script $folder $path
+        }
+        lappend scripts $script
     }
     set parallel [option jobs]
     if {$parallel == 0} {
-        set parallel [llength $scripts]
+        set parallel [expr {max(1, [llength $scripts])}]
     }
-    run_scripts $scripts $parallel
+    run_scripts $scripts $parallel 2000 $free
+    foreach {folder claim} $claims {
+        write_file [file join $folder shared] [await_claim $claim]\n
+    }
 
     set results [dict create]
     foreach job $jobs {
@@ -649,6 +783,10 @@ proc run_batch {jobs} {
 proc read_run {job} {
     set folder [file join [env_value SIGNOFF_DIR] [dict get $job folder]]
     set result [dict create grid [dict get $job grid_name] folder $folder]
+    if {[file exists [file join $folder shared]]} {
+        set folder [string trim [read_file [file join $folder shared]]]
+        dict set result shared $folder
+    }
     if {[catch {read_file [file join $folder deck.log]} log]} {
         dict set result reason "no simulator log"
         return $result
@@ -687,6 +825,9 @@ proc run_line {label result} {
     } else {
         set outcome "reached [option tstop_us] us"
     }
+    if {[dict exists $result shared]} {
+        return "# $label: $outcome, the run of [shared_name [dict get $result shared]]"
+    }
     if {[dict exists $result cpu_s]} {
         append outcome ", cpu [format %.1f [dict get $result cpu_s]] s"
     }
@@ -699,14 +840,16 @@ proc run_line {label result} {
     return "# $label: $outcome"
 }
 
-proc grid_job {job grid_name} {
-    return [dict merge $job [dict create grid_name $grid_name grid [dict get $::grids $grid_name]]]
+proc grid_job {job grid_name changes} {
+    set grid [dict merge [dict get $::grids $grid_name] $changes]
+    return [dict merge $job [dict create grid_name $grid_name grid $grid]]
 }
 
 # Each job is a list: name temp test vtp vtn and, where it is not normal, the
-# stimulus. A run that stops is run once more on the retry grid, and the
+# stimulus. changes replace settings of both grids, and free is that of
+# run_scripts. A run that stops is run once more on the retry grid, and the
 # bench fails if that run stops too.
-proc convert_all {jobs} {
+proc convert_all {jobs {changes {}} {free ""}} {
     set first [option grid]
     set second [option retry_grid]
     set batch [lmap job $jobs {
@@ -715,9 +858,9 @@ proc convert_all {jobs} {
             set stimulus normal
         }
         grid_job [dict create name $name folder $name temp $temp test $test vtp $vtp vtn $vtn \
-            stimulus $stimulus] $first
+            stimulus $stimulus] $first $changes
     }]
-    set results [run_batch $batch]
+    set results [run_batch $batch $free]
 
     set retries {}
     foreach job $batch {
@@ -726,7 +869,7 @@ proc convert_all {jobs} {
         puts [run_line "$name at [dict get $job temp] C, grid $first" $result]
         if {[measure::next_step 1 [dict get $result reason]] eq "retry"} {
             puts "# retry $name: [dict get $result reason], run again on grid $second"
-            lappend retries [grid_job [dict replace $job folder ${name}_retry] $second]
+            lappend retries [grid_job [dict replace $job folder ${name}_retry] $second $changes]
         }
     }
     if {[llength $retries] == 0} {
@@ -734,7 +877,7 @@ proc convert_all {jobs} {
     }
 
     set failures {}
-    set second_results [run_batch $retries]
+    set second_results [run_batch $retries $free]
     foreach job $retries {
         set name [dict get $job name]
         set result [dict get $second_results $name]
@@ -808,13 +951,20 @@ proc bench_test_mode {} {
         set vtp [expr {$vtn + $ratio * $::test_reference / $bank_ratio}]
         lappend jobs [list test_$ratio $temp 1 $vtp $vtn]
     }
-    set results [convert_all $jobs]
+
+    # trtol 3, because at 7 the 75% code at fast_hot read one code lower than
+    # at 1 to 3, and that code decided the row. Both conversions start at
+    # once, because they are the longest runs of a sign-off run and start
+    # late in it.
+    set results [convert_all $jobs {xtrtol 3} all]
     whole_or_exit
     foreach ratio $::test_ratios {
         set code [dict get $results test_$ratio code]
+        set error($ratio) [format %.4f [measure::ratio_error_pct $code $ratio]]
         puts "code = $code"
-        puts "ratio_error_pct_fs = [format %.4f [measure::ratio_error_pct $code $ratio]]"
+        puts "ratio_error_pct_fs = $error($ratio)"
     }
+    puts "ratio_error_high_pct_fs = $error([tcl::mathfunc::max {*}$::test_ratios])"
 }
 
 # First conversion after the supplies ramp from zero, with the logic rail
@@ -826,7 +976,9 @@ proc bench_powerup {} {
     foreach order $orders {
         lappend jobs [list $order $temp 0 0 0 $order]
     }
-    set results [convert_all $jobs]
+    # All three start at once: the bench starts late in a sign-off run, and
+    # one after another its three conversions and a retry would end the run.
+    set results [convert_all $jobs {} all]
     whole_or_exit [dict get [stimulus [lindex $orders 0]] span_us]
     lassign [load_transfer] slope
     set reference [dict get $results normal code]
@@ -838,20 +990,17 @@ proc bench_powerup {} {
     }
 }
 
-# Conversion after a stopped clock against the normal conversion before it
+# Conversion after a 33 ms stop of the clock while idle, against a normal
+# conversion at the same corner and temperature
 proc bench_stopped {} {
     set temp [env_value SIGNOFF_TEMP]
-    set result [dict get [convert_all [list [list stopped $temp 0 0 0 stopped]]] stopped]
+    set jobs [list [list normal $temp 0 0 0 normal] [list stopped $temp 0 0 0 stopped]]
+    # Both start at once, because the bench starts late in a sign-off run.
+    set results [convert_all $jobs {} all]
     whole_or_exit [dict get [stimulus stopped] span_us]
     lassign [load_transfer] slope
-    if {![dict exists $result code_first]} {
-        error "no code of the first conversion in the stopped run"
-    }
-    set reference [dict get $result code_first]
-    if {[string is double -strict $reference] && $reference == int($reference)} {
-        set reference [expr {int($reference)}]
-    }
-    set code [dict get $result code]
+    set reference [dict get $results normal code]
+    set code [dict get $results stopped code]
     puts "reference_code = $reference"
     puts "code = $code"
     puts "shift_c = [format %.4f [measure::code_shift_c $code $reference $slope]]"

@@ -2,7 +2,7 @@
 # ============================================================================
 # transfer.tcl  datasheet constants of T = A mu + B
 # ============================================================================
-# Typical sweep: temperatures -20.000000, 27.000000, 85.000000 C, codes 4891, 5855, 7078.
+# Typical sweep: temperatures -20.000000, 27.000000, 85.000000 C, codes 4890, 5852, 7074.
 
-set transfer_slope  618.0493
-set transfer_offset -254.4294
+set transfer_slope  618.8814
+set transfer_offset -254.6851

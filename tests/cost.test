@@ -82,6 +82,12 @@ test report-conversions {every conversion line is listed, an unparsed one too} -
         [regexp -line {retry} $text]
 } -result {1 1 0}
 
+test report-shared {a conversion taken from another bench's run is not listed, and its bench counts only its own CPU} -body {
+    set text [cost::report [list [tree shared]]]
+    list [regexp {iterations|sweep_27} $text] [regexp -line {^  spec/model +2\.5$} $text] \
+        [regexp -line {^Total CPU of the benches: 2\.5 s} $text]
+} -result {0 1 1}
+
 test report-missing {a deck run without its record is an error} -body {
     cost::report [list [tree missing_record]]
 } -returnCodes error -match glob -result {spec/clockgen/tt: no ngspice.cpu*}

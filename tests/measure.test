@@ -497,25 +497,176 @@ test control-whole {a whole conversion measures code, done and current} -body {
     list [regexp -line "^tran 10n ${conversion_us}u 0 1000n\$" $text] [regexp -all {echo "tb } $text]
 } -result {1 4}
 
+test control-xtrtol {the run sets the grid's trtol for XSPICE, 7 unless changed} -body {
+    read_options {}
+    set plain [control_section [dict get $grids burst] [stimulus normal]]
+    set job [grid_job {name test_0.75} burst {xtrtol 1}]
+    set changed [control_section [dict get $job grid] [stimulus normal]]
+    list [regexp -all -line {^set xtrtol=7$} $plain] [regexp -all -line {^set xtrtol=1$} $changed] \
+        [regexp -line {^set xtrtol=7$} $changed] [dict get $job grid_name] [dict get $grids burst xtrtol]
+} -result {1 1 0 burst 7}
+
+test grid-xtrtol {a trtol that is not a whole number of at least 1 is an error} -body {
+    list [catch {check_grid [dict replace [dict get $grids burst] xtrtol 0]} zero] $zero \
+        [catch {check_grid [dict replace [dict get $grids burst] xtrtol 2.5]} half] \
+        [catch {check_grid [dict remove [dict get $grids burst] xtrtol]}]
+} -result {1 {xtrtol must be a whole number of at least 1: 0} 1 1}
+
 test control-powerup {a power-up run starts from zero with no operating point} -body {
     read_options {}
     set text [control_section [dict get $grids standard] [stimulus powerup_logic_first]]
     regexp -line {^tran 10n \S+ 0 1000n uic$} $text
 } -result 1
 
-test control-stopped {the stopped run reads the first code and judges the second} -body {
+test control-stopped {the stopped run judges its one conversion at the first rise of done} -body {
     read_options {}
     set text [control_section [dict get $grids standard] [stimulus stopped]]
-    list [regexp {rise=2} $text] [regexp -all {echo "tb } $text] [regexp {tb code_first} $text]
-} -result {1 5 1}
+    list [regexp {rise=1} $text] [regexp -all {echo "tb } $text] [regexp {code_first} $text]
+} -result {1 4 0}
 
-test stimulus-stopped-timing {the clock stops for 33 ms after the first done} -body {
+test stimulus-stopped-timing {the clock stops for 33 ms after the settling and one idle edge} -body {
     set plan [stimulus stopped]
     set tokens [dict get $plan tokens]
-    list [expr {[dict get $tokens {$RESUME_US}] - [dict get $tokens {$STOP_US}]}] \
-        [expr {[dict get $plan first_code_us] > [done_after $start_us]}] \
-        [expr {[dict get $plan span_us] - [done_after [dict get $tokens {$RESUME_US}]]}]
-} -result {33000 1 5}
+    set stop [dict get $tokens {$STOP_US}]
+    set resume [dict get $tokens {$RESUME_US}]
+    list [expr {$resume - $stop}] [expr {$stop - $start_us}] \
+        [expr {5 + ([dict get $tokens {$CLOCK_COUNT}] - 1) * 10 == $start_us}] \
+        [expr {[dict get $tokens {$START_RISE_US}] < $resume && [dict get $tokens {$START_FALL_US}] > $resume}] \
+        [expr {[dict get $plan span_us] - [done_after $resume]}] [dict get $plan window]
+} -result [list 33000 5 1 1 5 [list 33180 34780]]
+
+test stimulus-stopped-filled {every token of the stopped stimulus is filled in} -body {
+    set text [stimulus_text [stimulus stopped]]
+    list [regexp {\$[A-Z_]+} $text] [regexp -line {^Vclk +clk_mid +0 +PULSE\(.* 18\)$} $text] \
+        [regexp -line {^Vclk_resume +clk_src +clk_mid +PULSE\(0 \{vdd_logic\} 33180u } $text]
+} -result {0 1 1}
+
+# ----------------------------------------------------------------------------
+# Shared runs
+# ----------------------------------------------------------------------------
+
+test shared-store-found {the store lies in the nearest folder that signoff marks} -setup {
+    set top [makeDirectory shared_top]
+    file mkdir [file join $top spec sweep tt]
+    write_file [file join $top .signoff] ""
+    file mkdir [file join $top faults fault run spec model tt]
+    write_file [file join $top faults fault run .signoff] ""
+} -body {
+    list [expr {[shared_store [file join $top spec sweep tt]] eq [file join [file normalize $top] shared_runs]}] \
+        [expr {[shared_store [file join $top faults fault run spec model tt]] eq [file join [file normalize $top] faults fault run shared_runs]}] \
+        [shared_store /]
+} -cleanup {
+    removeDirectory shared_top
+} -result {1 1 {}}
+
+# Two decks of the same circuit that include it from different folders, with
+# other comments and header temperatures
+proc shared_decks {top} {
+    foreach name {first second} temp {27 85} {
+        file mkdir [file join $top $name]
+        write_file [file join $top $name header.spice] "* header of $name\n.lib $::env(PDK_ROOT)/x.lib mos_tt\n.temp $temp\n"
+        write_file [file join $top $name cells.spice] "* cells of $name\nR1 a b 1k\n"
+        write_file [file join $top $name deck.sp] "title\n.include [file join $top $name header.spice]\n.temp 85\n\n.include \"[file join $top $name cells.spice]\"\n.end\n"
+    }
+}
+
+test deck-key-same {include paths, comments and .temp lines do not move the key} -setup {
+    set top [makeDirectory shared_keys]
+    shared_decks $top
+} -body {
+    set first [deck_key [file join $top first deck.sp] 85]
+    set second [deck_key [file join $top second deck.sp] 85]
+    list [expr {$first eq $second}] [string length $first] \
+        [regexp {R1 a b 1k} [deck_key_text [file join $top first deck.sp]]] \
+        [regexp {\.temp|header of} [deck_key_text [file join $top first deck.sp]]]
+} -cleanup {
+    removeDirectory shared_keys
+} -result {1 64 1 0}
+
+test deck-key-differs {an included line or the temperature moves the key} -setup {
+    set top [makeDirectory shared_differs]
+    shared_decks $top
+} -body {
+    set first [deck_key [file join $top first deck.sp] 85]
+    set cold [deck_key [file join $top first deck.sp] -20]
+    write_file [file join $top second cells.spice] "* cells of second\nR1 a b 2k\n"
+    set changed [deck_key [file join $top second deck.sp] 85]
+    list [expr {$first ne $cold}] [expr {$first ne $changed}]
+} -cleanup {
+    removeDirectory shared_differs
+} -result {1 1}
+
+test deck-key-missing {a missing include is an error} -setup {
+    set top [makeDirectory shared_missing]
+    write_file [file join $top deck.sp] "title\n.include [file join $top none.spice]\n.end\n"
+} -body {
+    deck_key [file join $top deck.sp] 27
+} -cleanup {
+    removeDirectory shared_missing
+} -returnCodes error -match glob -result {missing *none.spice}
+
+test claim-deck-once {the first job owns a deck, the next shares it, and no store is no sharing} -setup {
+    set top [makeDirectory shared_claims]
+    shared_decks $top
+} -body {
+    set store [file join $top store]
+    lassign [claim_deck [file join $top first] 85 $store] first first_path
+    lassign [claim_deck [file join $top second] 85 $store] second second_path
+    lassign [claim_deck [file join $top second] 85 ""] outside outside_path
+    list $first [file extension $first_path] $second [file extension $second_path] \
+        [expr {[file rootname $first_path] eq [file rootname $second_path]}] \
+        [lindex [read_file $second_path] 0] $outside $outside_path
+} -cleanup {
+    removeDirectory shared_claims
+} -result [list own .done shared .claim 1 [pid] own {}]
+
+test await-claim-done {a claim ends with the folder that its script marks} -setup {
+    set top [makeDirectory shared_done]
+    shared_decks $top
+    set store [file join $top store]
+    lassign [claim_deck [file join $top first] 85 $store] kind done
+    set script [file join $top run.sh]
+    write_file $script "sleep 0.2\n"
+    mark_end $script [file join $top first] $done
+    lassign [claim_deck [file join $top second] 85 $store] kind claim
+} -body {
+    run_scripts [list $script] 1 50
+    expr {[await_claim $claim 50] eq [file join $top first]}
+} -cleanup {
+    removeDirectory shared_done
+} -result 1
+
+test await-claim-gone {a claim whose process ended without a result fails} -setup {
+    set top [makeDirectory shared_gone]
+    set claim [file join $top key.claim]
+    set gone [exec sh -c {echo $$}]
+    write_file $claim "$gone [file join $top first]\n"
+} -body {
+    await_claim $claim 50
+} -cleanup {
+    removeDirectory shared_gone
+} -returnCodes error -match glob -result {the run of the same deck in *first ended without a result}
+
+test await-claim-garbled {a claim without a process number fails} -setup {
+    set top [makeDirectory shared_garbled]
+    set claim [file join $top key.claim]
+    write_file $claim "\n"
+} -body {
+    await_claim $claim 10
+} -cleanup {
+    removeDirectory shared_garbled
+} -returnCodes error -match glob -result {the run of the same deck in * ended without a result}
+
+test run-line-shared {a shared run names the run it took and counts no CPU} -setup {
+    set top [makeDirectory shared_line]
+    write_file [file join $top .signoff] ""
+} -body {
+    set result [dict create reason "" code 5852 cpu_s 1153.6 accepted 1 rejected 1 iterations 1 \
+        shared [file join $top spec sweep tt sweep_27]]
+    run_line "normal at 27 C, grid burst" $result
+} -cleanup {
+    removeDirectory shared_line
+} -result {# normal at 27 C, grid burst: code 5852, the run of spec/sweep/tt/sweep_27}
 
 test run-scripts-all {every script runs, and one at a time when capped at one} -setup {
     set folder [makeDirectory run_scripts]
@@ -531,6 +682,24 @@ test run-scripts-all {every script runs, and one at a time when capped at one} -
 } -cleanup {
     removeDirectory run_scripts
 } -result "first\nfirst\nsecond\nsecond\nthird\nthird\n"
+
+test run-scripts-free {with no processor free the scripts run one after another, and all at once when asked} -setup {
+    set folder [makeDirectory run_scripts_free]
+    set scripts {}
+    foreach name {first second} {
+        set script [file join $folder $name.sh]
+        write_file $script "echo start >> '[file join $folder order]'\nsleep 0.4\necho end >> '[file join $folder order]'\n"
+        lappend scripts $script
+    }
+} -body {
+    run_scripts $scripts 2 50 0
+    set waited [read_file [file join $folder order]]
+    file delete [file join $folder order]
+    run_scripts $scripts 2 50 all
+    list $waited [read_file [file join $folder order]]
+} -cleanup {
+    removeDirectory run_scripts_free
+} -result [list "start\nend\nstart\nend\n" "start\nstart\nend\nend\n"]
 
 test processors-threads {the processor count ignores a thread limit of one} -setup {
     set saved [expr {[info exists env(OMP_NUM_THREADS)] ? $env(OMP_NUM_THREADS) : ""}]

@@ -45,146 +45,146 @@ into `scripts/transfer.tcl`.
 
 | Constant | Value | Run |
 |---|---|---|
-| A | 618.05 C | make transfer (tt, both cells extracted, burst grid, codes 4891, 5855, 7078 at -20, 27, 85 C, commit be6de9d) |
-| B | -254.43 C | same |
+| A | 618.88 C | make transfer (tt, both cells extracted, burst grid, codes 4890, 5852, 7074 at -20, 27, 85 C, commit 1be2b74; the CI run of commit aecba03 read the same codes) |
+| B | -254.69 C | same |
 | One LSB | 0.048 C | same |
 
 ## 3 Results
 
 The figures below come from one `bash .ci/run` in a fresh clone with an
-empty HOME at commit e860e04, with both drawn cells (the OTA and core_sc)
-extracted in every bench and the other blocks as schematics. That run
-ended SIGNOFF FAIL on two items, both faults of the benches and not of the
-circuit (section 4): the block-current rows gave no value, and the planted
-fault swap_latch_decision_tied was not caught. Their rows below carry the
-`signoff sim` runs that followed the fixes.
+empty HOME at commit aecba03, with both drawn cells (the OTA and core_sc)
+extracted in every bench and the other blocks as schematics. Both
+sign-off configurations ended SIGNOFF PASS: all 43 rows of scitherm.toml
+were met, and the three planted circuit faults were caught.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| conversion_monotonic, codes at -20, 27, 85 C | rising | 4891, 5855, 7078 | 4871, 5826, 7036 | 4900, 5872, 7103 |
-| trimmed_error at -20 and 85 C (C) | +-2.0 | 0.74, 0.69 | 1.17, 0.06 | 0.36, 1.07 |
-| untrimmed_error_3sigma, 20 seeds (C) | +-5.0 | -2.23 to 1.32 (mean -0.45, sigma 0.59) | | |
-| test_mode_ratio_error at 25% and 75% (% FS) | +-0.1 | 0.0155, 0.0699 | 0.0155, 0.0621 | 0.0233, 0.0932 |
-| quantization_step (C) | <= 0.2 | 0.0480 | | |
-| analog_power (uW) | <= 30 | 16.58 (code 5855) | | |
-| ota_phase_margin, int1 and int2 (deg) | >= 55 | 95.2, 88.3 | 94.7, 87.7 | 95.4, 88.5 |
-| cmfb_phase_margin, int1 and int2 (deg) | >= 45 | 88.3, 86.9 | 88.9, 87.4 | 87.9, 86.7 |
+| conversion_monotonic, codes at -20, 27, 85 C | rising | 4890, 5852, 7074 | 4870, 5824, 7033 | 4899, 5868, 7098 |
+| trimmed_error at -20 and 85 C (C) | +-2.0 | 0.78, 0.72 | 1.16, 0.09 | 0.44, 1.10 |
+| untrimmed_error_3sigma, 20 seeds (C) | +-5.0 | -2.24 to 1.32 (mean -0.46, sigma 0.59) | | |
+| test_mode_ratio_error at 25% and 75% (% FS) | +-0.1 | 0.0155, 0.0311 (3222, 9664) | 0.0155, 0.0233 (3222, 9663) | 0.0233, 0.0466 (3223, 9666) |
+| test_mode_ratio_error_high_fast_hot, at 75% (% FS) | +-0.1 | | | 0.0466 |
+| quantization_step (C) | <= 0.2 | 0.0481 | | |
+| analog_power (uW) | <= 30 | 16.59 (code 5852) | | |
+| ota_phase_margin, int1 and int2 (deg) | >= 55 | 95.0, 88.3 | 94.5, 87.7 | 95.2, 88.5 |
+| cmfb_phase_margin, int1 and int2 (deg) | >= 45 | 88.3, 87.0 | 88.9, 87.5 | 87.9, 86.7 |
 | reference_startup (us) | <= 100 | 0 | 0 | 0 |
 | reset_vcm, mean +-3 sigma of 20 seeds (V) | 0.94 to 1.68 | 1.087 to 1.124 | | |
 | reset_vocm, mean +-3 sigma of 20 seeds (V) | 1.32 to 2.29 | 1.874 to 1.924 | | |
 | clockgen_window (ns) | <= 24 | 16.51 | 17.28 | 16.66 |
 | clockgen_window_slow_hot, at 85 C (ns) | <= 24 | | 23.03 | |
 | clockgen_phase_order | 1 | 1 | 1 | 1 |
-| clockgen_chop_margin (ns) | >= 1 | 1.60 | 1.46 | 1.76 |
+| clockgen_chop_margin (ns) | >= 1 | 1.60 | 1.45 | 1.76 |
 | comparator_decision_0v (ns) | <= 4.5 | 2.69 | 3.01 | 2.53 |
 | comparator_decision_0v_mismatch, 20 seeds (ns) | <= 4.5 | 2.64 to 2.79 | | |
 | frontend_swap_error (mV) | +-0.05 | 0.0003 | -0.00002 | -0.0001 |
 | frontend_source_margin (mV) | >= 100 | 312.5 | 252.8 | 395.7 |
-| frontend_bipolar_voltage (V) | <= 1.2 | 0.618 | 0.682 | 0.538 |
-| model_agreement, model less transistors at 27 C (C) | +-0.3 | -0.240 (codes 5850 and 5855) | | |
-| stopped_clock, at 85 C (C) | +-0.5 | 0.000 (7078 and 7078) | | |
-| powerup_conversion, both rail orders (C) | +-0.5 | 0.000, 0.000 (5855) | | |
-| block_frontend_current (uA) | 1.35 to 1.65 | 1.541 (4) | | |
-| block_reference_current (uA) | 0.9 to 1.1 | 0.972 (4) | | |
-| block_ota_current (uA) | 1.35 to 1.65 | 1.515 (4) | | |
-| block_bias_current (uA) | 0.45 to 0.55 | 0.507 (4) | | |
+| frontend_bipolar_voltage (V) | <= 1.2 | 0.618 | 0.682 | 0.537 |
+| model_agreement, model less transistors at 27 C (C) | +-0.3 | -0.096 (codes 5850 and 5852) | | |
+| stopped_clock, at 85 C (C) | +-0.5 | 0.048 (7074 and 7075) | | |
+| powerup_conversion, both rail orders (C) | +-0.5 | 0.000, 0.000 (5852) | | |
+| block_frontend_current (uA) | 1.35 to 1.65 | 1.541 | | |
+| block_reference_current (uA) | 0.9 to 1.1 | 0.972 | | |
+| block_ota_current (uA) | 1.35 to 1.65 | 1.515 | | |
+| block_bias_current (uA) | 0.45 to 0.55 | 0.507 | | |
 | logic_bench_failures (no analog corner) | 0 | 0 | | |
 | logic_reset_unknowns (no analog corner) | 0 | 0 | | |
 | flow_violations (stock flow, slow and fast corners) | 0 | 0 | | |
 | flow_slack, 5% derate (ns) | >= 0 | 0.097 | | |
 
-(4) `signoff sim signoff/scitherm.toml block_current --corner tt` with the
-bench of commit a98d800.
+The fast_hot conversion at 85 C and three of the 21 typical conversions
+ran on the second grid (section 4). The test-mode conversions run at
+trtol 3, where the core before the present one read 9673 at fast_hot and
+75%, 0.1009% of full scale (design notes, section 6.5).
 
 The ten grid_*_window rows (the last clock-generator edges against the
 window table) are met at each of their conditions in the same run. The
 stretch rows print as well. trimmed_error_stretch misses its 1.0 C at
-slow_cold and -20 C (1.17 C), analog_power_stretch misses its 15 uW
-(16.58 uW, out of reach inside the specification's bias lines, design
-review R35), and frontend_dvbe_spread (42.35 to 42.81 mV) and
-frontend_vbe_spread (560.7 to 566.0 mV in the window of 270 to 650 mV) are
-met. The drawn core is signed off on its own by `signoff run
-signoff/core.toml` in the same run (SIGNOFF PASS): DRC and LVS pass on
-both cells, row core_bank_ratio reads the loop's bank ratio (11.004 to
-11.005), and the planted layout fault bank_unit_on_bank_b is caught.
+slow_cold and -20 C (1.16 C) and at fast_hot and 85 C (1.10 C),
+analog_power_stretch misses its 15 uW (16.59 uW, out of reach inside the
+specification's bias lines, design review R35), and frontend_dvbe_spread
+(42.35 to 42.81 mV) and frontend_vbe_spread (560.7 to 566.0 mV in the
+window of 270 to 650 mV) are met. The two missed stretch figures stand
+in `signoff/pending`. The drawn core is signed off on its own
+by `signoff run signoff/core.toml` in the same run (SIGNOFF PASS): DRC and
+LVS pass on both cells, row core_bank_ratio reads the loop's bank ratio
+(11.004 to 11.005), and the planted layout fault bank_unit_on_bank_b is
+caught.
 
 The untrimmed spread is compared as a statistic, because every netlist
-change ahead of a sample redraws its mismatch: mean -0.45 C and sigma
-0.59 C over the 20 seeds, against -0.36 C and 0.62 C in the run of commit
-1bdd599.
+change ahead of a sample redraws its mismatch: mean -0.46 C and sigma
+0.59 C over the 20 seeds, against -0.45 C and 0.59 C in the run of commit
+e860e04.
 
 The stopped clock was also run once at fast_hot and 85 C outside CI
 (`signoff sim signoff/scitherm.toml stopped --corner fast_hot`, commit
-8110cc3): codes 7103 before and 7102 after the 33 ms stop, -0.048 C.
+8110cc3, on the core before the present one): codes 7103 before and 7102
+after the 33 ms stop, -0.048 C.
 
 ## 4 Continuous integration
 
-`bash .ci/run` of commit e860e04 ran on eight cores in 79.5 minutes, with
-a soak run sharing the machine for 32 of them and one more simulation for
-the last 8. core.toml ended SIGNOFF PASS. scitherm.toml ended SIGNOFF
-FAIL on two items, which later commits mend:
+`bash .ci/run` of commit aecba03 ran in a fresh clone with an empty HOME
+on eight cores in 146.0 minutes (8760 s) and 986.4 CPU minutes. Both
+configurations ended SIGNOFF PASS, and the unit tests (257) pass. The
+sign-off of scitherm.toml spent 7577 s on its rows and 1151 s on the
+planted faults. The last rows to start were the stopped clock and the
+power-up conversions, 94 minutes into the rows, and both ended about 30
+minutes later. The run of commit c023b51 on the same machine took 179.3
+minutes, because four benches ran the typical conversion at 27 C each and
+the stopped clock was one run of two conversions and a 33 ms stop (52
+minutes). That machine runs each Newton iteration about 1.9 times as long
+as the machine of the CI run of commit e860e04 (section 5), which took
+79.5 minutes, and on the project's CI the runs of commits 2598a91 and
+f4ba8c4 did not end within its 120 minutes.
 
-- The block-current bench still wired the up-shifters and the clock
-  generator with the ports that they had before their device count was
-  cut, so ngspice refused it and its four rows gave no value. It is wired
-  as the top level now (commit a98d800), and its rows are met (section 3).
-- Under the planted fault swap_latch_decision_tied the model bench's
-  front-end deck at tt and -20 C stopped at the first phi1 edge, so
-  model_agreement gave no value instead of failing. The frontend bench
-  now runs with the conversion decks' shunt and pivot options (commit
-  8110cc3), which move its figures by about 0.01 mV, and the model bench
-  on a patched copy then runs to its figure (design notes, section 3.10).
-
-No whole CI run was made after these commits. `signoff run
-signoff/scitherm.toml --only faults` in a fresh clone of commit f5d5cb5
-ran the faulted model bench to its figure, -215.74 C (codes 10346 and
-5850), and was stopped while its clean baseline, a whole sign-off run,
-was still going, so its verdict is not known. `make test` prints the CPU
-seconds of every bench, the Newton iterations of every conversion and the
-total after the sign-off runs (scripts/cost.tcl), and `.ci/run` prints the
-CPU of the whole run. In the run of e860e04 the command benches'
-own CPU lines missed their simulator runs (mended in commit f300365), so
-the totals below are summed from the run lines of the command logs and the
-deck benches' records. The unit tests (243) pass.
+`make test` prints the CPU seconds of every bench, the Newton iterations
+of every conversion and the total after the sign-off runs
+(scripts/cost.tcl), and `.ci/run` prints the CPU of the whole run.
 
 | Part of the run | CPU minutes |
 |---|---|
-| 43 whole-conversion runs (sweep 9, mismatch and nominal 21, test mode 6, power-up 3, model 1, stopped 1, two retries) | 454 |
-| block benches, the model's block decks and the logic flow | about 41 |
-| planted faults (the circuit fault's conversion was not reached) | under 1 |
-| whole run, about | 495 |
+| 43 whole-conversion runs (sweep 9, mismatch 20, test mode 6, power-up 2, stopped 1, four retries, the circuit fault's model conversion 1) | 902.1 |
+| block benches, the model's block decks and the logic flow | 81.9 |
+| whole run (user and system, `times` of `.ci/run`) | 986.4 |
 
 A bench starts its first conversion at once and each later one while a
 processor has no simulator, so that the machine holds about one simulator
-run a processor (design notes, section 4.1). In the run above two to
-three simulations sometimes started in the seconds between two of
-signoff's own runs, so up to ten ran on the eight cores for a while. Two
-conversions needed the second grid (mismatch sample 12, 'timestep too
-small' at 410 us on the burst grid, code 5834 on the 0.5 ns ladder, and
-the power-up run with the logic rail last, at 550 us, code 5855 on the
-ladder), 2 of 43.
+run a processor (design notes, section 4.1). The test-mode, power-up and
+stopped-clock benches, which start late, start all of their conversions at
+once. The nominal conversion, the model's conversion and the normal
+conversions of the power-up and stopped-clock benches were the runs of the
+typical sweep's conversions at 27 and 85 C (section 8). Four
+conversions needed the second grid, each after 'timestep too small' on
+the burst grid: mismatch sample 10 at 690 us (code 5860 on the 0.5 ns
+ladder), sample 17 at 1270 us (5851), sample 18 at 210 us (5846) and the
+fast_hot sweep at 85 C at 770 us (7098), 4 of 39 first runs. None stopped
+on both grids.
 
 ## 5 Cost of a conversion
 
 A conversion takes 160 cycles from its start edge to done, after 16
 settling cycles that follow rst_n. In the CI run above, the typical
-sweep's conversion at 27 C ran 206330 Newton iterations (40491 accepted
-and 10082 rejected time points) in 598.5 CPU seconds on one thread, 10.0
-minutes, and the mismatch conversions took 565 to 703 s each. In the CI
-run of commit be6de9d the same conversion took 1322 s, because every bench
-then started all of its conversions at once and two to three simulator
-runs shared each processor. The first grid (a two-phase forcing burst
+sweep's conversion at 27 C ran 206528 Newton iterations (40507 accepted
+and 10035 rejected time points) in 1105.0 CPU seconds on one thread, 18.4
+minutes, and the mismatch conversions on the burst grid took 1184.6 to
+1360.1 s each. In the CI run of commit e860e04 the same conversion on the
+core before the present one ran 206330 iterations in 598.5 s, 10.0
+minutes: the iterations are the same, and the machine was about 1.9 times
+as slow. A test-mode conversion at trtol 3 runs about 265000 iterations
+(1588.8 to 1656.9 s in the run above, with up to eleven simulations on
+the eight processors). The first grid (a two-phase forcing burst
 over windows set for each corner) and 29 fewer MOS cut the iterations by
 20% against the design before. That is still far above the 4 CPU minutes
-set for a conversion, and the whole run is about twice its 240 CPU
-minutes, so both stand in `signoff/pending`. The design notes (sections
-3.3, 3.9 and 4.1) record each attempt with its runs. On the same circuit
-the 0.5 ns ladder read the typical sweep's codes within 2 LSB of the burst
-(4889, 5855, 7078 against 4891, 5855, 7078). `make settings` on the burst
-grid reads 5855 with trap at every maximum step up to 1000 ns and at
-reltol 1e-4, but 5859 at 1500 ns and 5868 with gear, a spread of 13 LSB
-(0.62 C) against the 2 LSB allowed (design notes, section 3.4, commit
-e860e04).
+set for a conversion, and the whole run took 4.1 times its 240 CPU
+minutes on the machine of the run above and 2.1 times on that of
+e860e04, so both stand in `signoff/pending`. The design notes (sections
+3.3, 3.9 and 4.1) record each attempt with its runs. On the core before
+the present one the 0.5 ns ladder read the typical sweep's codes within 2
+LSB of the burst (4889, 5855, 7078 against 4891, 5855, 7078, commit
+e860e04). `make settings` on the burst grid reads 5852 with trap at every
+maximum step up to 1000 ns and at reltol 1e-4, but 5856 at 1500 ns and
+5867 with gear, a spread of 15 LSB (0.72 C) against the 2 LSB allowed
+(design notes, section 3.4, commit 1be2b74).
 
 ## 6 Repository
 
@@ -260,3 +260,10 @@ process, supply and temperature (`scripts/windows.tcl`), 12 and 21 ns at tt
 and 27 C. A conversion that stops is run once more on a second grid of
 breakpoints every 0.5 ns over at least 14 and 24 ns, and
 the command log says so in a line that starts with `# retry`.
+
+Benches of one sign-off run share the runs of identical decks. The first
+job to claim a deck runs it, and the others read its log once it has ended
+and name that run in their own line. The typical conversion at 27 C serves
+the sweep, conversion, model and power-up benches, and the typical 85 C
+conversion the sweep and stopped-clock benches. A planted fault's copy
+shares nothing with the main run.
