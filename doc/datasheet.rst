@@ -101,7 +101,7 @@ The IP has the analog pins of the top cell and the pins of the logic.
 4 Electrical characteristics
 ============================
 
-The rows below are the specification's, from the CI run of commit aecba03
+The rows below are the specification's, from the CI run of commit bfa924f
 (transistors, both drawn cells extracted, 20 mismatch seeds at tt). In
 that run the first conversion after power-up, with either rail first, read
 the same code as a normal conversion, and the first after a 33 ms stopped
@@ -162,8 +162,8 @@ The temperature is read from the code as
 
 with the constants below, fitted once by `make transfer` to the typical
 sweep of the transistor circuit (codes 4890, 5852 and 7074 at -20, 27 and
-85 C, commit 1be2b74, read again unchanged in the CI run of commit
-aecba03). After the trim at 27 C that sweep reads 0.78 and 0.72 C at -20
+85 C, commit bfa924f, read again unchanged in the CI run of the same
+commit). After the trim at 27 C that sweep reads 0.78 and 0.72 C at -20
 and 85 C.
 
 .. list-table::
@@ -253,12 +253,12 @@ weights.
 
 The analog supply draws 5.027 uA at 3.3 V (16.59 uW) at tt and 27 C
 during a conversion, averaged from the start edge to done (bench
-conversion in the CI run of commit aecba03, code 5852, done 1600 us after
+conversion in the CI run of commit bfa924f, code 5852, done 1600 us after
 the start edge). Between conversions the integrators stay in reset with the bias
 running. The idle current was not measured.
 
 The block currents below come from the block-current bench at tt and
-27 C (CI run of commit aecba03). Each block of the running loop is fed through its
+27 C (CI run of commit bfa924f). Each block of the running loop is fed through its
 own ammeter in the bench, and every figure is averaged over four whole
 clock cycles of one chop pattern. The bias lines are those of the
 specification.
@@ -315,7 +315,7 @@ ratios from that array's netlist, all at the corner of the run. It runs
 the logic's own SystemVerilog. The model agreement row holds it to
 +-0.3 C of the transistor code at tt and 27 C. On the present circuit it
 gives code 5850 against 5852, -0.096 C (model bench in
-the CI run of commit aecba03).
+the CI run of commit bfa924f).
 
 The curves below are *model* figures from `make model_sweep` (-20 to
 85 C in 1 C steps at each corner) and `make trim` (mismatch samples at

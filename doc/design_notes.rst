@@ -957,8 +957,8 @@ SCITHERM_GRID=standard (`signoff sim signoff/scitherm.toml transfer
 --corner tt --samples 0`), both on a machine shared with other runs.
 
 `make settings` on the burst grid spreads by 15 LSB, 0.72 C, against the
-2 LSB of the ladder (commit 1be2b74, seven runs at once beside three
-other simulations). Trap at every maximum step up to 1000 ns and at
+2 LSB of the ladder (commit bfa924f, its seven runs at once beside
+three other simulations on eight processors). Trap at every maximum step up to 1000 ns and at
 reltol 1e-4 reads 5852, the code of the first grid, so trap is settled in
 both. The spread comes from gear (5867) and from a maximum step of
 1500 ns (5856). Before the channel order of section 6.5 (commit e860e04)
@@ -983,31 +983,31 @@ moves gear has not been found. The item stands in signoff/pending.
      - Iterations
    * - tmax 100 ns
      - 5852
-     - 1348.6
+     - 932.9
      - 243758
    * - tmax 200 ns
      - 5852
-     - 1215.3
+     - 851.8
      - 222287
    * - tmax 500 ns
      - 5852
-     - 1124.5
+     - 743.1
      - 209962
    * - tmax 1000 ns (first grid)
      - 5852
-     - 1122.7
+     - 802.1
      - 206528
    * - tmax 1500 ns
      - 5856
-     - 1141.5
+     - 788.6
      - 205805
    * - reltol 1e-4
      - 5852
-     - 2099.8
+     - 1410.5
      - 433733
    * - gear
      - 5867
-     - 1304.0
+     - 911.7
      - 265876
 
 3.5 First code against a hand calculation
@@ -1036,7 +1036,7 @@ stopped clocks the logic through its settling and one idle edge, holds clk
 low for 33 ms and sees the start at the first rising edge after the stop,
 with a normal conversion beside it. The 33 ms take about 33000 steps of
 1 us, because no breakpoint source runs during the stop. Until commit
-f4ba8c4 the stop followed a whole conversion in the same run, which made
+bfa924f the stop followed a whole conversion in the same run, which made
 that run the longest of a sign-off run. Both states hold the integrators
 in reset with the CMFB clocked (the logic sets the reset at done), so the
 stop now follows the settling, and the run is one conversion shorter.
@@ -1639,23 +1639,23 @@ with one more exec (commit f300365, with a unit test that fails without
 it).
 
 The run time of a whole CI run depends on the machine as much as on the
-circuit. On the project's CI the run of commit 2598a91 did not end within
-its 120 minutes. A fresh-clone run of commit c023b51 on the
-eight-processor machine here then took 179.3 minutes and 1063.5 CPU
-minutes, and ended SIGNOFF PASS on both configurations. Its typical
-conversion ran 206528 Newton iterations in 1153.6 CPU s, 5.59 ms each.
-The same conversion in the run of commit e860e04 ran 206330 in 598.5 s,
-2.90 ms each, so that machine was 1.93 times as fast. The first 80 us of
-the typical conversion, run alone on the same machine before the c023b51
-run, took 42.3 CPU s for 8133 iterations (5.2 ms each). In the c023b51 run
-the last row to start was the stopped clock, one run of two conversions
-and a 33 ms stop. It started 107 minutes into the rows and took 52
-minutes, and the planted faults then took 19.5 minutes, most of them in
-the model bench's conversion under swap_latch_decision_tied. Four of the
-42 first runs stopped on the burst grid and completed on the 0.5 ns
-ladder, against two of 43 in the run of e860e04. Three were mismatch
-samples (10, 17 and 18, which every netlist change redraws) and one the
-fast_hot sweep at 85 C.
+circuit. Two submissions of the present circuit, in commits that did not
+land, did not end within the project CI's 120 minutes. On that
+eight-processor machine a fresh-clone run of the first of them, before the
+two changes below, took 179.3 minutes and 1063.5 CPU minutes, and ended
+SIGNOFF PASS on both configurations. Its typical conversion ran 206528
+Newton iterations in 1153.6 CPU s, 5.59 ms each, against 206330 in 598.5
+s, 2.90 ms each, in the run of commit e860e04, so that machine was about
+1.9 times as slow. The first 80 us of the typical conversion, run alone
+on it, took 42.3 CPU s for 8133 iterations (5.2 ms each). In that run the
+last row to start was the stopped clock, one run of two conversions and a
+33 ms stop. It started 107 minutes into the rows and took 52 minutes, and
+the planted faults then took 19.5 minutes, most of them in the model
+bench's conversion under swap_latch_decision_tied. Four of the 42 first
+runs stopped on the burst grid and completed on the 0.5 ns ladder,
+against two of 43 in the run of e860e04. Three were mismatch samples (10,
+17 and 18, which every netlist change redraws) and one the fast_hot sweep
+at 85 C.
 
 Two changes then shortened the sign-off run without changing a circuit or
 a figure. Benches of one sign-off run share the runs of identical decks.
@@ -1668,23 +1668,29 @@ the log is still checked against the job's. The typical conversion at
 that at 85 C the sweep and stopped-clock benches. A planted fault's copy
 holds its own claims, so it shares nothing with the main run. The
 stopped-clock bench now stops the clock after the settling (section 3.6),
-so its longest run holds one conversion. On the same eight-processor
-machine as the run of c023b51, the fresh-clone run of commit aecba03 took
-146.0 minutes and 986.4 CPU minutes, with 43 conversion runs (902.1 CPU
-minutes) in place of 46, and ended SIGNOFF PASS on both configurations
-with every figure unchanged. Its typical conversion ran 206528 Newton
-iterations in 1105.0 CPU s (18.4 minutes), every conversion completed, and
-4 of its 39 first runs needed the second grid (samples 10, 17 and 18 and
-the fast_hot sweep at 85 C, as before). The stopped run took 1592.2 CPU s
-against 2744.8 s. Its rows took 7577 s and the planted faults 1151 s. The
-stopped-clock and power-up runs started 94 minutes into the rows and were
-the last to end, after about 30 minutes, and the model bench's conversion
-under swap_latch_decision_tied then ran alone for 18 minutes. The
-benches of the locked rows' 35 conversions (20 mismatch samples, 9 sweep
-and 6 test-mode conversions) took 806.2 CPU minutes in that run with their
-retries, 100.8 minutes on eight processors if perfectly packed. With the
-19 minutes of the planted faults, which start after the rows, no schedule
-fits 120 minutes on that machine.
+so its longest run holds one conversion. On the same slow machine a
+fresh-clone run with both changes took 146.0 minutes and 986.4 CPU
+minutes, with 43 conversion runs (902.1 CPU minutes) in place of 46, and
+the stopped run took 1592.2 CPU s against 2744.8 s. The benches of the
+locked rows' 35 conversions (20 mismatch samples, 9 sweep and 6 test-mode
+conversions) took 806.2 CPU minutes there with their retries, 100.8
+minutes on eight processors if perfectly packed, so with the planted
+faults after the rows no schedule fits 120 minutes on that machine.
+
+The fresh-clone run of commit bfa924f, the same circuit and benches, ran
+on a machine as fast as that of e860e04 (the first 80 us of the typical
+conversion took 19.4 CPU s for 8133 iterations, 2.4 ms each). It took
+79.9 minutes and 516.1 CPU minutes, with 43 conversion runs (470.5 CPU
+minutes), and ended SIGNOFF PASS on both configurations with every figure
+unchanged. Its typical conversion ran 206528 Newton iterations in 617.9
+CPU s (10.3 minutes), every conversion completed, and 4 of its 39 first
+runs needed the second grid (samples 10, 17 and 18 and the fast_hot sweep
+at 85 C, as before). The stopped run took 876.8 CPU s. Its rows took 4074
+s and the planted faults 704 s. The stopped-clock run started 46.5
+minutes into the rows and the power-up runs 52.4 minutes, and all three
+ended about 68 minutes into the rows. The benches of the locked rows' 35
+conversions took 418.9 CPU minutes with their retries, 52.4 minutes on
+eight processors if perfectly packed.
 
 4.2 Stretch rows and the drawn core
 -----------------------------------
@@ -1904,7 +1910,7 @@ With both cells extracted after that fix, test mode read -0.008% and
 
 `signoff sim signoff/scitherm.toml stability --corner tt,slow_cold,fast_hot`
 on both extracted cells, with the channel order and stub shields of
-section 6.5 (commit 1be2b74), gives the figures below. The shield tracks
+section 6.5 (commit bfa924f), gives the figures below. The shield tracks
 and columns add wiring capacitance on t1, so the unity-gain frequency of
 integrator 1 is lower than with the first drawn core (433 kHz at tt with
 core_sc alone extracted).
@@ -2010,7 +2016,8 @@ read 9681 at xtrtol 7, because they removed the t1 couplings that had
 hidden part of the error. DRC and LVS pass, the cell keeps its
 78270 um2, the bank ratio reads 11.005 at fast_hot, and the phase margins
 are those of section 6.4. The test-mode codes at trtol 1 (copies of the
-test-mode deck of commit 1be2b74, run outside signoff) are below.
+test-mode deck with this layout, in a commit that did not land, run
+outside signoff) are below.
 
 .. list-table::
    :header-rows: 1
@@ -2040,7 +2047,7 @@ minutes, with eight to ten simulations on the eight processors, and in a
 whole sign-off run its two conversions would have ended the run. The
 test-mode bench therefore runs at xtrtol 3 and starts both of its
 conversions at once. The CPU minutes in the table come from five
-simulations at once. In the CI run of commit aecba03 the bench read 3222
+simulations at once. In the CI run of commit bfa924f the bench read 3222
 and 9664 at tt, 3222 and 9663 at slow_cold and 3223 and 9666 at fast_hot,
 0.0466% of full scale at most.
 

@@ -405,7 +405,7 @@ unless another command is named.
      - minor
      - y1 by the PMOS row, vo by the NMOS row, vssa columns between
        stubs.
-     - test_mode_ratio_error_high_fast_hot 0.0466% (CI run of aecba03);
+     - test_mode_ratio_error_high_fast_hot 0.0466% (CI run of bfa924f);
        design notes, section 6.5.
 
 2 Cases that held

@@ -45,14 +45,14 @@ into `scripts/transfer.tcl`.
 
 | Constant | Value | Run |
 |---|---|---|
-| A | 618.88 C | make transfer (tt, both cells extracted, burst grid, codes 4890, 5852, 7074 at -20, 27, 85 C, commit 1be2b74; the CI run of commit aecba03 read the same codes) |
+| A | 618.88 C | make transfer (tt, both cells extracted, burst grid, codes 4890, 5852, 7074 at -20, 27, 85 C, commit bfa924f; the CI run of the same commit read the same codes) |
 | B | -254.69 C | same |
 | One LSB | 0.048 C | same |
 
 ## 3 Results
 
 The figures below come from one `bash .ci/run` in a fresh clone with an
-empty HOME at commit aecba03, with both drawn cells (the OTA and core_sc)
+empty HOME at commit bfa924f, with both drawn cells (the OTA and core_sc)
 extracted in every bench and the other blocks as schematics. Both
 sign-off configurations ended SIGNOFF PASS: all 43 rows of scitherm.toml
 were met, and the three planted circuit faults were caught.
@@ -123,19 +123,18 @@ after the 33 ms stop, -0.048 C.
 
 ## 4 Continuous integration
 
-`bash .ci/run` of commit aecba03 ran in a fresh clone with an empty HOME
-on eight cores in 146.0 minutes (8760 s) and 986.4 CPU minutes. Both
+`bash .ci/run` of commit bfa924f ran in a fresh clone with an empty HOME
+on eight cores in 79.9 minutes (4795 s) and 516.1 CPU minutes. Both
 configurations ended SIGNOFF PASS, and the unit tests (257) pass. The
-sign-off of scitherm.toml spent 7577 s on its rows and 1151 s on the
-planted faults. The last rows to start were the stopped clock and the
-power-up conversions, 94 minutes into the rows, and both ended about 30
-minutes later. The run of commit c023b51 on the same machine took 179.3
-minutes, because four benches ran the typical conversion at 27 C each and
-the stopped clock was one run of two conversions and a 33 ms stop (52
-minutes). That machine runs each Newton iteration about 1.9 times as long
-as the machine of the CI run of commit e860e04 (section 5), which took
-79.5 minutes, and on the project's CI the runs of commits 2598a91 and
-f4ba8c4 did not end within its 120 minutes.
+sign-off of scitherm.toml spent 4074 s on its rows and 704 s on the
+planted faults. The last rows to start were the stopped clock, 46.5
+minutes into the rows, and the power-up conversions, 52.4 minutes into
+them, and all three ended about 68 minutes into the rows. The same circuit and
+benches, in a commit that did not land, took 146.0 minutes and 986.4 CPU
+minutes with every figure the same on a machine that ran each Newton
+iteration about 1.8 times as long (5.35 ms against 2.99 ms for the
+typical conversion), and two earlier submissions of this change did not
+end within the project CI's 120 minutes there.
 
 `make test` prints the CPU seconds of every bench, the Newton iterations
 of every conversion and the total after the sign-off runs
@@ -143,9 +142,9 @@ of every conversion and the total after the sign-off runs
 
 | Part of the run | CPU minutes |
 |---|---|
-| 43 whole-conversion runs (sweep 9, mismatch 20, test mode 6, power-up 2, stopped 1, four retries, the circuit fault's model conversion 1) | 902.1 |
-| block benches, the model's block decks and the logic flow | 81.9 |
-| whole run (user and system, `times` of `.ci/run`) | 986.4 |
+| 43 whole-conversion runs (sweep 9, mismatch 20, test mode 6, power-up 2, stopped 1, four retries, the circuit fault's model conversion 1) | 470.5 |
+| block benches, the model's block decks and the logic flow | 45.6 |
+| whole run (user and system, `times` of `.ci/run`) | 516.1 |
 
 A bench starts its first conversion at once and each later one while a
 processor has no simulator, so that the machine holds about one simulator
@@ -165,26 +164,24 @@ on both grids.
 A conversion takes 160 cycles from its start edge to done, after 16
 settling cycles that follow rst_n. In the CI run above, the typical
 sweep's conversion at 27 C ran 206528 Newton iterations (40507 accepted
-and 10035 rejected time points) in 1105.0 CPU seconds on one thread, 18.4
-minutes, and the mismatch conversions on the burst grid took 1184.6 to
-1360.1 s each. In the CI run of commit e860e04 the same conversion on the
-core before the present one ran 206330 iterations in 598.5 s, 10.0
-minutes: the iterations are the same, and the machine was about 1.9 times
-as slow. A test-mode conversion at trtol 3 runs about 265000 iterations
-(1588.8 to 1656.9 s in the run above, with up to eleven simulations on
-the eight processors). The first grid (a two-phase forcing burst
+and 10035 rejected time points) in 617.9 CPU seconds on one thread, 10.3
+minutes, and the mismatch conversions on the burst grid took 608.0 to
+705.9 s each. In the CI run of commit e860e04 the same conversion on the
+core before the present one ran 206330 iterations in 598.5 s. A
+test-mode conversion at trtol 3 runs 261762 to 268483 iterations (777.1
+to 823.7 s in the run above, with up to eleven simulations on the eight
+processors). The first grid (a two-phase forcing burst
 over windows set for each corner) and 29 fewer MOS cut the iterations by
 20% against the design before. That is still far above the 4 CPU minutes
-set for a conversion, and the whole run took 4.1 times its 240 CPU
-minutes on the machine of the run above and 2.1 times on that of
-e860e04, so both stand in `signoff/pending`. The design notes (sections
+set for a conversion, and the whole run took 2.2 times its 240 CPU
+minutes, so both stand in `signoff/pending`. The design notes (sections
 3.3, 3.9 and 4.1) record each attempt with its runs. On the core before
 the present one the 0.5 ns ladder read the typical sweep's codes within 2
 LSB of the burst (4889, 5855, 7078 against 4891, 5855, 7078, commit
 e860e04). `make settings` on the burst grid reads 5852 with trap at every
 maximum step up to 1000 ns and at reltol 1e-4, but 5856 at 1500 ns and
 5867 with gear, a spread of 15 LSB (0.72 C) against the 2 LSB allowed
-(design notes, section 3.4, commit 1be2b74).
+(design notes, section 3.4, commit bfa924f).
 
 ## 6 Repository
 
