@@ -1690,7 +1690,12 @@ s and the planted faults 704 s. The stopped-clock run started 46.5
 minutes into the rows and the power-up runs 52.4 minutes, and all three
 ended about 68 minutes into the rows. The benches of the locked rows' 35
 conversions took 418.9 CPU minutes with their retries, 52.4 minutes on
-eight processors if perfectly packed.
+eight processors if perfectly packed. The fresh-clone run of commit
+46a6f96, which changed only the documents, then took 96.5 minutes and
+646.7 CPU minutes on the same machine with every figure and every
+iteration count the same: the conversions of the rows took 3 to 54% more
+CPU seconds (738.5 s against 617.9 s for the typical one), the fault's
+model conversion 6% fewer, and the rows took 5112 s and the faults 658 s. The time of a run thus moves by a fifth or more on one machine.
 
 4.2 Stretch rows and the drawn core
 -----------------------------------

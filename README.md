@@ -129,12 +129,17 @@ configurations ended SIGNOFF PASS, and the unit tests (257) pass. The
 sign-off of scitherm.toml spent 4074 s on its rows and 704 s on the
 planted faults. The last rows to start were the stopped clock, 46.5
 minutes into the rows, and the power-up conversions, 52.4 minutes into
-them, and all three ended about 68 minutes into the rows. The same circuit and
-benches, in a commit that did not land, took 146.0 minutes and 986.4 CPU
-minutes with every figure the same on a machine that ran each Newton
-iteration about 1.8 times as long (5.35 ms against 2.99 ms for the
-typical conversion), and two earlier submissions of this change did not
-end within the project CI's 120 minutes there.
+them, and all three ended about 68 minutes into the rows. The fresh-clone
+run of commit 46a6f96, which changed only the documents, read every figure
+the same on the same machine in 96.5 minutes (5791 s) and 646.7 CPU
+minutes: each conversion ran the same iterations, and those of the rows
+took 3 to 54% more CPU seconds (738.5 s against 617.9 s for the typical
+one), and the rows took 5112 s. The same circuit and benches, in a
+commit that did not land, took 146.0 minutes and 986.4 CPU minutes with
+every figure the same on a machine that ran each Newton iteration about
+1.8 times as long (5.35 ms against 2.99 ms for the typical conversion),
+and two earlier submissions of this change did not end within the
+project CI's 120 minutes there.
 
 `make test` prints the CPU seconds of every bench, the Newton iterations
 of every conversion and the total after the sign-off runs
